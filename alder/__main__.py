@@ -1,0 +1,5 @@
+import sys
+
+from alder.cli import main
+
+sys.exit(main())

@@ -1,0 +1,403 @@
+import argparse
+import itertools
+import json
+import math
+import sys
+from pathlib import Path
+
+from liberty.parser import parse_liberty
+
+from alder import cells
+from alder.liberty import CONVENTIONS, LibraryError, cell_leakage, field_of, leakage_unit_pw
+
+READBACK_RELATIVE = 0.05
+READBACK_FLOOR_PW = 0.5
+CONVENTION_RELATIVE = 0.001
+STATUSES = ("ok", "unsettled", "failed", "rejected")
+
+
+class ResultError(Exception):
+    pass
+
+
+# RESULTS
+
+def _is_number(value):
+    return isinstance(value, (int, float)) and not isinstance(value, bool) and math.isfinite(value)
+
+
+def validate_result(result, source="result"):
+    """The result dict itself, or ResultError naming what is missing or garbled."""
+    if not isinstance(result, dict):
+        raise ResultError(f"{source}: not a JSON object")
+    for key in ("cell", "corner", "states"):
+        if key not in result:
+            raise ResultError(f"{source}: missing {key}")
+    try:
+        kind = cells.kind_of(result["cell"])
+    except (ValueError, TypeError, AttributeError):
+        raise ResultError(f"{source}: cell {result['cell']!r} is not in the cell table") from None
+    if not isinstance(result["states"], list):
+        raise ResultError(f"{source}: states is not a list")
+    reachable = set(kind.states())
+    seen = set()
+    for number, entry in enumerate(result["states"]):
+        where = f"{source}: state {number}"
+        if not isinstance(entry, dict):
+            raise ResultError(f"{where}: not an object")
+        for key in ("key", "levels", "status", "leakage_pw"):
+            if key not in entry:
+                raise ResultError(f"{where}: missing {key}")
+        levels = entry["levels"]
+        if not isinstance(levels, dict) or set(levels) != set(kind.when_pins) \
+                or any(level not in (0, 1) or isinstance(level, bool) for level in levels.values()):
+            raise ResultError(f"{where}: levels {levels!r} do not fit {kind.name}")
+        state = _state(kind, levels)
+        if state not in reachable:
+            raise ResultError(f"{where}: {state.key} is not a state {kind.name} can hold")
+        if state in seen:
+            raise ResultError(f"{where}: {state.key} listed twice")
+        seen.add(state)
+        if entry["status"] not in STATUSES:
+            raise ResultError(f"{where}: status {entry['status']!r}")
+        if entry["status"] == "ok" and not _is_number(entry["leakage_pw"]):
+            raise ResultError(f"{where}: leakage_pw {entry['leakage_pw']!r} is not a number")
+    return result
+
+
+def load_result(path):
+    path = Path(path)
+    try:
+        text = path.read_text()
+    except OSError as error:
+        raise ResultError(f"{path}: {error.strerror or error}") from None
+    try:
+        data = json.loads(text)
+    except json.JSONDecodeError as error:
+        raise ResultError(f"{path}: not JSON ({error.msg}, line {error.lineno})") from None
+    return validate_result(data, str(path))
+
+
+def _results(items):
+    return [load_result(item) if isinstance(item, (str, Path)) else validate_result(item)
+            for item in items]
+
+
+def _state(kind, levels):
+    return cells.State(tuple((pin, int(levels[pin])) for pin in kind.when_pins))
+
+
+def result_paths(arguments):
+    """Leakage result files named directly or found in folders; .cap.json files are left out."""
+    paths = []
+    for argument in arguments:
+        argument = Path(argument)
+        if argument.is_dir():
+            paths += sorted(path for path in argument.glob("*.json")
+                            if not path.name.endswith(".cap.json"))
+        else:
+            paths.append(argument)
+    return paths
+
+
+# LIBRARY
+
+def read_library(lib_path):
+    lib_path = Path(lib_path)
+    try:
+        text = lib_path.read_text()
+    except OSError as error:
+        raise LibraryError(f"{lib_path}: {error.strerror or error}") from None
+    try:
+        return parse_liberty(text)
+    except Exception as error:
+        raise LibraryError(f"{lib_path}: does not parse: {error}") from None
+
+
+def _text(value):
+    return str(getattr(value, "value", value))
+
+
+def _library_cells(library):
+    result = {}
+    for group in library.get_groups("cell"):
+        result[_text(group.args[0])] = group
+    return result
+
+
+def _vdd_groups(cell_group, failures, cell):
+    """(when text or None, value) of every leakage_power group tied to VDD."""
+    groups = []
+    for number, group in enumerate(cell_group.get_groups("leakage_power")):
+        pins = group.get_attributes("related_pg_pin")
+        if not pins:
+            failures.append(f"{cell}: leakage_power group {number} has no related_pg_pin")
+            continue
+        if _text(pins[0]) != "VDD":
+            continue
+        values = group.get_attributes("value")
+        whens = group.get_attributes("when")
+        if len(values) != 1 or not _is_number(values[0]):
+            failures.append(f"{cell}: leakage_power group {number} value {values!r}")
+            continue
+        groups.append((_text(whens[0]) if whens else None, float(values[0])))
+    return groups
+
+
+def _unit_failures(library, units, lib_path):
+    written = library.get_attributes("leakage_power_unit")
+    if len(written) != 1:
+        return [f"{lib_path}: leakage_power_unit missing"]
+    if leakage_unit_pw({"leakage_power_unit": _text(written[0])}) != leakage_unit_pw(units):
+        return [f"{lib_path}: leakage_power_unit {_text(written[0])}, header has "
+                f"{field_of(units, 'leakage_power_unit')}"]
+    return []
+
+
+# READBACK
+
+def readback(lib_path, results, units):
+    results = _results(results)
+    library = read_library(lib_path)
+    scale = leakage_unit_pw(units)
+    failures = _unit_failures(library, units, lib_path)
+    library_cells = _library_cells(library)
+    measured_cells = set()
+    for result in results:
+        cell = result["cell"]
+        kind = cells.kind_of(cell)
+        measured_cells.add(cell)
+        measured = {_state(kind, entry["levels"]): entry for entry in result["states"]}
+        cell_group = library_cells.get(cell)
+        groups = _vdd_groups(cell_group, failures, cell) if cell_group is not None else []
+        named = {}
+        for when, value in groups:
+            if when is None:
+                failures.append(f"{cell}: leakage_power group without when names no measured state")
+                continue
+            try:
+                levels = cells.parse_when(when)
+            except ValueError as error:
+                failures.append(f"{cell}: {error}")
+                continue
+            if set(levels) != set(kind.when_pins):
+                failures.append(f"{cell}: when {when!r} names no measured state")
+                continue
+            state = _state(kind, levels)
+            entry = measured.get(state)
+            if entry is None:
+                failures.append(f"{cell}: when {when!r} names no measured state")
+                continue
+            if entry["status"] != "ok":
+                failures.append(f"{cell}: when {when!r} written for a state with status "
+                                f"{entry['status']}")
+                continue
+            named[state] = named.get(state, 0) + 1
+            value_pw = value * scale
+            expected = float(entry["leakage_pw"])
+            allowed = max(READBACK_RELATIVE * abs(expected), READBACK_FLOOR_PW)
+            if abs(value_pw - expected) > allowed:
+                failures.append(f"{cell}: {state.key} reads {value_pw:.6g} pW, "
+                                f"measured {expected:.6g} pW")
+        for state, entry in measured.items():
+            if entry["status"] == "ok" and state not in named:
+                failures.append(f"{cell}: {state.key} measured ok but no leakage_power group")
+            elif named.get(state, 0) > 1:
+                failures.append(f"{cell}: {state.key} named by {named[state]} groups")
+    for cell in sorted(set(library_cells) - measured_cells):
+        failures.append(f"{cell}: in the library but no result given")
+    return failures
+
+
+# CONVENTION
+
+def convention(lib_path, units, convention):
+    if convention not in CONVENTIONS:
+        raise ValueError(f"unknown convention {convention!r}")
+    library = read_library(lib_path)
+    scale = leakage_unit_pw(units)
+    failures = _unit_failures(library, units, lib_path)
+    for cell, cell_group in sorted(_library_cells(library).items()):
+        written = cell_group.get_attributes("cell_leakage_power")
+        values = [value for when, value in _vdd_groups(cell_group, failures, cell)
+                  if when is not None]
+        if len(written) != 1 or not _is_number(written[0]):
+            failures.append(f"{cell}: cell_leakage_power missing or not a number")
+            continue
+        if not values:
+            failures.append(f"{cell}: no VDD leakage_power group with when")
+            continue
+        expected = cell_leakage(values, convention)
+        if abs(float(written[0]) - expected) > CONVENTION_RELATIVE * abs(expected):
+            failures.append(f"{cell}: cell_leakage_power {float(written[0]) * scale:.6g} pW, "
+                            f"{convention} of states {expected * scale:.6g} pW")
+    return failures
+
+
+# COVERAGE
+
+def coverage(lib_path):
+    library = read_library(lib_path)
+    failures = []
+    for cell, cell_group in sorted(_library_cells(library).items()):
+        try:
+            kind = cells.kind_of(cell)
+        except ValueError:
+            failures.append(f"{cell}: not in the cell table")
+            continue
+        pins = kind.when_pins
+        reachable = set(kind.states())
+        terms = []
+        for when, _ in _vdd_groups(cell_group, failures, cell):
+            if when is None:
+                failures.append(f"{cell}: leakage_power group without when")
+                continue
+            try:
+                levels = cells.parse_when(when)
+            except ValueError as error:
+                failures.append(f"{cell}: {error}")
+                continue
+            if not set(levels) <= set(pins):
+                failures.append(f"{cell}: when {when!r} uses pins outside {', '.join(pins)}")
+                continue
+            terms.append((when, levels))
+        reachable_matches = [0] * len(terms)
+        for bits in itertools.product((0, 1), repeat=len(pins)):
+            state = cells.State(tuple(zip(pins, bits)))
+            assignment = state.as_dict()
+            matching = [index for index, (_, levels) in enumerate(terms)
+                        if all(assignment[pin] == level for pin, level in levels.items())]
+            if state in reachable:
+                for index in matching:
+                    reachable_matches[index] += 1
+                if not matching:
+                    failures.append(f"{cell}: reachable state {state.key} has no group")
+            if len(matching) > 1:
+                names = "; ".join(terms[index][0] for index in matching)
+                failures.append(f"{cell}: {state.key} matched by {len(matching)} groups ({names})")
+        for (when, _), count in zip(terms, reachable_matches):
+            if count == 0:
+                failures.append(f"{cell}: when {when!r} matches no reachable state")
+    return failures
+
+
+# EXTREMES
+
+def extremes(results):
+    rows = []
+    for result in _results(results):
+        kind = cells.kind_of(result["cell"])
+        entries = {_state(kind, entry["levels"]): entry for entry in result["states"]}
+        ok = [(state, float(entries[state]["leakage_pw"])) for state in kind.states()
+              if state in entries and entries[state]["status"] == "ok"]
+        row = {"cell": result["cell"], "corner": result["corner"], "states": len(ok),
+               "worst_key": None, "worst_pw": None, "least_key": None, "least_pw": None,
+               "ratio": None}
+        if ok:
+            # ties go to the first state in the cell table's order
+            worst = least = ok[0]
+            for state, value in ok[1:]:
+                if value > worst[1]:
+                    worst = (state, value)
+                if value < least[1]:
+                    least = (state, value)
+            row.update(worst_key=worst[0].key, worst_pw=worst[1],
+                       least_key=least[0].key, least_pw=least[1],
+                       ratio=worst[1] / least[1] if least[1] > 0 else math.inf)
+        rows.append(row)
+    rows.sort(key=lambda row: (row["corner"], row["cell"]))
+    return rows
+
+
+def _entry(value, digits=5):
+    if value is None:
+        return "none"
+    if isinstance(value, float):
+        return "inf" if math.isinf(value) else f"{value:.{digits}g}"
+    return f"`{value}`"
+
+
+def write_extremes_report(rows, path):
+    lines = ["# Worst and least leakage states", "",
+             "Highest and lowest leakage over the ok states of each cell and corner. "
+             "Equal values go to the first state in the cell table's order.", "",
+             "| Cell | Corner | Ok states | Worst state | Worst (pW) | Least state | Least (pW) | Ratio |",
+             "|---|---|---|---|---|---|---|---|"]
+    for row in rows:
+        lines.append(f"| {row['cell']} | {row['corner']} | {row['states']} | "
+                     f"{_entry(row['worst_key'])} | {_entry(row['worst_pw'])} | "
+                     f"{_entry(row['least_key'])} | {_entry(row['least_pw'])} | "
+                     f"{_entry(row['ratio'], 3)} |")
+    path = Path(path)
+    path.parent.mkdir(parents=True, exist_ok=True)
+    path.write_text("\n".join(lines) + "\n")
+    return path
+
+
+# COMMAND LINE
+
+def _arguments(argv):
+    parser = argparse.ArgumentParser(prog="python -m alder.checks")
+    commands = parser.add_subparsers(dest="check", required=True)
+    command = commands.add_parser("readback", help="library values against the results")
+    command.add_argument("--lib", required=True, help="e.g. build/lib/alder_seq_R_<corner>.lib")
+    command.add_argument("--leakage-unit", required=True, help="header leakage_power_unit, e.g. 1pW")
+    command.add_argument("results", nargs="+", help="result files or build/results/<corner>")
+    command = commands.add_parser("convention", help="cell_leakage_power against the states")
+    command.add_argument("--lib", required=True)
+    command.add_argument("--leakage-unit", required=True)
+    command.add_argument("--convention", required=True, choices=CONVENTIONS)
+    command = commands.add_parser("coverage", help="when groups against the cell table")
+    command.add_argument("--lib", required=True)
+    command = commands.add_parser("extremes", help="worst and least state report")
+    command.add_argument("--report", help="Markdown table to write")
+    command.add_argument("results", nargs="+")
+    return parser.parse_args(argv)
+
+
+def _library_cell_count(lib_path):
+    return len(_library_cells(read_library(lib_path)))
+
+
+def main(argv=None):
+    arguments = _arguments(sys.argv[1:] if argv is None else argv)
+    check = arguments.check
+    try:
+        if check in ("readback", "extremes"):
+            paths = result_paths(arguments.results)
+            if not paths:
+                raise ResultError("no result files found")
+        if check == "readback":
+            units = {"leakage_power_unit": arguments.leakage_unit}
+            failures = readback(arguments.lib, paths, units)
+            count = len(paths)
+        elif check == "convention":
+            units = {"leakage_power_unit": arguments.leakage_unit}
+            failures = convention(arguments.lib, units, arguments.convention)
+            count = _library_cell_count(arguments.lib)
+        elif check == "coverage":
+            failures = coverage(arguments.lib)
+            count = _library_cell_count(arguments.lib)
+        else:
+            rows = extremes(paths)
+            failures = [f"{row['cell']} at {row['corner']}: no ok state"
+                        for row in rows if row["worst_key"] is None]
+            count = len(rows)
+            if arguments.report:
+                write_extremes_report(rows, arguments.report)
+            for row in rows:
+                if row["worst_key"] is not None:
+                    print(f"{row['cell']} {row['corner']}: worst {row['worst_key']} "
+                          f"{row['worst_pw']:.6g} pW, least {row['least_key']} "
+                          f"{row['least_pw']:.6g} pW, ratio {_entry(row['ratio'], 3)}")
+    except (ResultError, LibraryError, ValueError, OSError) as error:
+        print(f"{check}: cannot run: {error}")
+        return 2
+    for failure in failures:
+        print(failure)
+    print(f"{check}: {count} cells, {len(failures)} failures")
+    return 1 if failures else 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

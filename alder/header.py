@@ -1,0 +1,267 @@
+import os
+import re
+from dataclasses import dataclass
+from pathlib import Path
+
+from liberty.parser import parse_liberty
+from liberty.types import EscapedString, WithUnit
+
+from alder.corners import corner_name
+
+# All four threshold flavours ship a sequential library per corner, twelve files in all.
+# SRAM has no netlist here but shares the units and the leakage convention, so we read it too.
+SEQ_VTS = ("RVT", "LVT", "SLVT", "SRAM")
+SEQ_PROCESSES = ("TT", "FF", "SS")
+SEQ_LIBS = tuple(
+    f"asap7sc7p5t_SEQ_{vt}_{process}_nldm_*.lib" for vt in SEQ_VTS for process in SEQ_PROCESSES
+)
+NLDM_FOLDER = Path("platforms/asap7/lib/NLDM")
+
+UNIT_KEYS = ("time_unit", "leakage_power_unit", "voltage_unit", "current_unit", "pulling_resistance_unit")
+POWER_PREFIX = {"m": 1e-3, "u": 1e-6, "n": 1e-9, "p": 1e-12, "f": 1e-15}
+
+# Share of the reference value within which the no-when value agrees with it
+CONVENTION_TOLERANCE = 1e-3
+
+
+class HeaderError(Exception):
+    pass
+
+
+@dataclass(frozen=True)
+class Units:
+    time_unit: str
+    leakage_power_unit: str
+    voltage_unit: str
+    current_unit: str
+    capacitive_load_unit: tuple
+    pulling_resistance_unit: str
+
+
+@dataclass(frozen=True)
+class ShippedCorner:
+    name: str
+    process: str
+    vdd: float
+    temp: float
+    vt: str
+    path: Path
+
+
+@dataclass(frozen=True)
+class Header:
+    units: Units
+    leakage_scale_w: float
+    corners: list
+    convention: str
+
+
+# KIT FILES
+
+def shipped_seq_libs(flow_home=None) -> list[Path]:
+    if flow_home is None:
+        flow_home = os.environ.get("FLOW_HOME")
+        if not flow_home:
+            raise HeaderError("FLOW_HOME is not set")
+    folder = Path(flow_home) / NLDM_FOLDER
+    if not folder.is_dir():
+        raise HeaderError(f"{folder}: sequential Liberty folder not found")
+    paths = []
+    for pattern in SEQ_LIBS:
+        matches = sorted(folder.glob(pattern))
+        if not matches:
+            raise HeaderError(f"{folder / pattern}: no such file")
+        if len(matches) > 1:
+            raise HeaderError(f"{folder / pattern}: {len(matches)} files match, expected one")
+        paths.append(matches[0])
+    return paths
+
+
+# VALUES
+
+def _text(value) -> str:
+    if isinstance(value, EscapedString):
+        return str(value.value)
+    if isinstance(value, WithUnit):
+        return f"{value.value:g}{value.unit}"
+    if isinstance(value, str):
+        return value
+    raise HeaderError(f"expected text, found {value!r}")
+
+
+def _number(value, what: str) -> float:
+    if isinstance(value, bool) or not isinstance(value, (int, float)):
+        raise HeaderError(f"{what} is not a number: {value!r}")
+    return float(value)
+
+
+def _one(group, key: str):
+    values = group.get_attributes(key)
+    if len(values) != 1:
+        raise HeaderError(f"{group.group_name} {key} appears {len(values)} times, expected once")
+    return values[0]
+
+
+def _cell_name(cell_group) -> str:
+    return str(cell_group.args[0]) if cell_group.args else "?"
+
+
+def leakage_unit_scale(unit: str) -> float:
+    """Watts per unit of leakage_power_unit, e.g. 1e-12 for 1pW."""
+    match = re.fullmatch(r"(1|10|100)([munpf]?)W", unit)
+    if match is None:
+        raise HeaderError(f"unknown leakage_power_unit '{unit}'")
+    return int(match.group(1)) * POWER_PREFIX.get(match.group(2), 1.0)
+
+
+def leakage_groups(cell_group) -> tuple[float, list[tuple[str, float]]]:
+    """VDD leakage of a cell: the value without when, and (when, value) per state."""
+    cell = _cell_name(cell_group)
+    nowhen = []
+    states = []
+    for group in cell_group.get_groups("leakage_power"):
+        pins = group.get_attributes("related_pg_pin")
+        values = group.get_attributes("value")
+        whens = group.get_attributes("when")
+        if len(pins) != 1 or len(values) != 1 or len(whens) > 1:
+            raise HeaderError(f"cell {cell}: leakage_power group needs one related_pg_pin, one value, at most one when")
+        pin = _text(pins[0])
+        value = _number(values[0], f"cell {cell}: leakage_power value")
+        when = _text(whens[0]) if whens else None
+        if pin == "VSS":
+            if value != 0:
+                raise HeaderError(f"cell {cell}: VSS leakage_power {value:g} is not zero (when {when})")
+            continue
+        if pin != "VDD":
+            raise HeaderError(f"cell {cell}: leakage_power related_pg_pin '{pin}' is neither VDD nor VSS")
+        if when is None:
+            nowhen.append(value)
+        else:
+            states.append((when, value))
+    if len(nowhen) != 1:
+        raise HeaderError(f"cell {cell}: {len(nowhen)} VDD leakage_power groups without when, expected one")
+    whens = [when for when, _ in states]
+    repeated = sorted({when for when in whens if whens.count(when) > 1})
+    if repeated:
+        raise HeaderError(f"cell {cell}: VDD leakage_power when listed twice: {', '.join(repeated)}")
+    return nowhen[0], states
+
+
+def _agrees(value: float, reference: float) -> bool:
+    return abs(value - reference) <= CONVENTION_TOLERANCE * abs(reference)
+
+
+def cell_convention(cell_group) -> str | None:
+    """'average' or 'worst' when the no-when value matches only one, None when it matches both."""
+    cell = _cell_name(cell_group)
+    nowhen, states = leakage_groups(cell_group)
+    if not states:
+        raise HeaderError(f"cell {cell}: no VDD leakage_power group with when")
+    values = [value for _, value in states]
+    mean = sum(values) / len(values)
+    worst = max(values)
+    average_agrees = _agrees(nowhen, mean)
+    worst_agrees = _agrees(nowhen, worst)
+    if average_agrees and worst_agrees:
+        return None
+    if average_agrees:
+        return "average"
+    if worst_agrees:
+        return "worst"
+    raise HeaderError(
+        f"cell {cell}: leakage without when {nowhen:g} is neither the mean {mean:g} nor the maximum {worst:g}"
+    )
+
+
+# LIBRARY FILES
+
+def _parse(path: Path):
+    if not path.is_file():
+        raise HeaderError(f"{path}: Liberty file not found")
+    try:
+        library = parse_liberty(path.read_text())
+    except Exception as error:
+        raise HeaderError(f"{path}: Liberty parse failed: {error}") from error
+    if library.group_name != "library":
+        raise HeaderError(f"{path}: top group is '{library.group_name}', not library")
+    return library
+
+
+def _units(library) -> Units:
+    found = {}
+    for key in UNIT_KEYS:
+        found[key] = _text(_one(library, key))
+    loads = library.get_attributes("capacitive_load_unit")
+    if len(loads) != 1 or not isinstance(loads[0], list) or len(loads[0]) != 2:
+        raise HeaderError(f"capacitive_load_unit must appear once as (value, unit), found {loads!r}")
+    found["capacitive_load_unit"] = (_number(loads[0][0], "capacitive_load_unit"), _text(loads[0][1]))
+    return Units(**found)
+
+
+def _process_of(path: Path) -> str:
+    tokens = [token for token in path.stem.split("_") if token in SEQ_PROCESSES]
+    if len(tokens) != 1:
+        raise HeaderError(f"file name does not name exactly one of {', '.join(SEQ_PROCESSES)}")
+    return tokens[0].lower()
+
+
+def _vt_of(path: Path) -> str:
+    tokens = [token for token in path.stem.split("_") if token in SEQ_VTS]
+    return tokens[0] if len(tokens) == 1 else ""
+
+
+def _shipped_corner(library, path: Path) -> ShippedCorner:
+    groups = library.get_groups("operating_conditions")
+    default = library.get_attributes("default_operating_conditions")
+    if default:
+        groups = [group for group in groups if group.args and group.args[0] == _text(default[0])]
+    if len(groups) != 1:
+        raise HeaderError("cannot pick one operating_conditions group")
+    conditions = groups[0]
+    vdd = _number(_one(conditions, "voltage"), "operating_conditions voltage")
+    temp = _number(_one(conditions, "temperature"), "operating_conditions temperature")
+    process = _process_of(path)
+    return ShippedCorner(
+        name=corner_name(process, vdd, temp), process=process, vdd=vdd, temp=temp, vt=_vt_of(path), path=path
+    )
+
+
+def read_header(paths) -> Header:
+    paths = [Path(path) for path in paths]
+    if not paths:
+        raise HeaderError("no Liberty files given")
+    units = None
+    corners = []
+    decided = {}
+    for path in paths:
+        library = _parse(path)
+        try:
+            file_units = _units(library)
+            scale = leakage_unit_scale(file_units.leakage_power_unit)
+            corners.append(_shipped_corner(library, path))
+            cells = library.get_groups("cell")
+            for cell_group in cells:
+                convention = cell_convention(cell_group)
+                if convention is not None:
+                    decided.setdefault(convention, f"{path} cell {_cell_name(cell_group)}")
+        except HeaderError as error:
+            raise HeaderError(f"{path}: {error}") from error
+        if units is None:
+            units = file_units
+            first = path
+        elif file_units != units:
+            raise HeaderError(f"{path}: units {file_units} differ from {first}: {units}")
+    if len(decided) > 1:
+        raise HeaderError(
+            f"leakage convention differs between cells: average in {decided['average']}, worst in {decided['worst']}"
+        )
+    if not decided:
+        raise HeaderError(
+            f"no cell decides the leakage convention, mean and maximum agree within {CONVENTION_TOLERANCE:.1%} in every cell"
+        )
+    return Header(
+        units=units,
+        leakage_scale_w=scale,
+        corners=corners,
+        convention=next(iter(decided)),
+    )

@@ -1,0 +1,297 @@
+import json
+import os
+import re
+from dataclasses import dataclass, field
+from pathlib import Path
+
+from alder import cells, decks, kit as kitmod, ngspice
+from alder.decks import Timing, fmt
+
+# LIMITS
+SETTLE_FRACTION = 0.01
+MIN_POINTS = 20
+MAX_EXTENSIONS = 4
+MAX_RETRIES = 2
+LEVEL_FRACTION = 0.10
+ACCEPT_FRACTION = 0.05
+ACCEPT_FLOOR_PW = 0.5
+
+
+# CHECKS
+
+def settled(w1, w2, n1, n2):
+    if n1 < MIN_POINTS or n2 < MIN_POINTS:
+        return False
+    return abs(w1 - w2) <= SETTLE_FRACTION * abs(w2)
+
+
+def on_rail(voltage, level, vdd):
+    if level:
+        return voltage >= (1 - LEVEL_FRACTION) * vdd
+    return voltage <= LEVEL_FRACTION * vdd
+
+
+def accepted(transient_pw, op_pw):
+    """Transient against its .op: 5% of the .op value or 0.5 pW, whichever is larger."""
+    bound = max(ACCEPT_FRACTION * abs(op_pw), ACCEPT_FLOOR_PW)
+    return abs(transient_pw - op_pw) <= bound
+
+
+# DECK
+
+def nets_for(kind):
+    nets = {pin: pin.lower() for pin in kind.inputs + kind.outputs}
+    nets.update(VDD="vdd", VSS="vss")
+    return nets
+
+
+def measure_name(node):
+    return "v_" + re.sub(r"[^A-Za-z0-9]", "_", node).lower()
+
+
+def state_block(index, kind, state, timing, vdd, nodes, template_root=None):
+    sequence = kind.sequence(state)
+    alters = "\n".join(
+        f"alter @v{pin.lower()}[pwl] = [ {decks.pwl_text(decks.edges(sequence.vectors, pin, vdd))} ]"
+        for pin in kind.inputs)
+    (w1_from, w1_to), (w2_from, w2_to) = timing.windows
+    observe = f"v({kind.observe.lower()})"
+    levels = []
+    if sequence.complement_end is not None:
+        levels.append(f"meas tran s{index}_q_comp find {observe} at={fmt(decks.vector_end(sequence.complement_end))}")
+    if sequence.target_end is not None:
+        levels.append(f"meas tran s{index}_q_target find {observe} at={fmt(decks.vector_end(sequence.target_end))}")
+    levels.append(f"meas tran s{index}_q_final find {observe} at={fmt(timing.t_last)}")
+    write = ""
+    if sequence.trigger is not None:
+        pin, sense, vector = sequence.trigger
+        delay = fmt(vector * decks.STEP_S - decks.DENSE_S)
+        target_sense = "rise" if sequence.target_level else "fall"
+        write = (f"meas tran s{index}_t_write trig v({pin.lower()}) val={fmt(vdd / 2)} td={delay} {sense}=1 "
+                 f"targ {observe} val={fmt(vdd / 2)} td={delay} {target_sense}=1")
+    node_lines = "\n".join(
+        f"meas tran s{index}_{measure_name(node)} find v(x1.{node}) at={fmt(timing.t_last)}" for node in nodes)
+    return decks.template("leakage_state.sp", template_root).substitute(
+        index=index, alters=alters, tstep=fmt(timing.dense), t_end=fmt(timing.t_end), tmax=fmt(timing.tmax),
+        w1_from=fmt(w1_from), w1_to=fmt(w1_to), w2_from=fmt(w2_from), w2_to=fmt(w2_to),
+        level_measures="\n".join(levels), write_measure=write, node_measures=node_lines)
+
+
+def session_deck(cell, corner, pass_name, kind, indexed_states, timing, kit, subckt, netlist, template_root=None):
+    vdd = corner.vdd
+    nodes = kitmod.internal_nodes(subckt)
+    sources = "\n".join(f"v{pin.lower()} {pin.lower()} 0 pwl(0 0 1n 0)" for pin in kind.inputs)
+    vectors = kind.sequence(indexed_states[0][1]).vectors
+    grid = " ".join(f"{fmt(t)} 0" for t in decks.grid_points(vectors, timing))
+    blocks = "\n".join(state_block(i, kind, s, timing, vdd, nodes, template_root) for i, s in indexed_states)
+    return decks.template("leakage.sp", template_root).substitute(
+        cell=cell, corner=corner.name, pass_name=pass_name, models=kit.models(corner.process),
+        netlist=Path(netlist).resolve(), temp=fmt(corner.temp), vdd=fmt(vdd), sources=sources,
+        dense_ps=fmt(timing.dense * 1e12), grid=grid,
+        instance=kitmod.instance_line(subckt, "x1", nets_for(kind)), states=blocks)
+
+
+# STATE RECORDS
+
+@dataclass
+class Track:
+    index: int
+    state: cells.State
+    timing: Timing
+    extensions: int = 0
+    cpu_s: float = 0.0
+    record: dict = field(default_factory=dict)
+
+
+def evaluate(track, block, kind, corner, nodes):
+    """Numerical outcome of one state in one session: 'retry', 'extend', 'unsettled', 'settled' or 'failed'."""
+    prefix = f"s{track.index}_"
+    got = {name[len(prefix):]: value for name, value in block.values.items() if name.startswith(prefix)}
+    sequence = kind.sequence(track.state)
+    vdd = corner.vdd
+    needed = ["w1", "w2", "n1", "n2", "q_final"] + [measure_name(n) for n in nodes]
+    if sequence.complement_end is not None:
+        needed.append("q_comp")
+    if sequence.target_end is not None:
+        needed.append("q_target")
+    if sequence.trigger is not None:
+        needed.append("t_write")
+    missing = [name for name in needed if name not in got]
+    problems = list(block.problems)
+    if missing:
+        problems.append("missing " + " ".join(missing))
+    checks = [("q_comp", sequence.complement_level), ("q_target", sequence.target_level),
+              ("q_final", sequence.final_level)]
+    for name, level in checks:
+        if name in got and level is not None and not on_rail(got[name], level, vdd):
+            problems.append(f"{name} {got[name]:.4g} V is not level {level}")
+    if "t_write" in got and not 0 < got["t_write"] < decks.STEP_S:
+        problems.append(f"t_write {got['t_write']:.4g} s outside the vector")
+    track.record = {"w1_a": got.get("w1"), "w2_a": got.get("w2"),
+                    "points": [int(got.get("n1", 0)), int(got.get("n2", 0))],
+                    "t_ns": track.timing.t_end * 1e9, "t_write_ps": got.get("t_write", 0) * 1e12 or None,
+                    "observed": {k: got[k] for k in ("q_comp", "q_target", "q_final") if k in got},
+                    "nodes": {n: got[measure_name(n)] for n in nodes if measure_name(n) in got}}
+    if problems:
+        track.record["reason"] = "; ".join(problems)
+        return "retry" if track.timing.retry < MAX_RETRIES else "failed"
+    if got["n1"] < MIN_POINTS or got["n2"] < MIN_POINTS:
+        track.record["reason"] = f"windows hold {int(got['n1'])} and {int(got['n2'])} points"
+        return "retry" if track.timing.retry < MAX_RETRIES else "failed"
+    if settled(got["w1"], got["w2"], got["n1"], got["n2"]):
+        return "settled"
+    track.record["reason"] = f"windows {got['w1']:.6g} A and {got['w2']:.6g} A at T = {track.timing.t_end * 1e9:g} ns"
+    return "extend" if track.extensions < MAX_EXTENSIONS else "unsettled"
+
+
+def missing_everywhere(blocks, tracks):
+    """A measure absent from every state of a session is a broken deck, not a numerical failure."""
+    names = set()
+    for track in tracks:
+        names |= {name.split("_", 1)[1] for name in blocks[track.index].values if name.startswith(f"s{track.index}_")}
+    for required in ("w1", "w2", "n1", "n2", "q_final"):
+        if required not in names:
+            raise ngspice.JobError(f"measure {required} missing from every state of the session")
+
+
+# ACCEPTANCE
+
+def op_deck(cell, corner, kind, state, nodes, kit, subckt, netlist, template_root=None):
+    levels = state.as_dict()
+    sources = "\n".join(f"v{pin.lower()} {pin.lower()} 0 {fmt(levels[pin] * corner.vdd)}" for pin in kind.inputs)
+    nodesets = "\n".join(f".nodeset v(x1.{node})={fmt(value)}" for node, value in nodes.items())
+    return decks.template("op.sp", template_root).substitute(
+        cell=cell, corner=corner.name, key=state.key, models=kit.models(corner.process),
+        netlist=Path(netlist).resolve(), temp=fmt(corner.temp), vdd=fmt(corner.vdd), sources=sources,
+        instance=kitmod.instance_line(subckt, "x1", nets_for(kind)), nodesets=nodesets,
+        observe=f"v({kind.observe.lower()})")
+
+
+def acceptance(cell, corner, kind, track, kit, subckt, netlist, folder, template_root=None):
+    expected = set(kitmod.internal_nodes(subckt))
+    if set(track.record["nodes"]) != expected:
+        raise ngspice.JobError(f"{cell} {track.state.key}: node voltages incomplete for the .op")
+    deck = op_deck(cell, corner, kind, track.state, track.record["nodes"], kit, subckt, netlist, template_root)
+    run = ngspice.run(folder, "op.sp", deck, kit.osdi())
+    track.cpu_s += run.cpu_s
+    got = ngspice.values(run.log)
+    problems = [line.strip() for line in run.log.splitlines()
+                if any(p.search(line) for p in ngspice.NUMERIC_PATTERNS)]
+    current = got.get("op_i")
+    level = got.get("op_v")
+    if current is None or level is None or problems:
+        return None, "; ".join(problems) or ".op printed no current"
+    expected_level = kind.output_level(track.state, kind.observe)
+    if not on_rail(level, expected_level, corner.vdd):
+        return corner.vdd * abs(current) * 1e12, f".op moved {kind.observe} to {level:.4g} V"
+    return corner.vdd * abs(current) * 1e12, ""
+
+
+# ONE CELL AT ONE CORNER
+
+def characterise(cell, corner, kit, netlist_dir="build/netlists", run_root="build/runs",
+                 results_dir="build/results", template_root=None, progress=print,
+                 t_start=decks.T_START_S, only=None):
+    kind = cells.kind_of(cell)
+    flavour = cells.flavour_of(cell)
+    result_path = Path(results_dir) / corner.name / f"{cell}.json"
+    if result_path.exists():
+        result_path.unlink()
+    netlist = Path(netlist_dir) / flavour / f"{cell}.cdl"
+    if not netlist.is_file():
+        raise ngspice.JobError(f"netlist copy missing: {netlist} (run the netlists step)")
+    subckt = kitmod.read_subckt(netlist, cell)
+    nodes = kitmod.internal_nodes(subckt)
+    folder = Path(run_root) / corner.name / cell
+    open_tracks = [Track(i, s, Timing(t_start)) for i, s in enumerate(kind.states())
+                   if only is None or s.key in only]
+    if not open_tracks:
+        raise ValueError(f"{cell}: no state selected")
+    done = []
+    session = 0
+    while open_tracks:
+        groups = {}
+        for track in open_tracks:
+            groups.setdefault((track.timing.t_end, track.timing.retry), []).append(track)
+        open_tracks = []
+        for (t_end, retry), tracks in sorted(groups.items()):
+            timing = Timing(t_end, retry)
+            name = f"pass{session}_t{t_end * 1e9:g}ns_r{retry}"
+            session += 1
+            deck = session_deck(cell, corner, name, kind, [(t.index, t.state) for t in tracks], timing,
+                                kit, subckt, netlist, template_root)
+            run = ngspice.run(folder / name, "leakage.sp", deck, kit.osdi())
+            blocks = ngspice.blocks(run.log)
+            for track in tracks:
+                if track.index not in blocks or not blocks[track.index].closed:
+                    raise ngspice.JobError(f"{folder / name}: state {track.index} block incomplete")
+            missing_everywhere(blocks, tracks)
+            share = run.cpu_s / len(tracks)
+            for track in tracks:
+                track.cpu_s += share
+                outcome = evaluate(track, blocks[track.index], kind, corner, nodes)
+                track.record["run"] = str(folder / name)
+                if outcome == "retry":
+                    track.timing = Timing(track.timing.t_end, track.timing.retry + 1)
+                    open_tracks.append(track)
+                elif outcome == "extend":
+                    track.extensions += 1
+                    track.timing = Timing(track.timing.t_end * 2, track.timing.retry)
+                    open_tracks.append(track)
+                else:
+                    track.record["status"] = outcome
+                    done.append(track)
+    states = []
+    for track in sorted(done, key=lambda t: t.index):
+        record = {"key": track.state.key, "levels": track.state.as_dict(), "when": track.state.when}
+        record.update(track.record)
+        record.setdefault("reason", "")
+        record["leakage_pw"] = None
+        record["op_pw"] = None
+        if record["status"] == "settled":
+            transient_pw = corner.vdd * abs(record["w2_a"]) * 1e12
+            op_pw, problem = acceptance(cell, corner, kind, track, kit, subckt, netlist,
+                                        folder / "op" / f"state{track.index}", template_root)
+            record["op_pw"] = op_pw
+            record["transient_pw"] = transient_pw
+            if problem:
+                record["status"], record["reason"] = "failed", problem
+            elif not accepted(transient_pw, op_pw):
+                record["status"] = "rejected"
+                record["reason"] = f"transient {transient_pw:.4g} pW against .op {op_pw:.4g} pW"
+            else:
+                record["status"] = "ok"
+                record["leakage_pw"] = transient_pw
+        record["cpu_s"] = round(track.cpu_s, 3)
+        record["extensions"] = track.extensions
+        record["retries"] = track.timing.retry
+        states.append(record)
+    result = {"cell": cell, "kind": kind.name, "flavour": flavour, "corner": corner.name,
+              "vdd": corner.vdd, "temp": corner.temp, "states": states}
+    write_json(result, result_path)
+    failed = [s for s in states if s["status"] != "ok"]
+    progress(f"{corner.name} {cell}: {len(states) - len(failed)}/{len(states)} states ok"
+             + (f", {len(failed)} listed" if failed else ""))
+    return result
+
+
+def write_json(data, path):
+    path = Path(path)
+    path.parent.mkdir(parents=True, exist_ok=True)
+    temporary = path.with_suffix(path.suffix + ".tmp")
+    temporary.write_text(json.dumps(data, indent=1, sort_keys=True) + "\n")
+    os.replace(temporary, path)
+
+
+def load_result(path):
+    path = Path(path)
+    if not path.is_file():
+        raise FileNotFoundError(f"results file missing: {path}")
+    try:
+        data = json.loads(path.read_text())
+        for state in data["states"]:
+            if state["status"] == "ok" and not isinstance(state["leakage_pw"], (int, float)):
+                raise ValueError(f"state {state['key']} ok without a value")
+    except (json.JSONDecodeError, KeyError, TypeError) as error:
+        raise ValueError(f"garbled results file {path}: {error}") from error
+    return data

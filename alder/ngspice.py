@@ -1,0 +1,146 @@
+import os
+import re
+import resource
+import shutil
+import subprocess
+from dataclasses import dataclass, field
+from pathlib import Path
+
+
+class JobError(RuntimeError):
+    """Stops the command: never retried, cached or listed."""
+
+
+# LOG PATTERNS
+# Model-card warnings ("unrecognized parameter", "Model issue") are normal for
+# the kit's BSIM-CMG cards under OSDI and are not errors.
+JOB_PATTERNS = (
+    re.compile(r"Error opening osdi lib", re.I),
+    re.compile(r"couldn't be loaded", re.I),
+    re.compile(r"Unknown model type", re.I),
+    re.compile(r"Unable to find definition of model", re.I),
+    re.compile(r"Error on line", re.I),
+    re.compile(r"Could not find include file", re.I),
+    re.compile(r"unknown subckt", re.I),
+    re.compile(r"Simulation interrupted due to error", re.I),
+    re.compile(r"bad syntax", re.I),
+    re.compile(r"no such function", re.I),
+    re.compile(r"RHS .* invalid", re.I),
+)
+NUMERIC_PATTERNS = (
+    re.compile(r"Timestep too small", re.I),
+    re.compile(r"simulation\(s\) aborted", re.I),
+    re.compile(r"no convergence", re.I),
+    re.compile(r"(gmin|source) stepping failed", re.I),
+    re.compile(r"iteration limit reached", re.I),
+    re.compile(r"out of interval", re.I),
+    re.compile(r"failed!", re.I),
+)
+VALUE = re.compile(r"^\s*([A-Za-z_][\w]*)\s*=\s*([-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?)\b")
+BLOCK = re.compile(r"^alder state (\d+) (begin|end)\s*$")
+
+SPICEINIT = """set ngbehavior=hsa
+set num_threads=1
+osdi {osdi}
+"""
+
+
+@dataclass
+class Run:
+    folder: Path
+    log: str
+    returncode: int
+    cpu_s: float
+
+
+@dataclass
+class Block:
+    index: int
+    values: dict = field(default_factory=dict)
+    problems: list = field(default_factory=list)
+    closed: bool = False
+
+
+def executable():
+    path = shutil.which("ngspice")
+    if path is None:
+        raise JobError("ngspice is not on PATH")
+    return path
+
+
+def run(folder, deck_name, deck_text, osdi):
+    """One ngspice session in its own folder, single-threaded."""
+    folder = Path(folder)
+    folder.mkdir(parents=True, exist_ok=True)
+    if not Path(osdi).is_file():
+        raise JobError(f"OSDI file missing: {osdi}")
+    (folder / ".spiceinit").write_text(SPICEINIT.format(osdi=osdi))
+    (folder / deck_name).write_text(deck_text)
+    log_path = folder / (Path(deck_name).stem + ".log")
+    environment = dict(os.environ, OMP_NUM_THREADS="1", HOME=str(folder))
+    before = resource.getrusage(resource.RUSAGE_CHILDREN)
+    with open(log_path, "w") as log:
+        completed = subprocess.run([executable(), "-b", deck_name], cwd=folder, stdout=log,
+                                   stderr=subprocess.STDOUT, stdin=subprocess.DEVNULL,
+                                   env=environment)
+    after = resource.getrusage(resource.RUSAGE_CHILDREN)
+    cpu = (after.ru_utime - before.ru_utime) + (after.ru_stime - before.ru_stime)
+    text = log_path.read_text(errors="replace")
+    result = Run(folder, text, completed.returncode, cpu)
+    job_errors(result)
+    return result
+
+
+def job_errors(result):
+    if result.returncode != 0:
+        raise JobError(f"ngspice exit {result.returncode} in {result.folder}: {first_error(result.log)}")
+    for line in result.log.splitlines():
+        for pattern in JOB_PATTERNS:
+            if pattern.search(line):
+                raise JobError(f"{result.folder}: {line.strip()}")
+
+
+def first_error(log):
+    for line in log.splitlines():
+        if "rror" in line:
+            return line.strip()
+    return "no error line"
+
+
+def values(text):
+    found = {}
+    for line in text.splitlines():
+        match = VALUE.match(line)
+        if match:
+            found[match.group(1).lower()] = float(match.group(2))
+    return found
+
+
+def blocks(log):
+    """Split a session log into per-state blocks by the deck's echo markers."""
+    result = {}
+    current = None
+    for line in log.splitlines():
+        marker = BLOCK.match(line.strip())
+        if marker:
+            index, edge = int(marker.group(1)), marker.group(2)
+            if edge == "begin":
+                if index in result:
+                    raise JobError(f"state {index} begins twice")
+                current = result[index] = Block(index)
+            else:
+                if current is None or current.index != index:
+                    raise JobError(f"state {index} ends outside its block")
+                current.closed = True
+                current = None
+            continue
+        if current is None:
+            continue
+        match = VALUE.match(line)
+        if match:
+            current.values[match.group(1).lower()] = float(match.group(2))
+        for pattern in NUMERIC_PATTERNS:
+            if pattern.search(line):
+                current.problems.append(line.strip())
+                break
+    return result

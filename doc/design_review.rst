@@ -1,0 +1,227 @@
+Design review
+=============
+
+This is our table of the thirteen findings in the design review of the
+leakage plan (its findings table). Each row gives the case that would have
+failed, how severe it was, what we changed or why nothing changed, and the
+test or run that covers it. Where the part that will cover a finding is not
+built yet, the row names the key of its pending row. Sections of the
+architecture are named where the plan gives the detail.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 32 8 30 26
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 1
+     - ICGx3 in state CLK=1 ENA=1 SE=0 IQ=0. GCLK is low before the target
+       edge because CLK is low and low after it because IQ is low, so a
+       ``trig``/``targ`` write check finds no crossing. Five of the twelve
+       clock-gate states of each flavour would fail and the cell would never
+       ship.
+     - high
+     - The state check in ``alder/leakage.py`` reads the observed pin at the
+       end of each write phase (GCLK with CLK high for the clock gate).
+       ``trig``/``targ`` is used only where the target write moves that pin,
+       as named by ``Sequence.trigger`` in ``alder/cells.py``. See the
+       architecture, section Leakage method.
+     - ``tests/test_leakage.py::test_writes_give_complement_then_target``,
+       run once per corner, for the kinds built so far. The clock gate is not
+       built: pending row ``spec:cell:ICGx3``.
+   * - 2
+     - shift16 mapped onto DFFHQNx2_R and INVx1_R with duties set on ports
+       and QN pins only. Without timing arcs an inverter output is a root of
+       the OpenSTA graph and takes the default duty of 0.5. Register r2 in
+       state CLK D !QN then reads 257.3 pW where 241.2 pW is right.
+     - high
+     - A duty on every pin that a ``when`` string names, on every instance.
+       Each duty is read back and must be 0 or 1. See the architecture,
+       section Downstream.
+     - Downstream check not built: pending row ``spec:check:downstream``.
+   * - 3
+     - ``abc -liberty`` stops on a library whose combinational cells form
+       fewer than three classes, so with INVx1 alone there is no mapped
+       netlist and the downstream acceptance cannot run.
+     - high
+     - BUFx2 and NAND2xp5 are characterised beside INVx1. See the
+       architecture, section Cells.
+     - Neither cell is built: pending rows ``spec:cell:BUFx2`` and
+       ``spec:cell:NAND2xp5``. The mapping run belongs to
+       ``spec:check:downstream``.
+   * - 4
+     - The shipped RVT TT DFFHQNx2 pairs every VDD ``leakage_power`` group
+       with a VSS group of 0, and has two groups without ``when``. Read
+       whole, the mean falls to 140.4 pW from 280.896 pW, the convention
+       reader fails on every cell and the kit comparison divides by zero.
+     - medium
+     - ``alder/header.py`` keeps the VDD groups and fails when a VSS group is
+       not 0.
+     - ``tests/test_header.py``: shipped files read "average"
+       (``test_shipped_header_reads_average``) and a non-zero VSS group
+       fails (``test_leakage_groups_bad_fail``). The kit comparison is not
+       built: pending row ``spec:check:kit-comparison``.
+   * - 5
+     - DFFHQNx2 has ports ``CLK D QN VDD VSS`` in the ``.cdl`` netlist and
+       ``VSS VDD CLK D QN`` in the ``.sp`` netlist, and DFFASRHQNx1 spells
+       ``RESETn`` in the ``.cdl``. An instance built from one pin list ties a
+       supply to CLK in the other netlist, and the AC capacitance check would
+       agree with the wrong value.
+     - medium
+     - Decks instantiate from the ``.subckt`` line of the netlist they
+       include, by port name with case ignored (``instance_line`` in
+       ``alder/kit.py``). The fidelity check compares port lists.
+     - ``tests/test_kit.py``: both netlists of DFFHQNx2
+       (``test_instance_line_maps_by_name``), the ``RESETn`` spelling of
+       DFFASRHQNx1 (``test_instance_line_ignores_case``) and port lists
+       (``test_fidelity_ports``). The ``.op`` run of ``.cdl`` against ``.sp``
+       is not built: pending row ``spec:check:netlist-choice``.
+   * - 6
+     - A garbled ``meas`` line in the leakage template. ngspice carries on,
+       ``w2`` is missing in every state, each state is retried and listed,
+       every cell drops out of the library, and sign-off ends OPEN with exit
+       0. An OSDI file that does not load goes the same way.
+     - high
+     - Two failure classes in ``alder/ngspice.py`` and ``alder/leakage.py``.
+       A job error stops the command and is never retried or listed. Only a
+       numerical failure of one state is retried and then listed. Pending
+       rows are committed by hand and never written by CI.
+     - ``tests/test_leakage.py::test_garbled_meas_line_fails_and_writes_no_result``,
+       ``::test_missing_osdi_fails_and_writes_no_result``,
+       ``::test_osdi_that_does_not_load_is_a_job_error`` and
+       ``::test_measure_missing_from_every_state_is_a_job_error``. That a job
+       error leaves no cache entry waits for the cache: pending row
+       ``spec:job-pool-and-cache``.
+   * - 7
+     - The first line of ``ngspice -v`` here is only asterisks. A key built
+       from it is the same for every ngspice build, so a cached parsed
+       record outlives both an ngspice upgrade and a parser fix.
+     - medium
+     - None yet, because the cache is not built. The plan keys on the whole
+       ``ngspice -v`` output and the SHA-256 of the executable, and parses
+       the stored log on every read (the architecture, section Job pool and
+       cache).
+     - Pending row ``spec:job-pool-and-cache``.
+   * - 8
+     - The doubled fin length fault was also credited to the acceptance run,
+       but the ``.op`` runs on the same patched copy and agrees with the
+       transient.
+     - medium
+     - Netlist fidelity alone is credited with that fault.
+     - The ``[[fault]]`` entry ``doubled_fin_length`` in
+       ``signoff/alder.toml``, whose command is ``python -m alder fidelity``.
+   * - 9
+     - SDFHx1_R at tt_0p60v_25c, CLK=1 SE=1 D=1 SI=0 QN=1. Adjacent 10 ns
+       windows agreed within 0.66% at T = 120 ns while the value was still
+       8.5% above its ``.op``, because stack nodes settle over 50 to 250 ns.
+     - high
+     - Windows half a run apart, W = T/8, 20 points each, at most four
+       doublings of T. The acceptance stays a gate and never decides T.
+     - ``tests/test_leakage.py::test_settle_just_inside_passes``,
+       ``::test_settle_just_past_extends`` and
+       ``::test_unsettled_state_extends_then_is_listed_without_value``. The
+       run of the slow SDFHx1 and DFFASRHQNx1 states is not built: pending
+       rows ``spec:cell:SDFHx1`` and ``spec:cell:DFFASRHQNx1``.
+   * - 10
+     - The CI sample is 402 states, and SDFHx1 costs 7 to 11 s a state for
+       60 ns at a 5 ps step. With extensions the sample alone overruns 60
+       minutes on 2 cores.
+     - high
+     - The hold runs at a growing step. A flat grid source puts PWL corners,
+       and so breakpoints, every 5 ps through the writes. The step limit
+       after them is min(1 ns, W/25).
+     - The sized sample is not built: pending row ``spec:ci-sample``. The
+       cost of the first sample is recorded in ``doc/method.md``.
+   * - 11
+     - With a netlist copy per flavour in the cache key, one doubled L
+       reruns all 258 states of that flavour.
+     - medium
+     - One netlist file per cell, ``build/netlists/<flavour>/<cell>.cdl``
+       and ``.sp``, written by ``write_netlists`` in ``alder/kit.py``.
+     - The invalidation test waits for the cache: pending row
+       ``spec:job-pool-and-cache``.
+   * - 12
+     - Flipping QN in the (CLK !D) ``when`` string of DFFHQNx2_R moves one
+       instance by 2.9% and the shift16 total by under 1%, so a 5% bound on
+       the total lets the fault through.
+     - medium
+     - The inverted-state fault is credited to the coverage check, where one
+       state is named twice and another not at all. The downstream check
+       bounds each instance at 0.1% and the total at 5%.
+     - The ``[[fault]]`` entry ``inverted_stored_state`` runs
+       ``python -m alder check``, which fails on coverage. The per-instance
+       bound waits for pending row ``spec:check:downstream``.
+   * - 13
+     - DFFHQNx2 reads below the kit in every state, with medians of 21% to
+       37% and L and SL at FF within 4 points of 40%. CI runs tt_0p70v_25c
+       only, so a gate over three corners cannot be decided there.
+     - medium
+     - The gate is the specification's, at tt_0p70v_25c, per flavour, over 20
+       states or more. The FF and SS medians are reported figures.
+     - Not built: pending row ``spec:check:kit-comparison``.
+
+Cases from the second review
+----------------------------
+
+A second review raised three more cases. It ran no simulations, and the
+values quoted in row 15 come from our own runs.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 32 8 30 26
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 14
+     - A per-cell library that left out a failed state gave that state the
+       cell's mean, with no warning.
+     - high
+     - ``alder/liberty.py`` writes no per-cell library for a cell with a
+       state that is not ok or is missing, and removes an older one
+       (``IncompleteCell``). The coverage check compares the ``when`` groups
+       with every reachable state of the cell table.
+     - ``tests/test_liberty.py::test_state_not_ok_raises_and_removes_old_file``
+       and ``::test_missing_state_raises_and_removes_old_file``.
+       ``tests/test_checks.py::test_coverage_follows_cell_table_not_result``.
+   * - 15
+     - With T starting at 100 ns the settle check passes slow states.
+       DHLx1_ASAP7_75t_R in state CLK=0 D=0 Q=0 at tt_0p70v_25c passed the
+       window test at 200 ns with a transient value of 126.1 pW, 5.7% under
+       its ``.op`` value of 133.7 pW, and acceptance rejected it. The case
+       stands.
+     - high
+     - The hold starts at 2 us and doubles at most four times, to 32 us.
+       In ``make`` on this machine every state of the three cells at the
+       three corners settles at 2 us and passes acceptance.
+     - ``tests/test_leakage.py::test_short_start_passes_a_state_that_acceptance_rejects``,
+       which runs that state from T = 100 ns and expects a rejection, then
+       from the default start and expects it to pass. The ``make`` run.
+   * - 16
+     - A retry halves the maximum step, but runs abort at the edges, where
+       the 5 ps breakpoints and not the step limit set the step. The case
+       stands for the retry scheme of the plan.
+     - medium
+     - Each retry halves both the maximum step and the breakpoint spacing
+       through the writes (5, 2.5, 1.25 ps).
+     - ``tests/test_leakage.py::test_retry_halves_step_and_breakpoint_spacing``.
+
+Notes
+-----
+
+Two facts were seen while planning, before the review. The architecture
+gives both in its section Downstream.
+
+- OpenSTA 3.1.0 on this machine crashes in ``report_power`` once
+  ``set_case_analysis`` is set, with the kit's own library as well. We fix
+  states with ``set_power_activity`` instead.
+- OpenSTA computes a cell's leakage as the sum of ``p_i L_i`` over its
+  ``when`` groups plus ``(1 - sum p_i)`` times ``cell_leakage_power``. A test
+  library with states of 236 and 280 pW and a cell value of 260 pW gave
+  259.5 pW an instance. With every probability at 0 or 1 an instance takes
+  its state's value, and a state without a group takes the cell value.

@@ -1,0 +1,26 @@
+* capacitance ${cell} ${corner} ${analysis_name}
+.include "${models}"
+.include "${netlist}"
+.temp ${temp}
+* SPARSE fails the .op of two DHLx1 instances with CLK high, KLU converges
+.option klu
+
+* SUPPLIES
+vdd vdd 0 ${vdd}
+vss vss 0 0
+
+* INPUTS
+${sources}
+
+* CELLS
+${instances}
+
+${nodesets}
+
+.control
+set num_threads=1
+${analysis}
+${measures}
+quit
+.endc
+.end

@@ -1,0 +1,5 @@
+kind = "models"
+kit = "asap7"
+
+[[corner]
+name = "tt_0p60v_25c"

@@ -1,0 +1,14 @@
+kind = "models"
+kit = "asap7"
+
+[[corner]]
+name = "tt_0p60v_25c"
+process = "tt"
+vdd = 0.60
+temp = 25
+
+[[corner]]
+name = "tt_0p60v_25c"
+process = "tt"
+vdd = 0.60
+temp = 25

@@ -1,0 +1,44 @@
+library (seq_FF_nanowatt) {
+  capacitive_load_unit (1,ff);
+  current_unit : "1mA";
+  leakage_power_unit : "1nW";
+  pulling_resistance_unit : "1kohm";
+  time_unit : "1ps";
+  voltage_unit : "1V";
+  operating_conditions (PVT_0P77V_0C) {
+    process : 1;
+    temperature : 0;
+    voltage : 0.77;
+  }
+  default_operating_conditions : PVT_0P77V_0C;
+  cell (FLOP1) {
+    leakage_power () {
+      value : 0.1;
+      when : "!D";
+      related_pg_pin : VDD;
+    }
+    leakage_power () {
+      value : 0;
+      when : "!D";
+      related_pg_pin : VSS;
+    }
+    leakage_power () {
+      value : 0.3;
+      when : "D";
+      related_pg_pin : VDD;
+    }
+    leakage_power () {
+      value : 0;
+      when : "D";
+      related_pg_pin : VSS;
+    }
+    leakage_power () {
+      value : 0.2;
+      related_pg_pin : VDD;
+    }
+    leakage_power () {
+      value : 0;
+      related_pg_pin : VSS;
+    }
+  }
+}

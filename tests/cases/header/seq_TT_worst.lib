@@ -1,0 +1,74 @@
+library (seq_TT_worst) {
+  capacitive_load_unit (1,ff);
+  current_unit : "1mA";
+  leakage_power_unit : "1pW";
+  pulling_resistance_unit : "1kohm";
+  time_unit : "1ps";
+  voltage_unit : "1V";
+  operating_conditions (PVT_0P7V_25C) {
+    process : 1;
+    temperature : 25;
+    voltage : 0.7;
+  }
+  default_operating_conditions : PVT_0P7V_25C;
+  cell (FLOP1) {
+    leakage_power () {
+      value : 100;
+      when : "!D";
+      related_pg_pin : VDD;
+    }
+    leakage_power () {
+      value : 0;
+      when : "!D";
+      related_pg_pin : VSS;
+    }
+    leakage_power () {
+      value : 300;
+      when : "D";
+      related_pg_pin : VDD;
+    }
+    leakage_power () {
+      value : 0;
+      when : "D";
+      related_pg_pin : VSS;
+    }
+    leakage_power () {
+      value : 300;
+      related_pg_pin : VDD;
+    }
+    leakage_power () {
+      value : 0;
+      related_pg_pin : VSS;
+    }
+  }
+  cell (FLOP2) {
+    leakage_power () {
+      value : 300;
+      when : "!D";
+      related_pg_pin : VDD;
+    }
+    leakage_power () {
+      value : 0;
+      when : "!D";
+      related_pg_pin : VSS;
+    }
+    leakage_power () {
+      value : 100;
+      when : "D";
+      related_pg_pin : VDD;
+    }
+    leakage_power () {
+      value : 0;
+      when : "D";
+      related_pg_pin : VSS;
+    }
+    leakage_power () {
+      value : 300;
+      related_pg_pin : VDD;
+    }
+    leakage_power () {
+      value : 0;
+      related_pg_pin : VSS;
+    }
+  }
+}

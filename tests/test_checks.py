@@ -1,0 +1,302 @@
+import copy
+import json
+import re
+from pathlib import Path
+
+import pytest
+
+from alder import checks
+from alder.checks import ResultError, convention, coverage, extremes, readback
+from alder.liberty import LibraryError, merge, write_cell_library
+
+ROOT = Path(__file__).parent / "cases"
+CASES = ROOT / "checks"
+RESULTS = ROOT / "liberty"
+UNITS = {"time_unit": "1ps", "capacitive_load_unit": (1, "ff"), "leakage_power_unit": "1pW",
+         "voltage_unit": "1V", "current_unit": "1mA", "pulling_resistance_unit": "1kohm"}
+CORNER = {"name": "tt_0p60v_25c", "process": "tt", "vdd": 0.6, "temp": 25}
+DFF = "DFFHQNx2_ASAP7_75t_R"
+LATCH = "DHLx1_ASAP7_75t_R"
+INV = "INVx1_ASAP7_75t_R"
+
+
+def result(cell=DFF):
+    return json.loads((RESULTS / f"{cell}.json").read_text())
+
+
+def library(path, measured, cell=DFF, units=UNITS, choice="average"):
+    capacitance = json.loads((RESULTS / f"{cell}.cap.json").read_text())
+    return write_cell_library(path, measured, capacitance, units, choice, CORNER, 0.3)
+
+
+def with_first_state(cell, value):
+    measured = copy.deepcopy(result(cell))
+    measured["states"][0]["leakage_pw"] = value
+    return measured
+
+
+def set_cell_leakage(path, value):
+    text = Path(path).read_text()
+    text, count = re.subn(r"cell_leakage_power : [^;]+;", f"cell_leakage_power : {value!r};", text)
+    assert count == 1
+    Path(path).write_text(text)
+
+
+# READBACK
+
+def test_readback_passes_on_written_library(tmp_path):
+    path = library(tmp_path / "dff.lib", result())
+    assert readback(path, [result()], UNITS) == []
+
+
+def test_readback_five_percent(tmp_path):
+    measured = with_first_state(DFF, 100.0)
+    inside = library(tmp_path / "inside.lib", with_first_state(DFF, 104.9))
+    past = library(tmp_path / "past.lib", with_first_state(DFF, 105.1))
+    below = library(tmp_path / "below.lib", with_first_state(DFF, 94.9))
+    assert readback(inside, [measured], UNITS) == []
+    failures = readback(past, [measured], UNITS)
+    assert len(failures) == 1 and "CLK=0 D=0 QN=0" in failures[0]
+    assert len(readback(below, [measured], UNITS)) == 1
+
+
+def test_readback_floor_below_ten_picowatt(tmp_path):
+    measured = with_first_state(DFF, 8.0)
+    inside = library(tmp_path / "inside.lib", with_first_state(DFF, 8.45))
+    past = library(tmp_path / "past.lib", with_first_state(DFF, 8.55))
+    assert readback(inside, [measured], UNITS) == []
+    assert len(readback(past, [measured], UNITS)) == 1
+
+
+def test_readback_nanowatt_library_against_picowatt_header(tmp_path):
+    path = library(tmp_path / "nw.lib", result(), units=dict(UNITS, leakage_power_unit="1nW"))
+    failures = readback(path, [result()], UNITS)
+    assert any("leakage_power_unit" in failure for failure in failures)
+    assert sum("reads" in failure for failure in failures) == 8
+
+
+def test_readback_group_for_unmeasured_state(tmp_path):
+    path = library(tmp_path / "dff.lib", result())
+    measured = copy.deepcopy(result())
+    dropped = measured["states"].pop(3)
+    failures = readback(path, [measured], UNITS)
+    assert len(failures) == 1 and "names no measured state" in failures[0]
+    assert dropped["when"] in failures[0]
+
+
+def test_readback_measured_state_without_group(tmp_path):
+    path = library(tmp_path / "dff.lib", result())
+    text = path.read_text()
+    text = re.sub(r'  leakage_power \(\) \{\n      when : "CLK & D & QN";\n[^}]*\}\n', "", text)
+    path.write_text(text)
+    failures = readback(path, [result()], UNITS)
+    assert failures == [f"{DFF}: CLK=1 D=1 QN=1 measured ok but no leakage_power group"]
+
+
+def test_readback_cell_missing_from_library(tmp_path):
+    path = library(tmp_path / "dff.lib", result())
+    failures = readback(path, [result(), result(INV)], UNITS)
+    assert len(failures) == 2 and all(INV in failure for failure in failures)
+
+
+def test_readback_missing_or_garbled_library_raises(tmp_path):
+    with pytest.raises(LibraryError):
+        readback(tmp_path / "absent.lib", [result()], UNITS)
+    garbled = tmp_path / "garbled.lib"
+    garbled.write_text("library (x) {\n  cell (y) {\n    area : ;\n")
+    with pytest.raises(LibraryError):
+        readback(garbled, [result()], UNITS)
+
+
+def test_readback_garbled_result_raises(tmp_path):
+    path = library(tmp_path / "dff.lib", result())
+    with pytest.raises(ResultError):
+        readback(path, [CASES / "not_json.json"], UNITS)
+
+
+# CONVENTION
+
+def test_convention_passes_on_written_library(tmp_path):
+    assert convention(library(tmp_path / "a.lib", result()), UNITS, "average") == []
+    assert convention(library(tmp_path / "w.lib", result(), choice="worst"), UNITS, "worst") == []
+
+
+def test_convention_one_thousandth(tmp_path):
+    values = [entry["leakage_pw"] for entry in result()["states"]]
+    mean = sum(values) / len(values)
+    path = library(tmp_path / "dff.lib", result())
+    set_cell_leakage(path, mean * 1.0009)
+    assert convention(path, UNITS, "average") == []
+    set_cell_leakage(path, mean * 1.0011)
+    assert len(convention(path, UNITS, "average")) == 1
+    set_cell_leakage(path, mean * 0.9989)
+    assert len(convention(path, UNITS, "average")) == 1
+
+
+def test_convention_chosen_wrongly(tmp_path):
+    worst = library(tmp_path / "worst.lib", result(), choice="worst")
+    assert len(convention(worst, UNITS, "average")) == 1
+    average = library(tmp_path / "average.lib", result())
+    assert len(convention(average, UNITS, "worst")) == 1
+    least = min(entry["leakage_pw"] for entry in result()["states"])
+    set_cell_leakage(average, least)
+    assert len(convention(average, UNITS, "average")) == 1
+    assert len(convention(average, UNITS, "worst")) == 1
+
+
+def test_convention_missing_cell_leakage_fails(tmp_path):
+    path = library(tmp_path / "dff.lib", result())
+    path.write_text(re.sub(r" *cell_leakage_power : [^;]+;\n", "", path.read_text()))
+    failures = convention(path, UNITS, "average")
+    assert len(failures) == 1 and "cell_leakage_power missing" in failures[0]
+
+
+def test_convention_missing_library_raises(tmp_path):
+    with pytest.raises(LibraryError):
+        convention(tmp_path / "absent.lib", UNITS, "average")
+
+
+# COVERAGE
+
+def test_coverage_passes_on_good_libraries(tmp_path):
+    assert coverage(CASES / "DFFHQNx2_good.lib") == []
+    paths = [library(tmp_path / f"{cell}.lib", result(cell), cell=cell) for cell in (DFF, LATCH, INV)]
+    merged = merge(paths, tmp_path / "merged.lib", "alder_seq_R_tt_0p60v_25c")
+    assert coverage(merged) == []
+
+
+def test_coverage_qn_inverted():
+    failures = coverage(CASES / "DFFHQNx2_qn_inverted.lib")
+    assert len(failures) == 2
+    assert any("CLK=0 D=0 QN=0 has no group" in failure for failure in failures)
+    assert any("CLK=0 D=0 QN=1 matched by 2 groups" in failure for failure in failures)
+
+
+def test_coverage_missing_group():
+    failures = coverage(CASES / "DFFHQNx2_missing_group.lib")
+    assert failures == [f"{DFF}: reachable state CLK=1 D=1 QN=1 has no group"]
+
+
+def test_coverage_follows_cell_table_not_result(tmp_path):
+    # a latch with CLK high and Q unlike D is not a state it can hold
+    path = library(tmp_path / "dhl.lib", result(LATCH), cell=LATCH)
+    text = path.read_text().replace('when : "CLK & D & Q";', 'when : "CLK & D & !Q";')
+    path.write_text(text)
+    failures = coverage(path)
+    assert len(failures) == 2
+    assert any("CLK=1 D=1 Q=1 has no group" in failure for failure in failures)
+    assert any("matches no reachable state" in failure for failure in failures)
+
+
+def test_coverage_overlapping_partial_term(tmp_path):
+    path = library(tmp_path / "dff.lib", result())
+    path.write_text(path.read_text().replace('when : "CLK & D & QN";', 'when : "CLK & D";'))
+    assert coverage(path) == [f"{DFF}: CLK=1 D=1 QN=0 matched by 2 groups (CLK & D & !QN; CLK & D)"]
+
+
+def test_coverage_unparsed_when_fails(tmp_path):
+    path = library(tmp_path / "inv.lib", result(INV), cell=INV)
+    path.write_text(path.read_text().replace('when : "A";', 'when : "!A | A";'))
+    failures = coverage(path)
+    assert len(failures) == 2
+    assert any("not a product of pins" in failure for failure in failures)
+
+
+def test_coverage_garbled_library_raises(tmp_path):
+    garbled = tmp_path / "garbled.lib"
+    garbled.write_text("library (x) {\n")
+    with pytest.raises(LibraryError):
+        coverage(garbled)
+
+
+# EXTREMES
+
+def inverter(first, second):
+    measured = copy.deepcopy(result(INV))
+    measured["states"][0]["leakage_pw"] = first
+    measured["states"][1]["leakage_pw"] = second
+    return measured
+
+
+def test_extremes_both_orders():
+    (row,) = extremes([inverter(10.0, 30.0)])
+    assert (row["worst_key"], row["worst_pw"], row["least_key"], row["least_pw"]) == \
+        ("A=1", 30.0, "A=0", 10.0)
+    assert row["ratio"] == pytest.approx(3.0)
+    (row,) = extremes([inverter(30.0, 10.0)])
+    assert (row["worst_key"], row["least_key"]) == ("A=0", "A=1")
+
+
+def test_extremes_dff_case():
+    (row,) = extremes([RESULTS / f"{DFF}.json"])
+    values = {entry["key"]: entry["leakage_pw"] for entry in result()["states"]}
+    assert row["worst_pw"] == max(values.values()) == values[row["worst_key"]]
+    assert row["least_pw"] == min(values.values()) == values[row["least_key"]]
+
+
+def test_extremes_tie_takes_first_table_state():
+    (row,) = extremes([inverter(20.0, 20.0)])
+    assert row["worst_key"] == row["least_key"] == "A=0"
+
+
+def test_extremes_leaves_out_states_not_ok():
+    measured = inverter(10.0, 30.0)
+    measured["states"][1].update(status="failed", leakage_pw=None)
+    (row,) = extremes([measured])
+    assert row["worst_key"] == row["least_key"] == "A=0" and row["states"] == 1
+
+
+def test_extremes_missing_file_raises(tmp_path):
+    with pytest.raises(ResultError):
+        extremes([tmp_path / "absent.json"])
+
+
+@pytest.mark.parametrize("name", ["not_json.json", "missing_states.json", "text_leakage.json",
+                                  "null_leakage.json"])
+def test_extremes_garbled_file_raises(name):
+    with pytest.raises(ResultError):
+        extremes([CASES / name])
+
+
+def test_extremes_unreachable_state_raises():
+    measured = copy.deepcopy(result(LATCH))
+    measured["states"][-1]["levels"]["Q"] = 0
+    with pytest.raises(ResultError, match="not a state DHLx1 can hold"):
+        extremes([measured])
+
+
+def test_extremes_report(tmp_path):
+    rows = extremes([inverter(10.0, 30.0), RESULTS / f"{DFF}.json"])
+    path = checks.write_extremes_report(rows, tmp_path / "extremes.md")
+    lines = path.read_text().splitlines()
+    table = [line for line in lines if line.startswith("| ")]
+    assert len(table) == 3
+    assert "`A=1`" in table[2] and "| 3 |" in table[2]
+
+
+# COMMAND LINE
+
+def test_main_success_and_failure(tmp_path, capsys):
+    paths = [library(tmp_path / f"{cell}.lib", result(cell), cell=cell) for cell in (DFF, LATCH, INV)]
+    merged = merge(paths, tmp_path / "alder_seq_R_tt_0p60v_25c.lib", "alder_seq_R_tt_0p60v_25c")
+    arguments = ["--lib", str(merged), "--leakage-unit", "1pW"]
+    assert checks.main(["readback", *arguments, str(RESULTS)]) == 0
+    assert capsys.readouterr().out.splitlines()[-1] == "readback: 3 cells, 0 failures"
+    assert checks.main(["convention", *arguments, "--convention", "average"]) == 0
+    assert capsys.readouterr().out.splitlines()[-1] == "convention: 3 cells, 0 failures"
+    assert checks.main(["coverage", "--lib", str(merged)]) == 0
+    assert capsys.readouterr().out.splitlines()[-1] == "coverage: 3 cells, 0 failures"
+    assert checks.main(["extremes", "--report", str(tmp_path / "x.md"), str(RESULTS)]) == 0
+    assert capsys.readouterr().out.splitlines()[-1] == "extremes: 3 cells, 0 failures"
+    assert checks.main(["convention", *arguments, "--convention", "worst"]) == 1
+    assert len(capsys.readouterr().out.splitlines()) == 4
+    assert checks.main(["coverage", "--lib", str(CASES / "DFFHQNx2_qn_inverted.lib")]) == 1
+    assert capsys.readouterr().out.splitlines()[-1] == "coverage: 1 cells, 2 failures"
+
+
+def test_main_cannot_run(tmp_path, capsys):
+    assert checks.main(["coverage", "--lib", str(tmp_path / "absent.lib")]) != 0
+    assert checks.main(["extremes", str(CASES / "text_leakage.json")]) != 0
+    assert checks.main(["extremes", str(tmp_path)]) != 0
+    output = capsys.readouterr().out
+    assert output.count("cannot run") == 3 and "0 failures" not in output

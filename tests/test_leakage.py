@@ -1,0 +1,234 @@
+import json
+import shutil
+import subprocess
+import sys
+from pathlib import Path
+
+import pytest
+
+from alder import cells, decks, kit as kitmod, leakage, ngspice
+from alder.corners import load_corners
+
+ROOT = Path(__file__).resolve().parent.parent
+CORNERS = {c.name: c for c in load_corners(ROOT / "signoff/alder.limits.toml")}
+SAMPLE = ["DFFHQNx2_ASAP7_75t_R", "DHLx1_ASAP7_75t_R", "INVx1_ASAP7_75t_R"]
+
+
+@pytest.fixture(scope="module")
+def netlists(tmp_path_factory):
+    folder = tmp_path_factory.mktemp("netlists")
+    kitmod.write_netlists(kitmod.Kit(), SAMPLE, folder)
+    return folder
+
+
+# SETTLE
+
+def test_settle_just_inside_passes():
+    assert leakage.settled(1.0099e-10, 1.0e-10, 20, 20)
+
+
+def test_settle_just_past_extends():
+    assert not leakage.settled(1.0101e-10, 1.0e-10, 20, 20)
+    assert not leakage.settled(0.9899e-10, 1.0e-10, 20, 20)
+
+
+def test_settle_needs_twenty_points_a_window():
+    assert not leakage.settled(1e-10, 1e-10, 19, 20)
+    assert not leakage.settled(1e-10, 1e-10, 20, 19)
+
+
+def _track(extensions, retry=0):
+    kind = cells.KINDS["INVx1"]
+    return kind, leakage.Track(0, kind.states()[0], decks.Timing(decks.T_START_S * 2 ** extensions, retry),
+                               extensions)
+
+
+def _block(**values):
+    block = ngspice.Block(0, closed=True)
+    block.values = {f"s0_{name}": value for name, value in values.items()}
+    return block
+
+
+def test_unsettled_state_extends_then_is_listed_without_value():
+    kind, track = _track(0)
+    corner = CORNERS["tt_0p70v_25c"]
+    block = _block(w1=-1.03e-10, w2=-1.0e-10, n1=30, n2=30, q_final=0.7)
+    assert leakage.evaluate(track, block, kind, corner, []) == "extend"
+    kind, track = _track(leakage.MAX_EXTENSIONS)
+    assert leakage.evaluate(track, block, kind, corner, []) == "unsettled"
+    assert "windows" in track.record["reason"]
+    assert "leakage_pw" not in track.record
+
+
+def test_wrong_level_is_a_numerical_failure():
+    kind, track = _track(0)
+    corner = CORNERS["tt_0p70v_25c"]
+    block = _block(w1=-1.0e-10, w2=-1.0e-10, n1=30, n2=30, q_final=0.2)
+    assert leakage.evaluate(track, block, kind, corner, []) == "retry"
+    kind, track = _track(0, retry=leakage.MAX_RETRIES)
+    assert leakage.evaluate(track, block, kind, corner, []) == "failed"
+
+
+def test_retry_halves_step_and_breakpoint_spacing():
+    first, second = decks.Timing(2e-6, 0), decks.Timing(2e-6, 1)
+    assert second.tmax == pytest.approx(first.tmax / 2)
+    assert second.dense == pytest.approx(first.dense / 2)
+
+
+# ACCEPTANCE
+
+def test_acceptance_just_inside_five_percent():
+    assert leakage.accepted(104.99, 100.0)
+    assert leakage.accepted(95.01, 100.0)
+
+
+def test_acceptance_just_past_five_percent():
+    assert not leakage.accepted(105.01, 100.0)
+    assert not leakage.accepted(94.99, 100.0)
+
+
+def test_acceptance_floor_decides_below_ten_picowatts():
+    assert leakage.accepted(8.45, 8.0)
+    assert not leakage.accepted(8.55, 8.0)
+
+
+# WRITE SEQUENCES
+
+def test_every_sequence_ends_on_the_state():
+    for kind in cells.KINDS.values():
+        for state in kind.states():
+            sequence = kind.sequence(state)
+            final = sequence.vectors[-1]
+            assert {pin: final[pin] for pin in kind.inputs} == {p: state.as_dict()[p] for p in kind.inputs}
+            if kind.sequential:
+                assert sequence.complement_level == 1 - sequence.target_level
+                assert sequence.target_level == state.as_dict()[kind.observe]
+
+
+def test_unreachable_state_is_refused():
+    kind = cells.KINDS["DHLx1"]
+    with pytest.raises(ValueError):
+        kind.state(CLK=1, D=1, Q=0)
+
+
+def test_state_counts():
+    assert [len(cells.KINDS[k].states()) for k in ("DFFHQNx2", "DHLx1", "INVx1")] == [8, 6, 2]
+
+
+@pytest.mark.parametrize("corner", sorted(CORNERS))
+def test_writes_give_complement_then_target(corner, netlists, tmp_path):
+    """Every write of the three kinds, simulated once per corner."""
+    kit = kitmod.Kit()
+    for cell in SAMPLE:
+        result = leakage.characterise(cell, CORNERS[corner], kit, netlists, tmp_path / "runs",
+                                      tmp_path / "results", progress=lambda line: None)
+        kind = cells.kind_of(cell)
+        vdd = CORNERS[corner].vdd
+        for state, record in zip(kind.states(), result["states"]):
+            sequence = kind.sequence(state)
+            levels = record["observed"]
+            assert record["status"] in ("ok", "rejected", "unsettled"), (cell, record["key"], record["reason"])
+            if sequence.complement_end is not None:
+                assert leakage.on_rail(levels["q_comp"], sequence.complement_level, vdd)
+                assert leakage.on_rail(levels["q_target"], sequence.target_level, vdd)
+                assert 0 < record["t_write_ps"] < decks.STEP_S * 1e12
+            assert leakage.on_rail(levels["q_final"], kind.output_level(state, kind.observe), vdd)
+
+
+# JOB ERRORS
+
+def _run_cli(tmp_path, netlists, *extra, env=None):
+    command = [sys.executable, "-m", "alder", "--netlists", str(netlists), "--runs", str(tmp_path / "runs"),
+               "--results", str(tmp_path / "results"), *extra]
+    return subprocess.run(command, cwd=ROOT, capture_output=True, text=True, env=env)
+
+
+def test_garbled_meas_line_fails_and_writes_no_result(tmp_path, netlists):
+    templates = tmp_path / "templates"
+    shutil.copytree(decks.TEMPLATES, templates)
+    block = templates / "leakage_state.sp"
+    block.write_text(block.read_text().replace("avg i(vdd) from=${w2_from}", "avg i(vdd from=${w2_from}"))
+    completed = _run_cli(tmp_path, netlists, "--templates", str(templates), "leakage",
+                         "--cells", "INVx1_ASAP7_75t_R", "--corners", "tt_0p70v_25c")
+    assert completed.returncode != 0
+    assert "error" in completed.stderr
+    assert not list((tmp_path / "results").rglob("*.json"))
+
+
+def test_missing_osdi_fails_and_writes_no_result(tmp_path, netlists):
+    pdk = tmp_path / "pdk"
+    real = kitmod.Kit().osdi().parents[2]
+    (pdk / "asap7" / "models").mkdir(parents=True)
+    for part in ("netlist", "models/ngspice"):
+        (pdk / "asap7" / part).parent.mkdir(parents=True, exist_ok=True)
+        (pdk / "asap7" / part).symlink_to(real / part)
+    (pdk / "asap7" / "models" / "osdi").mkdir()
+    env = dict(__import__("os").environ, PDK_ROOT=str(pdk))
+    completed = _run_cli(tmp_path, netlists, "leakage", "--cells", "INVx1_ASAP7_75t_R",
+                         "--corners", "tt_0p70v_25c", env=env)
+    assert completed.returncode != 0
+    assert "osdi" in completed.stderr.lower()
+    assert not list((tmp_path / "results").rglob("*.json"))
+
+
+def test_osdi_that_does_not_load_is_a_job_error(tmp_path, netlists):
+    broken = tmp_path / "bsimcmg.osdi"
+    broken.write_text("not a shared object\n")
+    kind = cells.KINDS["INVx1"]
+    kit = kitmod.Kit()
+    subckt = kitmod.read_subckt(netlists / "R" / "INVx1_ASAP7_75t_R.cdl", "INVx1_ASAP7_75t_R")
+    deck = leakage.session_deck("INVx1_ASAP7_75t_R", CORNERS["tt_0p70v_25c"], "probe", kind,
+                                list(enumerate(kind.states())), decks.Timing(decks.T_START_S), kit, subckt,
+                                netlists / "R" / "INVx1_ASAP7_75t_R.cdl")
+    with pytest.raises(ngspice.JobError):
+        ngspice.run(tmp_path / "run", "leakage.sp", deck, broken)
+
+
+def test_measure_missing_from_every_state_is_a_job_error():
+    kind, track = _track(0)
+    blocks = {0: _block(w1=-1e-10, n1=30, n2=30, q_final=0.7)}
+    with pytest.raises(ngspice.JobError):
+        leakage.missing_everywhere(blocks, [track])
+
+
+def test_garbled_results_file_fails(tmp_path):
+    path = tmp_path / "cell.json"
+    path.write_text("{not json")
+    with pytest.raises(ValueError):
+        leakage.load_result(path)
+    with pytest.raises(FileNotFoundError):
+        leakage.load_result(tmp_path / "missing.json")
+    path.write_text(json.dumps({"states": [{"key": "A=0", "status": "ok", "leakage_pw": None}]}))
+    with pytest.raises(ValueError):
+        leakage.load_result(path)
+
+
+# ACCEPTANCE DECK
+
+def test_op_deck_sets_every_internal_node(netlists):
+    cell = "DFFHQNx2_ASAP7_75t_R"
+    subckt = kitmod.read_subckt(netlists / "R" / f"{cell}.cdl", cell)
+    nodes = {node: 0.1 for node in kitmod.internal_nodes(subckt)}
+    kind = cells.KINDS["DFFHQNx2"]
+    deck = leakage.op_deck(cell, CORNERS["tt_0p70v_25c"], kind, kind.states()[0], nodes, kitmod.Kit(), subckt,
+                           netlists / "R" / f"{cell}.cdl")
+    set_nodes = {line.split("(")[1].split(")")[0][3:] for line in deck.splitlines() if line.startswith(".nodeset")}
+    assert set_nodes == set(nodes)
+    assert len(set_nodes) >= 12
+
+
+# START TIME
+
+def test_short_start_passes_a_state_that_acceptance_rejects(netlists, tmp_path):
+    """Why the hold starts at 2 us: at 100 ns this state passes the window test but not its .op."""
+    cell = "DHLx1_ASAP7_75t_R"
+    state = "CLK=0 D=0 Q=0"
+    short = leakage.characterise(cell, CORNERS["tt_0p70v_25c"], kitmod.Kit(), netlists, tmp_path / "short",
+                                 tmp_path / "short_results", progress=lambda line: None, t_start=100e-9,
+                                 only={state})
+    record = short["states"][0]
+    assert record["status"] == "rejected"
+    assert record["t_ns"] < 1000
+    long = leakage.characterise(cell, CORNERS["tt_0p70v_25c"], kitmod.Kit(), netlists, tmp_path / "long",
+                                tmp_path / "long_results", progress=lambda line: None, only={state})
+    assert long["states"][0]["status"] == "ok"

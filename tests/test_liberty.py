@@ -1,0 +1,296 @@
+import copy
+import json
+import shutil
+import subprocess
+from pathlib import Path
+
+import pytest
+from liberty.parser import parse_liberty
+
+from alder import cells
+from alder.liberty import (GENERATED, IncompleteCell, LibraryError, library_name, merge,
+                           operating_conditions_name, write_cell_library)
+
+CASES = Path(__file__).parent / "cases" / "liberty"
+UNITS = {"time_unit": "1ps", "capacitive_load_unit": (1, "ff"), "leakage_power_unit": "1pW",
+         "voltage_unit": "1V", "current_unit": "1mA", "pulling_resistance_unit": "1kohm"}
+CORNER = {"name": "tt_0p60v_25c", "process": "tt", "vdd": 0.6, "temp": 25}
+DFF = "DFFHQNx2_ASAP7_75t_R"
+AREAS = {"DFFHQNx2_ASAP7_75t_R": 0.30, "DHLx1_ASAP7_75t_R": 0.22, "INVx1_ASAP7_75t_R": 0.044}
+
+
+def case(cell):
+    result = json.loads((CASES / f"{cell}.json").read_text())
+    capacitance = json.loads((CASES / f"{cell}.cap.json").read_text())
+    return result, capacitance
+
+
+def write(path, cell=DFF, result=None, units=UNITS, convention="average", corner=CORNER):
+    measured, capacitance = case(cell)
+    return write_cell_library(path, result or measured, capacitance, units, convention,
+                              corner, AREAS[cell])
+
+
+def parsed_cell(path):
+    library = parse_liberty(Path(path).read_text())
+    (cell,) = library.get_groups("cell")
+    return library, cell
+
+
+def vdd_groups(cell):
+    return [(group["when"].value, group["value"]) for group in cell.get_groups("leakage_power")]
+
+
+# WRITER
+
+def test_all_states_ok_gives_one_group_a_state(tmp_path):
+    path = write(tmp_path / "dff.lib")
+    library, cell = parsed_cell(path)
+    result, _ = case(DFF)
+    groups = vdd_groups(cell)
+    assert len(groups) == 8
+    assert [when for when, _ in groups] == [state.when for state in cells.KINDS["DFFHQNx2"].states()]
+    assert [value for _, value in groups] == [entry["leakage_pw"] for entry in result["states"]]
+    assert all(group["related_pg_pin"] == "VDD" for group in cell.get_groups("leakage_power"))
+    values = [value for _, value in groups]
+    assert cell["cell_leakage_power"] == pytest.approx(sum(values) / 8, rel=1e-5)
+    assert cell["area"] == pytest.approx(0.30)
+
+
+def test_library_header(tmp_path):
+    path = write(tmp_path / "dff.lib")
+    text = path.read_text()
+    assert text.splitlines()[0] == GENERATED
+    assert text.splitlines()[1] == "library (alder_DFFHQNx2_ASAP7_75t_R_tt_0p60v_25c) {"
+    assert "default_cell_leakage_power" not in text
+    library, _ = parsed_cell(path)
+    assert library["default_operating_conditions"] == "PVT_0P6V_25C"
+    assert library["nom_voltage"] == 0.6
+    assert library["nom_temperature"] == 25
+    assert library["leakage_power_unit"].value == "1pW"
+    assert library.get_attributes("voltage_map") == [["VDD", 0.6], ["VSS", 0]]
+    (conditions,) = library.get_groups("operating_conditions")
+    assert conditions.args == ["PVT_0P6V_25C"]
+
+
+def test_names_follow_the_kit():
+    assert library_name("R", "tt_0p60v_25c") == "alder_seq_R_tt_0p60v_25c"
+    assert operating_conditions_name(0.7, 25) == "PVT_0P7V_25C"
+    assert operating_conditions_name(0.6, 25) == "PVT_0P6V_25C"
+    assert operating_conditions_name(0.77, 125) == "PVT_0P77V_125C"
+
+
+def test_pins_and_sequential_group(tmp_path):
+    _, cell = parsed_cell(write(tmp_path / "dff.lib"))
+    _, capacitance = case(DFF)
+    pins = {pin.args[0]: pin for pin in cell.get_groups("pin")}
+    assert set(pins) == {"CLK", "D", "QN"}
+    assert pins["CLK"]["clock"] == "true"
+    assert pins["D"]["clock"] is None
+    for name in ("CLK", "D"):
+        rise, fall = capacitance["pins"][name]["rise_ff"], capacitance["pins"][name]["fall_ff"]
+        assert pins[name]["direction"] == "input"
+        assert pins[name]["rise_capacitance"] == pytest.approx(rise)
+        assert pins[name]["fall_capacitance"] == pytest.approx(fall)
+        assert pins[name]["capacitance"] == pytest.approx((rise + fall) / 2, rel=1e-5)
+        assert pins[name]["related_power_pin"] == "VDD"
+        assert pins[name]["related_ground_pin"] == "VSS"
+    assert pins["QN"]["direction"] == "output"
+    assert pins["QN"]["function"].value == "IQN"
+    (ff,) = cell.get_groups("ff")
+    assert ff.args == ["IQN", "IQNN"]
+    assert not cell.get_groups("timing") and not pins["QN"].get_groups("timing")
+    assert {group.args[0] for group in cell.get_groups("pg_pin")} == {"VDD", "VSS"}
+
+
+def test_latch_and_inverter(tmp_path):
+    _, latch = parsed_cell(write(tmp_path / "dhl.lib", cell="DHLx1_ASAP7_75t_R"))
+    assert len(vdd_groups(latch)) == 6
+    assert latch.get_groups("latch")[0].args == ["IQ", "IQN"]
+    _, inverter = parsed_cell(write(tmp_path / "inv.lib", cell="INVx1_ASAP7_75t_R"))
+    assert [when for when, _ in vdd_groups(inverter)] == ["!A", "A"]
+    pins = {pin.args[0]: pin for pin in inverter.get_groups("pin")}
+    assert pins["Y"]["function"].value == "!A"
+    assert pins["A"]["clock"] is None
+
+
+def test_worst_convention_takes_the_maximum(tmp_path):
+    _, cell = parsed_cell(write(tmp_path / "dff.lib", convention="worst"))
+    assert cell["cell_leakage_power"] == max(value for _, value in vdd_groups(cell))
+
+
+def test_nanowatt_unit_scales_values(tmp_path):
+    units = dict(UNITS, leakage_power_unit="1nW", capacitive_load_unit=(1, "pf"))
+    library, cell = parsed_cell(write(tmp_path / "dff.lib", units=units))
+    result, capacitance = case(DFF)
+    assert library["leakage_power_unit"].value == "1nW"
+    for (_, value), entry in zip(vdd_groups(cell), result["states"]):
+        assert value == pytest.approx(entry["leakage_pw"] / 1000, rel=1e-5)
+    pins = {pin.args[0]: pin for pin in cell.get_groups("pin")}
+    assert pins["D"]["rise_capacitance"] == pytest.approx(
+        capacitance["pins"]["D"]["rise_ff"] / 1000, rel=1e-5)
+
+
+def test_values_read_back_within_a_thousandth(tmp_path):
+    result, _ = case(DFF)
+    result = copy.deepcopy(result)
+    odd = [123.456789, 0.0123456789, 98765.4321, 1.000049, 7.77777777, 314.159265, 2.718281828, 55.5555]
+    for entry, value in zip(result["states"], odd):
+        entry["leakage_pw"] = value
+    _, cell = parsed_cell(write(tmp_path / "dff.lib", result=result))
+    for (_, written), value in zip(vdd_groups(cell), odd):
+        assert abs(written - value) <= 1e-3 * value
+
+
+def test_state_not_ok_raises_and_removes_old_file(tmp_path):
+    path = tmp_path / "dff.lib"
+    write(path)
+    assert path.exists()
+    result, _ = case(DFF)
+    result = copy.deepcopy(result)
+    result["states"][5].update(status="unsettled", leakage_pw=None, reason="still moving")
+    with pytest.raises(IncompleteCell, match="unsettled"):
+        write(path, result=result)
+    assert not path.exists()
+
+
+def test_missing_state_raises_and_removes_old_file(tmp_path):
+    path = tmp_path / "dff.lib"
+    write(path)
+    result, _ = case(DFF)
+    result = copy.deepcopy(result)
+    dropped = result["states"].pop(2)
+    with pytest.raises(IncompleteCell, match=dropped["key"]):
+        write(path, result=result)
+    assert not path.exists()
+
+
+def test_missing_pin_capacitance_raises(tmp_path):
+    path = tmp_path / "dff.lib"
+    result, capacitance = case(DFF)
+    del capacitance["pins"]["D"]
+    with pytest.raises(IncompleteCell, match="pin D"):
+        write_cell_library(path, result, capacitance, UNITS, "average", CORNER, 0.3)
+    assert not path.exists()
+
+
+def test_wrong_corner_raises(tmp_path):
+    corner = dict(CORNER, name="ff_0p77v_125c", vdd=0.77, temp=125)
+    with pytest.raises(ValueError, match="corner"):
+        write(tmp_path / "dff.lib", corner=corner)
+
+
+def test_result_when_must_match_levels(tmp_path):
+    result, _ = case(DFF)
+    result = copy.deepcopy(result)
+    result["states"][0]["when"] = "!CLK & !D & QN"
+    with pytest.raises(ValueError, match="does not match"):
+        write(tmp_path / "dff.lib", result=result)
+
+
+# MERGE
+
+def per_cell_libraries(folder, corner=CORNER):
+    return [write(folder / f"{cell}.lib", cell=cell, corner=corner) for cell in AREAS]
+
+
+def test_merge_orders_cells_by_name(tmp_path):
+    paths = per_cell_libraries(tmp_path)
+    out = merge(list(reversed(paths)), tmp_path / "merged.lib", "alder_seq_R_tt_0p60v_25c")
+    text = out.read_text()
+    assert text.splitlines()[0] == GENERATED
+    library = parse_liberty(text)
+    assert library.args == ["alder_seq_R_tt_0p60v_25c"]
+    assert [cell.args[0] for cell in library.get_groups("cell")] == sorted(AREAS)
+    assert library["default_operating_conditions"] == "PVT_0P6V_25C"
+    again = merge(paths, tmp_path / "again.lib", "alder_seq_R_tt_0p60v_25c")
+    assert again.read_text() == text
+    assert not [path for path in tmp_path.iterdir() if path.name.startswith(".")]
+
+
+def test_merge_refuses_other_corner(tmp_path):
+    paths = per_cell_libraries(tmp_path)
+    other = tmp_path / "other"
+    other.mkdir()
+    measured, capacitance = case(DFF)
+    measured = dict(measured, corner="tt_0p70v_25c", vdd=0.7)
+    capacitance = dict(capacitance, corner="tt_0p70v_25c")
+    corner = dict(CORNER, name="tt_0p70v_25c", vdd=0.7)
+    odd = write_cell_library(other / "dff.lib", measured, capacitance, UNITS, "average", corner, 0.3)
+    merge(paths, tmp_path / "merged.lib", "alder_seq_R_tt_0p60v_25c")
+    with pytest.raises(LibraryError, match="header differs"):
+        merge([paths[1], odd], tmp_path / "merged.lib", "alder_seq_R_tt_0p60v_25c")
+    assert not (tmp_path / "merged.lib").exists()
+
+
+def test_merge_refuses_other_units(tmp_path):
+    paths = per_cell_libraries(tmp_path)
+    odd = write(tmp_path / "nw.lib", units=dict(UNITS, leakage_power_unit="1nW"))
+    with pytest.raises(LibraryError, match="leakage_power_unit"):
+        merge([paths[1], odd], tmp_path / "merged.lib", "alder_seq_R_tt_0p60v_25c")
+
+
+def test_merge_refuses_a_cell_twice(tmp_path):
+    paths = per_cell_libraries(tmp_path)
+    with pytest.raises(LibraryError, match="already"):
+        merge(paths + [paths[0]], tmp_path / "merged.lib", "alder_seq_R_tt_0p60v_25c")
+
+
+# TOOLS
+
+def tool(name):
+    path = shutil.which(name)
+    assert path, f"{name} is not on PATH"
+    return path
+
+
+def test_opensta_reads_libraries_without_warning(tmp_path):
+    sta = tool("sta")
+    paths = per_cell_libraries(tmp_path)
+    merged = merge(paths, tmp_path / "merged.lib", "alder_seq_R_tt_0p60v_25c")
+    for path in paths + [merged]:
+        script = tmp_path / "read.tcl"
+        script.write_text(f"read_liberty {path}\n"
+                          f"puts \"cells [llength [get_lib_cells */*]]\"\n")
+        run = subprocess.run([sta, "-no_init", "-exit", str(script)],
+                             capture_output=True, text=True, timeout=120)
+        output = run.stdout + run.stderr
+        assert run.returncode == 0, output
+        assert "Warning" not in output and "Error" not in output, output
+        assert f"cells {1 if path != merged else 3}" in output, output
+
+
+def test_opensta_sees_state_leakage(tmp_path):
+    # equal input duty makes every DFF state equally likely, so the sum is the mean
+    sta = tool("sta")
+    path = write(tmp_path / "dff.lib")
+    (tmp_path / "top.v").write_text(
+        "module top (clk, d, qn);\n  input clk, d;\n  output qn;\n"
+        f"  {DFF} u0 (.CLK(clk), .D(d), .QN(qn));\nendmodule\n")
+    script = tmp_path / "power.tcl"
+    script.write_text(f"read_liberty {path}\nread_verilog {tmp_path / 'top.v'}\nlink_design top\n"
+                      "create_clock -name clk -period 1000 [get_ports clk]\n"
+                      "set_power_activity -input -activity 0 -duty 0.5\n"
+                      "puts \"leakage [lindex [sta::design_power [sta::cmd_scene]] 2]\"\n")
+    run = subprocess.run([sta, "-no_init", "-exit", str(script)],
+                         capture_output=True, text=True, timeout=120)
+    output = run.stdout + run.stderr
+    assert run.returncode == 0, output
+    lines = [line for line in output.splitlines() if line.startswith("leakage ")]
+    assert lines, output
+    result, _ = case(DFF)
+    mean_w = sum(entry["leakage_pw"] for entry in result["states"]) / 8 * 1e-12
+    assert float(lines[0].split()[1]) == pytest.approx(mean_w, rel=1e-4)
+
+
+def test_yosys_reads_libraries(tmp_path):
+    yosys = tool("yosys")
+    paths = per_cell_libraries(tmp_path)
+    merged = merge(paths, tmp_path / "merged.lib", "alder_seq_R_tt_0p60v_25c")
+    for path in paths + [merged]:
+        run = subprocess.run([yosys, "-p", f"read_liberty -lib {path}"],
+                             capture_output=True, text=True, timeout=120)
+        output = run.stdout + run.stderr
+        assert run.returncode == 0, output
+        assert "ERROR" not in output and "Warning" not in output, output
+        assert f"Imported {3 if path == merged else 1} cell types" in output, output

@@ -1,0 +1,42 @@
+# alder-idle
+
+alder-idle measures the leakage of ASAP7 sequential cells state by state, with the stored value and every input fixed, at corners that the kit's shipped Liberty lacks. It writes Liberty that OpenSTA and Yosys read. Every number in that Liberty comes from our own ngspice runs on the kit's netlists and models, and every run leaves its deck and log under `build/runs/`.
+
+## Set-up and use
+
+On a fresh machine two commands do all the set-up and work:
+
+```
+make        # characterise the sample cells at the three corners, write the merged Liberty, run our checks
+make test   # the tests
+```
+
+`make` creates `.venv` with the pinned packages of `pyproject.toml`, copies each cell's netlist out of the kit, runs the leakage and pin-capacitance decks, and writes one Liberty file per cell and corner under `build/lib/<corner>/` and the merged `build/lib/alder_seq_R_<corner>.lib`. `ALDER_JOBS` sets the number of ngspice jobs at once (default: every core). Each job is one ngspice session on one thread.
+
+| target | what it does |
+|---|---|
+| `make netlists` | one `.cdl` and one `.sp` a cell in `build/netlists/<flavour>/` |
+| `make fidelity` | compares each copy with the kit's netlist, device by device and port by port |
+| `make leakage` | leakage of every state, `build/results/<corner>/<cell>.json` |
+| `make capacitance` | rise and fall pin capacitance on the extracted netlist |
+| `make lib` | per-cell and merged Liberty |
+| `make check` | read-back, convention and coverage checks, and `build/reports/extremes.md` |
+| `make commit-lib` | copies the merged Liberty to `lib/` for sign-off's rebuilt comparison |
+| `make signoff` | `signoff run signoff/alder.toml` |
+
+## Tools
+
+The machine must provide ngspice 45 with OSDI support, the ASAP7 kit under `$PDK_ROOT` (`/opt/pdk`), OpenROAD-flow-scripts under `$FLOW_HOME` (`/opt/orfs/flow`) for the shipped Liberty and LEF, OpenSTA (`sta`), Yosys, and `signoff`.
+
+`signoff` is the project's sign-off tool, and the project needs it. `signoff run signoff/alder.toml` simulates again what we wrote and judges it. Only a last line of `SIGNOFF PASS` is signed off. A last line of `SIGNOFF OPEN` means that everything that failed stands in `signoff/pending`, which CI prints.
+
+## Layout
+
+| path | contents |
+|---|---|
+| `alder/` | the package: cell table, kit access, decks, ngspice runs, Liberty writer, checks |
+| `templates/` | SPICE deck templates for leakage, the acceptance `.op` and pin capacitance |
+| `signoff/` | sign-off configuration, the locked limits and the pending list |
+| `lib/` | committed merged Liberty, written by `make commit-lib` |
+| `doc/` | the method note and the design review table |
+| `tests/` | tests, with inputs we write in `tests/cases/`, files from elsewhere in `tests/fixtures/` and fault patches in `tests/faults/` |
