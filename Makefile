@@ -6,9 +6,10 @@ CONFIG ?= signoff/alder.toml
 
 .PHONY: all venv netlists fidelity corners leakage capacitance lib check report commit-lib signoff test clean
 
-all: lib check
+all: lib check report
 
 # ENVIRONMENT
+# The project runs from its root and is not installed, so a patched copy runs its own code
 $(VENV)/installed: pyproject.toml
 	$(PYTHON) -m venv $(VENV)
 	$(PYTHON) -c "import tomllib; print('\n'.join(tomllib.load(open('pyproject.toml', 'rb'))['project']['dependencies']))" > $(VENV)/requirements.txt

@@ -84,6 +84,7 @@ class Kind:
     functions: dict
     clock: str = None
     stored: str = None
+    observe_clock: int = None   # clock level at which observe shows the stored value; None: any
     liberty_groups: str = ""
     reachable: Callable = None
     writer: Callable = None

@@ -46,7 +46,8 @@ def pick(all_items, wanted, label):
 def workers():
     value = os.environ.get("ALDER_JOBS")
     if value is None:
-        return os.cpu_count() or 1
+        # the cores this process may use, which taskset or a container can narrow
+        return len(os.sched_getaffinity(0))
     if not value.isdigit() or int(value) < 1:
         raise SystemExit(f"alder: ALDER_JOBS must be a positive count, not {value!r}")
     return int(value)
@@ -238,10 +239,14 @@ def command_commit_lib(args, kit):
 def command_report(args, kit):
     names, corner_list = sample(args.config)
     paths = [Path(args.results) / corner.name / f"{name}.json" for corner in corner_list for name in names]
-    frame, _ = report.write_summary(paths, Path(args.reports) / "leakage_summary.md", "make report")
+    # short Markdown goes to the committed reports/, plots stay in build/
+    summary = Path("reports") / "leakage_summary.md"
+    frame, _ = report.write_summary(paths, summary, "make report")
+    rows = checks.extremes(paths)
+    checks.write_extremes_report(rows, Path("reports") / "extremes.md")
     for path in report.plot_states(frame, Path(args.reports) / "plots"):
         print(f"report: wrote {path}")
-    print(f"report: wrote {Path(args.reports) / 'leakage_summary.md'}")
+    print(f"report: wrote {summary} and reports/extremes.md")
     return 0
 
 

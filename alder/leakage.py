@@ -145,9 +145,12 @@ def evaluate(track, block, kind, corner, nodes):
 
 
 def missing_everywhere(blocks, tracks):
-    """A measure absent from every state of a session is a broken deck, not a numerical failure."""
+    """A measure absent from every state whose analysis finished is a broken deck, not a numerical failure."""
+    finished = [track for track in tracks if not blocks[track.index].aborted]
+    if not finished:
+        return
     names = set()
-    for track in tracks:
+    for track in finished:
         names |= {name.split("_", 1)[1] for name in blocks[track.index].values if name.startswith(f"s{track.index}_")}
     for required in ("w1", "w2", "n1", "n2", "q_final"):
         if required not in names:

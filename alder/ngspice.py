@@ -27,15 +27,20 @@ JOB_PATTERNS = (
     re.compile(r"no such function", re.I),
     re.compile(r"RHS .* invalid", re.I),
 )
-NUMERIC_PATTERNS = (
+# the analysis itself stopped
+ABORT_PATTERNS = (
     re.compile(r"Timestep too small", re.I),
     re.compile(r"simulation\(s\) aborted", re.I),
     re.compile(r"no convergence", re.I),
     re.compile(r"(gmin|source) stepping failed", re.I),
     re.compile(r"iteration limit reached", re.I),
+)
+# a measure found nothing in a finished analysis
+MEASURE_PATTERNS = (
     re.compile(r"out of interval", re.I),
     re.compile(r"failed!", re.I),
 )
+NUMERIC_PATTERNS = ABORT_PATTERNS + MEASURE_PATTERNS
 VALUE = re.compile(r"^\s*([A-Za-z_][\w]*)\s*=\s*([-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?)\b")
 BLOCK = re.compile(r"^alder state (\d+) (begin|end)\s*$")
 
@@ -59,6 +64,10 @@ class Block:
     values: dict = field(default_factory=dict)
     problems: list = field(default_factory=list)
     closed: bool = False
+
+    @property
+    def aborted(self):
+        return any(p.search(line) for line in self.problems for p in ABORT_PATTERNS)
 
 
 def executable():

@@ -210,6 +210,42 @@ values quoted in row 15 come from our own runs.
      - Each retry halves both the maximum step and the breakpoint spacing
        through the writes (5, 2.5, 1.25 ps).
      - ``tests/test_leakage.py::test_retry_halves_step_and_breakpoint_spacing``.
+       ``::test_retry_with_finer_grid_rescues_an_abort`` runs DFFHQNx2_R
+       CLK=1 D=1 QN=1 on a 20 ps grid, which aborts at the first clock edge
+       and passes on the first retry. ``::test_retry_of_step_limit_alone_repeats_the_abort``
+       runs the plan's retry on the same state, which aborts three times.
+
+Cases found while building
+--------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 32 8 30 26
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 17
+     - The convention check computed the expected ``cell_leakage_power``
+       with the writer's own function, so a writer that took the least state
+       agreed with the check. Sign-off's ``least_as_cell_leakage`` fault
+       was not caught.
+     - high
+     - The check computes the mean or maximum itself.
+     - ``tests/test_checks.py::test_convention_does_not_share_the_writer_arithmetic``
+       and the ``least_as_cell_leakage`` fault in ``signoff/alder.toml``.
+   * - 18
+     - A session in which every state aborts lacks every measure, and the
+       rule for a garbled ``meas`` line read that as a job error. The
+       command stopped instead of retrying.
+     - medium
+     - A measure counts as missing from a session only over the states
+       whose analysis finished. A failed ``meas`` in a finished analysis
+       still stops the command.
+     - ``tests/test_leakage.py::test_session_where_every_state_aborts_is_numerical``
+       and ``::test_garbled_meas_line_fails_and_writes_no_result``.
 
 Notes
 -----

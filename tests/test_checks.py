@@ -300,3 +300,12 @@ def test_main_cannot_run(tmp_path, capsys):
     assert checks.main(["extremes", str(tmp_path)]) != 0
     output = capsys.readouterr().out
     assert output.count("cannot run") == 3 and "0 failures" not in output
+
+
+def test_convention_does_not_share_the_writer_arithmetic(tmp_path, monkeypatch):
+    """A writer that takes the least state must not agree with the check through shared code."""
+    from alder import liberty
+    monkeypatch.setattr(liberty, "cell_leakage", lambda values, choice: min(values))
+    path = library(tmp_path / "least.lib", result())
+    failures = convention(path, UNITS, "average")
+    assert len(failures) == 1 and DFF in failures[0]

@@ -232,3 +232,38 @@ def test_short_start_passes_a_state_that_acceptance_rejects(netlists, tmp_path):
     long = leakage.characterise(cell, CORNERS["tt_0p70v_25c"], kitmod.Kit(), netlists, tmp_path / "long",
                                 tmp_path / "long_results", progress=lambda line: None, only={state})
     assert long["states"][0]["status"] == "ok"
+
+
+# RETRIES
+
+def _coarse_grid_run(netlists, folder, monkeypatch, step_only):
+    """A 20 ps breakpoint grid aborts at the first clock edge of this state."""
+    monkeypatch.setattr(decks, "DENSE_S", 20e-12)
+    if step_only:
+        # the plan's retry, which halves the step limit and keeps the grid
+        monkeypatch.setattr(decks.Timing, "dense", property(lambda self: decks.DENSE_S))
+    result = leakage.characterise("DFFHQNx2_ASAP7_75t_R", CORNERS["tt_0p70v_25c"], kitmod.Kit(), netlists,
+                                  folder / "runs", folder / "results", progress=lambda line: None,
+                                  only={"CLK=1 D=1 QN=1"})
+    return result["states"][0]
+
+
+def test_retry_with_finer_grid_rescues_an_abort(netlists, tmp_path, monkeypatch):
+    record = _coarse_grid_run(netlists, tmp_path, monkeypatch, step_only=False)
+    assert record["status"] == "ok"
+    assert record["retries"] == 1
+
+
+def test_retry_of_step_limit_alone_repeats_the_abort(netlists, tmp_path, monkeypatch):
+    record = _coarse_grid_run(netlists, tmp_path, monkeypatch, step_only=True)
+    assert record["status"] == "failed"
+    assert record["retries"] == leakage.MAX_RETRIES
+    assert "Timestep too small" in record["reason"]
+    assert record["leakage_pw"] is None
+
+
+def test_session_where_every_state_aborts_is_numerical():
+    kind, track = _track(0)
+    block = _block(w1=0.0, w2=0.0, n1=1, n2=1)
+    block.problems = ["doAnalyses: TRAN:  Timestep too small; time = 1e-09"]
+    leakage.missing_everywhere({0: block}, [track])

@@ -1,0 +1,84 @@
+# Leakage method
+
+## Design
+
+We measure the leakage of a cell in every state it can hold. A state is a level on every input together with the stored value. The cell table in `alder/cells.py` lists, for each kind, the reachable states, the write sequence that brings the cell into each state, the pin that shows the stored value, and the Liberty groups. Nothing else in the code knows about cell kinds.
+
+| kind | cell | states | stored value shown on |
+|---|---|---|---|
+| rising-edge flip-flop | DFFHQNx2_ASAP7_75t_R | 8 | QN |
+| latch, transparent high | DHLx1_ASAP7_75t_R | 6 | Q (a transparent latch holds Q = D) |
+| inverter | INVx1_ASAP7_75t_R | 2 | Y |
+
+We run the kit's plain `.cdl` netlist, copied one cell a file with `N` before each device name and `W` dropped, as ngspice needs for the BSIM-CMG OSDI model. The netlist fidelity check compares each copy with the kit's file device by device and port by port. Every deck instantiates the cell from the `.subckt` line of the netlist it includes, mapping ports by name without regard to case.
+
+## Normal operation
+
+One ngspice session serves one cell at one corner. The deck comes from `templates/leakage.sp` with one block a state from `templates/leakage_state.sp`. It loads the models once, and for each state its control script alters the input PWL sources, runs `tran` and measures. No `.ic` or `.nodeset` is used in the transient.
+
+Each state has three phases, with one input vector every 0.5 ns and 20 ps ramps.
+
+- Complement write: a clock sequence stores the opposite of the target value.
+- Target write: a second clock pulse stores the target value. The inputs then move to their final levels while the storage element is closed.
+- Hold: the inputs stay at their final levels until the end time T.
+
+| measure | form | use |
+|---|---|---|
+| `w1`, `w2` | `avg i(vdd)` over [T/2 - W, T/2] and [T - W, T], W = T/8 | leakage current and settle check |
+| `n1`, `n2` | points of each window, counted from the time vector | at least 20 a window |
+| `q_comp`, `q_target` | `find v(<pin>) at=` the end of each write | the writes stored what they should |
+| `q_final` | `find v(<pin>) at=` T | the state held to the end |
+| `t_write` | `trig v(CLK) ... targ v(<pin>) ...` | the target write moved the pin |
+| `v_<node>` | `find v(x1.<node>) at=` T | `.nodeset` values for the acceptance |
+
+The leakage of a state is VDD times the magnitude of `w2`, reported on `related_pg_pin : VDD`. Current drawn through the input sources is not added.
+
+### Time step
+
+A maximum step of 20 ps or more stops with "timestep too small" at the clock edges, and also at a data edge while the clock is high, even with dense breakpoints for 150 ps after each edge. We found that the step must stay small through the whole write phase. A flat source `vgrid` in the deck has a PWL corner every 5 ps from time 0 to 150 ps after the last input edge, and at the window edges. ngspice takes every PWL corner as a breakpoint, so the writes run at 5 ps or less, and after them the step grows up to min(1 ns, W/25). The input sources themselves carry only their edges, because `alter` refuses a vector of a few thousand values ("alter: too many args").
+
+### Settle check
+
+The windows agree within 1% and hold at least 20 points each. Otherwise the state runs again with T doubled, at most four times. A state that never settles is listed with its last two window values and gets no value.
+
+T starts at 2 us. With T starting at 100 ns, DHLx1_ASAP7_75t_R in state CLK=0 D=0 Q=0 at tt_0p70v_25c passed the window test at 200 ns while its value, 126.1 pW, was 5.7% below its `.op`, 133.7 pW. Stack nodes between off devices relax over microseconds, and two windows inside the first few hundred nanoseconds cannot see that. The test `test_short_start_passes_a_state_that_acceptance_rejects` runs that case.
+
+### Acceptance
+
+A separate `.op` (`templates/op.sp`) runs for every settled state, with the inputs at their final DC levels and a `.nodeset` on every internal node at the voltage that the transient reached at T. The state passes when the transient and the `.op` agree within 5% of the `.op` value or 0.5 pW, whichever is larger, and the `.op` keeps the observed pin on its rail. The acceptance is a gate and never changes T.
+
+### Pin capacitance
+
+Pin capacitance runs on the extracted `.sp` copy, which carries the wire capacitance. Each input is driven through a voltage source with a 20 ps ramp while the other inputs hold a state in which that pin moves no output (the inverter's output must move). `integ` of the source current over the edge and a 1 ns tail, over the swing, gives the rise and fall capacitance. One unmeasured toggle comes first, because the first toggle after the setup also moves a floating internal node. At DFFHQNx2_ASAP7_75t_R pin D at tt_0p70v_25c an AC analysis at 1 GHz at both DC levels gives a second value, which must agree within 25%.
+
+## Failures
+
+Failures fall into two classes, told apart in `alder/ngspice.py` and `alder/leakage.py`.
+
+- Job errors stop the command with a non-zero exit and leave no result file: a non-zero ngspice exit, a parse or model error in the log, an OSDI file that is missing or does not load, a measure missing from every state of a session, or a state block that never closes.
+- Numerical failures of one state are retried at most twice, each time with half the maximum step and half the breakpoint spacing through the writes (5, 2.5 and 1.25 ps): "timestep too small", an operating point that does not converge, a measure out of interval in that state alone, and a write or level check that fails. The state is then listed.
+
+No value is ever filled in for a failed run. A cell with a state that is not ok gets no per-cell library, any older one is removed, and the cell stays out of the merged library.
+
+## Figures
+
+The figures below come from `make` on commit 6bb18e6 on this machine (8 cores, 8 workers), summarised by `make report` in `reports/leakage_summary.md`.
+
+| corner | cell | states ok | T at which each state settled | CPU seconds a state |
+|---|---|---|---|---|
+| tt_0p60v_25c | DFFHQNx2_ASAP7_75t_R | 8 of 8 | 2 us | 1.22 |
+| tt_0p60v_25c | DHLx1_ASAP7_75t_R | 6 of 6 | 2 us | 1.09 |
+| tt_0p60v_25c | INVx1_ASAP7_75t_R | 2 of 2 | 2 us | 0.07 |
+| ff_0p77v_125c | DFFHQNx2_ASAP7_75t_R | 8 of 8 | 2 us | 1.27 |
+| ff_0p77v_125c | DHLx1_ASAP7_75t_R | 6 of 6 | 2 us | 0.94 |
+| ff_0p77v_125c | INVx1_ASAP7_75t_R | 2 of 2 | 2 us | 0.07 |
+| tt_0p70v_25c | DFFHQNx2_ASAP7_75t_R | 8 of 8 | 2 us | 1.04 |
+| tt_0p70v_25c | DHLx1_ASAP7_75t_R | 6 of 6 | 2 us | 0.79 |
+| tt_0p70v_25c | INVx1_ASAP7_75t_R | 2 of 2 | 2 us | 0.08 |
+
+The CPU seconds include the state's share of its ngspice session and its `.op`. The writes at a 5 ps step take most of them.
+
+## What is not covered
+
+- Timing arcs, setup and hold are not written. Sign-off notes their absence.
+- The comparison with the kit's shipped tables, the downstream OpenSTA and Yosys run, the cache and the other kinds stand in `signoff/pending`.
