@@ -1,12 +1,11 @@
-import json
 import math
-import os
 import re
 from dataclasses import dataclass
 from pathlib import Path
 from string import Template
 
 from alder import cells, corners as cornermod, kit as kitmod, ngspice
+from alder.leakage import write_json
 from alder.decks import fmt, pwl_text
 
 TEMPLATE = Path(__file__).resolve().parent.parent / "templates" / "capacitance.sp"
@@ -349,11 +348,7 @@ def result_path(results_dir, corner, cell):
 
 
 def write_result(result, path):
-    path = Path(path)
-    path.parent.mkdir(parents=True, exist_ok=True)
-    temporary = path.with_suffix(path.suffix + ".tmp")
-    temporary.write_text(json.dumps(result, indent=1, sort_keys=True) + "\n")
-    os.replace(temporary, path)
+    write_json(result, path)
 
 
 # AC METHOD

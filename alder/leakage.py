@@ -101,6 +101,7 @@ class Track:
     extensions: int = 0
     cpu_s: float = 0.0
     record: dict = field(default_factory=dict)
+    history: list = field(default_factory=list)
 
 
 def evaluate(track, block, kind, corner, nodes):
@@ -234,6 +235,8 @@ def characterise(cell, corner, kit, netlist_dir="build/netlists", run_root="buil
                 track.cpu_s += share
                 outcome = evaluate(track, blocks[track.index], kind, corner, nodes)
                 track.record["run"] = str(folder / name)
+                if outcome in ("retry", "extend"):
+                    track.history.append(f"{name}: {track.record['reason']}")
                 if outcome == "retry":
                     track.timing = Timing(track.timing.t_end, track.timing.retry + 1)
                     open_tracks.append(track)
@@ -268,6 +271,7 @@ def characterise(cell, corner, kit, netlist_dir="build/netlists", run_root="buil
         record["cpu_s"] = round(track.cpu_s, 3)
         record["extensions"] = track.extensions
         record["retries"] = track.timing.retry
+        record["history"] = track.history
         states.append(record)
     result = {"cell": cell, "kind": kind.name, "flavour": flavour, "corner": corner.name,
               "vdd": corner.vdd, "temp": corner.temp, "states": states}
@@ -285,16 +289,3 @@ def write_json(data, path):
     temporary.write_text(json.dumps(data, indent=1, sort_keys=True) + "\n")
     os.replace(temporary, path)
 
-
-def load_result(path):
-    path = Path(path)
-    if not path.is_file():
-        raise FileNotFoundError(f"results file missing: {path}")
-    try:
-        data = json.loads(path.read_text())
-        for state in data["states"]:
-            if state["status"] == "ok" and not isinstance(state["leakage_pw"], (int, float)):
-                raise ValueError(f"state {state['key']} ok without a value")
-    except (json.JSONDecodeError, KeyError, TypeError) as error:
-        raise ValueError(f"garbled results file {path}: {error}") from error
-    return data

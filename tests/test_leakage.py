@@ -6,7 +6,7 @@ from pathlib import Path
 
 import pytest
 
-from alder import cells, decks, kit as kitmod, leakage, ngspice
+from alder import cells, checks, decks, kit as kitmod, leakage, ngspice
 from alder.corners import load_corners
 
 ROOT = Path(__file__).resolve().parent.parent
@@ -194,13 +194,14 @@ def test_measure_missing_from_every_state_is_a_job_error():
 def test_garbled_results_file_fails(tmp_path):
     path = tmp_path / "cell.json"
     path.write_text("{not json")
-    with pytest.raises(ValueError):
-        leakage.load_result(path)
-    with pytest.raises(FileNotFoundError):
-        leakage.load_result(tmp_path / "missing.json")
-    path.write_text(json.dumps({"states": [{"key": "A=0", "status": "ok", "leakage_pw": None}]}))
-    with pytest.raises(ValueError):
-        leakage.load_result(path)
+    with pytest.raises(checks.ResultError):
+        checks.load_result(path)
+    with pytest.raises(checks.ResultError):
+        checks.load_result(tmp_path / "missing.json")
+    path.write_text(json.dumps({"cell": "INVx1_ASAP7_75t_R", "corner": "tt_0p70v_25c",
+                                "states": [{"key": "A=0", "levels": {"A": 0}, "status": "ok", "leakage_pw": None}]}))
+    with pytest.raises(checks.ResultError):
+        checks.load_result(path)
 
 
 # ACCEPTANCE DECK
@@ -252,6 +253,7 @@ def test_retry_with_finer_grid_rescues_an_abort(netlists, tmp_path, monkeypatch)
     record = _coarse_grid_run(netlists, tmp_path, monkeypatch, step_only=False)
     assert record["status"] == "ok"
     assert record["retries"] == 1
+    assert "Timestep too small" in record["history"][0]
 
 
 def test_retry_of_step_limit_alone_repeats_the_abort(netlists, tmp_path, monkeypatch):

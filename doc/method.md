@@ -62,21 +62,21 @@ No value is ever filled in for a failed run. A cell with a state that is not ok 
 
 ## Figures
 
-The figures below come from `make` on commit 6bb18e6 on this machine (8 cores, 8 workers), summarised by `make report` in `reports/leakage_summary.md`.
+The figures below come from one run: `.ci/run` on a clean clone of commit d09c0b2, pinned to two cores with `taskset -c 0,1`, so `make` ran two ngspice jobs at once. `make report` in that run wrote `reports/leakage_summary.md` and `reports/extremes.md`, which we committed.
 
 | corner | cell | states ok | T at which each state settled | CPU seconds a state |
 |---|---|---|---|---|
-| tt_0p60v_25c | DFFHQNx2_ASAP7_75t_R | 8 of 8 | 2 us | 1.22 |
-| tt_0p60v_25c | DHLx1_ASAP7_75t_R | 6 of 6 | 2 us | 1.09 |
+| tt_0p60v_25c | DFFHQNx2_ASAP7_75t_R | 8 of 8 | 2 us | 1.59 |
+| tt_0p60v_25c | DHLx1_ASAP7_75t_R | 6 of 6 | 2 us | 0.91 |
 | tt_0p60v_25c | INVx1_ASAP7_75t_R | 2 of 2 | 2 us | 0.07 |
-| ff_0p77v_125c | DFFHQNx2_ASAP7_75t_R | 8 of 8 | 2 us | 1.27 |
-| ff_0p77v_125c | DHLx1_ASAP7_75t_R | 6 of 6 | 2 us | 0.94 |
+| ff_0p77v_125c | DFFHQNx2_ASAP7_75t_R | 8 of 8 | 2 us | 1.50 |
+| ff_0p77v_125c | DHLx1_ASAP7_75t_R | 6 of 6 | 2 us | 0.93 |
 | ff_0p77v_125c | INVx1_ASAP7_75t_R | 2 of 2 | 2 us | 0.07 |
-| tt_0p70v_25c | DFFHQNx2_ASAP7_75t_R | 8 of 8 | 2 us | 1.04 |
-| tt_0p70v_25c | DHLx1_ASAP7_75t_R | 6 of 6 | 2 us | 0.79 |
-| tt_0p70v_25c | INVx1_ASAP7_75t_R | 2 of 2 | 2 us | 0.08 |
+| tt_0p70v_25c | DFFHQNx2_ASAP7_75t_R | 8 of 8 | 2 us | 1.22 |
+| tt_0p70v_25c | DHLx1_ASAP7_75t_R | 6 of 6 | 2 us | 0.97 |
+| tt_0p70v_25c | INVx1_ASAP7_75t_R | 2 of 2 | 2 us | 0.06 |
 
-The CPU seconds include the state's share of its ngspice session and its `.op`. The writes at a 5 ps step take most of them.
+No state needed a longer hold. One state, DFFHQNx2_ASAP7_75t_R CLK=0 D=1 QN=1 at ff_0p77v_125c, stopped with "timestep too small" at 2.52 ns, inside the writes, and passed on its first retry at half the step and half the breakpoint spacing. The CPU seconds include the state's share of its ngspice session and its `.op`. The writes at a 5 ps step take most of them. The whole `.ci/run` of that clone, with installs, tests, characterisation and sign-off, took 356 s of wall time on the two cores.
 
 ## What is not covered
 
