@@ -104,12 +104,8 @@ class Track:
     history: list = field(default_factory=list)
 
 
-def evaluate(track, block, kind, corner, nodes):
-    """Numerical outcome of one state in one session: 'retry', 'extend', 'unsettled', 'settled' or 'failed'."""
-    prefix = f"s{track.index}_"
-    got = {name[len(prefix):]: value for name, value in block.values.items() if name.startswith(prefix)}
-    sequence = kind.sequence(track.state)
-    vdd = corner.vdd
+def needed_measures(kind, state, nodes):
+    sequence = kind.sequence(state)
     needed = ["w1", "w2", "n1", "n2", "q_final"] + [measure_name(n) for n in nodes]
     if sequence.complement_end is not None:
         needed.append("q_comp")
@@ -117,7 +113,20 @@ def evaluate(track, block, kind, corner, nodes):
         needed.append("q_target")
     if sequence.trigger is not None:
         needed.append("t_write")
-    missing = [name for name in needed if name not in got]
+    return needed
+
+
+def measured(track, block):
+    prefix = f"s{track.index}_"
+    return {name[len(prefix):]: value for name, value in block.values.items() if name.startswith(prefix)}
+
+
+def evaluate(track, block, kind, corner, nodes):
+    """Numerical outcome of one state in one session: 'retry', 'extend', 'unsettled', 'settled' or 'failed'."""
+    got = measured(track, block)
+    sequence = kind.sequence(track.state)
+    vdd = corner.vdd
+    missing = [name for name in needed_measures(kind, track.state, nodes) if name not in got]
     problems = list(block.problems)
     if missing:
         problems.append("missing " + " ".join(missing))
@@ -145,17 +154,16 @@ def evaluate(track, block, kind, corner, nodes):
     return "extend" if track.extensions < MAX_EXTENSIONS else "unsettled"
 
 
-def missing_everywhere(blocks, tracks):
+def missing_everywhere(blocks, tracks, kind, nodes):
     """A measure absent from every state whose analysis finished is a broken deck, not a numerical failure."""
-    finished = [track for track in tracks if not blocks[track.index].aborted]
-    if not finished:
-        return
-    names = set()
-    for track in finished:
-        names |= {name.split("_", 1)[1] for name in blocks[track.index].values if name.startswith(f"s{track.index}_")}
-    for required in ("w1", "w2", "n1", "n2", "q_final"):
-        if required not in names:
-            raise ngspice.JobError(f"measure {required} missing from every state of the session")
+    wanted, found = set(), set()
+    for track in tracks:
+        if blocks[track.index].aborted:
+            continue
+        wanted |= set(needed_measures(kind, track.state, nodes))
+        found |= set(measured(track, blocks[track.index]))
+    for name in sorted(wanted - found):
+        raise ngspice.JobError(f"measure {name} missing from every state of the session")
 
 
 # ACCEPTANCE
@@ -229,7 +237,7 @@ def characterise(cell, corner, kit, netlist_dir="build/netlists", run_root="buil
             for track in tracks:
                 if track.index not in blocks or not blocks[track.index].closed:
                     raise ngspice.JobError(f"{folder / name}: state {track.index} block incomplete")
-            missing_everywhere(blocks, tracks)
+            missing_everywhere(blocks, tracks, kind, nodes)
             share = run.cpu_s / len(tracks)
             for track in tracks:
                 track.cpu_s += share

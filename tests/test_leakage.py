@@ -188,7 +188,15 @@ def test_measure_missing_from_every_state_is_a_job_error():
     kind, track = _track(0)
     blocks = {0: _block(w1=-1e-10, n1=30, n2=30, q_final=0.7)}
     with pytest.raises(ngspice.JobError):
-        leakage.missing_everywhere(blocks, [track])
+        leakage.missing_everywhere(blocks, [track], kind, [])
+
+
+def test_node_measure_missing_from_every_state_is_a_job_error():
+    kind, track = _track(0)
+    blocks = {0: _block(w1=-1e-10, w2=-1e-10, n1=30, n2=30, q_final=0.7)}
+    leakage.missing_everywhere(blocks, [track], kind, [])
+    with pytest.raises(ngspice.JobError, match="v_net1"):
+        leakage.missing_everywhere(blocks, [track], kind, ["net1"])
 
 
 def test_garbled_results_file_fails(tmp_path):
@@ -268,4 +276,4 @@ def test_session_where_every_state_aborts_is_numerical():
     kind, track = _track(0)
     block = _block(w1=0.0, w2=0.0, n1=1, n2=1)
     block.problems = ["doAnalyses: TRAN:  Timestep too small; time = 1e-09"]
-    leakage.missing_everywhere({0: block}, [track])
+    leakage.missing_everywhere({0: block}, [track], kind, [])
