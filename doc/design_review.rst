@@ -149,8 +149,8 @@ architecture are named where the plan gives the detail.
        the total lets the fault through.
      - medium
      - The inverted-state fault is credited to the coverage check, where one
-       state is named twice and another not at all. The downstream check
-       bounds each instance at 0.1% and the total at 5%.
+       state is named twice and another not at all. The downstream check,
+       not built yet, is to bound each instance at 0.1% and the total at 5%.
      - The ``[[fault]]`` entry ``inverted_stored_state`` runs
        ``python -m alder check``, which fails on coverage. The per-instance
        bound waits for pending row ``spec:check:downstream``.
