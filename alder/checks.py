@@ -8,7 +8,7 @@ from pathlib import Path
 from liberty.parser import parse_liberty
 
 from alder import cells
-from alder.liberty import CONVENTIONS, LibraryError, field_of, leakage_unit_pw
+from alder.liberty import CONVENTIONS, LibraryError, field_of
 
 READBACK_RELATIVE = 0.05
 READBACK_FLOOR_PW = 0.5
@@ -18,6 +18,22 @@ STATUSES = ("ok", "unsettled", "failed", "rejected")
 
 class ResultError(Exception):
     pass
+
+
+# UNITS
+# Parsed here and not with the writer's helper, so that a scaling bug in the
+# writer cannot cancel itself out in the read-back
+PICOWATTS = {"fW": 1e-3, "pW": 1.0, "nW": 1e3, "uW": 1e6, "mW": 1e9, "W": 1e12}
+
+
+def leakage_unit_pw(units):
+    text = str(field_of(units, "leakage_power_unit")).strip().strip('"')
+    number = text.rstrip("fpnumW")
+    prefix = text[len(number):]
+    try:
+        return float(number) * PICOWATTS[prefix]
+    except (ValueError, KeyError):
+        raise ValueError(f"leakage_power_unit not understood: {text!r}") from None
 
 
 # RESULTS

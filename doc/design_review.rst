@@ -244,8 +244,17 @@ Cases found while building
      - A measure counts as missing from a session only over the states
        whose analysis finished. A failed ``meas`` in a finished analysis
        still stops the command.
-     - ``tests/test_leakage.py::test_session_where_every_state_aborts_is_numerical``
+     - ``tests/test_leakage.py::test_session_where_every_state_aborts_is_numerical``,
+       ``::test_node_measure_missing_from_every_state_is_a_job_error``
        and ``::test_garbled_meas_line_fails_and_writes_no_result``.
+   * - 19
+     - The read-back check scaled the written values with the writer's own
+       unit helper, so a scaling bug in that helper would cancel out. Found
+       by reading the code after row 17.
+     - medium
+     - The checks parse ``leakage_power_unit`` themselves.
+     - ``tests/test_checks.py::test_readback_does_not_share_the_writer_unit_parser``
+       and ``::test_leakage_unit_garbled_fails``.
 
 Notes
 -----

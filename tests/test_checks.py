@@ -309,3 +309,19 @@ def test_convention_does_not_share_the_writer_arithmetic(tmp_path, monkeypatch):
     path = library(tmp_path / "least.lib", result())
     failures = convention(path, UNITS, "average")
     assert len(failures) == 1 and DFF in failures[0]
+
+
+def test_readback_does_not_share_the_writer_unit_parser(tmp_path, monkeypatch):
+    """A writer whose unit helper is off by 1000 must not agree with the read-back."""
+    from alder import liberty
+    monkeypatch.setattr(liberty, "leakage_unit_pw", lambda units: 1000.0)
+    path = library(tmp_path / "scaled.lib", result())
+    failures = readback(path, [result()], UNITS)
+    assert len(failures) == 8
+
+
+def test_leakage_unit_garbled_fails():
+    for text in ("1pJ", "pW", "1 kW", ""):
+        with pytest.raises(ValueError):
+            checks.leakage_unit_pw({"leakage_power_unit": text})
+    assert checks.leakage_unit_pw({"leakage_power_unit": "1nW"}) == 1000.0
