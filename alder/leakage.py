@@ -162,8 +162,9 @@ def missing_everywhere(blocks, tracks, kind, nodes):
             continue
         wanted |= set(needed_measures(kind, track.state, nodes))
         found |= set(measured(track, blocks[track.index]))
-    for name in sorted(wanted - found):
-        raise ngspice.JobError(f"measure {name} missing from every state of the session")
+    missing = sorted(wanted - found)
+    if missing:
+        raise ngspice.JobError(f"measures missing from every state of the session: {' '.join(missing)}")
 
 
 # ACCEPTANCE
