@@ -4,9 +4,10 @@ PY := $(VENV)/bin/python
 ALDER := $(PY) -m alder
 CONFIG ?= signoff/alder.toml
 
-.PHONY: all venv netlists fidelity corners leakage capacitance lib check report commit-lib signoff test clean
+.PHONY: all venv netlists fidelity corners leakage capacitance second lib check report commit-lib signoff test clean \
+	capacitance-full
 
-all: lib check report
+all: lib check second report
 
 # ENVIRONMENT
 # The project runs from its root and is not installed, so a patched copy runs its own code
@@ -33,6 +34,16 @@ leakage: netlists corners
 
 capacitance: netlists
 	$(ALDER) --config $(CONFIG) capacitance
+
+# AC and constant-current drive against the charge method at one pin
+second: capacitance
+	$(ALDER) --config $(CONFIG) second
+
+# Pin capacitance of the full library alone, every holding state at every corner
+capacitance-full: venv
+	$(ALDER) --config signoff/alder_full.toml netlists
+	$(ALDER) --config signoff/alder_full.toml capacitance
+	$(ALDER) --config signoff/alder_full.toml capacitance-report
 
 # LIBERTY
 lib: fidelity leakage capacitance

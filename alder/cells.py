@@ -1,6 +1,6 @@
 import itertools
 import re
-from dataclasses import dataclass, field
+from dataclasses import dataclass
 from typing import Callable
 
 FLAVOURS = ("R", "L", "SL")
@@ -73,6 +73,26 @@ class Sequence:
     final_level: int          # observed pin in the hold
 
 
+# HOLDING STATES
+# A pin's capacitance is taken on the edge that leaves a reachable state and
+# on the edge that comes back. The state and the charge of its leaving edge
+# make one value: rising where the pin starts low, falling where it starts high.
+
+@dataclass(frozen=True)
+class Holding:
+    pin: str
+    state: State
+    follows: bool             # an output or a transparent latch's stored value moves with the pin
+
+    @property
+    def key(self):
+        return self.state.key
+
+    @property
+    def sense(self):
+        return "fall" if self.state.as_dict()[self.pin] else "rise"
+
+
 # KINDS
 
 @dataclass(frozen=True)
@@ -89,8 +109,7 @@ class Kind:
     reachable: Callable = None
     writer: Callable = None
     output_rule: Callable = None
-    cap_setup: Callable = None
-    notes: dict = field(default_factory=dict)
+    next_stored: Callable = None   # (levels before, inputs after) to the observed stored level
 
     @property
     def sequential(self):
@@ -122,6 +141,39 @@ class Kind:
     def output_level(self, state, pin):
         return self.output_rule(state.as_dict(), pin)
 
+    def flipped(self, levels, pin):
+        """Levels after pin changes alone and the storage settles."""
+        after = dict(levels)
+        after[pin] = 1 - levels[pin]
+        if self.sequential:
+            after[self.observe] = self.next_stored(levels, {name: after[name] for name in self.inputs})
+        return after
+
+    def holding_states(self, pin):
+        """Reachable states from which pin can go and come back without writing a new value."""
+        if pin not in self.inputs:
+            raise ValueError(f"{self.name} has no input {pin}")
+        reachable = set(self.states())
+        result = []
+        for state in self.states():
+            levels = state.as_dict()
+            away = self.flipped(levels, pin)
+            if self.flipped(away, pin) != levels:
+                continue
+            if State(tuple(away.items())) not in reachable:
+                raise ValueError(f"{self.name}: {pin} leads from {state.key} to a state the table lacks")
+            follows = any(self.output_rule(levels, out) != self.output_rule(away, out) for out in self.outputs)
+            result.append(Holding(pin, state, follows))
+        return result
+
+    def holding(self, pin, **levels):
+        """One holding state of pin; ValueError where the cell cannot hold it for that pin."""
+        state = self.state(**levels)
+        for entry in self.holding_states(pin):
+            if entry.state == state:
+                return entry
+        raise ValueError(f"{self.name}: {pin} cannot toggle from {state.key} without writing a new value")
+
 
 # RISING-EDGE FLIP-FLOP
 # QN shows IQN, next_state is !D, so D = !q stores q
@@ -144,13 +196,10 @@ def _dff_output(levels, pin):
     return levels["QN"]
 
 
-def _dff_cap_setup(pin):
-    # ends with the pin low; toggling it then leaves QN alone
-    if pin == "D":
-        return ({"CLK": 0, "D": 0}, {"CLK": 1, "D": 0})
-    if pin == "CLK":
-        return ({"CLK": 0, "D": 0}, {"CLK": 1, "D": 0}, {"CLK": 0, "D": 0})
-    raise ValueError(pin)
+def _dff_next(before, inputs):
+    if before["CLK"] == 0 and inputs["CLK"] == 1:
+        return 1 - inputs["D"]
+    return before["QN"]
 
 
 # LATCH, TRANSPARENT HIGH
@@ -179,12 +228,8 @@ def _dhl_output(levels, pin):
     return levels["Q"]
 
 
-def _dhl_cap_setup(pin):
-    if pin == "D":
-        return ({"CLK": 1, "D": 0}, {"CLK": 0, "D": 0})
-    if pin == "CLK":
-        return ({"CLK": 1, "D": 0}, {"CLK": 0, "D": 0})
-    raise ValueError(pin)
+def _dhl_next(before, inputs):
+    return inputs["D"] if inputs["CLK"] else before["Q"]
 
 
 # INVERTER
@@ -198,28 +243,21 @@ def _inv_output(levels, pin):
     return 1 - levels["A"]
 
 
-def _inv_cap_setup(pin):
-    if pin == "A":
-        return ({"A": 0},)
-    raise ValueError(pin)
-
-
 KINDS = {
     "DFFHQNx2": Kind(
         name="DFFHQNx2", inputs=("CLK", "D"), outputs=("QN",), observe="QN",
         functions={"QN": "IQN"}, clock="CLK", stored="IQN",
         liberty_groups='ff (IQN,IQNN) {\n  clocked_on : "CLK";\n  next_state : "!D";\n}\n',
-        writer=_dff_write, output_rule=_dff_output, cap_setup=_dff_cap_setup),
+        writer=_dff_write, output_rule=_dff_output, next_stored=_dff_next),
     "DHLx1": Kind(
         name="DHLx1", inputs=("CLK", "D"), outputs=("Q",), observe="Q",
         functions={"Q": "IQ"}, clock="CLK", stored="IQ",
         liberty_groups='latch (IQ,IQN) {\n  enable : "CLK";\n  data_in : "D";\n}\n',
         reachable=_dhl_reachable, writer=_dhl_write, output_rule=_dhl_output,
-        cap_setup=_dhl_cap_setup),
+        next_stored=_dhl_next),
     "INVx1": Kind(
         name="INVx1", inputs=("A",), outputs=("Y",), observe="Y",
-        functions={"Y": "!A"}, writer=_inv_write, output_rule=_inv_output,
-        cap_setup=_inv_cap_setup, notes={"output_moves": "A drives Y, so its charge includes the Miller part"}),
+        functions={"Y": "!A"}, writer=_inv_write, output_rule=_inv_output),
 }
 
 

@@ -1,6 +1,5 @@
 import argparse
 import itertools
-import json
 import math
 import sys
 from pathlib import Path
@@ -8,11 +7,14 @@ from pathlib import Path
 from liberty.parser import parse_liberty
 
 from alder import cells
+from alder.leakage import read_json
 from alder.liberty import CONVENTIONS, LibraryError, field_of
 
 READBACK_RELATIVE = 0.05
 READBACK_FLOOR_PW = 0.5
 CONVENTION_RELATIVE = 0.001
+# the writer keeps six significant digits
+CAPACITANCE_RELATIVE = 1e-5
 STATUSES = ("ok", "unsettled", "failed", "rejected")
 
 
@@ -34,6 +36,18 @@ def leakage_unit_pw(units):
         return float(number) * PICOWATTS[prefix]
     except (ValueError, KeyError):
         raise ValueError(f"leakage_power_unit not understood: {text!r}") from None
+
+
+FEMTOFARADS = {"af": 1e-3, "ff": 1.0, "pf": 1e3, "nf": 1e6, "uf": 1e9}
+
+
+def capacitance_unit_ff(library, lib_path):
+    written = library.get_attributes("capacitive_load_unit")
+    try:
+        (scale, name), = written
+        return float(scale) * FEMTOFARADS[str(name).strip().strip('"').lower()]
+    except (ValueError, TypeError, KeyError):
+        raise ValueError(f"{lib_path}: capacitive_load_unit not understood: {written!r}") from None
 
 
 # RESULTS
@@ -82,16 +96,7 @@ def validate_result(result, source="result"):
 
 
 def load_result(path):
-    path = Path(path)
-    try:
-        text = path.read_text()
-    except OSError as error:
-        raise ResultError(f"{path}: {error.strerror or error}") from None
-    try:
-        data = json.loads(text)
-    except json.JSONDecodeError as error:
-        raise ResultError(f"{path}: not JSON ({error.msg}, line {error.lineno})") from None
-    return validate_result(data, str(path))
+    return validate_result(read_json(path, ResultError), str(path))
 
 
 def _results(items):
@@ -249,6 +254,72 @@ def convention(lib_path, units, convention):
             failures.append(f"{cell}: cell_leakage_power {float(written[0]) * scale:.6g} pW, "
                             f"{convention} of states {expected * scale:.6g} pW")
     return failures
+
+
+# PIN CAPACITANCE
+# Liberty takes the largest rising value over every holding state of a pin
+# as rise_capacitance, the largest falling one as fall_capacitance, and the
+# larger of the two as capacitance. Worked out here, apart from the writer.
+
+def capacitance(lib_path, results):
+    """Each input pin of each cell of the library against its measured holding states."""
+    library = read_library(lib_path)
+    scale = capacitance_unit_ff(library, lib_path)
+    library_cells = _library_cells(library)
+    failures = []
+    given = set()
+    for result in results:
+        cell = result["cell"]
+        given.add(cell)
+        kind = cells.kind_of(cell)
+        cell_group = library_cells.get(cell)
+        if cell_group is None:
+            continue
+        pins = {_text(group.args[0]): group for group in cell_group.get_groups("pin")}
+        for pin in kind.inputs:
+            if pin not in pins:
+                failures.append(f"{cell}: pin {pin} missing")
+                continue
+            expected = _largest_values(kind, pin, result, failures)
+            if expected is None:
+                continue
+            for attribute, (value, label) in expected.items():
+                written = pins[pin].get_attributes(attribute)
+                if len(written) != 1 or not _is_number(written[0]):
+                    failures.append(f"{cell}: pin {pin} {attribute} {written!r}")
+                    continue
+                read = float(written[0]) * scale
+                if abs(read - value) > CAPACITANCE_RELATIVE * value:
+                    failures.append(f"{cell}: pin {pin} {attribute} reads {read:.6g} fF, the largest"
+                                    f" {label} is {value:.6g} fF")
+    for cell in sorted(set(library_cells) - given):
+        failures.append(f"{cell}: in the library but no capacitance result given")
+    return failures
+
+
+def _largest_values(kind, pin, result, failures):
+    cell = result["cell"]
+    entry = result.get("pins", {}).get(pin)
+    if entry is None:
+        failures.append(f"{cell}: pin {pin} has no measured states")
+        return None
+    ok = {}
+    for state in entry["states"]:
+        if state["status"] == "ok":
+            ok[state["key"]] = (state["sense"], float(state["value_ff"]))
+    lacking = [holding.key for holding in kind.holding_states(pin) if holding.key not in ok]
+    if lacking:
+        failures.append(f"{cell}: pin {pin} lacks a value in {', '.join(lacking)}")
+        return None
+    best = {}
+    for key, (sense, value) in ok.items():
+        if sense not in best or value > best[sense][0]:
+            best[sense] = (value, f"{sense} value ({key})")
+    if set(best) != {"rise", "fall"}:
+        failures.append(f"{cell}: pin {pin} has no {' or '.join(sorted({'rise', 'fall'} - set(best)))} state")
+        return None
+    larger = best["rise"] if best["rise"][0] >= best["fall"][0] else best["fall"]
+    return {"rise_capacitance": best["rise"], "fall_capacitance": best["fall"], "capacitance": larger}
 
 
 # COVERAGE

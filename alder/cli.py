@@ -1,5 +1,4 @@
 import argparse
-import json
 import os
 import sys
 import time
@@ -105,26 +104,86 @@ def command_leakage(args, kit):
     return 0
 
 
-def _capacitance_job(name, corner, args):
+def _capacitance_job(name, corner, pin, args):
     kit = kitmod.Kit()
-    result = capacitance.measure(name, corner, kit, args.netlists, args.runs, args.templates and
-                                 Path(args.templates) / "capacitance.sp")
-    capacitance.write_result(result, Path(args.results) / corner.name / f"{name}.cap.json")
-    return name, corner.name, result
+    started = time.time()
+    entry = capacitance.measure_pin(name, corner, pin, kit, args.netlists, args.runs, args.templates)
+    return name, corner, pin, entry, time.time() - started
 
 
 def command_capacitance(args, kit):
     names, corner_list = sample(args.config)
     names = pick(names, args.cells, "cell")
     corner_list = pick(corner_list, args.corners, "corner")
-    jobs = [(name, corner) for corner in corner_list for name in names]
-    print(f"capacitance: {len(jobs)} jobs on {workers()} workers")
+    jobs = [(name, corner, pin) for corner in corner_list for name in names for pin in cells.kind_of(name).inputs]
+    for corner in corner_list:
+        for name in names:
+            # a stale result must not stand in for this run
+            capacitance.result_path(args.results, corner, name).unlink(missing_ok=True)
+    print(f"capacitance: {len(jobs)} pin sessions on {workers()} workers")
+    collected = {}
+    failed = 0
     results = Parallel(n_jobs=workers(), return_as="generator_unordered")(
-        delayed(_capacitance_job)(name, corner, args) for name, corner in jobs)
-    for done, (name, corner, result) in enumerate(results, start=1):
-        pins = " ".join(f"{pin} {v['rise_ff']:.3f}/{v['fall_ff']:.3f} fF" for pin, v in result["pins"].items())
-        print(f"[{done}/{len(jobs)}] {corner} {name}: {pins}", flush=True)
+        delayed(_capacitance_job)(name, corner, pin, args) for name, corner, pin in jobs)
+    for done, (name, corner, pin, entry, seconds) in enumerate(results, start=1):
+        listed = [state for state in entry["states"] if state["status"] != "ok"]
+        failed += len(listed)
+        ok = [state for state in entry["states"] if state["status"] == "ok"]
+        rise, fall = capacitance.largest(ok, "rise"), capacitance.largest(ok, "fall")
+        summary = " ".join(f"{best['sense']} {best['value_ff']:.4f} fF ({best['key']})" for best in (rise, fall) if best)
+        print(f"[{done}/{len(jobs)}] {corner.name} {name} {pin}: {len(ok)}/{len(entry['states'])} states ok,"
+              f" largest {summary} ({entry['cpu_s']:.1f} CPU s, {seconds:.1f} s)", flush=True)
+        for state in listed:
+            print(f"capacitance:   {name} {pin} {state['key']}: {state['reason']}")
+        pins = collected.setdefault((name, corner), {})
+        pins[pin] = entry
+        if set(pins) == set(cells.kind_of(name).inputs):
+            result = capacitance.assemble(name, corner, {p: pins[p] for p in cells.kind_of(name).inputs})
+            capacitance.write_result(result, capacitance.result_path(args.results, corner, name))
+    cpu = sum(entry["cpu_s"] for pins in collected.values() for entry in pins.values())
+    print(f"capacitance: {len(jobs)} pin sessions, {failed} states listed, {cpu:.1f} CPU s")
     return 0
+
+
+# SECOND SIMULATIONS
+# The charge method against an AC point where the pin drives gates alone,
+# and against a constant-current drive where it also switches an input stage
+SECOND_CELL = "DFFHQNx2_ASAP7_75t_R"
+SECOND_PIN = "D"
+SECOND_CORNER = "tt_0p70v_25c"
+SECOND_AC = {"CLK": 1}
+SECOND_DRIVE = {"CLK": 0}
+
+
+def second_path(results_dir):
+    return Path(results_dir) / SECOND_CORNER / f"{SECOND_CELL}.second.json"
+
+
+def command_second(args, kit):
+    _, corner_list = sample(args.config)
+    corner = pick(corner_list, [SECOND_CORNER], "corner")[0]
+    path = second_path(args.results)
+    path.unlink(missing_ok=True)
+    result = capacitance.load_result(capacitance.result_path(args.results, corner, SECOND_CELL))
+    template = args.templates
+    checks_run = [
+        capacitance.ac_check(SECOND_CELL, SECOND_PIN, corner, kit, result, SECOND_AC, args.netlists, args.runs,
+                             template),
+        capacitance.drive_check(SECOND_CELL, SECOND_PIN, corner, kit, result, SECOND_DRIVE, args.netlists,
+                                args.runs, template),
+    ]
+    failures = 0
+    for check in checks_run:
+        for row in check["rows"]:
+            other = row[f"{check['method']}_ff"]
+            verdict = "ok" if row["pass"] else "FAIL"
+            failures += not row["pass"]
+            print(f"second: {check['method']} {SECOND_CELL} {SECOND_PIN} {row['state']} {row['sense']}:"
+                  f" charge {row['charge_ff']:.4f} fF, {check['method']} {other:.4f} fF,"
+                  f" ratio {row['ratio']:.4f} (bound {check['bound']:.0%}) {verdict}")
+    leakage.write_json({"checks": checks_run}, path)
+    print(f"second: wrote {path}")
+    return 1 if failures else 0
 
 
 def shipped_header():
@@ -161,10 +220,7 @@ def command_lib(args, kit):
         for name in names:
             flavour = cells.flavour_of(name)
             result = checks.load_result(Path(args.results) / corner.name / f"{name}.json")
-            cap_path = Path(args.results) / corner.name / f"{name}.cap.json"
-            if not cap_path.is_file():
-                raise FileNotFoundError(f"capacitance result missing: {cap_path}")
-            cap = json.loads(cap_path.read_text())
+            cap = capacitance.load_result(capacitance.result_path(args.results, corner, name))
             area = kitmod.cell_area(kit, flavour, name)
             path = out / corner.name / f"{name}.lib"
             try:
@@ -206,6 +262,9 @@ def command_check(args, kit):
             found = [f"readback: {line}" for line in checks.readback(merged, results, units)]
             found += [f"convention: {line}" for line in checks.convention(merged, units, header.convention)]
             found += [f"coverage: {line}" for line in checks.coverage(merged)]
+            measured = [capacitance.load_result(capacitance.result_path(args.results, corner, name))
+                        for name in names if cells.flavour_of(name) == flavour and name in present]
+            found += [f"capacitance: {line}" for line in checks.capacitance(merged, measured)]
             failures += [f"{merged.name}: {line}" for line in found]
             print(f"check: {merged.name}: {len(present)} cells, {len(found)} failures")
             rows += checks.extremes([Path(args.results) / corner.name / f"{name}.json" for name in names
@@ -247,12 +306,29 @@ def command_report(args, kit):
     for path in report.plot_states(frame, Path(args.reports) / "plots"):
         print(f"report: wrote {path}")
     print(f"report: wrote {summary} and reports/extremes.md")
+    return command_capacitance_report(args, kit)
+
+
+# the make target whose run writes each configuration's report
+REPORT_RUNS = {"alder": "make", "alder_full": "make capacitance-full"}
+
+
+def command_capacitance_report(args, kit):
+    names, corner_list = sample(args.config)
+    paths = [capacitance.result_path(args.results, corner, name) for corner in corner_list for name in names]
+    second = second_path(args.results) if Path(args.config).stem == "alder" else None
+    target = Path("reports") / f"capacitance_{Path(args.config).stem}.md"
+    report.write_capacitance(paths, second, target, REPORT_RUNS.get(Path(args.config).stem, f"make report CONFIG={args.config}"))
+    for path in report.plot_capacitance(paths, Path(args.reports) / "plots"):
+        print(f"report: wrote {path}")
+    print(f"report: wrote {target}")
     return 0
 
 
 COMMANDS = {"netlists": command_netlists, "fidelity": command_fidelity, "leakage": command_leakage,
-            "capacitance": command_capacitance, "corners": command_corners, "lib": command_lib,
-            "check": command_check, "commit-lib": command_commit_lib, "report": command_report}
+            "capacitance": command_capacitance, "second": command_second, "corners": command_corners,
+            "lib": command_lib, "check": command_check, "commit-lib": command_commit_lib, "report": command_report,
+            "capacitance-report": command_capacitance_report}
 
 
 def build_parser():

@@ -60,12 +60,12 @@ class Header:
 
 def shipped_seq_libs(flow_home=None) -> list[Path]:
     if flow_home is None:
-        flow_home = os.environ.get("FLOW_HOME")
-        if not flow_home:
-            raise HeaderError("FLOW_HOME is not set")
+        flow_home = os.environ.get("FLOW_HOME", "")
+        if not flow_home.strip():
+            raise HeaderError(f"FLOW_HOME is not set: set it to the folder that holds {NLDM_FOLDER}/")
     folder = Path(flow_home) / NLDM_FOLDER
     if not folder.is_dir():
-        raise HeaderError(f"{folder}: sequential Liberty folder not found")
+        raise HeaderError(f"FLOW_HOME is {flow_home}, which holds no {NLDM_FOLDER}/ folder")
     paths = []
     for pattern in SEQ_LIBS:
         matches = sorted(folder.glob(pattern))

@@ -25,11 +25,11 @@ KITS = {
         "models": "asap7/models/ngspice/{file}",
         "osdi": "asap7/models/osdi/bsimcmg.osdi",
         "lef": "platforms/asap7/lef/asap7sc7p5t_28_{flavour}_1x_220121a.lef",
+        # a folder each root must hold to count as holding the kit
+        "pdk_folder": "asap7",
+        "flow_folder": "platforms/asap7",
     },
 }
-
-DEFAULT_PDK_ROOT = "/opt/pdk"
-DEFAULT_FLOW_HOME = "/opt/orfs/flow"
 
 _CELL_FLAVOUR = re.compile(r"_ASAP7_75t_(R|L|SL)$")
 
@@ -47,18 +47,27 @@ def _existing(path, what):
     return path
 
 
+def root(variable, given, folder):
+    """The folder named by the argument or else by the environment variable; it must hold the kit's folder."""
+    if given is None:
+        value = os.environ.get(variable, "")
+        if not value.strip():
+            raise KitError(f"{variable} is not set: set it to the folder that holds {folder}/")
+        given = value
+    path = Path(given)
+    if not (path / folder).is_dir():
+        raise KitError(f"{variable} is {path}, which holds no {folder}/ folder")
+    return path
+
+
 class Kit:
     def __init__(self, name="asap7", pdk_root=None, flow_home=None):
         if name not in KITS:
             raise KitError(f"unknown kit {name!r} (known: {', '.join(sorted(KITS))})")
         self.name = name
         self.layout = KITS[name]
-        self.pdk_root = Path(pdk_root or os.environ.get("PDK_ROOT") or DEFAULT_PDK_ROOT)
-        self.flow_home = Path(flow_home or os.environ.get("FLOW_HOME") or DEFAULT_FLOW_HOME)
-        if not self.pdk_root.is_dir():
-            raise KitError(f"PDK root not found: {self.pdk_root}")
-        if not self.flow_home.is_dir():
-            raise KitError(f"flow home not found: {self.flow_home}")
+        self.pdk_root = root("PDK_ROOT", pdk_root, self.layout["pdk_folder"])
+        self.flow_home = root("FLOW_HOME", flow_home, self.layout["flow_folder"])
 
     def _flavour(self, flavour):
         if flavour not in self.layout["flavours"]:

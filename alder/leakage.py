@@ -298,3 +298,16 @@ def write_json(data, path):
     temporary.write_text(json.dumps(data, indent=1, sort_keys=True) + "\n")
     os.replace(temporary, path)
 
+
+
+def read_json(path, error):
+    """The parsed file; error (an exception class) naming the path where it is missing or not JSON."""
+    path = Path(path)
+    try:
+        text = path.read_text()
+    except OSError as problem:
+        raise error(f"{path}: {problem.strerror or problem}") from None
+    try:
+        return json.loads(text)
+    except json.JSONDecodeError as problem:
+        raise error(f"{path}: not JSON ({problem.msg}, line {problem.lineno})") from None

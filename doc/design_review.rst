@@ -1,12 +1,17 @@
 Design review
 =============
 
-This is our table of the thirteen findings in the design review of the
-leakage plan (its findings table). Each row gives the case that would have
-failed, how severe it was, what we changed or why nothing changed, and the
-test or run that covers it. Where the part that will cover a finding is not
-built yet, the row names the key of its pending row. Sections of the
-architecture are named where the plan gives the detail.
+This is our table of the findings of the design review of the leakage plan,
+in its two rounds, and of the cases we found while building. Each row gives
+the case that would have failed, how severe it was, what we changed or why
+nothing changed, and the test or run that covers it. Rows 1 to 18 keep the
+review's own numbers. Our own cases are numbered B1 to B6. Where the part
+that will cover a finding is not built yet, the row names the key of its
+pending row. Sections of the architecture are named where the plan gives the
+detail.
+
+First round
+-----------
 
 .. list-table::
    :header-rows: 1
@@ -163,11 +168,12 @@ architecture are named where the plan gives the detail.
        states or more. The FF and SS medians are reported figures.
      - Not built: pending row ``spec:check:kit-comparison``.
 
-Cases from the second review
-----------------------------
+Second round
+------------
 
-A second review raised three more cases. It ran no simulations, and the
-values quoted in row 15 come from our own runs.
+The second round covered pin capacitance, the downstream run, the kit
+comparison and the cache. We took rows 14, 15 and 17 with pin capacitance.
+Rows 16 and 18 wait for their parts.
 
 .. list-table::
    :header-rows: 1
@@ -179,6 +185,80 @@ values quoted in row 15 come from our own runs.
      - Fix
      - Covered by
    * - 14
+     - Pin capacitance was measured only where toggling the pin moved no
+       output. DHLx1_R pin D then had only CLK-low states and read 0.430 fF,
+       where the transparent state gives 0.543 fF, and INVx1 and BUFx2 pin A
+       had no state at all.
+     - high
+     - Every input is measured in every holding state: each reachable state
+       from which the pin can go and come back without writing a new value.
+       ``Kind.holding_states`` in ``alder/cells.py`` derives them from each
+       kind's next-state rule. An output or a transparent latch's stored
+       value may follow the pin, and the result records it. Liberty takes
+       the largest rising and the largest falling value.
+     - ``tests/test_cells.py`` (INVx1 has two holding states, DHLx1 pin D
+       includes CLK high, a DFFHQNx2 CLK toggle with D equal to QN is
+       excluded), ``tests/test_capacitance.py::test_latch_d_largest_where_transparent``,
+       the capacitance check of ``python -m alder check`` and the
+       ``last_state_capacitance`` fault in ``signoff/alder.toml``.
+   * - 15
+     - The AC second simulation reads the same value at DFFHQNx2_R pin D in
+       both clock states, so a value taken with CLK high passes it, and the
+       CLK-low leg sits on a 25% bound.
+     - medium
+     - AC only with CLK high, within 5%. With CLK low a constant-current
+       drive, C = I t / dV between 10% and 90% of the swing, within 10%.
+       Both run in ``make`` as ``python -m alder second`` and fail it when
+       missed. A unit test on the per-state table catches the wrong-state
+       pick.
+     - ``tests/test_capacitance.py::test_ac_agrees_with_clock_high``,
+       ``::test_drive_agrees_with_clock_low`` (which also shows the
+       CLK-high value missing the drive by more than 10%), the bound tests
+       just past 5% and 10%, and
+       ``tests/test_checks.py::test_capacitance_clock_high_value_alone_for_d_is_caught``.
+   * - 16
+     - The CI sample's L and SL cells hold exactly 20 states a flavour at
+       tt_0p70v_25c, so one listed state leaves the kit gate undecided.
+     - high
+     - L and SL cells with 32 states a flavour. Not built yet.
+     - Pending rows ``spec:ci-sample`` and ``spec:check:kit-comparison``.
+   * - 17
+     - Capacitance in every holding state is about 150 pin states a corner
+       in the CI sample at 4 to 7.5 CPU s each, which the CI budget did not
+       count.
+     - high
+     - One ngspice session a pin steps through its states with ``alter``,
+       one toggle cycle a block. Breakpoints are 1 ps only over the measured
+       edges and 5 ps around the write edges, with a 50 ps step limit
+       elsewhere. CI holds every state at every corner, so the reduced CI
+       mode of the plan is not built.
+     - ``tests/test_capacitance.py::test_edge_grid_agrees_with_a_fine_step_throughout``,
+       and the CPU seconds of the CI sample and of ``make capacitance-full``
+       in ``reports/capacitance_alder.md`` and
+       ``reports/capacitance_alder_full.md``.
+   * - 18
+     - The cache key covers only the transient deck, so an edit of
+       ``op.sp`` would read old ``.op`` logs again.
+     - medium
+     - Every deck gets its own key. Not built yet.
+     - Pending row ``spec:job-pool-and-cache``.
+
+Cases found while building
+--------------------------
+
+A review of the first build raised three more cases, B1 to B3. It ran no
+simulations, and the values quoted in row B2 come from our own runs.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 32 8 30 26
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - B1
      - A per-cell library that left out a failed state gave that state the
        cell's mean, with no warning.
      - high
@@ -189,7 +269,7 @@ values quoted in row 15 come from our own runs.
      - ``tests/test_liberty.py::test_state_not_ok_raises_and_removes_old_file``
        and ``::test_missing_state_raises_and_removes_old_file``.
        ``tests/test_checks.py::test_coverage_follows_cell_table_not_result``.
-   * - 15
+   * - B2
      - With T starting at 100 ns the settle check passes slow states.
        DHLx1_ASAP7_75t_R in state CLK=0 D=0 Q=0 at tt_0p70v_25c passed the
        window test at 200 ns with a transient value of 126.1 pW, 5.7% under
@@ -202,7 +282,7 @@ values quoted in row 15 come from our own runs.
      - ``tests/test_leakage.py::test_short_start_passes_a_state_that_acceptance_rejects``,
        which runs that state from T = 100 ns and expects a rejection, then
        from the default start and expects it to pass. The ``make`` run.
-   * - 16
+   * - B3
      - A retry halves the maximum step, but runs abort at the edges, where
        the 5 ps breakpoints and not the step limit set the step. The case
        stands for the retry scheme of the plan.
@@ -215,8 +295,7 @@ values quoted in row 15 come from our own runs.
        and passes on the first retry. ``::test_retry_of_step_limit_alone_repeats_the_abort``
        runs the plan's retry on the same state, which aborts three times.
 
-Cases found while building
---------------------------
+We found B4 to B6 ourselves while building.
 
 .. list-table::
    :header-rows: 1
@@ -227,7 +306,7 @@ Cases found while building
      - Severity
      - Fix
      - Covered by
-   * - 17
+   * - B4
      - The convention check computed the expected ``cell_leakage_power``
        with the writer's own function, so a writer that took the least state
        agreed with the check. Sign-off's ``least_as_cell_leakage`` fault
@@ -236,7 +315,7 @@ Cases found while building
      - The check computes the mean or maximum itself.
      - ``tests/test_checks.py::test_convention_does_not_share_the_writer_arithmetic``
        and the ``least_as_cell_leakage`` fault in ``signoff/alder.toml``.
-   * - 18
+   * - B5
      - A session in which every state aborts lacks every measure, and the
        rule for a garbled ``meas`` line read that as a job error. The
        command stopped instead of retrying.
@@ -247,10 +326,10 @@ Cases found while building
      - ``tests/test_leakage.py::test_session_where_every_state_aborts_is_numerical``,
        ``::test_node_measure_missing_from_every_state_is_a_job_error``
        and ``::test_garbled_meas_line_fails_and_writes_no_result``.
-   * - 19
+   * - B6
      - The read-back check scaled the written values with the writer's own
        unit helper, so a scaling bug in that helper would cancel out. Found
-       by reading the code after row 17.
+       by reading the code after row B4.
      - medium
      - The checks parse ``leakage_power_unit`` themselves.
      - ``tests/test_checks.py::test_readback_does_not_share_the_writer_unit_parser``

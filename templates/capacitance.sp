@@ -12,6 +12,12 @@ vss vss 0 0
 * INPUTS
 ${sources}
 
+* STEP GRID
+* A flat source whose PWL corners are the simulator's breakpoints: dense
+* through the writes and around every toggle, finest over the measured edges.
+* No current flows.
+${grid}
+
 * CELLS
 ${instances}
 
@@ -19,8 +25,7 @@ ${nodesets}
 
 .control
 set num_threads=1
-${analysis}
-${measures}
+${control}
 quit
 .endc
 .end

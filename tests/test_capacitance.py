@@ -1,14 +1,19 @@
-import dataclasses
+import copy
 import json
+import shutil
+import subprocess
+import sys
 from pathlib import Path
 
 import pytest
 
 from alder import capacitance as cap
-from alder import cells
+from alder import cells, decks, ngspice
 from alder import kit as kitmod
 from alder.capacitance import CapacitanceError
 
+ROOT = Path(__file__).resolve().parent.parent
+CASES = ROOT / "tests" / "cases" / "liberty"
 FLOP = "DFFHQNx2_ASAP7_75t_R"
 LATCH = "DHLx1_ASAP7_75t_R"
 INVERTER = "INVx1_ASAP7_75t_R"
@@ -55,124 +60,393 @@ def with_extra_capacitor(netlists, target, cell, text):
                  if line.lower().split()[:2] == [".subckt", cell.lower()])
     end = next(i for i in range(start, len(lines)) if lines[i].lower().startswith(".ends"))
     lines.insert(end, text)
-    copy = target / cells.flavour_of(cell) / f"{cell}.sp"
-    copy.parent.mkdir(parents=True)
-    copy.write_text("\n".join(lines))
+    copy_path = target / cells.flavour_of(cell) / f"{cell}.sp"
+    copy_path.parent.mkdir(parents=True)
+    copy_path.write_text("\n".join(lines))
     return target
 
 
-# EVERY INPUT PIN
+def values(result, pin):
+    return {state["key"]: state["value_ff"] for state in result["pins"][pin]["states"]}
 
-def test_every_pin_between_bounds(measured):
+
+# EVERY HOLDING STATE OF EVERY PIN
+
+def test_every_pin_in_every_holding_state(measured):
     for cell in CELLS:
         result = measured[cell]
         kind = cells.kind_of(cell)
         assert result["cell"] == cell and result["corner"] == CORNER and result["netlist"] == "sp"
-        assert set(result["pins"]) == set(kind.inputs)
+        assert list(result["pins"]) == list(kind.inputs)
         for pin, entry in result["pins"].items():
-            for key in ("rise_ff", "fall_ff"):
-                assert 0.1 < entry[key] < 5.0, (cell, pin, key, entry[key])
-            last = kind.cap_setup(pin)[-1]
-            assert entry["state"] == {other: last[other] for other in kind.inputs if other != pin}
+            table = kind.holding_states(pin)
+            assert [state["key"] for state in entry["states"]] == [holding.key for holding in table]
+            for state, holding in zip(entry["states"], table):
+                assert state["status"] == "ok", (cell, pin, state)
+                assert state["sense"] == holding.sense and state["follows"] == holding.follows
+                assert 0.1 < state["value_ff"] < 5.0, (cell, pin, state)
+        cap.validate(result)
 
 
-def test_rise_and_fall_close_after_the_unmeasured_cycle(measured):
+def test_flop_d_reads_more_with_clock_low(measured):
+    # with CLK low D also drives the master latch's input stage
+    by_state = values(measured[FLOP], "D")
+    low = [value for key, value in by_state.items() if key.startswith("CLK=0")]
+    high = [value for key, value in by_state.items() if key.startswith("CLK=1")]
+    assert min(low) > 1.15 * max(high)
+    written = cap.pin_capacitance(measured[FLOP], "D")
+    assert written["rise_state"].startswith("CLK=0") and written["fall_state"].startswith("CLK=0")
+    assert written["capacitance_ff"] == max(low)
+
+
+def test_latch_d_largest_where_transparent(measured):
+    written = cap.pin_capacitance(measured[LATCH], "D")
+    assert written["rise_state"] == "CLK=1 D=0 Q=0" and written["fall_state"] == "CLK=1 D=1 Q=1"
+    by_state = values(measured[LATCH], "D")
+    assert written["capacitance_ff"] > 1.15 * max(value for key, value in by_state.items()
+                                                   if key.startswith("CLK=0"))
+
+
+def test_both_edges_of_a_cycle_agree(measured):
     for cell in CELLS:
-        for pin, entry in measured[cell]["pins"].items():
-            assert abs(entry["rise_ff"] - entry["fall_ff"]) < 0.02 * entry["fall_ff"], (cell, pin, entry)
+        kind = cells.kind_of(cell)
+        for pin in kind.inputs:
+            by_state = values(measured[cell], pin)
+            for block in cap.blocks_for(kind, pin, kind.holding_states(pin)):
+                rise, fall = by_state[block.low.key], by_state[block.high.key]
+                assert abs(rise - fall) < 0.02 * fall, (cell, pin, block.low.key, rise, fall)
 
 
 def test_run_folder_holds_deck_init_and_log(measured, kit):
-    folder = Path(measured[FLOP]["run"])
-    assert folder.parts[-3:] == (CORNER, FLOP, "capacitance")
+    folder = Path(measured[FLOP]["pins"]["D"]["states"][0]["run"])
+    assert folder.parts[-4:] == (CORNER, FLOP, "capacitance_d", "pass0_r0")
     init = (folder / ".spiceinit").read_text()
     assert "set ngbehavior=hsa" in init and "set num_threads=1" in init
     assert f"osdi {kit.osdi()}" in init
     deck = (folder / "capacitance.sp").read_text()
     assert "7nm_TT.pm" in deck and ".temp 25" in deck and "vdd vdd 0 0.7" in deck
-    assert "integ i(vd_d)" in deck and "integ i(vclk_clk)" in deck
-    assert "d_charge_rise" in (folder / "capacitance.log").read_text()
+    assert deck.count("alter @vd[pwl]") == 4 and deck.count("\ntran ") == 4
+    assert "meas tran s3_charge_2 integ i(vd)" in deck
+    assert "s3_charge_2 " in (folder / "capacitance.log").read_text()
 
 
 def test_written_result_reads_back(measured, tmp_path):
     path = cap.result_path(tmp_path / "results", CORNER, FLOP)
     assert path == tmp_path / "results" / CORNER / f"{FLOP}.cap.json"
     cap.write_result(measured[FLOP], path)
-    assert json.loads(path.read_text()) == measured[FLOP]
+    assert cap.load_result(path) == measured[FLOP]
 
 
-# AC AGAINST TRANSIENT
+# STEP SCHEME
+# The fine step runs only around the edges. Against a 1 ps step and 1 ps
+# breakpoints throughout, on the flop's D with CLK low, where the master's
+# input stage switches.
 
-def test_ac_agrees_at_flop_d(kit, netlists, runs, measured):
-    result = cap.compare_ac(FLOP, "D", CORNER, kit, netlists, runs, transient=measured[FLOP])
-    assert result["state"] == {"CLK": 1}
-    assert result["ac_low_ff"] > 0 and result["ac_high_ff"] > 0
-    assert result["ac_ff"] == pytest.approx((result["ac_low_ff"] + result["ac_high_ff"]) / 2)
-    assert 0.75 <= result["rise_ff"] / result["ac_ff"] <= 1.25
-    assert 0.75 <= result["fall_ff"] / result["ac_ff"] <= 1.25
-    values = [result["rise_ff"], result["fall_ff"], result["ac_ff"]]
-    assert max(values) / min(values) < 2
+def test_edge_grid_agrees_with_a_fine_step_throughout(kit, netlists, tmp_path, monkeypatch):
+    kind = cells.KINDS["DFFHQNx2"]
+    states = [kind.holding("D", CLK=0, D=0, QN=1), kind.holding("D", CLK=0, D=1, QN=1)]
+    scheme = cap.measure_pin(FLOP, CORNER, "D", kit, netlists, tmp_path / "scheme", states=states)
+    for name, value in (("TMAX_S", 1e-12), ("WRITE_GRID_S", 1e-12), ("NEAR_S", 1e-12), ("EDGE_FINE_S", 1.1e-9)):
+        monkeypatch.setattr(cap, name, value)
+    fine = cap.measure_pin(FLOP, CORNER, "D", kit, netlists, tmp_path / "fine", states=states)
+    for ours, reference in zip(scheme["states"], fine["states"]):
+        assert ours["key"] == reference["key"]
+        assert ours["value_ff"] == pytest.approx(reference["value_ff"], rel=0.005)
+    print(f"scheme {scheme['cpu_s']} CPU s, 1 ps throughout {fine['cpu_s']} CPU s")
+    assert scheme["cpu_s"] < fine["cpu_s"]
 
 
-@pytest.mark.parametrize("rise, fall", [(1.24, 1.0), (0.76, 1.0), (1.0, 1.24), (1.0, 0.76)])
-def test_agreement_inside(rise, fall):
-    ratios = cap.agreement(rise, fall, 1.0)
-    assert ratios == {"rise": pytest.approx(rise), "fall": pytest.approx(fall)}
+def test_grid_is_finest_over_the_measured_edges():
+    timeline = cap.Timeline(6)
+    times = timeline.grid()
+    assert times == sorted(times) and len(set(times)) == len(times)
+    for start in timeline.measured:
+        inside = [t for t in times if start - 1e-15 <= t <= start + cap.EDGE_FINE_S + 1e-15]
+        assert len(inside) == round(cap.EDGE_FINE_S / cap.EDGE_GRID_S) + 1
+    tail = [t for t in times if timeline.measured[1] + 0.5e-9 < t < timeline.stop - cap.LATE_S]
+    assert not tail
+    finer = cap.Timeline(6, retry=1)
+    assert finer.tmax == cap.TMAX_S / 2 and finer.edge_grid == cap.EDGE_GRID_S / 2
+    assert len(finer.grid()) > 1.9 * len(times)
 
 
-@pytest.mark.parametrize("rise, fall", [(1.26, 1.0), (0.74, 1.0), (1.0, 1.26), (1.0, 0.74),
-                                        (2.0, 2.0), (0.5, 0.5)])
-def test_agreement_just_past_fails(rise, fall):
+# HOLDING LISTS
+
+def test_empty_list_fails():
+    with pytest.raises(CapacitanceError, match="no holding state"):
+        cap.holding_list(cells.KINDS["DFFHQNx2"], "D", [])
+
+
+def test_state_the_cell_cannot_hold_fails():
+    kind = cells.KINDS["DFFHQNx2"]
+    writes = cells.Holding("CLK", kind.state(CLK=0, D=1, QN=1), False)
+    with pytest.raises(CapacitanceError, match="cannot hold"):
+        cap.holding_list(kind, "CLK", [writes])
+    wrong_follow = cells.Holding("D", kind.state(CLK=1, D=0, QN=0), True)
+    with pytest.raises(CapacitanceError, match="cannot hold"):
+        cap.holding_list(kind, "D", [wrong_follow])
+    other_pin = kind.holding("CLK", CLK=0, D=0, QN=1)
+    with pytest.raises(CapacitanceError, match="cannot hold"):
+        cap.holding_list(kind, "D", [other_pin])
+    with pytest.raises(CapacitanceError, match="no input"):
+        cap.holding_list(kind, "QN")
+
+
+def test_a_state_runs_with_its_partner():
+    kind = cells.KINDS["DHLx1"]
+    (block,) = cap.blocks_for(kind, "D", [kind.holding("D", CLK=1, D=1, Q=1)])
+    assert block.low.key == "CLK=1 D=0 Q=0" and block.high.key == "CLK=1 D=1 Q=1"
+
+
+# PICKS
+
+def state(key, sense, value, status="ok"):
+    return {"key": key, "sense": sense, "value_ff": value, "status": status}
+
+
+@pytest.mark.parametrize("order", [1, -1])
+def test_largest_and_least_in_both_orders(order):
+    states = [state("a", "rise", 0.44), state("b", "rise", 0.55), state("c", "fall", 0.60),
+              state("d", "rise", 0.70, "failed")][::order]
+    assert cap.largest(states, "rise")["key"] == "b"
+    assert cap.largest(states, "fall")["key"] == "c"
+    assert cap.least(states)["key"] == "a"
+    assert cap.least(states, "fall")["key"] == "c"
+
+
+def test_equal_values_go_to_the_first():
+    states = [state("a", "rise", 0.5), state("b", "rise", 0.5)]
+    assert cap.largest(states, "rise")["key"] == "a"
+    assert cap.largest(states[::-1], "rise")["key"] == "b"
+
+
+def case(cell=FLOP):
+    return json.loads((CASES / f"{cell}.cap.json").read_text())
+
+
+def test_pin_capacitance_of_the_case():
+    written = cap.pin_capacitance(case(), "D")
+    assert written == {"rise_ff": 0.553, "rise_state": "CLK=0 D=0 QN=1", "fall_ff": 0.552,
+                       "fall_state": "CLK=0 D=1 QN=0", "capacitance_ff": 0.553}
+    written = cap.pin_capacitance(case(), "CLK")
+    assert (written["rise_ff"], written["fall_ff"], written["capacitance_ff"]) == (0.471, 0.469, 0.471)
+
+
+def test_pin_capacitance_needs_every_state():
+    result = case()
+    result["pins"]["D"]["states"][3].update(status="failed", value_ff=None)
+    with pytest.raises(cap.Incomplete, match="CLK=0 D=1 QN=1"):
+        cap.pin_capacitance(result, "D")
+    del result["pins"]["D"]["states"][3]
+    with pytest.raises(cap.Incomplete, match="CLK=0 D=1 QN=1"):
+        cap.pin_capacitance(result, "D")
+
+
+# GARBLED RESULTS
+
+def garble(edit):
+    result = case()
+    edit(result)
+    return result
+
+
+GARBLED = {
+    "not an object": lambda r: r.clear() or r.update(pins=[]),
+    "no cell": lambda r: r.pop("cell"),
+    "unknown cell": lambda r: r.update(cell="NOCELLx1_ASAP7_75t_R"),
+    "unknown pin": lambda r: r["pins"].update(QN=r["pins"]["D"]),
+    "empty states": lambda r: r["pins"]["D"].update(states=[]),
+    "state not holdable": lambda r: r["pins"]["CLK"]["states"][0]["levels"].update(D=1),
+    "twice": lambda r: r["pins"]["D"]["states"].append(copy.deepcopy(r["pins"]["D"]["states"][0])),
+    "wrong sense": lambda r: r["pins"]["D"]["states"][0].update(sense="fall"),
+    "wrong follows": lambda r: r["pins"]["D"]["states"][0].update(follows=True),
+    "key and levels disagree": lambda r: r["pins"]["D"]["states"][0].update(key="CLK=0 D=0 QN=1"),
+    "text value": lambda r: r["pins"]["D"]["states"][0].update(value_ff="0.55"),
+    "negative value": lambda r: r["pins"]["D"]["states"][0].update(value_ff=-0.55),
+    "missing value": lambda r: r["pins"]["D"]["states"][0].pop("value_ff"),
+    "unknown status": lambda r: r["pins"]["D"]["states"][0].update(status="guessed"),
+}
+
+
+@pytest.mark.parametrize("name", GARBLED)
+def test_garbled_result_fails(name):
     with pytest.raises(CapacitanceError):
-        cap.agreement(rise, fall, 1.0)
+        cap.validate(garble(GARBLED[name]))
 
 
-@pytest.mark.parametrize("values", [(None, 1.0, 1.0), (1.0, float("nan"), 1.0), (1.0, 1.0, 0.0),
-                                    (1.0, 1.0, -1.0), ("1.0", 1.0, 1.0), (True, 1.0, 1.0)])
-def test_agreement_garbled_fails(values):
+def test_garbled_file_fails(tmp_path):
+    path = tmp_path / "x.cap.json"
+    path.write_text('{"cell": "DFFHQNx2_ASAP7_75t_R", ')
+    with pytest.raises(CapacitanceError, match="not JSON"):
+        cap.load_result(path)
     with pytest.raises(CapacitanceError):
-        cap.agreement(*values)
+        cap.load_result(tmp_path / "absent.cap.json")
+    assert cap.validate(case()) == case()
+
+
+# SECOND SIMULATIONS
+
+def test_ac_agrees_with_clock_high(kit, netlists, runs, measured):
+    check = cap.ac_check(FLOP, "D", CORNER, kit, measured[FLOP], {"CLK": 1}, netlists, runs)
+    assert len(check["rows"]) == 4 and {row["state"][:5] for row in check["rows"]} == {"CLK=1"}
+    assert all(row["pass"] for row in check["rows"]), check["rows"]
+    cap.agreement(check["rows"], cap.AC_BOUND)
+
+
+def test_drive_agrees_with_clock_low(kit, netlists, runs, measured):
+    check = cap.drive_check(FLOP, "D", CORNER, kit, measured[FLOP], {"CLK": 0}, netlists, runs)
+    assert [row["sense"] for row in check["rows"]] == ["rise", "rise", "fall", "fall"]
+    assert all(row["pass"] for row in check["rows"]), check["rows"]
+    # the CLK-high value put in for a CLK-low state misses by about a fifth
+    kind = cells.KINDS["DFFHQNx2"]
+    high = cap.pin_capacitance(measured[FLOP], "D")
+    row = check["rows"][0]
+    entry = kind.holding("D", CLK=0, D=0, QN=0)
+    clock_high = max(value for key, value in values(measured[FLOP], "D").items() if key.startswith("CLK=1"))
+    assert not cap.comparison("drive", entry, clock_high, row["drive_ff"], cap.DRIVE_BOUND)["pass"]
+    assert high["capacitance_ff"] > clock_high
+
+
+@pytest.mark.parametrize("ratio, inside", [(1.049, True), (0.951, True), (1.051, False), (0.949, False)])
+def test_ac_bound_just_past_five_percent(ratio, inside):
+    entry = cells.KINDS["INVx1"].holding("A", A=0)
+    assert cap.comparison("ac", entry, ratio, 1.0, cap.AC_BOUND)["pass"] is inside
+
+
+@pytest.mark.parametrize("ratio, inside", [(1.099, True), (0.901, True), (1.101, False), (0.899, False)])
+def test_drive_bound_just_past_ten_percent(ratio, inside):
+    entry = cells.KINDS["INVx1"].holding("A", A=0)
+    row = cap.comparison("drive", entry, ratio, 1.0, cap.DRIVE_BOUND)
+    assert row["pass"] is inside
+    if inside:
+        cap.agreement([row], cap.DRIVE_BOUND)
+    else:
+        with pytest.raises(CapacitanceError, match="A=0"):
+            cap.agreement([row], cap.DRIVE_BOUND)
+
+
+@pytest.mark.parametrize("charge, other", [(None, 1.0), (1.0, float("nan")), (1.0, 0.0), (-1.0, 1.0),
+                                           ("1.0", 1.0), (True, 1.0)])
+def test_comparison_garbled_fails(charge, other):
+    entry = cells.KINDS["INVx1"].holding("A", A=0)
+    with pytest.raises(CapacitanceError):
+        cap.comparison("ac", entry, charge, other, cap.AC_BOUND)
+
+
+def test_no_rows_fails():
+    with pytest.raises(CapacitanceError):
+        cap.agreement([], cap.AC_BOUND)
 
 
 def test_flipped_operating_point_fails():
     kind = cells.KINDS["DFFHQNx2"]
-    snapshot = {"lo": {"QN": 0.7}, "hi": {"QN": 0.7}}
-    cap.check_operating_point(kind, snapshot, {"op_lo_qn": 0.69, "op_hi_qn": 0.69}, 0.7, "case")
+    voltages = ({"QN": 0.7}, {"QN": 0.7})
+    cap.check_operating_point(kind, 0, voltages, {"op_lo0_qn": 0.69, "op_hi0_qn": 0.69}, 0.7, "case")
     with pytest.raises(CapacitanceError):
-        cap.check_operating_point(kind, snapshot, {"op_lo_qn": 0.69, "op_hi_qn": 0.01}, 0.7, "case")
+        cap.check_operating_point(kind, 0, voltages, {"op_lo0_qn": 0.69, "op_hi0_qn": 0.01}, 0.7, "case")
 
 
 # ONE ADDED FEMTOFARAD
 
-def test_added_capacitor_adds_one_femtofarad(kit, netlists, runs, measured, tmp_path):
+def test_added_capacitor_adds_one_femtofarad(kit, netlists, measured, tmp_path):
     plus = with_extra_capacitor(netlists, tmp_path / "netlists", INVERTER, "cextra A VSS 1f")
     result = cap.measure(INVERTER, CORNER, kit, plus, tmp_path / "runs")
-    for key in ("rise_ff", "fall_ff"):
-        added = result["pins"]["A"][key] - measured[INVERTER]["pins"]["A"][key]
+    for key in ("A=0", "A=1"):
+        added = values(result, "A")[key] - values(measured[INVERTER], "A")[key]
         assert added == pytest.approx(1.0, rel=0.02), (key, added)
+
+
+# RETRIES
+# A fake ngspice: the first session aborts the first block, the rest finish
+
+def fake_log(blocks, aborted, kind, vdd=0.7):
+    lines = []
+    for index, block in blocks:
+        lines.append(f"alder state {index} begin")
+        if index in aborted:
+            lines += ["doAnalyses: TRAN:  Timestep too small; time = 2.52e-09", "tran simulation(s) aborted"]
+        else:
+            low, high = block.low.state.as_dict(), block.high.state.as_dict()
+            lines += [f"s{index}_charge_1 = -3.9e-16", f"s{index}_charge_2 = 3.9e-16",
+                      f"s{index}_late_1 = -1e-20", f"s{index}_late_2 = 1e-20"]
+            for output in kind.outputs:
+                levels = (low, low, high, low)
+                for when, state_levels in zip(cap.OUTPUT_TIMES, levels):
+                    lines.append(f"s{index}_{output.lower()}_{when} = {kind.output_rule(state_levels, output) * vdd}")
+        lines.append(f"alder state {index} end")
+    return "\n".join(lines) + "\n"
+
+
+def fake_sessions(monkeypatch, kind, pin, abort_times):
+    blocks = list(enumerate(cap.blocks_for(kind, pin, kind.holding_states(pin))))
+    decks_seen = []
+
+    def session(folder, deck_name, deck, kit):
+        decks_seen.append(deck)
+        aborted = {0} if len(decks_seen) <= abort_times else set()
+        return ngspice.Run(Path(folder), fake_log(blocks, aborted, kind), 0, 1.0)
+
+    monkeypatch.setattr(cap, "session", session)
+    return decks_seen
+
+
+def test_aborted_block_is_retried_at_half_grid(kit, netlists, tmp_path, monkeypatch):
+    kind = cells.KINDS["INVx1"]
+    decks_seen = fake_sessions(monkeypatch, kind, "A", abort_times=1)
+    entry = cap.measure_pin(INVERTER, CORNER, "A", kit, netlists, tmp_path)
+    assert len(decks_seen) == 2 and entry["sessions"] == 2
+    assert [state["retries"] for state in entry["states"]] == [1, 1]
+    assert all(state["status"] == "ok" for state in entry["states"])
+    assert "tran 1e-12" in decks_seen[1] and f"0 {decks.fmt(cap.TMAX_S / 2)}" in decks_seen[1]
+
+
+def test_block_that_keeps_aborting_is_listed_without_value(kit, netlists, tmp_path, monkeypatch):
+    kind = cells.KINDS["INVx1"]
+    decks_seen = fake_sessions(monkeypatch, kind, "A", abort_times=99)
+    entry = cap.measure_pin(INVERTER, CORNER, "A", kit, netlists, tmp_path)
+    assert len(decks_seen) == cap.MAX_RETRIES + 1
+    for state in entry["states"]:
+        assert state["status"] == "failed" and state["value_ff"] is None
+        assert "Timestep too small" in state["reason"]
+    with pytest.raises(cap.Incomplete):
+        cap.pin_capacitance(cap.assemble(INVERTER, CORNER, {"A": entry}), "A")
 
 
 # BROKEN DECKS AND RUNS
 
+def copied_templates(tmp_path, name, edit):
+    templates = tmp_path / "templates"
+    shutil.copytree(decks.TEMPLATES, templates)
+    path = templates / name
+    changed = edit(path.read_text())
+    assert changed != path.read_text()
+    path.write_text(changed)
+    return templates
+
+
 def test_garbled_measure_line_fails(kit, netlists, tmp_path):
-    template = tmp_path / "capacitance.sp"
-    text = cap.TEMPLATE.read_text()
-    assert "${measures}\n" in text
-    template.write_text(text.replace("${measures}\n", "${measures}\nmeas tran q_rise integ\n"))
+    templates = copied_templates(tmp_path, "capacitance_state.sp",
+                                 lambda text: text.replace("${measures}\n", "${measures}\nmeas tran q_rise integ\n"))
     with pytest.raises(CapacitanceError):
-        cap.measure(INVERTER, CORNER, kit, netlists, tmp_path / "runs", template=template)
+        cap.measure(INVERTER, CORNER, kit, netlists, tmp_path / "runs", templates)
 
 
 def test_template_without_measures_fails(kit, netlists, tmp_path):
-    template = tmp_path / "capacitance.sp"
-    template.write_text(cap.TEMPLATE.read_text().replace("${measures}\n", ""))
-    with pytest.raises(CapacitanceError, match="missing"):
-        cap.measure(INVERTER, CORNER, kit, netlists, tmp_path / "runs", template=template)
+    templates = copied_templates(tmp_path, "capacitance_state.sp", lambda text: text.replace("${measures}\n", ""))
+    with pytest.raises(CapacitanceError, match="missing from every state"):
+        cap.measure(INVERTER, CORNER, kit, netlists, tmp_path / "runs", templates)
+
+
+def test_missing_template_fails(kit, netlists, tmp_path):
+    templates = tmp_path / "templates"
+    templates.mkdir()
+    with pytest.raises(CapacitanceError, match="missing deck template"):
+        cap.measure(INVERTER, CORNER, kit, netlists, tmp_path / "runs", templates)
 
 
 def test_missing_osdi_fails(netlists, tmp_path):
     kit = OtherOsdi(tmp_path / "nokit" / "bsimcmg.osdi")
-    with pytest.raises(CapacitanceError):
+    with pytest.raises(CapacitanceError, match="OSDI"):
         cap.measure(INVERTER, CORNER, kit, netlists, tmp_path / "runs")
 
 
@@ -180,7 +454,7 @@ def test_osdi_that_does_not_load_fails(netlists, tmp_path):
     broken = tmp_path / "bsimcmg.osdi"
     broken.write_bytes(b"")
     kit = OtherOsdi(broken)
-    with pytest.raises(CapacitanceError, match="exit"):
+    with pytest.raises(CapacitanceError, match="exit|osdi"):
         cap.measure(INVERTER, CORNER, kit, netlists, tmp_path / "runs")
 
 
@@ -194,6 +468,16 @@ def test_unknown_corner_fails(kit, netlists, tmp_path):
         cap.measure(INVERTER, "tt_0p65v_25c", kit, netlists, tmp_path / "runs")
 
 
+def test_cli_writes_no_result_on_a_broken_deck(netlists, tmp_path):
+    templates = copied_templates(tmp_path, "capacitance_state.sp", lambda text: text.replace("${measures}\n", ""))
+    command = [sys.executable, "-m", "alder", "--netlists", str(netlists), "--runs", str(tmp_path / "runs"),
+               "--results", str(tmp_path / "results"), "--templates", str(templates), "capacitance",
+               "--cells", INVERTER, "--corners", CORNER]
+    completed = subprocess.run(command, cwd=ROOT, capture_output=True, text=True)
+    assert completed.returncode != 0 and "missing from every state" in completed.stderr
+    assert not list((tmp_path / "results").rglob("*.json"))
+
+
 # LOGS
 
 MODEL_WARNING = """Warning: Model issue on line 99 :
@@ -203,7 +487,7 @@ unrecognized parameter (version) - ignored
 
 
 def test_model_card_warnings_pass():
-    cap.log_problems(MODEL_WARNING + "a_charge_rise = -4.29e-16 from= 5e-10 to= 1.5e-09\n", "case")
+    cap.log_problems(MODEL_WARNING + "c_lo0 = 4.4e-16\n", "case")
 
 
 @pytest.mark.parametrize("line", [
@@ -220,13 +504,13 @@ def test_problem_lines_fail(line):
 
 
 def test_values_missing_or_garbled_fail():
-    names = ["a_charge_rise", "a_charge_fall"]
-    good = "a_charge_rise = -4.29e-16 from= 5e-10\na_charge_fall = 4.30e-16 from= 1.5e-09\n"
-    assert cap.read_values(good, names, "case") == {"a_charge_rise": -4.29e-16, "a_charge_fall": 4.30e-16}
-    with pytest.raises(CapacitanceError, match="a_charge_fall"):
-        cap.read_values("a_charge_rise = -4.29e-16\n", names, "case")
-    with pytest.raises(CapacitanceError, match="a_charge_fall"):
-        cap.read_values("a_charge_rise = -4.29e-16\na_charge_fall = nan\n", names, "case")
+    names = ["c_lo0", "c_hi0"]
+    good = "c_lo0 = 4.46e-16\nc_hi0 = 4.39e-16\n"
+    assert cap.read_values(good, names, "case") == {"c_lo0": 4.46e-16, "c_hi0": 4.39e-16}
+    with pytest.raises(CapacitanceError, match="c_hi0"):
+        cap.read_values("c_lo0 = 4.46e-16\n", names, "case")
+    with pytest.raises(CapacitanceError, match="c_hi0"):
+        cap.read_values("c_lo0 = 4.46e-16\nc_hi0 = nan\n", names, "case")
 
 
 # CHECKS
@@ -257,32 +541,28 @@ def test_rails_just_past_ten_percent():
     assert cap.rail(0.071, 0.7) is None and cap.rail(0.629, 0.7) is None
 
 
-def outputs(tag, out, levels):
-    return {f"{tag}_{out}_{when}": level for when, level in zip(("setup", "before", "high", "after"), levels)}
+def outputs(out, levels):
+    return {f"s0_{out}_{when}": level for when, level in zip(cap.OUTPUT_TIMES, levels)}
 
 
 def test_held_output_must_not_move():
     kind = cells.KINDS["DFFHQNx2"]
-    cap.check_outputs(kind, "D", outputs("d", "qn", (0.7, 0.7, 0.7, 0.7)), 0.7, "case")
+    (block,) = cap.blocks_for(kind, "D", [kind.holding("D", CLK=1, D=0, QN=1)])
+    cap.check_outputs(kind, block, outputs("qn", (0.7, 0.7, 0.7, 0.7)), "s0_", 0.7, "case")
     for levels in ((0.7, 0.7, 0.0, 0.7), (0.0, 0.7, 0.7, 0.7), (0.7, 0.7, 0.7, 0.0), (0.7, 0.35, 0.7, 0.7)):
         with pytest.raises(CapacitanceError):
-            cap.check_outputs(kind, "D", outputs("d", "qn", levels), 0.7, "case")
+            cap.check_outputs(kind, block, outputs("qn", levels), "s0_", 0.7, "case")
 
 
-def test_inverter_output_must_move():
-    kind = cells.KINDS["INVx1"]
-    cap.check_outputs(kind, "A", outputs("a", "y", (0.7, 0.7, 0.0, 0.7)), 0.7, "case")
-    with pytest.raises(CapacitanceError):
-        cap.check_outputs(kind, "A", outputs("a", "y", (0.7, 0.7, 0.7, 0.7)), 0.7, "case")
-
-
-def test_setup_must_end_with_the_pin_low():
-    kind = dataclasses.replace(cells.KINDS["INVx1"], cap_setup=lambda pin: ({"A": 1},))
-    with pytest.raises(CapacitanceError, match="low"):
-        cap.setup_vectors(kind, "A")
-    kind = dataclasses.replace(cells.KINDS["DHLx1"], cap_setup=lambda pin: ({"D": 0},))
-    with pytest.raises(CapacitanceError):
-        cap.setup_vectors(kind, "D")
+def test_following_output_must_move():
+    for kind, pin, out, levels in ((cells.KINDS["INVx1"], "A", "y", {"A": 0}),
+                                   (cells.KINDS["DHLx1"], "D", "q", {"CLK": 1, "D": 0, "Q": 0})):
+        (block,) = cap.blocks_for(kind, pin, [kind.holding(pin, **levels)])
+        moving = (0.7, 0.7, 0.0, 0.7) if out == "y" else (0.0, 0.0, 0.7, 0.0)
+        cap.check_outputs(kind, block, outputs(out, moving), "s0_", 0.7, "case")
+        held = (moving[0],) * 4
+        with pytest.raises(CapacitanceError):
+            cap.check_outputs(kind, block, outputs(out, held), "s0_", 0.7, "case")
 
 
 # DECKS
@@ -291,10 +571,10 @@ def test_instances_follow_each_netlist_port_order(kit, netlists):
     kind = cells.KINDS["DFFHQNx2"]
     for form in ("sp", "cdl"):
         subckt = kitmod.read_subckt(netlists / "R" / f"{FLOP}.{form}", FLOP)
-        words = cap.instance(subckt, "d", kind).split()
-        assert words[0] == "xd" and words[-1] == FLOP
+        words = cap.instance(subckt, kind, "lo0").split()
+        assert words[0] == "xlo0" and words[-1] == FLOP
         for port, net in zip(subckt.ports, words[1:-1]):
-            expected = {"vdd": "vdd", "vss": "vss"}.get(port.lower(), f"d_{port.lower()}")
+            expected = {"vdd": "vdd", "vss": "vss"}.get(port.lower(), f"lo0_{port.lower()}")
             assert net == expected, (form, port, net)
 
 
@@ -302,13 +582,17 @@ def test_deck_takes_models_supply_and_temperature_from_the_corner(kit, netlists)
     corner = cap.corner_of("ff_0p77v_125c")
     netlist, subckt = cap.netlist_copy(FLOP, netlists)
     kind = cells.KINDS["DFFHQNx2"]
-    deck = cap.transient_deck(FLOP, corner, kind, kind.inputs, kit, subckt, netlist)
+    blocks = list(enumerate(cap.blocks_for(kind, "D", kind.holding_states("D"))))
+    timeline = cap.Timeline(6)
+    deck = cap.session_deck(FLOP, corner, kind, "D", blocks, timeline, kit, subckt, netlist)
     assert f'.include "{kit.models("ff")}"' in deck
     assert ".temp 125\n" in deck and "vdd vdd 0 0.77\n" in deck
+    assert deck.count("alter @vd[pwl]") == 4 and deck.count("alter @vclk[pwl]") == 4
     tran = next(line for line in deck.splitlines() if line.startswith("tran "))
-    assert float(tran.split()[4]) <= 5e-12
-    stimulus = next(line for line in deck.splitlines() if line.startswith("vd_d "))
-    corners = stimulus[stimulus.index("(") + 1:-1].split()
+    assert float(tran.split()[4]) == cap.TMAX_S
+    alter = next(line for line in deck.splitlines() if line.startswith("alter @vd[pwl]"))
+    corners = alter[alter.index("[ ") + 2:-2].split()
     times = [float(value) for value in corners[0::2]]
     assert times == sorted(times) and len(set(times)) == len(times)
     assert {float(value) for value in corners[1::2]} == {0.0, 0.77}
+    assert sum(1 for t in times if t >= timeline.setup_end - 1e-15) == 4 * 2 + 1

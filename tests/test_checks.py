@@ -325,3 +325,119 @@ def test_leakage_unit_garbled_fails():
         with pytest.raises(ValueError):
             checks.leakage_unit_pw({"leakage_power_unit": text})
     assert checks.leakage_unit_pw({"leakage_power_unit": "1nW"}) == 1000.0
+
+
+# PIN CAPACITANCE
+
+def capacitance_result(cell=DFF):
+    return json.loads((RESULTS / f"{cell}.cap.json").read_text())
+
+
+def set_pin_attribute(path, pin, attribute, value):
+    text = Path(path).read_text()
+    start = text.index(f"pin ({pin})")
+    end = text.index("}", start)
+    block, count = re.subn(rf"\b{attribute} : [^;]+;", f"{attribute} : {value!r};", text[start:end])
+    assert count == 1
+    Path(path).write_text(text[:start] + block + text[end:])
+
+
+def test_capacitance_passes_on_written_library(tmp_path):
+    path = library(tmp_path / "dff.lib", result())
+    assert checks.capacitance(path, [capacitance_result()]) == []
+
+
+def test_capacitance_clock_high_value_alone_for_d_is_caught(tmp_path):
+    # what a deck that held CLK high would have written: the CLK-high states' largest values
+    path = library(tmp_path / "dff.lib", result())
+    set_pin_attribute(path, "D", "rise_capacitance", 0.441)
+    set_pin_attribute(path, "D", "fall_capacitance", 0.442)
+    set_pin_attribute(path, "D", "capacitance", 0.442)
+    failures = checks.capacitance(path, [capacitance_result()])
+    assert len(failures) == 3
+    assert all("pin D" in failure for failure in failures)
+    assert "CLK=0 D=0 QN=1" in failures[0] and "0.553" in failures[0]
+
+
+def test_capacitance_mean_of_rise_and_fall_is_caught(tmp_path):
+    path = library(tmp_path / "dff.lib", result())
+    set_pin_attribute(path, "D", "capacitance", 0.5525)
+    (failure,) = checks.capacitance(path, [capacitance_result()])
+    assert "pin D capacitance" in failure
+
+
+@pytest.mark.parametrize("factor, failures", [(1 + 0.9e-5, 0), (1 - 0.9e-5, 0), (1 + 1.1e-5, 1), (1 - 1.1e-5, 1)])
+def test_capacitance_just_past_the_rounding_bound(tmp_path, factor, failures):
+    path = library(tmp_path / "dff.lib", result())
+    set_pin_attribute(path, "CLK", "fall_capacitance", 0.469 * factor)
+    assert len(checks.capacitance(path, [capacitance_result()])) == failures
+
+
+def swapped(measured, pin, first, second):
+    """The same result with the values of two states exchanged."""
+    states = {state["key"]: state for state in measured["pins"][pin]["states"]}
+    states[first]["value_ff"], states[second]["value_ff"] = states[second]["value_ff"], states[first]["value_ff"]
+    return measured
+
+
+@pytest.mark.parametrize("order", ["table", "reversed"])
+def test_capacitance_largest_in_both_orders(tmp_path, order):
+    # rising values of pin D: 0.548 first in the table, 0.553 second, then 0.441 and 0.440
+    measured = capacitance_result()
+    if order == "reversed":
+        measured["pins"]["D"]["states"].reverse()
+    path = library(tmp_path / "dff.lib", result())
+    assert checks.capacitance(path, [measured]) == []
+    for smaller in (0.548, 0.441):
+        set_pin_attribute(path, "D", "rise_capacitance", smaller)
+        (failure,) = checks.capacitance(path, [measured])
+        assert "CLK=0 D=0 QN=1" in failure and "0.553" in failure
+
+
+def test_capacitance_larger_of_rise_and_fall_in_both_orders(tmp_path):
+    measured = capacitance_result()
+    path = library(tmp_path / "rise.lib", result())
+    assert checks.capacitance(path, [measured]) == []
+    falling = swapped(capacitance_result(), "D", "CLK=0 D=0 QN=1", "CLK=0 D=1 QN=0")
+    falling = swapped(falling, "D", "CLK=0 D=0 QN=1", "CLK=0 D=1 QN=1")
+    written = tmp_path / "fall.lib"
+    write_cell_library(written, result(), falling, UNITS, "average", CORNER, 0.3)
+    assert checks.capacitance(written, [falling]) == []
+    assert checks.capacitance(written, [measured])
+
+
+def test_capacitance_state_without_value_fails(tmp_path):
+    path = library(tmp_path / "dff.lib", result())
+    measured = capacitance_result()
+    measured["pins"]["D"]["states"][1].update(status="failed", value_ff=None)
+    (failure,) = checks.capacitance(path, [measured])
+    assert "lacks a value in CLK=0 D=0 QN=1" in failure
+    del measured["pins"]["D"]
+    (failure,) = checks.capacitance(path, [measured])
+    assert "pin D has no measured states" in failure
+
+
+def test_capacitance_picofarad_library(tmp_path):
+    path = library(tmp_path / "pf.lib", result(), units=dict(UNITS, capacitive_load_unit=(1, "pf")))
+    assert checks.capacitance(path, [capacitance_result()]) == []
+    text = path.read_text().replace("capacitive_load_unit (1,pf)", "capacitive_load_unit (1,ff)")
+    path.write_text(text)
+    assert len(checks.capacitance(path, [capacitance_result()])) == 6
+
+
+def test_capacitance_garbled_unit_or_value_fails(tmp_path):
+    path = library(tmp_path / "dff.lib", result())
+    good = path.read_text()
+    path.write_text(good.replace("capacitive_load_unit (1,ff)", "capacitive_load_unit (1,farad)"))
+    with pytest.raises(ValueError, match="capacitive_load_unit"):
+        checks.capacitance(path, [capacitance_result()])
+    path.write_text(good)
+    set_pin_attribute(path, "D", "rise_capacitance", "x")
+    (failure,) = checks.capacitance(path, [capacitance_result()])
+    assert "rise_capacitance" in failure
+
+
+def test_capacitance_cell_without_result_fails(tmp_path):
+    path = library(tmp_path / "dff.lib", result())
+    (failure,) = checks.capacitance(path, [])
+    assert "no capacitance result" in failure

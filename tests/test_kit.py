@@ -2,10 +2,13 @@ import os
 import re
 import shutil
 import subprocess
+import sys
+from pathlib import Path
 
 import pytest
 
 from alder import kit as kitmod
+from alder.header import HeaderError, shipped_seq_libs
 from alder.kit import (
     Kit, KitError, cell_area, check_fidelity, fidelity, instance_line, internal_nodes,
     read_subckt, spice_number, write_netlists,
@@ -45,10 +48,69 @@ def test_unknown_kit_fails():
 
 
 def test_missing_roots_fail(tmp_path):
-    with pytest.raises(KitError, match="PDK root"):
+    with pytest.raises(KitError, match="PDK_ROOT"):
         Kit(pdk_root=tmp_path / "absent")
-    with pytest.raises(KitError, match="flow home"):
+    with pytest.raises(KitError, match="FLOW_HOME"):
         Kit(flow_home=tmp_path / "absent")
+
+
+@pytest.mark.parametrize("variable", ["PDK_ROOT", "FLOW_HOME"])
+def test_unset_variable_is_named(monkeypatch, variable):
+    monkeypatch.delenv(variable, raising=False)
+    with pytest.raises(KitError, match=f"{variable} is not set"):
+        Kit()
+    monkeypatch.setenv(variable, " ")
+    with pytest.raises(KitError, match=f"{variable} is not set"):
+        Kit()
+
+
+@pytest.mark.parametrize("variable", ["PDK_ROOT", "FLOW_HOME"])
+def test_folder_without_the_kit_is_named(monkeypatch, tmp_path, variable):
+    (tmp_path / "nokit").mkdir()
+    monkeypatch.setenv(variable, str(tmp_path / "nokit"))
+    with pytest.raises(KitError, match=f"{variable} is .*nokit, which holds no"):
+        Kit()
+    monkeypatch.setenv(variable, str(tmp_path / "absent"))
+    with pytest.raises(KitError, match=f"{variable} is .*absent"):
+        Kit()
+
+
+@pytest.mark.parametrize("variable", ["PDK_ROOT", "FLOW_HOME"])
+def test_command_stops_naming_the_variable(tmp_path, variable):
+    (tmp_path / "nokit").mkdir()
+    env = dict(os.environ, **{variable: str(tmp_path / "nokit")})
+    root = Path(__file__).resolve().parent.parent
+    completed = subprocess.run([sys.executable, "-m", "alder", "--netlists", str(tmp_path / "netlists"), "netlists"],
+                               cwd=root, capture_output=True, text=True, env=env)
+    assert completed.returncode == 1
+    assert f"alder: error: {variable} is {tmp_path / 'nokit'}, which holds no" in completed.stderr
+    assert not (tmp_path / "netlists").exists()
+    del env[variable]
+    completed = subprocess.run([sys.executable, "-m", "alder", "netlists"], cwd=root, capture_output=True,
+                               text=True, env=env)
+    assert completed.returncode == 1 and f"{variable} is not set" in completed.stderr
+
+
+def test_header_reader_names_flow_home(monkeypatch, tmp_path):
+    monkeypatch.setenv("FLOW_HOME", str(tmp_path / "nokit"))
+    with pytest.raises(HeaderError, match="FLOW_HOME is .*nokit"):
+        shipped_seq_libs()
+    monkeypatch.delenv("FLOW_HOME")
+    with pytest.raises(HeaderError, match="FLOW_HOME is not set"):
+        shipped_seq_libs()
+
+
+def test_no_path_of_this_machine_in_code_or_readme():
+    root = Path(__file__).resolve().parent.parent
+    # spelled in parts so that this file does not match itself
+    needles = ["/" + "opt/", "/" + "work/", "/" + "root/", "/usr/" + "local/"]
+    files = [root / "README.md", root / "Makefile", root / ".ci" / "run"]
+    for folder, pattern in (("alder", "*.py"), ("templates", "*.sp"), ("tests", "*.py"), ("signoff", "*.toml"),
+                            ("doc", "*"), ("reports", "*.md")):
+        files += sorted((root / folder).glob(pattern))
+    found = [f"{path.relative_to(root)}: {needle}" for path in files for needle in needles
+             if needle in path.read_text()]
+    assert not found
 
 
 def test_missing_osdi_fails(tmp_path):
@@ -315,6 +377,7 @@ def test_cell_area(kit):
 
 
 def test_cell_area_garbled_lef(tmp_path):
+    (tmp_path / "asap7").mkdir()
     lef = tmp_path / "platforms/asap7/lef/asap7sc7p5t_28_R_1x_220121a.lef"
     lef.parent.mkdir(parents=True)
     lef.write_text(f"MACRO {FLOP}\n  SIZE 1.134 0.27 ;\nEND {FLOP}\n")

@@ -8,6 +8,7 @@ import pytest
 from liberty.parser import parse_liberty
 
 from alder import cells
+from alder.capacitance import CapacitanceError
 from alder.liberty import (GENERATED, IncompleteCell, LibraryError, library_name, merge,
                            operating_conditions_name, write_cell_library)
 
@@ -80,19 +81,22 @@ def test_names_follow_the_kit():
     assert operating_conditions_name(0.77, 125) == "PVT_0P77V_125C"
 
 
+# largest rising and falling value of each pin in the case files, read off by hand
+LARGEST = {"D": (0.553, 0.552), "CLK": (0.471, 0.469)}
+
+
 def test_pins_and_sequential_group(tmp_path):
     _, cell = parsed_cell(write(tmp_path / "dff.lib"))
-    _, capacitance = case(DFF)
     pins = {pin.args[0]: pin for pin in cell.get_groups("pin")}
     assert set(pins) == {"CLK", "D", "QN"}
     assert pins["CLK"]["clock"] == "true"
     assert pins["D"]["clock"] is None
     for name in ("CLK", "D"):
-        rise, fall = capacitance["pins"][name]["rise_ff"], capacitance["pins"][name]["fall_ff"]
+        rise, fall = LARGEST[name]
         assert pins[name]["direction"] == "input"
         assert pins[name]["rise_capacitance"] == pytest.approx(rise)
         assert pins[name]["fall_capacitance"] == pytest.approx(fall)
-        assert pins[name]["capacitance"] == pytest.approx((rise + fall) / 2, rel=1e-5)
+        assert pins[name]["capacitance"] == pytest.approx(max(rise, fall))
         assert pins[name]["related_power_pin"] == "VDD"
         assert pins[name]["related_ground_pin"] == "VSS"
     assert pins["QN"]["direction"] == "output"
@@ -127,8 +131,8 @@ def test_nanowatt_unit_scales_values(tmp_path):
     for (_, value), entry in zip(vdd_groups(cell), result["states"]):
         assert value == pytest.approx(entry["leakage_pw"] / 1000, rel=1e-5)
     pins = {pin.args[0]: pin for pin in cell.get_groups("pin")}
-    assert pins["D"]["rise_capacitance"] == pytest.approx(
-        capacitance["pins"]["D"]["rise_ff"] / 1000, rel=1e-5)
+    assert pins["D"]["rise_capacitance"] == pytest.approx(LARGEST["D"][0] / 1000, rel=1e-5)
+    assert capacitance["pins"]["D"]["states"]
 
 
 def test_values_read_back_within_a_thousandth(tmp_path):
@@ -170,6 +174,30 @@ def test_missing_pin_capacitance_raises(tmp_path):
     result, capacitance = case(DFF)
     del capacitance["pins"]["D"]
     with pytest.raises(IncompleteCell, match="pin D"):
+        write_cell_library(path, result, capacitance, UNITS, "average", CORNER, 0.3)
+    assert not path.exists()
+
+
+@pytest.mark.parametrize("status", ["failed", "missing"])
+def test_pin_state_without_value_raises(tmp_path, status):
+    path = tmp_path / "dff.lib"
+    result, capacitance = case(DFF)
+    states = capacitance["pins"]["D"]["states"]
+    if status == "missing":
+        dropped = states.pop(1)
+    else:
+        dropped = states[1]
+        dropped.update(status="failed", value_ff=None, reason="timestep too small")
+    with pytest.raises(IncompleteCell, match=dropped["key"]):
+        write_cell_library(path, result, capacitance, UNITS, "average", CORNER, 0.3)
+    assert not path.exists()
+
+
+def test_garbled_capacitance_raises(tmp_path):
+    path = tmp_path / "dff.lib"
+    result, capacitance = case(DFF)
+    capacitance["pins"]["D"]["states"][0]["value_ff"] = "0.55"
+    with pytest.raises(CapacitanceError, match="value_ff"):
         write_cell_library(path, result, capacitance, UNITS, "average", CORNER, 0.3)
     assert not path.exists()
 

@@ -1,0 +1,6 @@
+echo "alder state ${index} begin"
+${alters}
+tran ${tstep} ${t_end} 0 ${tmax}
+${measures}
+echo "alder state ${index} end"
+destroy all

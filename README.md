@@ -18,15 +18,25 @@ make test   # the tests
 | `make netlists` | one `.cdl` and one `.sp` a cell in `build/netlists/<flavour>/` |
 | `make fidelity` | compares each copy with the kit's netlist, device by device and port by port |
 | `make leakage` | leakage of every state, `build/results/<corner>/<cell>.json` |
-| `make capacitance` | rise and fall pin capacitance on the extracted netlist |
+| `make capacitance` | pin capacitance in every holding state on the extracted netlist, `build/results/<corner>/<cell>.cap.json` |
+| `make second` | AC and constant-current second simulations against the charge method at DFFHQNx2_R pin D |
 | `make lib` | per-cell and merged Liberty |
-| `make check` | read-back, convention and coverage checks, and `build/reports/extremes.md` |
+| `make check` | read-back, convention, coverage and pin-capacitance checks, and `build/reports/extremes.md` |
+| `make report` | the committed reports in `reports/` and plots in `build/reports/plots/` |
+| `make capacitance-full` | pin capacitance of `signoff/alder_full.toml` at all five corners, and `reports/capacitance_alder_full.md` |
 | `make commit-lib` | copies the merged Liberty to `lib/` for sign-off's rebuilt comparison |
 | `make signoff` | `signoff run signoff/alder.toml` |
 
 ## Tools
 
-The machine must provide ngspice 45 with OSDI support, the ASAP7 kit under `$PDK_ROOT` (`/opt/pdk`), OpenROAD-flow-scripts under `$FLOW_HOME` (`/opt/orfs/flow`) for the shipped Liberty and LEF, OpenSTA (`sta`), Yosys, and `signoff`.
+The machine must provide ngspice 45 with OSDI support, the ASAP7 kit, OpenROAD-flow-scripts for the shipped Liberty and LEF, OpenSTA (`sta`), Yosys, and `signoff`. We find the kit and the flow through two environment variables only:
+
+| variable | must hold |
+|---|---|
+| `PDK_ROOT` | `asap7/`, with the models, the OSDI library and the cell netlists |
+| `FLOW_HOME` | `platforms/asap7/`, with the shipped Liberty and LEF |
+
+A command stops with an error that names the variable when either is unset or names a folder without the kit.
 
 `signoff` is the project's sign-off tool, and the project needs it. `signoff run signoff/alder.toml` simulates again what we wrote and judges it. Only a last line of `SIGNOFF PASS` is signed off. A last line of `SIGNOFF OPEN` means that everything that failed stands in `signoff/pending`, which CI prints.
 

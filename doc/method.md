@@ -1,4 +1,4 @@
-# Leakage method
+# Leakage and pin capacitance method
 
 ## Design
 
@@ -47,9 +47,46 @@ T starts at 2 us. With T starting at 100 ns, DHLx1_ASAP7_75t_R in state CLK=0 D=
 
 A separate `.op` (`templates/op.sp`) runs for every settled state, with the inputs at their final DC levels and a `.nodeset` on every internal node at the voltage that the transient reached at T. The state passes when the transient and the `.op` agree within 5% of the `.op` value or 0.5 pW, whichever is larger, and the `.op` keeps the observed pin on its rail. The acceptance is a gate and never changes T.
 
-### Pin capacitance
+## Pin capacitance
 
-Pin capacitance runs on the extracted `.sp` copy, which carries the wire capacitance. Each input is driven through a voltage source with a 20 ps ramp while the other inputs hold a state in which that pin moves no output (the inverter's output must move). `integ` of the source current over the edge and a 1 ns tail, over the swing, gives the rise and fall capacitance. One unmeasured toggle comes first, because the first toggle after the setup also moves a floating internal node. At DFFHQNx2_ASAP7_75t_R pin D at tt_0p70v_25c an AC analysis at 1 GHz at both DC levels gives a second value, which must agree within 25%.
+### Holding states
+
+We measure every input in every holding state: a reachable state from which the pin can go to its other level and come back without writing a new value. The cell table derives these states from each kind's next-state rule (`next_stored` in `alder/cells.py`), and the capacitance code knows no kinds.
+
+| cell | pin | holding states | excluded |
+|---|---|---|---|
+| DFFHQNx2 | D | all 8 | none |
+| DFFHQNx2 | CLK | 4, with D unequal to QN | D equal to QN, where the rising edge would store a new value |
+| DHLx1 | D | all 6, Q follows D in the 2 with CLK high | none |
+| DHLx1 | CLK | 4, with D equal to Q | D unequal to Q, where CLK high would store D |
+| INVx1 | A | 2, Y follows A in both | none |
+
+An output, or a transparent latch's stored value, may follow the pin. The result file records that as `follows` for each state.
+
+### Normal operation
+
+A state and its partner with the pin at the other level make one toggle cycle, and each state's value is the charge of the edge that leaves it: a rising value where the pin starts low, a falling value where it starts high. One ngspice session measures one pin of one cell at one corner on the extracted `.sp` copy, which carries the wire capacitance. The deck comes from `templates/capacitance.sp` with one block a cycle from `templates/capacitance_state.sp`. Each block alters the PWL sources of every input, runs `tran` and measures, as the leakage session does.
+
+- Writes: the leakage method's write sequence brings the cell into the cycle's low state, one vector every 0.5 ns.
+- Unmeasured cycle: the pin goes up and back down. The first toggle after the writes also moves floating stack nodes that the clock edges left behind.
+- Measured cycle: the pin goes up and back down with 20 ps ramps. `integ` of the pin source's current over each edge and its 1 ns tail, over the swing, gives the two values.
+
+Each block checks every output at the end of the writes, before the measured cycle, between its edges and at its end, against the level that the cell table gives. It also checks that the current of the last 0.2 ns of each tail, held over the whole window, carries less than 1% of the charge.
+
+Liberty gets the largest rising value as `rise_capacitance`, the largest falling value as `fall_capacitance` and the larger of the two as `capacitance`. The result file `build/results/<corner>/<cell>.cap.json` keeps every state's value, and `reports/capacitance_alder.md` lists, for each pin and corner, the least and the largest value with their states. The capacitance check of `python -m alder check` recomputes the three values from the result file, apart from the writer, and fails on any written value more than 1e-5 away.
+
+### Time step
+
+Breakpoints come from a flat grid source, as in the leakage deck: every 5 ps from 10 ps before to 160 ps after each write edge and each unmeasured toggle, every 1 ps over the first 50 ps of each measured edge, then every 5 ps for 160 ps. Elsewhere the step is limited to 50 ps. A block that aborts runs again in a new session with half the breakpoint spacing and half the step limit, at most twice. After that its two states are listed without a value, and the cell gets no library.
+
+### Second simulations
+
+Two second simulations at DFFHQNx2_ASAP7_75t_R pin D at tt_0p70v_25c check the charge method, in `python -m alder second`, which `make` runs.
+
+- CLK high, where D drives gates alone: an AC analysis at 1 GHz at both DC levels of D, with a `.nodeset` on every node from the transient, must agree with the charge method within 5%. An AC point sees no switching charge, so it reads the same value with CLK low.
+- CLK low, where D also switches the master latch's input stage: after the writes and the unmeasured cycle a switch lets go of D, and a 5 uA current source drives it away from the state. C = I t / dV between 10% and 90% of the swing must agree within 10%.
+
+FIGURES_CAPACITANCE
 
 ## Failures
 
