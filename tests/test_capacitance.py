@@ -152,6 +152,8 @@ def test_edge_grid_agrees_with_a_fine_step_throughout(kit, netlists, tmp_path, m
     for ours, reference in zip(scheme["states"], fine["states"]):
         assert ours["key"] == reference["key"]
         assert ours["value_ff"] == pytest.approx(reference["value_ff"], rel=0.005)
+        print(f"{ours['key']} {ours['sense']}: scheme {ours['value_ff']:.5f} fF,"
+              f" 1 ps throughout {reference['value_ff']:.5f} fF")
     print(f"scheme {scheme['cpu_s']} CPU s, 1 ps throughout {fine['cpu_s']} CPU s")
     assert scheme["cpu_s"] < fine["cpu_s"]
 
