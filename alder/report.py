@@ -100,12 +100,15 @@ def plot_states(frame, folder):
             axis.set_xlabel("leakage (pW)")
             axis.set_title(corner, fontsize=9)
         figure.suptitle(cell, fontsize=10)
-        figure.tight_layout()
-        path = folder / f"{cell}.png"
-        figure.savefig(path, dpi=90)
-        plt.close(figure)
-        written.append(path)
+        written.append(save(figure, folder / f"{cell}.png"))
     return written
+
+
+def save(figure, path):
+    figure.tight_layout()
+    figure.savefig(path, dpi=90)
+    plt.close(figure)
+    return path
 
 
 # PIN CAPACITANCE
@@ -220,9 +223,5 @@ def plot_capacitance(paths, folder):
             axis.set_xlabel("capacitance (fF)")
             axis.set_title(result["corner"], fontsize=9)
         figure.suptitle(f"{cell} (orange: an output follows the pin)", fontsize=9)
-        figure.tight_layout()
-        path = folder / f"{cell}.capacitance.png"
-        figure.savefig(path, dpi=90)
-        plt.close(figure)
-        written.append(path)
+        written.append(save(figure, folder / f"{cell}.capacitance.png"))
     return written

@@ -86,7 +86,26 @@ Two second simulations at DFFHQNx2_ASAP7_75t_R pin D at tt_0p70v_25c check the c
 - CLK high, where D drives gates alone: an AC analysis at 1 GHz at both DC levels of D, with a `.nodeset` on every node from the transient, must agree with the charge method within 5%. An AC point sees no switching charge, so it reads the same value with CLK low.
 - CLK low, where D also switches the master latch's input stage: after the writes and the unmeasured cycle a switch lets go of D, and a 5 uA current source drives it away from the state. C = I t / dV between 10% and 90% of the swing must agree within 10%.
 
-FIGURES_CAPACITANCE
+The drive current sets how far the input stage has switched when D reaches 90%. We use 5 uA, at which 10% to 90% of 0.7 V on 0.55 fF takes about 60 ps. In a probe during development the same drive at 20 uA read 7% (rising) and 10% (falling) below the charge method, because the master's input stage was still switching when D reached 90%.
+
+### Figures
+
+The figures come from `.ci/run` on a clean clone of commit 989a021, pinned to two cores with `taskset -c 0,1`. `make` in that run wrote `reports/capacitance_alder.md`, which we committed. Values at tt_0p70v_25c:
+
+| cell | pin | least value and its state | largest value and its state |
+|---|---|---|---|
+| DFFHQNx2_ASAP7_75t_R | D | 0.4405 fF, CLK=1 D=1 QN=1, fall | 0.5536 fF, CLK=0 D=0 QN=1, rise |
+| DFFHQNx2_ASAP7_75t_R | CLK | 0.4691 fF, CLK=1 D=1 QN=0, fall | 0.4700 fF, CLK=0 D=1 QN=0, rise |
+| DHLx1_ASAP7_75t_R | D | 0.4296 fF, CLK=0 D=0 Q=0, rise | 0.5439 fF, CLK=1 D=1 Q=1, fall |
+| DHLx1_ASAP7_75t_R | CLK | 0.4679 fF, CLK=0 D=0 Q=0, rise | 0.4682 fF, CLK=1 D=0 Q=0, fall |
+| INVx1_ASAP7_75t_R | A | 0.6143 fF, A=0, rise | 0.6144 fF, A=1, fall |
+
+- D of both sequential cells reads 26% more in its largest state than in its least. The Liberty of the previous commit, from one CLK-high state, gave DFFHQNx2_ASAP7_75t_R pin D 0.440 fF, and it now gives 0.554 fF.
+- The second simulations in the same run: with CLK high the charge method read 0.3% to 0.5% below the AC value (0.4405 to 0.4414 fF against 0.4426 fF). With CLK low it read 0.4% to 1.6% below the drive (0.5527 to 0.5536 fF against 0.5551 to 0.5618 fF).
+- The capacitance of the CI sample, 72 pin states in 15 sessions at three corners, took 59.5 CPU s, 0.83 CPU s a pin state. No block needed a retry.
+- The full job for the three built kinds in R, L and SL, 360 pin states at all five corners, took 388.9 CPU s, 1.08 CPU s a pin state (`make capacitance-full` at commit 47e7464 with four workers, `reports/capacitance_alder_full.md`). The other six kinds are not built yet.
+- CI holds every state at every corner, so the reduced CI mode of the plan, with every state at tt_0p70v_25c and only each pin's largest state at the other corners, is not built.
+- Against a 1 ps step and 1 ps breakpoints throughout, on DFFHQNx2_ASAP7_75t_R pin D at tt_0p70v_25c with CLK low and QN high, the step scheme read 0.55363 fF against 0.55274 fF rising and 0.55269 fF against 0.55225 fF falling, in 2.55 CPU s against 15.8 (a run of `tests/test_capacitance.py::test_edge_grid_agrees_with_a_fine_step_throughout` with `pytest -s` on this machine). The test asks for 0.5%.
 
 ## Failures
 
@@ -97,9 +116,9 @@ Failures fall into two classes, told apart in `alder/ngspice.py` and `alder/leak
 
 No value is ever filled in for a failed run. A cell with a state that is not ok gets no per-cell library, any older one is removed, and the cell stays out of the merged library.
 
-## Figures
+## Leakage figures
 
-The figures below come from one run: `.ci/run` on a clean clone of commit d09c0b2, pinned to two cores with `taskset -c 0,1`, so `make` ran two ngspice jobs at once. `make report` in that run wrote `reports/leakage_summary.md` and `reports/extremes.md`, which we committed.
+The figures below come from one run: `.ci/run` on a clean clone of commit d09c0b2, pinned to two cores with `taskset -c 0,1`, so `make` ran two ngspice jobs at once. `make report` in that run wrote `reports/leakage_summary.md` and `reports/extremes.md`. The versions committed now come from the run of 989a021 named above, and the leakage decks did not change between the two.
 
 | corner | cell | states ok | T at which each state settled | CPU seconds a state |
 |---|---|---|---|---|
@@ -119,3 +138,4 @@ No state needed a longer hold. One state, DFFHQNx2_ASAP7_75t_R CLK=0 D=1 QN=1 at
 
 - Timing arcs, setup and hold are not written. Sign-off notes their absence.
 - The comparison with the kit's shipped tables, the downstream OpenSTA and Yosys run, the cache and the other kinds stand in `signoff/pending`.
+- The capacitance of an output pin is not written, as for the kit's cells.
