@@ -11,7 +11,7 @@ LIMITS = Path(__file__).resolve().parent.parent / "signoff" / "alder.limits.toml
 
 # TIMING
 VECTOR_S = decks.STEP_S  # one write vector
-RAMP_S = 20e-12          # input ramp
+RAMP_S = decks.EDGE_S    # input ramp
 TAIL_S = 1e-9            # settling after each toggle
 LATE_S = 0.2e-9          # end of the tail, for the settle check
 WRITE_GRID_S = 5e-12     # breakpoints around write edges and unmeasured toggles
@@ -101,6 +101,11 @@ def blocks_for(kind, pin, states):
     return result
 
 
+def write_length(kind, states):
+    """Vectors of the longest write sequence into any of the holding states."""
+    return max(len(kind.sequence(entry.state).vectors) for entry in states)
+
+
 def vectors_to(kind, holding, count):
     """The leakage write sequence into the state, held at its last vector up to count vectors."""
     vectors = list(kind.sequence(holding.state).vectors)
@@ -173,14 +178,11 @@ class Timeline:
 
 
 def waveform(vectors, pin, measured_pin, timeline, vdd, toggles=None, end=None):
-    """PWL corners of one input: the write vectors, then the measured pin's toggles."""
-    level = vectors[0][pin]
-    points = [(0.0, level * vdd)]
-    for index, vector in enumerate(vectors[1:], start=1):
-        if vector[pin] != level:
-            start = index * VECTOR_S
-            points += [(start, level * vdd), (start + RAMP_S, vector[pin] * vdd)]
-            level = vector[pin]
+    """PWL corners of one input: the write vectors as the leakage deck drives them, then the pin's toggles."""
+    # edges() gives a pin that never moves a flat corner one vector in. After a
+    # one-vector write that corner would fall on the first toggle, so it goes.
+    points = [point for point in decks.edges(vectors, pin, vdd) if point[0] < timeline.setup_end]
+    level = vectors[-1][pin]
     if pin == measured_pin:
         for start in (timeline.toggles if toggles is None else toggles):
             points += [(start, level * vdd), (start + RAMP_S, (1 - level) * vdd)]
@@ -382,7 +384,7 @@ def measure_pin(cell, corner, pin, kit, netlist_dir="build/netlists", run_root="
     holding = holding_list(kind, pin, states)
     netlist, subckt = netlist_copy(cell, netlist_dir)
     pending = blocks_for(kind, pin, holding)
-    count = max(len(kind.sequence(block.low.state).vectors) for block in pending)
+    count = write_length(kind, [block.low for block in pending])
     folder = Path(run_root) / corner.name / cell / f"capacitance_{pin.lower()}"
     records, cpu, sessions, retry = {}, 0.0, 0, 0
     while pending:
@@ -624,8 +626,7 @@ def node_vector(tag, node, kind):
 
 def snapshots(cell, corner, kind, pin, blocks, kit, subckt, netlist, folder, template_root):
     nodes = kitmod.internal_nodes(subckt)
-    count = max(len(kind.sequence(block.low.state).vectors) for block in blocks)
-    timeline = Timeline(count)
+    timeline = Timeline(write_length(kind, [block.low for block in blocks]))
     indexed = list(enumerate(blocks))
     deck = session_deck(cell, corner, kind, pin, indexed, timeline, kit, subckt, netlist, template_root, nodes)
     run = session(folder, "snapshot.sp", deck, kit)
@@ -790,7 +791,7 @@ def drive_check(cell, pin, corner, kit, result, levels, netlist_dir="build/netli
         charge.update(charge_values(result, block))
     netlist, subckt = netlist_copy(cell, netlist_dir)
     folder = Path(run_root) / corner.name / cell / f"capacitance_drive_{pin.lower()}"
-    timeline = Timeline(max(len(kind.sequence(entry.state).vectors) for entry in states))
+    timeline = Timeline(write_length(kind, states))
     sources, instances, measures, names = drive_parts(kind, pin, states, timeline, subckt, corner.vdd, current)
     release = timeline.measured[0]
     end = release + DRIVE_SPAN_S
