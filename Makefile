@@ -5,7 +5,7 @@ ALDER := $(PY) -m alder
 CONFIG ?= signoff/alder.toml
 
 .PHONY: all venv netlists fidelity corners leakage capacitance second lib check report commit-lib signoff test clean \
-	capacitance-full
+	fine-step signoff-full
 
 all: lib check second report
 
@@ -39,11 +39,9 @@ capacitance: netlists
 second: capacitance
 	$(ALDER) --config $(CONFIG) second
 
-# Pin capacitance of the full library alone, every holding state at every corner
-capacitance-full: venv
-	$(ALDER) --config signoff/alder_full.toml netlists
-	$(ALDER) --config signoff/alder_full.toml capacitance
-	$(ALDER) --config signoff/alder_full.toml capacitance-report
+# One state of every kind at the scheme in use and at a 5 ps step throughout
+fine-step: netlists
+	$(ALDER) --config $(CONFIG) fine-step
 
 # LIBERTY
 lib: fidelity leakage capacitance
@@ -54,6 +52,7 @@ check: venv
 
 report: venv
 	$(ALDER) --config $(CONFIG) report
+	$(ALDER) --config $(CONFIG) slow-states
 
 # The committed Liberty that sign-off compares with a fresh build
 commit-lib: lib check
@@ -62,6 +61,31 @@ commit-lib: lib check
 # SIGN-OFF
 signoff: all
 	signoff run $(CONFIG)
+
+# FULL LIBRARY
+# Every cell of signoff/alder_full.toml at every corner of its limits, from
+# nothing, in a build folder of its own so that the CI sample's merged files
+# keep only the sample's cells
+FULL_BUILD := build/full
+FULL := --config signoff/alder_full.toml --netlists $(FULL_BUILD)/netlists --runs $(FULL_BUILD)/runs \
+	--results $(FULL_BUILD)/results --lib $(FULL_BUILD)/lib --reports $(FULL_BUILD)/reports
+
+signoff-full: venv
+	rm -rf $(FULL_BUILD)
+	mkdir -p $(FULL_BUILD)
+	date +%s > $(FULL_BUILD)/started
+	$(ALDER) $(FULL) netlists
+	$(ALDER) $(FULL) fidelity
+	$(ALDER) $(FULL) corners
+	$(ALDER) $(FULL) leakage
+	$(ALDER) $(FULL) capacitance
+	$(ALDER) $(FULL) lib
+	$(ALDER) $(FULL) check
+	$(ALDER) $(FULL) slow-states
+	$(ALDER) $(FULL) capacitance-report
+	signoff run signoff/alder_full.toml; echo $$? > $(FULL_BUILD)/signoff.status
+	$(ALDER) $(FULL) full-report
+	exit $$(cat $(FULL_BUILD)/signoff.status)
 
 test: venv
 	$(PY) -m pytest -q

@@ -1,6 +1,6 @@
 import itertools
 import re
-from dataclasses import dataclass
+from dataclasses import dataclass, field
 from typing import Callable
 
 FLAVOURS = ("R", "L", "SL")
@@ -110,6 +110,10 @@ class Kind:
     writer: Callable = None
     output_rule: Callable = None
     next_stored: Callable = None   # (levels before, inputs after) to the observed stored level
+    internal_rule: Callable = None  # stored value where no output shows it, e.g. a transparent clock gate
+    cell_attributes: tuple = ()     # Liberty lines at cell level
+    pin_attributes: dict = field(default_factory=dict)   # extra Liberty lines of a pin
+    state_function_outputs: tuple = ()   # outputs written with state_function, not function
 
     @property
     def sequential(self):
@@ -128,8 +132,10 @@ class Kind:
         return result
 
     def state(self, **levels):
+        if set(levels) != set(self.when_pins):
+            raise ValueError(f"{self.name} cannot hold {levels}: it needs {', '.join(self.when_pins)}")
         candidate = State(tuple((pin, int(levels[pin])) for pin in self.when_pins))
-        if set(levels) != set(self.when_pins) or candidate not in self.states():
+        if candidate not in self.states():
             raise ValueError(f"{self.name} cannot hold {levels}")
         return candidate
 
@@ -163,6 +169,8 @@ class Kind:
             if State(tuple(away.items())) not in reachable:
                 raise ValueError(f"{self.name}: {pin} leads from {state.key} to a state the table lacks")
             follows = any(self.output_rule(levels, out) != self.output_rule(away, out) for out in self.outputs)
+            if self.internal_rule is not None:
+                follows = follows or self.internal_rule(levels) != self.internal_rule(away)
             result.append(Holding(pin, state, follows))
         return result
 
@@ -232,7 +240,191 @@ def _dhl_next(before, inputs):
     return inputs["D"] if inputs["CLK"] else before["Q"]
 
 
-# INVERTER
+# LATCH, TRANSPARENT LOW
+# The mirror of DHLx1: Q follows D while CLK is low and holds on the rising edge
+
+def _dll_reachable(levels):
+    return levels["CLK"] == 1 or levels["D"] == levels["Q"]
+
+
+def _dll_write(levels):
+    clock, data, stored = levels["CLK"], levels["D"], levels["Q"]
+    vectors = (
+        {"CLK": 1, "D": 1 - stored},
+        {"CLK": 0, "D": 1 - stored},
+        {"CLK": 1, "D": 1 - stored},      # complement stored
+        {"CLK": 1, "D": stored},
+        {"CLK": 0, "D": stored},
+        {"CLK": 1, "D": stored},          # target stored
+        {"CLK": 1, "D": data},
+        {"CLK": clock, "D": data},
+    )
+    return Sequence(vectors, 2, 5, 1 - stored, stored,
+                    ("CLK", "fall", 4), stored)
+
+
+def _dll_next(before, inputs):
+    return before["Q"] if inputs["CLK"] else inputs["D"]
+
+
+# INTEGRATED CLOCK GATE
+# IQ is a latch transparent while CLK is low, IQ = ENA | SE there, and GCLK =
+# CLK & IQ. GCLK shows IQ only with CLK high, so every write ends on CLK high.
+# A target IQ = 0 never moves GCLK: it is low before the edge because CLK is
+# low and after it because IQ is low, and the two levels alone prove the write.
+
+def _icg_stored(levels):
+    if levels["CLK"]:
+        return levels["GCLK"]
+    return levels["ENA"] | levels["SE"]
+
+
+def _icg_reachable(levels):
+    return levels["CLK"] == 1 or levels["GCLK"] == 0
+
+
+def _icg_write(levels):
+    clock, enable, test = levels["CLK"], levels["ENA"], levels["SE"]
+    stored = _icg_stored(levels)
+    vectors = (
+        {"CLK": 0, "ENA": 1 - stored, "SE": 0},
+        {"CLK": 1, "ENA": 1 - stored, "SE": 0},    # complement stored, shown on GCLK
+        {"CLK": 0, "ENA": stored, "SE": 0},
+        {"CLK": 1, "ENA": stored, "SE": 0},        # target stored
+        {"CLK": 1, "ENA": enable, "SE": test},
+        {"CLK": clock, "ENA": enable, "SE": test},
+    )
+    trigger = ("CLK", "rise", 3) if stored else None
+    return Sequence(vectors, 1, 3, 1 - stored, stored, trigger, clock & stored)
+
+
+def _icg_output(levels, pin):
+    return levels["GCLK"]
+
+
+def _icg_next(before, inputs):
+    if inputs["CLK"] == 0:
+        stored = inputs["ENA"] | inputs["SE"]
+    elif before["CLK"] == 0:
+        # the latch closes on the rising edge with what it passed before it
+        stored = before["ENA"] | before["SE"]
+    else:
+        stored = before["GCLK"]
+    return inputs["CLK"] & stored
+
+
+ICG_STATETABLE = """statetable ("CLK ENA SE", "IQ") {
+  table : "L L L : - : L, \\
+           L L H : - : H, \\
+           L H L : - : H, \\
+           L H H : - : H, \\
+           H - - : - : N";
+}
+pin (IQ) {
+  direction : internal;
+  internal_node : "IQ";
+}
+"""
+
+
+# SCAN FLIP-FLOP
+# QN shows IQN, next_state is !((SE & SI) | (!SE & D)). The writes go through
+# D with SE low and the inputs move to their final values with CLK high.
+
+def _sdf_write(levels):
+    clock, test, data, scan, stored = (levels[pin] for pin in ("CLK", "SE", "D", "SI", "QN"))
+    vectors = (
+        {"CLK": 0, "SE": 0, "D": stored, "SI": 0},
+        {"CLK": 1, "SE": 0, "D": stored, "SI": 0},          # complement stored
+        {"CLK": 0, "SE": 0, "D": 1 - stored, "SI": 0},
+        {"CLK": 1, "SE": 0, "D": 1 - stored, "SI": 0},      # target stored
+        {"CLK": 1, "SE": test, "D": data, "SI": scan},
+        {"CLK": clock, "SE": test, "D": data, "SI": scan},
+    )
+    return Sequence(vectors, 1, 3, 1 - stored, stored, ("CLK", "rise", 3), stored)
+
+
+def _sdf_next(before, inputs):
+    if before["CLK"] == 0 and inputs["CLK"] == 1:
+        selected = inputs["SI"] if inputs["SE"] else inputs["D"]
+        return 1 - selected
+    return before["QN"]
+
+
+# FLIP-FLOP WITH ASYNCHRONOUS SET AND RESET
+# RESETN low forces QN high, SETN low forces QN low. With both low the cell
+# stores QN low: SETN pulls the master node MS up, and the slave node SH is
+# pulled up through the SETN device of its keeper with CLK low and from MS
+# through the transmission gate with CLK high. The leakage runs of the four
+# states with both pins low read QN at the low rail, and Liberty's
+# clear_preset_var1 and clear_preset_var2 are written from this value.
+ASYNC_BOTH_QN = 0
+
+
+def _async_forced(reset, set_):
+    if not reset and not set_:
+        return ASYNC_BOTH_QN
+    if not reset:
+        return 1
+    if not set_:
+        return 0
+    return None
+
+
+def _asr_reachable(levels):
+    forced = _async_forced(levels["RESETN"], levels["SETN"])
+    return forced is None or levels["QN"] == forced
+
+
+def _asr_write(levels):
+    clock, data, reset, set_, stored = (levels[pin] for pin in ("CLK", "D", "RESETN", "SETN", "QN"))
+    if reset and set_:
+        vectors = (
+            {"CLK": 0, "D": stored, "RESETN": 1, "SETN": 1},
+            {"CLK": 1, "D": stored, "RESETN": 1, "SETN": 1},          # complement stored
+            {"CLK": 0, "D": 1 - stored, "RESETN": 1, "SETN": 1},
+            {"CLK": 1, "D": 1 - stored, "RESETN": 1, "SETN": 1},      # target stored
+            {"CLK": 1, "D": data, "RESETN": 1, "SETN": 1},
+            {"CLK": clock, "D": data, "RESETN": 1, "SETN": 1},
+        )
+        return Sequence(vectors, 1, 3, 1 - stored, stored, ("CLK", "rise", 3), stored)
+    # the asserted pins themselves store the target
+    if not reset and not set_:
+        mover = "SETN" if stored == 0 else "RESETN"
+    else:
+        mover = "RESETN" if not reset else "SETN"
+    vectors = (
+        {"CLK": 0, "D": stored, "RESETN": 1, "SETN": 1},
+        {"CLK": 1, "D": stored, "RESETN": 1, "SETN": 1},              # complement stored
+        {"CLK": 1, "D": stored, "RESETN": 1, "SETN": 1},
+        {"CLK": 1, "D": stored, "RESETN": reset, "SETN": set_},       # target stored
+        {"CLK": 1, "D": data, "RESETN": reset, "SETN": set_},
+        {"CLK": clock, "D": data, "RESETN": reset, "SETN": set_},
+    )
+    return Sequence(vectors, 1, 3, 1 - stored, stored, (mover, "fall", 3), stored)
+
+
+def _asr_next(before, inputs):
+    forced = _async_forced(inputs["RESETN"], inputs["SETN"])
+    if forced is not None:
+        return forced
+    if before["CLK"] == 0 and inputs["CLK"] == 1:
+        return 1 - inputs["D"]
+    return before["QN"]
+
+
+def _preset_var(level):
+    return "H" if level else "L"
+
+
+# clear takes IQN low (QN low, the set), preset takes it high (the reset)
+ASR_GROUP = (f'ff (IQN,IQNN) {{\n  clocked_on : "CLK";\n  next_state : "!D";\n'
+             f'  clear : "!SETN";\n  preset : "!RESETN";\n'
+             f'  clear_preset_var1 : {_preset_var(ASYNC_BOTH_QN)};\n'
+             f'  clear_preset_var2 : {_preset_var(1 - ASYNC_BOTH_QN)};\n}}\n')
+
+
+# COMBINATIONAL CELLS
 
 def _inv_write(levels):
     return Sequence(({"A": levels["A"]},), None, None, None, None, None,
@@ -241,6 +433,23 @@ def _inv_write(levels):
 
 def _inv_output(levels, pin):
     return 1 - levels["A"]
+
+
+def _buf_write(levels):
+    return Sequence(({"A": levels["A"]},), None, None, None, None, None, levels["A"])
+
+
+def _buf_output(levels, pin):
+    return levels["A"]
+
+
+def _nand_write(levels):
+    vector = {"A": levels["A"], "B": levels["B"]}
+    return Sequence((vector,), None, None, None, None, None, _nand_output(levels, "Y"))
+
+
+def _nand_output(levels, pin):
+    return 1 - (levels["A"] & levels["B"])
 
 
 KINDS = {
@@ -255,9 +464,43 @@ KINDS = {
         liberty_groups='latch (IQ,IQN) {\n  enable : "CLK";\n  data_in : "D";\n}\n',
         reachable=_dhl_reachable, writer=_dhl_write, output_rule=_dhl_output,
         next_stored=_dhl_next),
+    "DLLx1": Kind(
+        name="DLLx1", inputs=("CLK", "D"), outputs=("Q",), observe="Q",
+        functions={"Q": "IQ"}, clock="CLK", stored="IQ",
+        liberty_groups='latch (IQ,IQN) {\n  enable : "!CLK";\n  data_in : "D";\n}\n',
+        reachable=_dll_reachable, writer=_dll_write, output_rule=_dhl_output,
+        next_stored=_dll_next),
+    "ICGx3": Kind(
+        name="ICGx3", inputs=("CLK", "ENA", "SE"), outputs=("GCLK",), observe="GCLK",
+        functions={"GCLK": "CLK & IQ"}, clock="CLK", stored="IQ", observe_clock=1,
+        liberty_groups=ICG_STATETABLE,
+        reachable=_icg_reachable, writer=_icg_write, output_rule=_icg_output,
+        next_stored=_icg_next, internal_rule=_icg_stored,
+        cell_attributes=("clock_gating_integrated_cell : latch_posedge_precontrol;",),
+        pin_attributes={"CLK": ("clock_gate_clock_pin : true;",),
+                        "ENA": ("clock_gate_enable_pin : true;",),
+                        "SE": ("clock_gate_test_pin : true;",),
+                        "GCLK": ("clock_gate_out_pin : true;",)},
+        state_function_outputs=("GCLK",)),
+    "SDFHx1": Kind(
+        name="SDFHx1", inputs=("CLK", "SE", "D", "SI"), outputs=("QN",), observe="QN",
+        functions={"QN": "IQN"}, clock="CLK", stored="IQN",
+        liberty_groups='ff (IQN,IQNN) {\n  clocked_on : "CLK";\n  next_state : "!((SE&SI)|(!SE&D))";\n}\n',
+        writer=_sdf_write, output_rule=_dff_output, next_stored=_sdf_next),
+    "DFFASRHQNx1": Kind(
+        name="DFFASRHQNx1", inputs=("CLK", "D", "RESETN", "SETN"), outputs=("QN",), observe="QN",
+        functions={"QN": "IQN"}, clock="CLK", stored="IQN",
+        liberty_groups=ASR_GROUP,
+        reachable=_asr_reachable, writer=_asr_write, output_rule=_dff_output, next_stored=_asr_next),
     "INVx1": Kind(
         name="INVx1", inputs=("A",), outputs=("Y",), observe="Y",
         functions={"Y": "!A"}, writer=_inv_write, output_rule=_inv_output),
+    "BUFx2": Kind(
+        name="BUFx2", inputs=("A",), outputs=("Y",), observe="Y",
+        functions={"Y": "A"}, writer=_buf_write, output_rule=_buf_output),
+    "NAND2xp5": Kind(
+        name="NAND2xp5", inputs=("A", "B"), outputs=("Y",), observe="Y",
+        functions={"Y": "!(A&B)"}, writer=_nand_write, output_rule=_nand_output),
 }
 
 

@@ -21,6 +21,7 @@ WINDOW_POINTS = 25       # step chosen for this many points a window; the check 
 class Timing:
     t_end: float
     retry: int = 0
+    step: float = None        # one step limit throughout, for the fine-step comparison
 
     @property
     def window(self):
@@ -32,19 +33,14 @@ class Timing:
         return (half - self.window, half), (self.t_end - self.window, self.t_end)
 
     @property
-    def t_last(self):
-        # the last time point can fall a rounding short of t_end, and find at=
-        # past it reports out of interval
-        return self.t_end - 1e-12
-
-    @property
     def dense(self):
         # each retry halves both the breakpoint spacing and the step limit
         return DENSE_S / 2 ** self.retry
 
     @property
     def tmax(self):
-        return min(TMAX_CAP_S, self.window / WINDOW_POINTS) / 2 ** self.retry
+        limit = min(TMAX_CAP_S, self.window / WINDOW_POINTS) if self.step is None else self.step
+        return limit / 2 ** self.retry
 
 
 def template(name, root=None):

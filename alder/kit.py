@@ -372,13 +372,47 @@ def _write_atomic(path, text):
             temporary.unlink()
 
 
+# RESISTANCE FLOOR
+# The extracted netlists tie nets through 1e-5 ohm resistors. With them
+# ngspice took 13 to 14 Newton iterations a time point on DLLx1 and SDFHx1,
+# and 2.4 with every such resistor at 1 mOhm. At these currents 1 mOhm drops
+# nanovolts, so the .sp copy raises each resistor below the floor to it, and
+# fidelity expects exactly that.
+RESISTANCE_FLOOR_OHM = 1e-3
+
+
+def floored(value):
+    return max(value, RESISTANCE_FLOOR_OHM)
+
+
+def floor_lines(lines):
+    out = list(lines)
+    for first, _, tokens in _statements(lines):
+        if tokens[0][0].lower() != "r" or len(tokens) < 4:
+            continue
+        if spice_number(tokens[3]) >= RESISTANCE_FLOOR_OHM:
+            continue
+        line = out[first]
+        fields = re.match(r"(\s*\S+\s+\S+\s+\S+\s+)(\S+)(.*)$", line)
+        if not fields or fields.group(2) != tokens[3]:
+            raise KitError(f"resistor value not on its first line: {line!r}")
+        out[first] = fields.group(1) + f"{RESISTANCE_FLOOR_OHM:g}" + fields.group(3)
+    return out
+
+
 def copy_text(kit, cell, form):
     source = kit.netlist(flavour_of(cell), form)
     netlist = read_netlist(source)
-    blocks = [f"* {cell} from {source.name}, MOS names prefixed N and W dropped for OSDI"]
+    note = "MOS names prefixed N and W dropped for OSDI"
+    if form == "sp":
+        note += f", resistors below {RESISTANCE_FLOOR_OHM:g} ohm raised to it"
+    blocks = [f"* {cell} from {source.name}, {note}"]
     for key in netlist.closure(cell):
         start, end = netlist.spans[key]
-        blocks.append("\n".join(osdi_lines(netlist.lines[start:end])))
+        lines = osdi_lines(netlist.lines[start:end])
+        if form == "sp":
+            lines = floor_lines(lines)
+        blocks.append("\n".join(lines))
     return "\n\n".join(blocks) + "\n"
 
 
@@ -462,7 +496,7 @@ def _compare_devices(where, kit_devices, copy_devices):
     return differences
 
 
-def _compare_elements(where, kit_elements, copy_elements):
+def _compare_elements(where, kit_elements, copy_elements, floor=False):
     differences = []
     for letter, label in (("r", "R"), ("c", "C")):
         a_list = [e for e in kit_elements if e.name[0].lower() == letter]
@@ -474,7 +508,8 @@ def _compare_elements(where, kit_elements, copy_elements):
         for name in kit:
             if name not in copy:
                 differences.append(f"{where}{label} {name} missing from the copy")
-            elif not _same(kit[name].value, copy[name].value):
+            elif not _same(floored(kit[name].value) if floor and letter == "r" else kit[name].value,
+                           copy[name].value):
                 differences.append(f"{where}{label} {name} value: kit {kit[name].value}, copy {copy[name].value}")
             elif kit[name].nodes != copy[name].nodes:
                 differences.append(f"{where}{label} {name} nodes differ")
@@ -515,7 +550,7 @@ def fidelity(kit, cell, copy_path, form):
         b = copy.subckt(key)
         differences += _compare_ports(where, a.ports, b.ports)
         differences += _compare_devices(where, a.devices, b.devices)
-        differences += _compare_elements(where, a.elements, b.elements)
+        differences += _compare_elements(where, a.elements, b.elements, floor=form == "sp")
         differences += _compare_instances(where, a.instances, b.instances)
     needed = set(source.closure(cell))
     for key in copy.spans:

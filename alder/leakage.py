@@ -49,6 +49,14 @@ def measure_name(node):
     return "v_" + re.sub(r"[^A-Za-z0-9]", "_", node).lower()
 
 
+def final_values(index, named):
+    """Lines that print each vector at the last time point, T itself."""
+    # find at= a picosecond before T reported out of interval at T = 16 us,
+    # though the last point lay at T, so the last sample is read by index
+    lines = [f"let s{index}_{name} = {vector}[length(time) - 1]" for name, vector in named]
+    return lines + [f"print s{index}_{name}" for name, _ in named]
+
+
 def state_block(index, kind, state, timing, vdd, nodes, template_root=None):
     sequence = kind.sequence(state)
     alters = "\n".join(
@@ -61,7 +69,7 @@ def state_block(index, kind, state, timing, vdd, nodes, template_root=None):
         levels.append(f"meas tran s{index}_q_comp find {observe} at={fmt(decks.vector_end(sequence.complement_end))}")
     if sequence.target_end is not None:
         levels.append(f"meas tran s{index}_q_target find {observe} at={fmt(decks.vector_end(sequence.target_end))}")
-    levels.append(f"meas tran s{index}_q_final find {observe} at={fmt(timing.t_last)}")
+    levels += final_values(index, [("q_final", observe)])
     write = ""
     if sequence.trigger is not None:
         pin, sense, vector = sequence.trigger
@@ -69,8 +77,7 @@ def state_block(index, kind, state, timing, vdd, nodes, template_root=None):
         target_sense = "rise" if sequence.target_level else "fall"
         write = (f"meas tran s{index}_t_write trig v({pin.lower()}) val={fmt(vdd / 2)} td={delay} {sense}=1 "
                  f"targ {observe} val={fmt(vdd / 2)} td={delay} {target_sense}=1")
-    node_lines = "\n".join(
-        f"meas tran s{index}_{measure_name(node)} find v(x1.{node}) at={fmt(timing.t_last)}" for node in nodes)
+    node_lines = "\n".join(final_values(index, [(measure_name(node), f"v(x1.{node})") for node in nodes]))
     return decks.template("leakage_state.sp", template_root).substitute(
         index=index, alters=alters, tstep=fmt(timing.dense), t_end=fmt(timing.t_end), tmax=fmt(timing.tmax),
         w1_from=fmt(w1_from), w1_to=fmt(w1_to), w2_from=fmt(w2_from), w2_to=fmt(w2_to),
@@ -81,7 +88,8 @@ def session_deck(cell, corner, pass_name, kind, indexed_states, timing, kit, sub
     vdd = corner.vdd
     nodes = kitmod.internal_nodes(subckt)
     sources = "\n".join(f"v{pin.lower()} {pin.lower()} 0 pwl(0 0 1n 0)" for pin in kind.inputs)
-    vectors = kind.sequence(indexed_states[0][1]).vectors
+    # one grid for the session, long enough for its longest write
+    vectors = max((kind.sequence(state).vectors for _, state in indexed_states), key=len)
     grid = " ".join(f"{fmt(t)} 0" for t in decks.grid_points(vectors, timing))
     blocks = "\n".join(state_block(i, kind, s, timing, vdd, nodes, template_root) for i, s in indexed_states)
     return decks.template("leakage.sp", template_root).substitute(
@@ -121,7 +129,7 @@ def measured(track, block):
     return {name[len(prefix):]: value for name, value in block.values.items() if name.startswith(prefix)}
 
 
-def evaluate(track, block, kind, corner, nodes):
+def evaluate(track, block, kind, corner, nodes, max_extensions=MAX_EXTENSIONS):
     """Numerical outcome of one state in one session: 'retry', 'extend', 'unsettled', 'settled' or 'failed'."""
     got = measured(track, block)
     sequence = kind.sequence(track.state)
@@ -151,7 +159,7 @@ def evaluate(track, block, kind, corner, nodes):
     if settled(got["w1"], got["w2"], got["n1"], got["n2"]):
         return "settled"
     track.record["reason"] = f"windows {got['w1']:.6g} A and {got['w2']:.6g} A at T = {track.timing.t_end * 1e9:g} ns"
-    return "extend" if track.extensions < MAX_EXTENSIONS else "unsettled"
+    return "extend" if track.extensions < max_extensions else "unsettled"
 
 
 def missing_everywhere(blocks, tracks, kind, nodes):
@@ -204,7 +212,7 @@ def acceptance(cell, corner, kind, track, kit, subckt, netlist, folder, template
 
 def characterise(cell, corner, kit, netlist_dir="build/netlists", run_root="build/runs",
                  results_dir="build/results", template_root=None, progress=print,
-                 t_start=decks.T_START_S, only=None):
+                 t_start=decks.T_START_S, only=None, step=None, max_extensions=MAX_EXTENSIONS):
     kind = cells.kind_of(cell)
     flavour = cells.flavour_of(cell)
     result_path = Path(results_dir) / corner.name / f"{cell}.json"
@@ -216,7 +224,7 @@ def characterise(cell, corner, kit, netlist_dir="build/netlists", run_root="buil
     subckt = kitmod.read_subckt(netlist, cell)
     nodes = kitmod.internal_nodes(subckt)
     folder = Path(run_root) / corner.name / cell
-    open_tracks = [Track(i, s, Timing(t_start)) for i, s in enumerate(kind.states())
+    open_tracks = [Track(i, s, Timing(t_start, step=step)) for i, s in enumerate(kind.states())
                    if only is None or s.key in only]
     if not open_tracks:
         raise ValueError(f"{cell}: no state selected")
@@ -228,7 +236,7 @@ def characterise(cell, corner, kit, netlist_dir="build/netlists", run_root="buil
             groups.setdefault((track.timing.t_end, track.timing.retry), []).append(track)
         open_tracks = []
         for (t_end, retry), tracks in sorted(groups.items()):
-            timing = Timing(t_end, retry)
+            timing = Timing(t_end, retry, step)
             name = f"pass{session}_t{t_end * 1e9:g}ns_r{retry}"
             session += 1
             deck = session_deck(cell, corner, name, kind, [(t.index, t.state) for t in tracks], timing,
@@ -242,16 +250,16 @@ def characterise(cell, corner, kit, netlist_dir="build/netlists", run_root="buil
             share = run.cpu_s / len(tracks)
             for track in tracks:
                 track.cpu_s += share
-                outcome = evaluate(track, blocks[track.index], kind, corner, nodes)
+                outcome = evaluate(track, blocks[track.index], kind, corner, nodes, max_extensions)
                 track.record["run"] = str(folder / name)
                 if outcome in ("retry", "extend"):
                     track.history.append(f"{name}: {track.record['reason']}")
                 if outcome == "retry":
-                    track.timing = Timing(track.timing.t_end, track.timing.retry + 1)
+                    track.timing = Timing(track.timing.t_end, track.timing.retry + 1, step)
                     open_tracks.append(track)
                 elif outcome == "extend":
                     track.extensions += 1
-                    track.timing = Timing(track.timing.t_end * 2, track.timing.retry)
+                    track.timing = Timing(track.timing.t_end * 2, track.timing.retry, step)
                     open_tracks.append(track)
                 else:
                     track.record["status"] = outcome

@@ -151,6 +151,11 @@ def _pin_capacitance(capacitance, cell, pin, scale):
     return values["rise_ff"] / scale, values["fall_ff"] / scale
 
 
+def _function_attribute(kind, pin):
+    # a clock gate's output follows an internal pin of its statetable
+    return "state_function" if pin in kind.state_function_outputs else "function"
+
+
 def _indent(text, spaces):
     pad = " " * spaces
     return "".join(pad + line + "\n" if line.strip() else "\n"
@@ -173,8 +178,9 @@ def cell_text(result, capacitance, units, convention, area):
     values = [value_pw / power_scale for _, _, value_pw in written]
 
     lines = [f"cell ({cell}) {{",
-             f"  area : {number(area)};",
-             f"  cell_leakage_power : {number(cell_leakage(values, convention))};",
+             f"  area : {number(area)};"]
+    lines += [f"  {attribute}" for attribute in kind.cell_attributes]
+    lines += [f"  cell_leakage_power : {number(cell_leakage(values, convention))};",
              "  pg_pin (VDD) {",
              "    pg_type : primary_power;",
              '    voltage_name : "VDD";',
@@ -195,6 +201,7 @@ def cell_text(result, capacitance, units, convention, area):
                   "    direction : input;"]
         if pin == kind.clock:
             lines.append("    clock : true;")
+        lines += [f"    {attribute}" for attribute in kind.pin_attributes.get(pin, ())]
         lines += ["    related_power_pin : VDD;",
                   "    related_ground_pin : VSS;",
                   f"    capacitance : {number(max(rise, fall))};",
@@ -204,8 +211,9 @@ def cell_text(result, capacitance, units, convention, area):
     for pin in kind.outputs:
         lines += [f"  pin ({pin}) {{",
                   "    direction : output;",
-                  f'    function : "{kind.functions[pin]}";',
-                  "    related_power_pin : VDD;",
+                  f'    {_function_attribute(kind, pin)} : "{kind.functions[pin]}";']
+        lines += [f"    {attribute}" for attribute in kind.pin_attributes.get(pin, ())]
+        lines += ["    related_power_pin : VDD;",
                   "    related_ground_pin : VSS;",
                   "  }"]
     text = "".join("  " + line + "\n" for line in lines)

@@ -5,7 +5,7 @@ This is our table of the findings of the design review of the leakage plan,
 in its two rounds, and of the cases we found while building. Each row gives
 the case that would have failed, how severe it was, what we changed or why
 nothing changed, and the test or run that covers it. Rows 1 to 18 keep the
-review's own numbers. Our own cases are numbered B1 to B6. Where the part
+review's own numbers. Our own cases are numbered B1 to B10. Where the part
 that will cover a finding is not built yet, the row names the key of its
 pending row. Sections of the architecture are named where the plan gives the
 detail.
@@ -34,9 +34,12 @@ First round
        ``trig``/``targ`` is used only where the target write moves that pin,
        as named by ``Sequence.trigger`` in ``alder/cells.py``. See the
        architecture, section Leakage method.
-     - ``tests/test_leakage.py::test_writes_give_complement_then_target``,
-       run once per corner, for the kinds built so far. The clock gate is not
-       built: pending row ``spec:cell:ICGx3``.
+     - ``tests/test_cells.py::test_write_sequences_follow_the_next_state_rule``
+       over every state of every kind, and
+       ``tests/test_leakage.py::test_clock_gate_low_write_passes_on_levels_alone``
+       and ``::test_clock_gate_low_write_fails_on_a_wrong_level`` on the five
+       IQ = 0 states. The ``make`` run of CI writes all 12 ICGx3 states in R,
+       L and SL at its three corners, and a write that fails lists its state.
    * - 2
      - shift16 mapped onto DFFHQNx2_R and INVx1_R with duties set on ports
        and QN pins only. Without timing arcs an inverter output is a root of
@@ -54,8 +57,9 @@ First round
      - high
      - BUFx2 and NAND2xp5 are characterised beside INVx1. See the
        architecture, section Cells.
-     - Neither cell is built: pending rows ``spec:cell:BUFx2`` and
-       ``spec:cell:NAND2xp5``. The mapping run belongs to
+     - Both cells are in the CI sample, and
+       ``tests/test_liberty.py::test_tools_read_every_kind`` reads them with
+       OpenSTA and Yosys. The mapping run belongs to
        ``spec:check:downstream``.
    * - 4
      - The shipped RVT TT DFFHQNx2 pairs every VDD ``leakage_power`` group
@@ -127,9 +131,11 @@ First round
        doublings of T. The acceptance stays a gate and never decides T.
      - ``tests/test_leakage.py::test_settle_just_inside_passes``,
        ``::test_settle_just_past_extends`` and
-       ``::test_unsettled_state_extends_then_is_listed_without_value``. The
-       run of the slow SDFHx1 and DFFASRHQNx1 states is not built: pending
-       rows ``spec:cell:SDFHx1`` and ``spec:cell:DFFASRHQNx1``.
+       ``::test_unsettled_state_extends_then_is_listed_without_value``. Every
+       SDFHx1 and DFFASRHQNx1 state at tt_0p60v_25c and ff_0p77v_125c, with the
+       T at which it settled, in ``reports/slow_states_alder.md`` (R, from CI)
+       and ``reports/slow_states_alder_full.md`` (every flavour, from
+       ``make signoff-full``).
    * - 10
      - The CI sample is 402 states, and SDFHx1 costs 7 to 11 s a state for
        60 ns at a 5 ps step. With extensions the sample alone overruns 60
@@ -138,8 +144,8 @@ First round
      - The hold runs at a growing step. A flat grid source puts PWL corners,
        and so breakpoints, every 5 ps through the writes. The step limit
        after them is min(1 ns, W/25).
-     - The sized sample is not built: pending row ``spec:ci-sample``. The
-       cost of the first sample is recorded in ``doc/method.md``.
+     - The timed two-core CI run in ``doc/method.md``, section Budgets, with
+       CPU seconds a state for each kind.
    * - 11
      - With a netlist copy per flavour in the cache key, one doubled L
        reruns all 258 states of that flavour.
@@ -172,8 +178,8 @@ Second round
 ------------
 
 The second round covered pin capacitance, the downstream run, the kit
-comparison and the cache. We took rows 14, 15 and 17 with pin capacitance.
-Rows 16 and 18 wait for their parts.
+comparison and the cache. We took rows 14, 15 and 17 with pin capacitance
+and row 16 with the CI sample of every kind. Row 18 waits for the cache.
 
 .. list-table::
    :header-rows: 1
@@ -220,8 +226,10 @@ Rows 16 and 18 wait for their parts.
      - The CI sample's L and SL cells hold exactly 20 states a flavour at
        tt_0p70v_25c, so one listed state leaves the kit gate undecided.
      - high
-     - L and SL cells with 32 states a flavour. Not built yet.
-     - Pending rows ``spec:ci-sample`` and ``spec:check:kit-comparison``.
+     - DFFASRHQNx1 and ICGx3 in L and SL, 32 states a flavour at
+       tt_0p70v_25c, in ``signoff/alder.toml``.
+     - The CI sample. The gate itself waits for pending row
+       ``spec:check:kit-comparison``.
    * - 17
      - Capacitance in every holding state is about 150 pin states a corner
        in the CI sample at 4 to 7.5 CPU s each, which the CI budget did not
@@ -334,6 +342,63 @@ We found B4 to B6 ourselves while building.
      - The checks parse ``leakage_power_unit`` themselves.
      - ``tests/test_checks.py::test_readback_does_not_share_the_writer_unit_parser``
        and ``::test_leakage_unit_garbled_fails``.
+
+We found B7 to B10 while building the other six kinds.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 32 8 30 26
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - B7
+     - ``find v(<pin>) at=`` a picosecond before T reported out of interval
+       at T = 16 us, though the last time point lay at T. In a session that
+       held one SDFHx1 state the measure was then missing from every state,
+       and the job error stopped the whole leakage command.
+     - high
+     - The final level and the ``.nodeset`` node voltages are read from the
+       last sample with ``let`` and ``[length(time) - 1]``.
+     - ``tests/test_leakage.py::test_final_levels_and_nodes_read_at_a_long_hold``
+       runs DHLx1_R at T = 16 us, and
+       ``::test_final_value_lines_read_the_last_sample``.
+   * - B8
+     - The 1e-5 ohm resistors of the extracted netlists cost 13 to 14 Newton
+       iterations a time point on DLLx1 and SDFHx1. SDFHx1_R pin capacitance
+       took 12.6 CPU s a pin state, over 1400 CPU s a corner, which the CI
+       budget cannot hold.
+     - high
+     - The ``.sp`` copy raises every resistor below 1 mOhm to 1 mOhm, and
+       fidelity expects that value. Measured on 158 pin states before it was
+       adopted: at most 0.18% apart, CPU time from 553 s to 229 s. See
+       ``doc/method.md``, section Resistance floor.
+     - ``tests/test_kit.py::test_resistors_below_the_floor_are_raised`` and
+       ``::test_floor_needs_the_value_on_the_first_line``.
+   * - B9
+     - SDFHx1_R at tt_0p70v_25c, CLK=1 SE=0 D=0 SI=1 QN=1. The windows agreed
+       within 1% at T = 2 us while the transient, 152.5 pW, was 6.8% under
+       its ``.op``, 163.6 pW. The neighbouring states needed 4 to 16 us. The
+       case stands.
+     - medium
+     - None in the method: acceptance is the gate and never sets T. The
+       state is rejected, the cell is left out of that corner's library, and
+       the row stands in ``signoff/pending`` with both values.
+     - The ``make`` run of CI, ``reports/slow_states_alder.md`` and the
+       pending row.
+   * - B10
+     - The step scheme against a 5 ps step at the same T. SDFHx1_R in state
+       CLK=1 SE=1 D=1 SI=0 QN=1 read 1.9% under the 5 ps run at 2 us, and
+       2.1% under it at 200 ns, past the 1% of the issue. The ``.op`` of that
+       state sides with the scheme. The case stands.
+     - medium
+     - None yet. The figures of every kind are in ``doc/method.md``, section
+       Step scheme against a fine step.
+     - ``tests/test_finestep.py::test_scheme_agrees_with_a_five_picosecond_step``,
+       where the SDFHx1 case is a listed miss, ``reports/fine_step.md`` and
+       the pending row ``fine-step:SDFHx1_ASAP7_75t_R``.
 
 Notes
 -----

@@ -213,7 +213,7 @@ def test_write_netlists(kit, written):
     kit_text = kit.netlist("R", "sp").read_text()
     assert "NM0 N_M0_d N_M0_g VSS VSS nmos_rvt L=2e-08 nfin=3 $X=0.071 $Y=0.027\n" in sp
     for line in sp.splitlines()[1:]:
-        if not line.startswith("NM"):
+        if not line.startswith("NM") and " 0.001 " not in line:
             assert line in kit_text
     # parasitic subckts come before the cell in the kit and in the copy
     assert sp.index(f".subckt PM_{INVERTER}%A ") < sp.index(f".subckt {INVERTER} ")
@@ -286,6 +286,37 @@ def test_fidelity_parasitics(kit, written, tmp_path):
     differences = fidelity(kit, INVERTER, missing, "sp")
     assert f"subckt PM_{INVERTER}%Y missing from the copy" in differences
     assert f"subckt PM_{INVERTER}%Z not in the kit closure of {INVERTER}" in differences
+
+
+def test_resistors_below_the_floor_are_raised(kit, written, tmp_path):
+    out, _ = written
+    path = out / "R" / f"{FLOP}.sp"
+    kit_lines = kit.netlist("R", "sp").read_text().splitlines()
+    raised = [line for line in path.read_text().splitlines() if re.match(r"r\S* \S+ \S+ 0\.001 ", line)]
+    low = [line.replace(" 0.001 ", " 1e-05 ") for line in raised]
+    assert len(low) == 3 and all(line in kit_lines for line in low)
+    values = [kitmod.spice_number(line.split()[3]) for line in path.read_text().splitlines()
+              if re.match(r"[rR]\S* ", line)]
+    assert min(values) == kitmod.RESISTANCE_FLOOR_OHM
+    assert kitmod.RESISTANCE_FLOOR_OHM not in [kitmod.spice_number(line.split()[3]) for line in kit_lines
+                                               if re.match(r"[rR]\S* \S+ \S+ \S+", line)]
+    # the kit's own value in the copy is a difference, as is any other value
+    name = low[0].split()[0]
+    restored = _copy(path, tmp_path, lambda t: t.replace(low[0].replace(" 1e-05 ", " 0.001 "), low[0]))
+    differences = fidelity(kit, FLOP, restored, "sp")
+    assert len(differences) == 1 and f"R {name} value" in differences[0]
+    other = _copy(path, tmp_path, lambda t: t.replace(low[0].replace(" 1e-05 ", " 0.001 "),
+                                                      low[0].replace(" 1e-05 ", " 0.002 ")))
+    assert len(fidelity(kit, FLOP, other, "sp")) == 1
+    # the plain netlist has no resistor and keeps its text
+    assert " 0.001 " not in (out / "R" / f"{FLOP}.cdl").read_text()
+
+
+def test_floor_needs_the_value_on_the_first_line():
+    with pytest.raises(KitError, match="first line"):
+        kitmod.floor_lines(["r1 a b", "+ 1e-05"])
+    assert kitmod.floor_lines(["r1 a b 1e-05 $l=1", "r2 a b 0.5", "c1 a b 1e-20"]) == \
+        ["r1 a b 0.001 $l=1", "r2 a b 0.5", "c1 a b 1e-20"]
 
 
 def test_fidelity_needs_osdi_form(kit, written, tmp_path):

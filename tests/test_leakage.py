@@ -69,6 +69,40 @@ def test_wrong_level_is_a_numerical_failure():
     assert leakage.evaluate(track, block, kind, corner, []) == "failed"
 
 
+# CLOCK-GATE WRITES WITHOUT A TRIGGER
+
+GATE = cells.KINDS["ICGx3"]
+GATE_LOW = [state for state in GATE.states() if GATE.internal_rule(state.as_dict()) == 0]
+
+
+def _gate_block(state, vdd, comp, target):
+    final = GATE.output_level(state, "GCLK") * vdd
+    return _block(w1=-1.0e-10, w2=-1.0e-10, n1=30, n2=30, q_comp=comp, q_target=target, q_final=final)
+
+
+@pytest.mark.parametrize("state", GATE_LOW, ids=lambda state: state.key)
+def test_clock_gate_low_write_passes_on_levels_alone(state):
+    corner = CORNERS["tt_0p70v_25c"]
+    assert "t_write" not in leakage.needed_measures(GATE, state, [])
+    track = leakage.Track(0, state, decks.Timing(decks.T_START_S))
+    block = _gate_block(state, corner.vdd, comp=corner.vdd, target=0.0)
+    assert leakage.evaluate(track, block, GATE, corner, []) == "settled", track.record.get("reason")
+
+
+@pytest.mark.parametrize("state", GATE_LOW, ids=lambda state: state.key)
+def test_clock_gate_low_write_fails_on_a_wrong_level(state):
+    corner = CORNERS["tt_0p70v_25c"]
+    for comp, target in ((corner.vdd, corner.vdd), (0.0, 0.0), (0.2 * corner.vdd, 0.0)):
+        track = leakage.Track(0, state, decks.Timing(decks.T_START_S, leakage.MAX_RETRIES))
+        block = _gate_block(state, corner.vdd, comp, target)
+        assert leakage.evaluate(track, block, GATE, corner, []) == "failed", (comp, target)
+        assert "is not level" in track.record["reason"]
+
+
+def test_clock_gate_has_five_low_states():
+    assert len(GATE_LOW) == 5
+
+
 def test_retry_halves_step_and_breakpoint_spacing():
     first, second = decks.Timing(2e-6, 0), decks.Timing(2e-6, 1)
     assert second.tmax == pytest.approx(first.tmax / 2)
@@ -100,9 +134,11 @@ def test_every_sequence_ends_on_the_state():
             sequence = kind.sequence(state)
             final = sequence.vectors[-1]
             assert {pin: final[pin] for pin in kind.inputs} == {p: state.as_dict()[p] for p in kind.inputs}
+            assert sequence.final_level == kind.output_level(state, kind.observe)
             if kind.sequential:
+                stored = (kind.internal_rule or (lambda levels: levels[kind.observe]))(state.as_dict())
                 assert sequence.complement_level == 1 - sequence.target_level
-                assert sequence.target_level == state.as_dict()[kind.observe]
+                assert sequence.target_level == stored
 
 
 def test_unreachable_state_is_refused():
@@ -241,6 +277,40 @@ def test_short_start_passes_a_state_that_acceptance_rejects(netlists, tmp_path):
     long = leakage.characterise(cell, CORNERS["tt_0p70v_25c"], kitmod.Kit(), netlists, tmp_path / "long",
                                 tmp_path / "long_results", progress=lambda line: None, only={state})
     assert long["states"][0]["status"] == "ok"
+
+
+def test_final_levels_and_nodes_read_at_a_long_hold(netlists, tmp_path):
+    """At T = 16 us, find at= a picosecond before T reported out of interval; the last sample is read."""
+    result = leakage.characterise("DHLx1_ASAP7_75t_R", CORNERS["tt_0p70v_25c"], kitmod.Kit(), netlists,
+                                  tmp_path / "runs", tmp_path / "results", progress=lambda line: None,
+                                  t_start=16e-6, only={"CLK=0 D=1 Q=1"}, max_extensions=0)
+    record = result["states"][0]
+    assert record["status"] == "ok", record["reason"]
+    assert record["t_ns"] == 16000
+    assert leakage.on_rail(record["observed"]["q_final"], 1, CORNERS["tt_0p70v_25c"].vdd)
+    subckt = kitmod.read_subckt(netlists / "R" / "DHLx1_ASAP7_75t_R.cdl", "DHLx1_ASAP7_75t_R")
+    assert set(record["nodes"]) == set(kitmod.internal_nodes(subckt))
+
+
+def test_fine_step_limit_reaches_the_deck(netlists):
+    kind = cells.KINDS["DFFHQNx2"]
+    state = kind.states()[0]
+    subckt = kitmod.read_subckt(netlists / "R" / "DFFHQNx2_ASAP7_75t_R.cdl", "DFFHQNx2_ASAP7_75t_R")
+    decks_text = {}
+    for label, step in (("scheme", None), ("fine", 5e-12)):
+        timing = decks.Timing(2e-6, step=step)
+        decks_text[label] = leakage.session_deck("DFFHQNx2_ASAP7_75t_R", CORNERS["tt_0p70v_25c"], "p", kind,
+                                                 [(0, state)], timing, kitmod.Kit(), subckt,
+                                                 netlists / "R" / "DFFHQNx2_ASAP7_75t_R.cdl")
+    assert "tran 5e-12 2e-06 0 1e-09" in decks_text["scheme"]
+    assert "tran 5e-12 2e-06 0 5e-12" in decks_text["fine"]
+    assert decks.Timing(2e-6, 1, 5e-12).tmax == pytest.approx(2.5e-12)
+
+
+def test_final_value_lines_read_the_last_sample():
+    lines = leakage.final_values(3, [("q_final", "v(qn)"), ("v_mh", "v(x1.mh)")])
+    assert lines == ["let s3_q_final = v(qn)[length(time) - 1]", "let s3_v_mh = v(x1.mh)[length(time) - 1]",
+                     "print s3_q_final", "print s3_v_mh"]
 
 
 # RETRIES

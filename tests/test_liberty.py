@@ -322,3 +322,92 @@ def test_yosys_reads_libraries(tmp_path):
         assert run.returncode == 0, output
         assert "ERROR" not in output and "Warning" not in output, output
         assert f"Imported {3 if path == merged else 1} cell types" in output, output
+
+
+# THE OTHER KINDS
+# Results made up from the cell table: state i leaks 100 + i pW, and every
+# holding state of a pin reads 0.5 fF rising and 0.6 fF falling
+
+NEW_KINDS = ("DLLx1", "ICGx3", "SDFHx1", "DFFASRHQNx1", "BUFx2", "NAND2xp5")
+
+
+def made_up(cell, corner=CORNER):
+    kind = cells.kind_of(cell)
+    states = [{"key": s.key, "levels": s.as_dict(), "when": s.when, "status": "ok", "leakage_pw": 100.0 + i,
+               "op_pw": 100.0 + i, "reason": ""} for i, s in enumerate(kind.states())]
+    pins = {pin: {"states": [{"key": h.key, "levels": h.state.as_dict(), "sense": h.sense, "follows": h.follows,
+                              "status": "ok", "value_ff": 0.5 if h.sense == "rise" else 0.6, "reason": "",
+                              "retries": 0} for h in kind.holding_states(pin)], "cpu_s": 1.0, "sessions": 1}
+            for pin in kind.inputs}
+    result = {"cell": cell, "kind": kind.name, "flavour": "R", "corner": corner["name"], "vdd": corner["vdd"],
+              "temp": corner["temp"], "states": states}
+    capacitance = {"cell": cell, "corner": corner["name"], "vdd": corner["vdd"], "netlist": "sp", "pins": pins,
+                   "cpu_s": 1.0}
+    return result, capacitance
+
+
+def write_made_up(folder, name):
+    cell = cells.cell_name(name, "R")
+    result, capacitance = made_up(cell)
+    return write_cell_library(folder / f"{cell}.lib", result, capacitance, UNITS, "average", CORNER, 0.3)
+
+
+def test_clock_gate_groups(tmp_path):
+    _, cell = parsed_cell(write_made_up(tmp_path, "ICGx3"))
+    assert cell["clock_gating_integrated_cell"] == "latch_posedge_precontrol"
+    pins = {pin.args[0]: pin for pin in cell.get_groups("pin")}
+    assert set(pins) == {"CLK", "ENA", "SE", "GCLK", "IQ"}
+    assert pins["CLK"]["clock_gate_clock_pin"] == "true" and pins["CLK"]["clock"] == "true"
+    assert pins["ENA"]["clock_gate_enable_pin"] == "true"
+    assert pins["SE"]["clock_gate_test_pin"] == "true"
+    assert pins["GCLK"]["state_function"].value == "CLK & IQ"
+    assert pins["GCLK"]["clock_gate_out_pin"] == "true"
+    assert pins["GCLK"]["function"] is None
+    assert pins["IQ"]["direction"] == "internal"
+    (table,) = cell.get_groups("statetable")
+    assert [str(arg).strip('"') for arg in table.args] == ["CLK ENA SE", "IQ"]
+    assert len(vdd_groups(cell)) == 12
+
+
+def test_asynchronous_flop_groups(tmp_path):
+    _, cell = parsed_cell(write_made_up(tmp_path, "DFFASRHQNx1"))
+    (ff,) = cell.get_groups("ff")
+    assert ff.args == ["IQN", "IQNN"]
+    assert ff["clear"].value == "!SETN" and ff["preset"].value == "!RESETN"
+    # with RESETN and SETN both low our runs read QN low
+    assert ff["clear_preset_var1"] == "L"
+    assert ff["clear_preset_var2"] == "H"
+    assert len(vdd_groups(cell)) == 20
+    assert {pin.args[0] for pin in cell.get_groups("pin")} == {"CLK", "D", "RESETN", "SETN", "QN"}
+
+
+def test_scan_flop_low_latch_and_combinational_cells(tmp_path):
+    _, scan = parsed_cell(write_made_up(tmp_path, "SDFHx1"))
+    assert scan.get_groups("ff")[0]["next_state"].value == "!((SE&SI)|(!SE&D))"
+    assert len(vdd_groups(scan)) == 32
+    _, latch = parsed_cell(write_made_up(tmp_path, "DLLx1"))
+    assert latch.get_groups("latch")[0]["enable"].value == "!CLK"
+    for name, function, count in (("BUFx2", "A", 2), ("NAND2xp5", "!(A&B)", 4)):
+        _, cell = parsed_cell(write_made_up(tmp_path, name))
+        pins = {pin.args[0]: pin for pin in cell.get_groups("pin")}
+        assert pins["Y"]["function"].value == function
+        assert len(vdd_groups(cell)) == count
+
+
+def test_tools_read_every_kind(tmp_path):
+    paths = [write_made_up(tmp_path, name) for name in NEW_KINDS]
+    merged = merge(paths, tmp_path / "merged.lib", "alder_seq_R_tt_0p60v_25c")
+    script = tmp_path / "read.tcl"
+    script.write_text(f"read_liberty {merged}\nputs \"cells [llength [get_lib_cells */*]]\"\n")
+    run = subprocess.run([tool("sta"), "-no_init", "-exit", str(script)], capture_output=True, text=True,
+                         timeout=120)
+    output = run.stdout + run.stderr
+    assert run.returncode == 0, output
+    assert "Warning" not in output and "Error" not in output, output
+    assert f"cells {len(NEW_KINDS)}" in output, output
+    run = subprocess.run([tool("yosys"), "-p", f"read_liberty -lib {merged}"], capture_output=True, text=True,
+                         timeout=120)
+    output = run.stdout + run.stderr
+    assert run.returncode == 0, output
+    assert "ERROR" not in output and "Warning" not in output, output
+    assert f"Imported {len(NEW_KINDS)} cell types" in output, output

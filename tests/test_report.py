@@ -1,0 +1,107 @@
+import json
+
+import pytest
+
+from alder import cells, checks, report
+
+CELL = "DFFHQNx2_ASAP7_75t_R"
+
+
+def leakage_result(cell=CELL, corner="tt_0p60v_25c", t_ns=None, listed=()):
+    kind = cells.kind_of(cell)
+    states = []
+    for number, state in enumerate(kind.states()):
+        entry = {"key": state.key, "levels": state.as_dict(), "when": state.when, "status": "ok",
+                 "leakage_pw": 100.0 + number, "op_pw": 100.0 + number, "transient_pw": 100.0 + number,
+                 "w1_a": -1e-10, "w2_a": -1e-10, "t_ns": (t_ns or {}).get(state.key, 2000.0), "cpu_s": 1.0,
+                 "reason": ""}
+        if state.key in listed:
+            entry.update(status="unsettled", leakage_pw=None, op_pw=None, w1_a=-1.2e-10,
+                         reason="windows 1.2e-10 A and 1e-10 A at T = 32000 ns")
+            entry.pop("transient_pw")
+        states.append(entry)
+    return {"cell": cell, "corner": corner, "states": states}
+
+
+def capacitance_result(cell=CELL, corner="tt_0p60v_25c"):
+    kind = cells.kind_of(cell)
+    pins = {}
+    for pin in kind.inputs:
+        entries = [{"key": h.key, "levels": h.state.as_dict(), "sense": h.sense, "follows": h.follows,
+                    "status": "ok", "value_ff": 0.5, "reason": "", "retries": 0} for h in kind.holding_states(pin)]
+        pins[pin] = {"states": entries, "cpu_s": 2.0 * len(entries), "sessions": 1}
+    return {"cell": cell, "corner": corner, "vdd": 0.6, "netlist": "sp", "pins": pins,
+            "cpu_s": sum(entry["cpu_s"] for entry in pins.values())}
+
+
+def write(tmp_path, name, data):
+    path = tmp_path / name
+    path.write_text(json.dumps(data))
+    return path
+
+
+# SLOW STATES
+
+def test_slow_states_count_each_t_and_name_the_late_and_the_listed(tmp_path):
+    late = {"CLK=1 D=1 QN=1": 8000.0, "CLK=0 D=0 QN=0": 4000.0}
+    path = write(tmp_path, "a.json", leakage_result(t_ns=late, listed=("CLK=1 D=0 QN=0",)))
+    counts, settled, missed = report.slow_rows([path])
+    assert counts[0]["settled"] == {2000.0: 5, 4000.0: 1, 8000.0: 1}
+    assert [row["state"] for row in missed] == ["CLK=1 D=0 QN=0"]
+    target = tmp_path / "slow.md"
+    assert report.write_slow_states([path], target, "test", 2000.0) == 1
+    text = target.read_text()
+    assert "`CLK=1 D=1 QN=1` | 8000" in text and "`CLK=0 D=0 QN=0` | 4000" in text
+    assert "`CLK=1 D=0 QN=0` | unsettled" in text and "1.2e-10" in text
+
+
+def test_slow_states_without_a_late_or_listed_state_say_none(tmp_path):
+    path = write(tmp_path, "a.json", leakage_result())
+    target = tmp_path / "slow.md"
+    assert report.write_slow_states([path], target, "test", 2000.0) == 0
+    assert target.read_text().count("None.") == 2
+
+
+def test_slow_states_fail_on_a_garbled_or_missing_file(tmp_path):
+    garbled = tmp_path / "garbled.json"
+    garbled.write_text("{\"cell\": ")
+    with pytest.raises(checks.ResultError):
+        report.slow_rows([garbled])
+    with pytest.raises(checks.ResultError):
+        report.slow_rows([tmp_path / "missing.json"])
+    with pytest.raises(ValueError):
+        report.slow_rows([])
+
+
+# FULL LIBRARY
+
+def test_full_rows_count_states_and_cost(tmp_path):
+    leak = write(tmp_path, "a.json", leakage_result(listed=("CLK=1 D=0 QN=0",)))
+    cap = write(tmp_path, "a.cap.json", capacitance_result())
+    (row,) = report.full_rows([leak], [cap])
+    assert (row["states"], row["ok"], row["listed"]) == (8, 7, ["CLK=1 D=0 QN=0"])
+    assert row["pin_states"] == 12 and row["capacitance_cpu_s"] == 24.0
+    target = report.write_full([row], tmp_path / "full.md", "test", 600.0, 8, "SIGNOFF PASS")
+    text = target.read_text()
+    assert "| Wall time, characterisation to sign-off | 10.0 min |" in text
+    assert "7 of 8" in text and "`CLK=1 D=0 QN=0`" in text
+
+
+def test_full_rows_fail_without_a_capacitance_result(tmp_path):
+    leak = write(tmp_path, "a.json", leakage_result())
+    with pytest.raises(ValueError, match="no capacitance result"):
+        report.full_rows([leak], [])
+    other = write(tmp_path, "b.cap.json", capacitance_result(corner="tt_0p70v_25c"))
+    with pytest.raises(ValueError, match="no leakage result"):
+        report.full_rows([leak], [other])
+
+
+def test_signoff_verdict_missing_or_garbled_is_not_read(tmp_path):
+    assert report.signoff_verdict(tmp_path / "missing.json").startswith("not read")
+    garbled = tmp_path / "report.json"
+    garbled.write_text("[1, 2")
+    assert report.signoff_verdict(garbled).startswith("not read")
+    garbled.write_text(json.dumps({"checks": {}}))
+    assert report.signoff_verdict(garbled).startswith("not read")
+    garbled.write_text(json.dumps({"verdict": "FAIL"}))
+    assert report.signoff_verdict(garbled) == "SIGNOFF FAIL"

@@ -11,7 +11,9 @@ make        # characterise the sample cells at the three corners, write the merg
 make test   # the tests
 ```
 
-`make` creates `.venv` with the pinned packages of `pyproject.toml`, copies each cell's netlist out of the kit, runs the leakage and pin-capacitance decks, and writes one Liberty file per cell and corner under `build/lib/<corner>/` and the merged `build/lib/alder_seq_R_<corner>.lib`. `ALDER_JOBS` sets the number of ngspice jobs at once (default: every core). Each job is one ngspice session on one thread.
+`make` creates `.venv` with the pinned packages of `pyproject.toml`, copies each cell's netlist out of the kit, runs the leakage and pin-capacitance decks, and writes one Liberty file per cell and corner under `build/lib/<corner>/` and one merged library per flavour and corner, `build/lib/alder_seq_<flavour>_<corner>.lib`. `ALDER_JOBS` sets the number of ngspice jobs at once (default: every core). Each job is one ngspice session on one thread.
+
+The sample of `make` is the CI sample of `signoff/alder.toml`: every kind in R, and DFFASRHQNx1 and ICGx3 in L and SL, at the three corners of its limits. `make signoff-full` builds all 27 cells of `signoff/alder_full.toml` at all five corners in `build/full/` and signs them off.
 
 | target | what it does |
 |---|---|
@@ -22,8 +24,9 @@ make test   # the tests
 | `make second` | AC and constant-current second simulations against the charge method at DFFHQNx2_R pin D |
 | `make lib` | per-cell and merged Liberty |
 | `make check` | read-back, convention, coverage and pin-capacitance checks, and `build/reports/extremes.md` |
-| `make report` | the committed reports in `reports/` and plots in `build/reports/plots/` |
-| `make capacitance-full` | pin capacitance of `signoff/alder_full.toml` at all five corners, and `reports/capacitance_alder_full.md` |
+| `make report` | the committed reports in `reports/`, with the slow-state report, and plots in `build/reports/plots/` |
+| `make fine-step` | one state of every kind at the step scheme in use and at a 5 ps step throughout, `reports/fine_step.md` |
+| `make signoff-full` | the full library from nothing at all five corners, our checks, `signoff run signoff/alder_full.toml` and `reports/alder_full_run.md` |
 | `make commit-lib` | copies the merged Liberty to `lib/` for sign-off's rebuilt comparison |
 | `make signoff` | `signoff run signoff/alder.toml` |
 

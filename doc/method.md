@@ -4,11 +4,19 @@
 
 We measure the leakage of a cell in every state it can hold. A state is a level on every input together with the stored value. The cell table in `alder/cells.py` lists, for each kind, the reachable states, the write sequence that brings the cell into each state, the pin that shows the stored value, and the Liberty groups. Nothing else in the code knows about cell kinds.
 
-| kind | cell | states | stored value shown on |
-|---|---|---|---|
-| rising-edge flip-flop | DFFHQNx2_ASAP7_75t_R | 8 | QN |
-| latch, transparent high | DHLx1_ASAP7_75t_R | 6 | Q (a transparent latch holds Q = D) |
-| inverter | INVx1_ASAP7_75t_R | 2 | Y |
+| kind | cell | inputs | states | stored value shown on |
+|---|---|---|---|---|
+| rising-edge flip-flop | DFFHQNx2 | CLK D | 8 | QN |
+| latch, transparent high | DHLx1 | CLK D | 6 | Q (a transparent latch holds Q = D) |
+| latch, transparent low | DLLx1 | CLK D | 6 | Q (transparent with CLK low) |
+| integrated clock gate | ICGx3 | CLK ENA SE | 12 | GCLK with CLK high; with CLK low IQ = ENA or SE |
+| scan flip-flop | SDFHx1 | CLK SE D SI | 32 | QN |
+| flip-flop with asynchronous set and reset | DFFASRHQNx1 | CLK D RESETN SETN | 20 | QN |
+| inverter | INVx1 | A | 2 | Y |
+| buffer | BUFx2 | A | 2 | Y |
+| two-input NAND | NAND2xp5 | A B | 4 | Y |
+
+Each kind runs in the three flavours R, L and SL, so a corner holds 27 cells. The full names are `<cell>_ASAP7_75t_<flavour>`.
 
 We run the kit's plain `.cdl` netlist, copied one cell a file with `N` before each device name and `W` dropped, as ngspice needs for the BSIM-CMG OSDI model. The netlist fidelity check compares each copy with the kit's file device by device and port by port. Every deck instantiates the cell from the `.subckt` line of the netlist it includes, mapping ports by name without regard to case.
 
@@ -22,14 +30,28 @@ Each state has three phases, with one input vector every 0.5 ns and 20 ps ramps.
 - Target write: a second clock pulse stores the target value. The inputs then move to their final levels while the storage element is closed.
 - Hold: the inputs stay at their final levels until the end time T.
 
+The kinds differ only in their write sequences, all in `alder/cells.py`.
+
+- DFFHQNx2 and SDFHx1 write through D with SE low, on two rising edges of CLK. SDFHx1 then sets SE, D and SI with CLK high.
+- DHLx1 and DLLx1 open and close the latch twice, DLLx1 with CLK low as the open level.
+- ICGx3 writes IQ through ENA with SE low, and every write ends with CLK high, where GCLK shows IQ. States with CLK low end with CLK falling, where IQ = ENA | SE and GCLK is low.
+- DFFASRHQNx1 writes the states with RESETN and SETN high as DFFHQNx2 does. In a state with either pin low, a clock edge stores the complement and the asserted pin itself stores the target.
+- The combinational cells hold their final inputs from time 0.
+
+A target IQ = 0 of the clock gate never moves GCLK. GCLK is low before the target edge because CLK is low, and low after it because IQ is low. Those five states have no `t_write`, and the levels of GCLK at the end of the two writes, high and then low, prove the write.
+
+RESETN low forces QN high and SETN low forces QN low. With both low the cell holds QN low. The set pulls the master node up through its own device and the slave follows it in either clock phase. Our leakage runs of the four states with both pins low, in every flavour at every corner, end with QN on the low rail, and the state check fails any state that does not. The Liberty writes `clear_preset_var1 : L` for IQN and `clear_preset_var2 : H` for IQNN from the same constant, `ASYNC_BOTH_QN` in `alder/cells.py`.
+
 | measure | form | use |
 |---|---|---|
 | `w1`, `w2` | `avg i(vdd)` over [T/2 - W, T/2] and [T - W, T], W = T/8 | leakage current and settle check |
 | `n1`, `n2` | points of each window, counted from the time vector | at least 20 a window |
 | `q_comp`, `q_target` | `find v(<pin>) at=` the end of each write | the writes stored what they should |
-| `q_final` | `find v(<pin>) at=` T | the state held to the end |
-| `t_write` | `trig v(CLK) ... targ v(<pin>) ...` | the target write moved the pin |
-| `v_<node>` | `find v(x1.<node>) at=` T | `.nodeset` values for the acceptance |
+| `q_final` | `let`, the last sample of `v(<pin>)` | the state held to the end |
+| `t_write` | `trig v(<clock or pin>) ... targ v(<pin>) ...` | the target write moved the pin |
+| `v_<node>` | `let`, the last sample of `v(x1.<node>)` | `.nodeset` values for the acceptance |
+
+The final level and the node voltages come from the last sample, at T itself. A `find ... at=` a picosecond before T reported out of interval at T = 16 us, though the last time point lay at T.
 
 The leakage of a state is VDD times the magnitude of `w2`, reported on `related_pg_pin : VDD`. Current drawn through the input sources is not added.
 
@@ -78,6 +100,14 @@ Liberty gets the largest rising value as `rise_capacitance`, the largest falling
 ### Time step
 
 Breakpoints come from a flat grid source, as in the leakage deck: every 5 ps from 10 ps before to 160 ps after each write edge and each unmeasured toggle, every 1 ps over the first 50 ps of each measured edge, then every 5 ps for 160 ps. Elsewhere the step is limited to 50 ps. A block that aborts runs again in a new session with half the breakpoint spacing and half the step limit, at most twice. After that its two states are listed without a value, and the cell gets no library.
+
+### Resistance floor
+
+The extracted netlists join some nets through 1e-5 ohm resistors, three or four a cell. With them in the deck ngspice took 13 to 14 Newton iterations a time point on DLLx1_ASAP7_75t_R and SDFHx1_ASAP7_75t_R, where DHLx1 takes about 2.3, and SDFHx1 pin CLK cost 249 CPU s for its 16 holding states. Raising those resistors to 1 mOhm brought it to 2.4 iterations a point. At the currents of these cells 1 mOhm drops nanovolts.
+
+So the `.sp` copy raises every resistor below 1 mOhm to 1 mOhm (`RESISTANCE_FLOOR_OHM` in `alder/kit.py`), and its first line says so. The fidelity check expects exactly that value for those resistors and the kit's own value for every other element, so any other change still fails it. The plain `.cdl` netlists hold no resistors and are copied as before.
+
+We measured the floor before adopting it, on every holding state of every pin of the R cells at tt_0p70v_25c, with pin CLK alone of SDFHx1 and no INVx1: 158 pin states, each measured once with the kit's values and once with the floor. A short script outside the repository called `measure_pin` of `alder/capacitance.py` for both, on this machine, while this change was being written. The largest difference was 0.18%, on SDFHx1 pin CLK, and below 0.04% on every other pin. The CPU time fell from 553 s to 229 s, and on SDFHx1 pin CLK from 249 s to 28 s.
 
 ### Second simulations
 
