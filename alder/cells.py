@@ -1,6 +1,7 @@
 import itertools
 import re
 from dataclasses import dataclass, field
+from functools import partial
 from typing import Callable
 
 FLAVOURS = ("R", "L", "SL")
@@ -210,61 +211,37 @@ def _dff_next(before, inputs):
     return before["QN"]
 
 
-# LATCH, TRANSPARENT HIGH
+# LATCHES
+# DHLx1 is transparent with CLK high and DLLx1 with CLK low. Each write opens
+# and closes the latch twice, and the target write moves Q as it opens.
 
-def _dhl_reachable(levels):
-    return levels["CLK"] == 0 or levels["D"] == levels["Q"]
+def _latch_reachable(levels, open_level):
+    return levels["CLK"] != open_level or levels["D"] == levels["Q"]
 
 
-def _dhl_write(levels):
+def _latch_write(levels, open_level):
     clock, data, stored = levels["CLK"], levels["D"], levels["Q"]
+    shut = 1 - open_level
     vectors = (
-        {"CLK": 0, "D": 1 - stored},
-        {"CLK": 1, "D": 1 - stored},
-        {"CLK": 0, "D": 1 - stored},      # complement stored
-        {"CLK": 0, "D": stored},
-        {"CLK": 1, "D": stored},
-        {"CLK": 0, "D": stored},          # target stored
-        {"CLK": 0, "D": data},
+        {"CLK": shut, "D": 1 - stored},
+        {"CLK": open_level, "D": 1 - stored},
+        {"CLK": shut, "D": 1 - stored},      # complement stored
+        {"CLK": shut, "D": stored},
+        {"CLK": open_level, "D": stored},
+        {"CLK": shut, "D": stored},          # target stored
+        {"CLK": shut, "D": data},
         {"CLK": clock, "D": data},
     )
     return Sequence(vectors, 2, 5, 1 - stored, stored,
-                    ("CLK", "rise", 4), stored)
+                    ("CLK", "rise" if open_level else "fall", 4), stored)
 
 
-def _dhl_output(levels, pin):
+def _latch_output(levels, pin):
     return levels["Q"]
 
 
-def _dhl_next(before, inputs):
-    return inputs["D"] if inputs["CLK"] else before["Q"]
-
-
-# LATCH, TRANSPARENT LOW
-# The mirror of DHLx1: Q follows D while CLK is low and holds on the rising edge
-
-def _dll_reachable(levels):
-    return levels["CLK"] == 1 or levels["D"] == levels["Q"]
-
-
-def _dll_write(levels):
-    clock, data, stored = levels["CLK"], levels["D"], levels["Q"]
-    vectors = (
-        {"CLK": 1, "D": 1 - stored},
-        {"CLK": 0, "D": 1 - stored},
-        {"CLK": 1, "D": 1 - stored},      # complement stored
-        {"CLK": 1, "D": stored},
-        {"CLK": 0, "D": stored},
-        {"CLK": 1, "D": stored},          # target stored
-        {"CLK": 1, "D": data},
-        {"CLK": clock, "D": data},
-    )
-    return Sequence(vectors, 2, 5, 1 - stored, stored,
-                    ("CLK", "fall", 4), stored)
-
-
-def _dll_next(before, inputs):
-    return before["Q"] if inputs["CLK"] else inputs["D"]
+def _latch_next(before, inputs, open_level):
+    return inputs["D"] if inputs["CLK"] == open_level else before["Q"]
 
 
 # INTEGRATED CLOCK GATE
@@ -462,14 +439,14 @@ KINDS = {
         name="DHLx1", inputs=("CLK", "D"), outputs=("Q",), observe="Q",
         functions={"Q": "IQ"}, clock="CLK", stored="IQ",
         liberty_groups='latch (IQ,IQN) {\n  enable : "CLK";\n  data_in : "D";\n}\n',
-        reachable=_dhl_reachable, writer=_dhl_write, output_rule=_dhl_output,
-        next_stored=_dhl_next),
+        reachable=partial(_latch_reachable, open_level=1), writer=partial(_latch_write, open_level=1),
+        output_rule=_latch_output, next_stored=partial(_latch_next, open_level=1)),
     "DLLx1": Kind(
         name="DLLx1", inputs=("CLK", "D"), outputs=("Q",), observe="Q",
         functions={"Q": "IQ"}, clock="CLK", stored="IQ",
         liberty_groups='latch (IQ,IQN) {\n  enable : "!CLK";\n  data_in : "D";\n}\n',
-        reachable=_dll_reachable, writer=_dll_write, output_rule=_dhl_output,
-        next_stored=_dll_next),
+        reachable=partial(_latch_reachable, open_level=0), writer=partial(_latch_write, open_level=0),
+        output_rule=_latch_output, next_stored=partial(_latch_next, open_level=0)),
     "ICGx3": Kind(
         name="ICGx3", inputs=("CLK", "ENA", "SE"), outputs=("GCLK",), observe="GCLK",
         functions={"GCLK": "CLK & IQ"}, clock="CLK", stored="IQ", observe_clock=1,

@@ -57,7 +57,7 @@ The leakage of a state is VDD times the magnitude of `w2`, reported on `related_
 
 ### Time step
 
-A maximum step of 20 ps or more stops with "timestep too small" at the clock edges, and also at a data edge while the clock is high, even with dense breakpoints for 150 ps after each edge. We found that the step must stay small through the whole write phase. A flat source `vgrid` in the deck has a PWL corner every 5 ps from time 0 to 150 ps after the last input edge, and at the window edges. ngspice takes every PWL corner as a breakpoint, so the writes run at 5 ps or less, and after them the step grows up to min(1 ns, W/25). The input sources themselves carry only their edges, because `alter` refuses a vector of a few thousand values ("alter: too many args").
+A maximum step of 20 ps or more stops with "timestep too small" at the clock edges, and also at a data edge while the clock is high, even with dense breakpoints for 150 ps after each edge. We found that the step must stay small through the whole write phase. A flat source `vgrid` in the deck has a PWL corner every 5 ps from time 0 to 150 ps after the last input edge, and at the window edges. ngspice takes every PWL corner as a breakpoint, so the writes run at 5 ps or less, and after them the step grows up to min(1 ns, W/25). A session's grid covers its longest write sequence. The input sources themselves carry only their edges, because `alter` refuses a vector of a few thousand values ("alter: too many args").
 
 ### Settle check
 
@@ -81,7 +81,18 @@ We measure every input in every holding state: a reachable state from which the 
 | DFFHQNx2 | CLK | 4, with D unequal to QN | D equal to QN, where the rising edge would store a new value |
 | DHLx1 | D | all 6, Q follows D in the 2 with CLK high | none |
 | DHLx1 | CLK | 4, with D equal to Q | D unequal to Q, where CLK high would store D |
-| INVx1 | A | 2, Y follows A in both | none |
+| DLLx1 | D | all 6, Q follows D in the 2 with CLK low | none |
+| DLLx1 | CLK | 4, with D equal to Q | D unequal to Q, where CLK low would store D |
+| ICGx3 | ENA, SE | all 12, IQ follows ENA with CLK and SE low, and SE with CLK and ENA low | none |
+| ICGx3 | CLK | 8: the 4 with CLK low, and the 4 with CLK high where GCLK equals ENA or SE | CLK high with GCLK unequal to ENA or SE, where a low phase would load a new IQ |
+| SDFHx1 | SE, D, SI | all 32 | none |
+| SDFHx1 | CLK | 16, where QN is the complement of the selected input, SI with SE high and D with SE low | the other 16, where a rising edge would store a new value |
+| DFFASRHQNx1 | D | all 20 | none |
+| DFFASRHQNx1 | CLK | 16 | RESETN and SETN high with D equal to QN |
+| DFFASRHQNx1 | RESETN | 16 | RESETN and SETN high with QN low, which RESETN low would set high |
+| DFFASRHQNx1 | SETN | 16 | RESETN and SETN high with QN high, which SETN low would set low |
+| INVx1, BUFx2 | A | 2, Y follows A in both | none |
+| NAND2xp5 | A, B | all 4, Y follows the pin where the other input is high | none |
 
 An output, or a transparent latch's stored value, may follow the pin. The result file records that as `follows` for each state.
 
