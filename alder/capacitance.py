@@ -289,10 +289,9 @@ def settled(charge, late):
 
 
 def rail(voltage, vdd):
-    if voltage >= (1 - LEVEL_FRACTION) * vdd:
-        return 1
-    if voltage <= LEVEL_FRACTION * vdd:
-        return 0
+    for level in (0, 1):
+        if abs(voltage - level * vdd) <= LEVEL_FRACTION * vdd:
+            return level
     return None
 
 

@@ -26,9 +26,9 @@ def settled(w1, w2, n1, n2):
 
 
 def on_rail(voltage, level, vdd):
-    if level:
-        return voltage >= (1 - LEVEL_FRACTION) * vdd
-    return voltage <= LEVEL_FRACTION * vdd
+    # within 10% of VDD of the rail on either side: an initial solution at
+    # 2e16 V on BUFx2_SL's output once passed a one-sided test
+    return abs(voltage - level * vdd) <= LEVEL_FRACTION * vdd
 
 
 def accepted(transient_pw, op_pw):

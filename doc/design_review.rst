@@ -5,7 +5,7 @@ This is our table of the findings of the design review of the leakage plan,
 in its two rounds, and of the cases we found while building. Each row gives
 the case that would have failed, how severe it was, what we changed or why
 nothing changed, and the test or run that covers it. Rows 1 to 18 keep the
-review's own numbers. Our own cases are numbered B1 to B10. Where the part
+review's own numbers. Our own cases are numbered B1 to B12. Where the part
 that will cover a finding is not built yet, the row names the key of its
 pending row. Sections of the architecture are named where the plan gives the
 detail.
@@ -343,7 +343,7 @@ We found B4 to B6 ourselves while building.
      - ``tests/test_checks.py::test_readback_does_not_share_the_writer_unit_parser``
        and ``::test_leakage_unit_garbled_fails``.
 
-We found B7 to B10 while building the other six kinds.
+We found B7 to B12 while building the other six kinds.
 
 .. list-table::
    :header-rows: 1
@@ -385,9 +385,11 @@ We found B7 to B10 while building the other six kinds.
      - medium
      - None in the method: acceptance is the gate and never sets T. The
        state is rejected, the cell is left out of that corner's library, and
-       the row stands in ``signoff/pending`` with both values.
-     - The ``make`` run of CI, ``reports/slow_states_alder.md`` and the
-       pending row.
+       the row stands in ``signoff/pending`` with both values. The full
+       library has two more: SDFHx1_R at ff_0p77v_0c, 6.6% over its
+       ``.op``, and SDFHx1_SL at ff_0p77v_0c, whose ``.op`` flipped QN.
+     - The ``make`` run of CI, ``make signoff-full`` and their pending
+       rows.
    * - B10
      - The step scheme against a 5 ps step at the same T. SDFHx1_R in state
        CLK=1 SE=1 D=1 SI=0 QN=1 read 1.9% under the 5 ps run at 2 us, and
@@ -399,6 +401,29 @@ We found B7 to B10 while building the other six kinds.
      - ``tests/test_finestep.py::test_scheme_agrees_with_a_five_picosecond_step``,
        where the SDFHx1 case is a listed miss, ``reports/fine_step.md`` and
        the pending row ``fine-step:SDFHx1_ASAP7_75t_R``.
+   * - B11
+     - BUFx2_SL at ff_0p77v_0c, A=1. The initial transient solution put Y at
+       2.1e16 V, the windows agreed at 2.1e19 A, and the one-sided level
+       check passed Y as high. Only the acceptance stopped the value.
+     - high
+     - The level checks of the leakage and capacitance runs ask for 10% of
+       VDD around the rail on either side. The state now fails its level
+       check and is listed.
+     - ``tests/test_leakage.py::test_rail_is_ten_percent_of_vdd_on_either_side``,
+       ``::test_runaway_initial_solution_fails_the_level_check`` and
+       ``tests/test_capacitance.py::test_rails_just_past_ten_percent``.
+   * - B12
+     - A floating stack node beside an input keeps moving charge through that
+       input after the 1 ns tail: SDFHx1 pins D and SI with the other one
+       selected, ICGx3 pin ENA with SE high, NAND2xp5 pin B with A low. The
+       tail check fails by 1.0% to 13.8%, most at the hot corners and in L
+       and SL. The case stands.
+     - medium
+     - None: the tail bound stays at 1%. Each such cell is left out at that
+       corner and listed with its shares, three in the CI sample and
+       fifteen in the full library.
+     - The capacitance runs of ``make`` and ``make signoff-full`` and their
+       pending rows.
 
 Notes
 -----

@@ -541,6 +541,9 @@ def test_edge_sign_and_settling_fail():
 def test_rails_just_past_ten_percent():
     assert cap.rail(0.069, 0.7) == 0 and cap.rail(0.631, 0.7) == 1
     assert cap.rail(0.071, 0.7) is None and cap.rail(0.629, 0.7) is None
+    # past the rail on the far side
+    assert cap.rail(0.769, 0.7) == 1 and cap.rail(-0.069, 0.7) == 0
+    assert cap.rail(0.771, 0.7) is None and cap.rail(-0.071, 0.7) is None and cap.rail(2e16, 0.7) is None
 
 
 def outputs(out, levels):

@@ -103,6 +103,23 @@ def test_clock_gate_has_five_low_states():
     assert len(GATE_LOW) == 5
 
 
+def test_rail_is_ten_percent_of_vdd_on_either_side():
+    assert leakage.on_rail(0.769, 1, 0.7) and leakage.on_rail(0.631, 1, 0.7)
+    assert not leakage.on_rail(0.771, 1, 0.7) and not leakage.on_rail(0.629, 1, 0.7)
+    assert leakage.on_rail(-0.069, 0, 0.7) and leakage.on_rail(0.069, 0, 0.7)
+    assert not leakage.on_rail(-0.071, 0, 0.7) and not leakage.on_rail(0.071, 0, 0.7)
+
+
+def test_runaway_initial_solution_fails_the_level_check():
+    """BUFx2_SL at ff_0p77v_0c, A=1: the initial solution put Y at 2.1e16 V and the windows agreed."""
+    kind = cells.KINDS["BUFx2"]
+    corner = CORNERS["tt_0p70v_25c"]
+    track = leakage.Track(0, kind.state(A=1), decks.Timing(decks.T_START_S, leakage.MAX_RETRIES))
+    block = _block(w1=2.148658e19, w2=2.148726e19, n1=261, n2=271, q_final=2.148854e16)
+    assert leakage.evaluate(track, block, kind, corner, []) == "failed"
+    assert "is not level 1" in track.record["reason"]
+
+
 def test_retry_halves_step_and_breakpoint_spacing():
     first, second = decks.Timing(2e-6, 0), decks.Timing(2e-6, 1)
     assert second.tmax == pytest.approx(first.tmax / 2)

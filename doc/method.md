@@ -175,6 +175,38 @@ The figures below come from one run: `.ci/run` on a clean clone of commit d09c0b
 
 No state needed a longer hold. One state, DFFHQNx2_ASAP7_75t_R CLK=0 D=1 QN=1 at ff_0p77v_125c, stopped with "timestep too small" at 2.52 ns, inside the writes, and passed on its first retry at half the step and half the breakpoint spacing. The CPU seconds include the state's share of its ngspice session and its `.op`. The writes at a 5 ps step take most of them. The whole `.ci/run` of that clone, with installs, tests, characterisation and sign-off, took 356 s of wall time on the two cores.
 
+## Slow states
+
+SDFHx1 and DFFASRHQNx1 have the most stack nodes between off devices, and the lowered supply and the hot corner are where those nodes settle slowest. `make` writes `reports/slow_states_alder.md` for the CI sample and `make signoff-full` writes `reports/slow_states_alder_full.md` for every flavour. Each gives the number of states that settled at each T, names every state that needed more than 2 us, and lists any state that never settled or failed its `.op`.
+
+In the run of `make signoff-full` at commit 3cc3beb every one of the 312 states of the two kinds at those two corners settled and passed its `.op`.
+
+| cell | corner | states | settled at 2 us | at 4 us | at 8 us |
+|---|---|---|---|---|---|
+| SDFHx1_ASAP7_75t_R | tt_0p60v_25c | 32 | 28 | 2 | 2 |
+| DFFASRHQNx1_ASAP7_75t_R | tt_0p60v_25c | 20 | 17 | 1 | 2 |
+| every other cell of the two kinds at the two corners | | 260 | 260 | 0 | 0 |
+
+Slow states also turn up elsewhere. SDFHx1_ASAP7_75t_R in state CLK=1 SE=0 D=0 SI=1 QN=1 at tt_0p70v_25c settled at 2 us by the window test, at 152.5 pW, while its `.op` read 163.6 pW. The acceptance rejected it, 6.8% apart against 5%, and the cell is left out at that corner. Its neighbours with the same clock level needed 4 to 16 us.
+
+## Full library
+
+`make signoff-full` characterises the 27 cells of `signoff/alder_full.toml` at the five corners of the full limits in `build/full/`, from an empty folder, and then runs our checks and `signoff run signoff/alder_full.toml`. `reports/alder_full_run.md` gives, per cell and corner, the states ok and listed and the CPU seconds a state.
+
+Its run at commit 3cc3beb took 40.3 minutes of wall time on six cores of this machine, while a CI run used the other two.
+
+| figure | value |
+|---|---|
+| leakage states ok | 1376 of 1380 |
+| leakage CPU s a state | 3.03 |
+| pin states ok | 3662 of 3840 |
+| capacitance CPU s a pin state | 1.94 |
+| cell libraries left out | 18 of 135 |
+
+- Four leakage states missed. Two SDFHx1_R states and one SDFHx1_SL state failed their `.op`, and BUFx2_SL in state A=1 at ff_0p77v_0c started from an initial solution with Y at 2.1e16 V (row B11 of `doc/design_review.rst`).
+- 178 pin states failed the tail check, all on inputs beside a floating stack node: SDFHx1 pins D, SI and SE, ICGx3 pins ENA and CLK, and NAND2xp5 pin B. They fall at the hot corner, at ss_0p63v_100c and in L and SL most.
+- Sign-off ended SIGNOFF FAIL, and its liberty check failed on the 18 left-out cells alone. Its logic check passed 117 items and its arcs check 662. The 18 cells now stand in `signoff/pending` with their errors.
+
 ## What is not covered
 
 - Timing arcs, setup and hold are not written. Sign-off notes their absence.
