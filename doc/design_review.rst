@@ -238,12 +238,14 @@ and row 16 with the CI sample of every kind. Row 18 waits for the cache.
      - One ngspice session a pin steps through its states with ``alter``,
        one toggle cycle a block. Breakpoints are 1 ps only over the measured
        edges and 5 ps around the write edges, with a 50 ps step limit
-       elsewhere. CI holds every state at every corner, so the reduced CI
+       elsewhere. The ``.sp`` copies raise resistors below 1 mOhm to it
+       (row B8). CI holds every state at every corner, so the reduced CI
        mode of the plan is not built.
      - ``tests/test_capacitance.py::test_edge_grid_agrees_with_a_fine_step_throughout``,
-       and the CPU seconds of the CI sample and of ``make capacitance-full``
+       and the CPU seconds of the CI sample and of ``make signoff-full``
        in ``reports/capacitance_alder.md`` and
-       ``reports/capacitance_alder_full.md``.
+       ``reports/capacitance_alder_full.md``. The timed two-core CI run in
+       ``doc/method.md``, section Budgets.
    * - 18
      - The cache key covers only the transient deck, so an edit of
        ``op.sp`` would read old ``.op`` logs again.

@@ -69,6 +69,27 @@ T starts at 2 us. With T starting at 100 ns, DHLx1_ASAP7_75t_R in state CLK=0 D=
 
 A separate `.op` (`templates/op.sp`) runs for every settled state, with the inputs at their final DC levels and a `.nodeset` on every internal node at the voltage that the transient reached at T. The state passes when the transient and the `.op` agree within 5% of the `.op` value or 0.5 pW, whichever is larger, and the `.op` keeps the observed pin on its rail. The acceptance is a gate and never changes T.
 
+### Step scheme against a fine step
+
+`make fine-step` runs one state of every kind at tt_0p70v_25c twice: with the scheme in use until its windows settle, and then with a 5 ps step limit through the whole transient at the same T, with no extension. It writes `reports/fine_step.md`, and the figures below come from its run at commit a5d32d0 on six cores of this machine.
+
+| cell | state | scheme (pW) | 5 ps step (pW) | difference | `.op` (pW) |
+|---|---|---|---|---|---|
+| DFFHQNx2_ASAP7_75t_R | CLK=0 D=1 QN=0 | 214.037 | 215.822 | -0.83% | 214.55 |
+| DHLx1_ASAP7_75t_R | CLK=0 D=1 Q=0 | 146.933 | 147.59 | -0.45% | 147.702 |
+| DLLx1_ASAP7_75t_R | CLK=1 D=1 Q=0 | 146.408 | 147.343 | -0.63% | 146.429 |
+| ICGx3_ASAP7_75t_R | CLK=1 ENA=0 SE=0 GCLK=1 | 354.73 | 354.238 | +0.14% | 353.339 |
+| SDFHx1_ASAP7_75t_R | CLK=1 SE=1 D=1 SI=0 QN=1 | 163.026 | 166.194 | -1.91% | 162.982 |
+| DFFASRHQNx1_ASAP7_75t_R | CLK=0 D=1 RESETN=1 SETN=1 QN=0 | 218.771 | 219.848 | -0.49% | 217.733 |
+| INVx1_ASAP7_75t_R | A=0 | 35.4769 | 35.3489 | +0.36% | 35.3339 |
+| BUFx2_ASAP7_75t_R | A=1 | 95.7093 | 95.8063 | -0.10% | 95.9742 |
+| NAND2xp5_ASAP7_75t_R | A=1 B=0 | 35.316 | 35.4959 | -0.51% | 35.1747 |
+
+- Every state settled at T = 2 us. Eight kinds agree within 1%. SDFHx1 reads 1.9% under the 5 ps run, past the 1% that we ask, and stands in `signoff/pending` as `fine-step:SDFHx1_ASAP7_75t_R`.
+- The `.op` of the SDFHx1 state reads 162.982 pW, 0.03% from the scheme and 2.0% from the 5 ps run. The 5 ps run reads above its `.op` in seven of the nine states. We have not found why the fine run stays higher.
+- Over the nine states the scheme in use ran 0.535 states per CPU second, extension passes and `.op` included, and the 5 ps step 0.00698, 77 times fewer.
+- `tests/test_finestep.py` runs the same nine states at T = 200 ns, where the hold's step limit is already the scheme's 1 ns cap, so that the test fits the CI budget. The SDFHx1 state is still drifting there and reads 2.1% under the 5 ps run, and the test lists it as a miss.
+
 ## Pin capacitance
 
 ### Holding states
@@ -131,22 +152,28 @@ The drive current sets how far the input stage has switched when D reaches 90%. 
 
 ### Figures
 
-The figures come from `.ci/run` on a clean clone of commit 989a021, pinned to two cores with `taskset -c 0,1`. `make` in that run wrote `reports/capacitance_alder.md`, which we committed. Values at tt_0p70v_25c:
+The figures come from `.ci/run` on a clean clone of commit 3cc3beb, pinned to two cores with `taskset -c 0,1` while `make signoff-full` ran on the other six. `make` in that run wrote `reports/capacitance_alder.md`, which we committed. Values at tt_0p70v_25c:
 
 | cell | pin | least value and its state | largest value and its state |
 |---|---|---|---|
 | DFFHQNx2_ASAP7_75t_R | D | 0.4405 fF, CLK=1 D=1 QN=1, fall | 0.5536 fF, CLK=0 D=0 QN=1, rise |
 | DFFHQNx2_ASAP7_75t_R | CLK | 0.4691 fF, CLK=1 D=1 QN=0, fall | 0.4700 fF, CLK=0 D=1 QN=0, rise |
 | DHLx1_ASAP7_75t_R | D | 0.4296 fF, CLK=0 D=0 Q=0, rise | 0.5439 fF, CLK=1 D=1 Q=1, fall |
-| DHLx1_ASAP7_75t_R | CLK | 0.4679 fF, CLK=0 D=0 Q=0, rise | 0.4682 fF, CLK=1 D=0 Q=0, fall |
+| DLLx1_ASAP7_75t_R | D | 0.4338 fF, CLK=1 D=0 Q=0, rise | 0.5500 fF, CLK=0 D=1 Q=1, fall |
+| ICGx3_ASAP7_75t_R | CLK | 1.6280 fF, CLK=1 ENA=0 SE=0 GCLK=0, fall | 2.1135 fF, CLK=1 ENA=0 SE=1 GCLK=1, fall |
+| ICGx3_ASAP7_75t_R | ENA | 0.2557 fF, CLK=1 ENA=1 SE=1 GCLK=0, fall | 0.4219 fF, CLK=1 ENA=0 SE=0 GCLK=0, rise |
+| SDFHx1_ASAP7_75t_R | D | 0.3666 fF, CLK=0 SE=1 D=0 SI=0 QN=0, rise | 0.5346 fF, CLK=0 SE=0 D=0 SI=0 QN=1, rise |
+| SDFHx1_ASAP7_75t_R | SE | 0.7962 fF, CLK=0 SE=1 D=1 SI=0 QN=0, fall | 1.0530 fF, CLK=0 SE=1 D=0 SI=1 QN=0, fall |
+| DFFASRHQNx1_ASAP7_75t_R | D | 0.4415 fF, CLK=1 D=1 RESETN=0 SETN=0 QN=0, fall | 0.5547 fF, CLK=0 D=0 RESETN=0 SETN=0 QN=0, rise |
+| DFFASRHQNx1_ASAP7_75t_R | SETN | 0.8348 fF, CLK=1 D=1 RESETN=1 SETN=0 QN=0, rise | 1.0898 fF, CLK=0 D=0 RESETN=0 SETN=0 QN=0, rise |
+| NAND2xp5_ASAP7_75t_R | B | 0.2950 fF, A=0 B=0, rise | 0.5148 fF, A=1 B=1, fall |
 | INVx1_ASAP7_75t_R | A | 0.6143 fF, A=0, rise | 0.6144 fF, A=1, fall |
 
-- D of both sequential cells reads 26% more in its largest state than in its least. The Liberty of the previous commit, from one CLK-high state, gave DFFHQNx2_ASAP7_75t_R pin D 0.440 fF, and it now gives 0.554 fF.
+- The data, enable, scan and asynchronous inputs of the sequential cells read 24% to 65% more in their largest state than in their least, and NAND2xp5 pin B reads 75% more with A high, where B switches the output. A clock input varies by 0.2% or less, except the clock gate's CLK, which also drives GCLK's stage when IQ is high (30%).
 - The second simulations in the same run: with CLK high the charge method read 0.3% to 0.5% below the AC value (0.4405 to 0.4414 fF against 0.4426 fF). With CLK low it read 0.4% to 1.6% below the drive (0.5527 to 0.5536 fF against 0.5551 to 0.5618 fF).
-- The capacitance of the CI sample, 72 pin states in 15 sessions at three corners, took 59.5 CPU s, 0.83 CPU s a pin state. No block needed a retry.
-- The full job for the three built kinds in R, L and SL, 360 pin states at all five corners, took 388.9 CPU s, 1.08 CPU s a pin state (`make capacitance-full` at commit 47e7464 with four workers, `reports/capacitance_alder_full.md`). The other six kinds are not built yet.
+- The capacitance of the CI sample, 1368 pin states in 105 sessions at three corners, took 2347.5 CPU s, 1.72 CPU s a pin state. 24 pin states failed the tail check, all at ff_0p77v_125c, and their three cells are left out at that corner (row B12 of `doc/design_review.rst`).
 - CI holds every state at every corner, so the reduced CI mode of the plan, with every state at tt_0p70v_25c and only each pin's largest state at the other corners, is not built.
-- Against a 1 ps step and 1 ps breakpoints throughout, on DFFHQNx2_ASAP7_75t_R pin D at tt_0p70v_25c with CLK low and QN high, the step scheme read 0.55363 fF against 0.55274 fF rising and 0.55269 fF against 0.55225 fF falling, in 2.55 CPU s against 15.8 (a run of `tests/test_capacitance.py::test_edge_grid_agrees_with_a_fine_step_throughout` with `pytest -s` on this machine). The test asks for 0.5%.
+- Against a 1 ps step and 1 ps breakpoints throughout, on DFFHQNx2_ASAP7_75t_R pin D at tt_0p70v_25c with CLK low and QN high, the step scheme read 0.55363 fF against 0.55274 fF rising and 0.55269 fF against 0.55225 fF falling, in 2.55 CPU s against 15.8 (a run of `tests/test_capacitance.py::test_edge_grid_agrees_with_a_fine_step_throughout` with `pytest -s` on this machine at commit 989a021). The test asks for 0.5%.
 
 ## Failures
 
@@ -159,21 +186,21 @@ No value is ever filled in for a failed run. A cell with a state that is not ok 
 
 ## Leakage figures
 
-The figures below come from one run: `.ci/run` on a clean clone of commit d09c0b2, pinned to two cores with `taskset -c 0,1`, so `make` ran two ngspice jobs at once. `make report` in that run wrote `reports/leakage_summary.md` and `reports/extremes.md`. The versions committed now come from the run of 989a021 named above, and the leakage decks did not change between the two.
+The figures below come from the same run as the pin capacitance figures: `.ci/run` on a clean clone of commit 3cc3beb, pinned to two cores while `make signoff-full` ran on the other six. `make report` in that run wrote `reports/leakage_summary.md`, `reports/extremes.md` and `reports/slow_states_alder.md`, which we committed. The CPU seconds include each state's share of its ngspice session, its extension passes and its `.op`.
 
-| corner | cell | states ok | T at which each state settled | CPU seconds a state |
+| kind | states at three corners | CPU s a state | held past 2 us | listed |
 |---|---|---|---|---|
-| tt_0p60v_25c | DFFHQNx2_ASAP7_75t_R | 8 of 8 | 2 us | 1.59 |
-| tt_0p60v_25c | DHLx1_ASAP7_75t_R | 6 of 6 | 2 us | 0.91 |
-| tt_0p60v_25c | INVx1_ASAP7_75t_R | 2 of 2 | 2 us | 0.07 |
-| ff_0p77v_125c | DFFHQNx2_ASAP7_75t_R | 8 of 8 | 2 us | 1.50 |
-| ff_0p77v_125c | DHLx1_ASAP7_75t_R | 6 of 6 | 2 us | 0.93 |
-| ff_0p77v_125c | INVx1_ASAP7_75t_R | 2 of 2 | 2 us | 0.07 |
-| tt_0p70v_25c | DFFHQNx2_ASAP7_75t_R | 8 of 8 | 2 us | 1.22 |
-| tt_0p70v_25c | DHLx1_ASAP7_75t_R | 6 of 6 | 2 us | 0.97 |
-| tt_0p70v_25c | INVx1_ASAP7_75t_R | 2 of 2 | 2 us | 0.06 |
+| DFFHQNx2 | 24 | 2.60 | 0 | 0 |
+| DHLx1 | 18 | 2.07 | 0 | 0 |
+| DLLx1 | 18 | 2.18 | 1 | 0 |
+| ICGx3, R, L and SL | 108 | 2.58 | 1 | 0 |
+| SDFHx1 | 96 | 4.20 | 8 | 1 |
+| DFFASRHQNx1, R, L and SL | 180 | 3.70 | 4 | 0 |
+| INVx1 | 6 | 0.16 | 0 | 0 |
+| BUFx2 | 6 | 0.31 | 0 | 0 |
+| NAND2xp5 | 12 | 0.27 | 0 | 0 |
 
-No state needed a longer hold. One state, DFFHQNx2_ASAP7_75t_R CLK=0 D=1 QN=1 at ff_0p77v_125c, stopped with "timestep too small" at 2.52 ns, inside the writes, and passed on its first retry at half the step and half the breakpoint spacing. The CPU seconds include the state's share of its ngspice session and its `.op`. The writes at a 5 ps step take most of them. The whole `.ci/run` of that clone, with installs, tests, characterisation and sign-off, took 356 s of wall time on the two cores.
+The 468 states took 1494 CPU s, 3.19 a state. Every state of the four clock-gate and set-reset cells of L and SL settled and passed its `.op`, so each of those flavours holds 32 states at tt_0p70v_25c. The one listed state is SDFHx1_ASAP7_75t_R CLK=1 SE=0 D=0 SI=1 QN=1 at tt_0p70v_25c (section Slow states).
 
 ## Slow states
 
@@ -189,6 +216,23 @@ In the run of `make signoff-full` at commit 3cc3beb every one of the 312 states 
 
 Slow states also turn up elsewhere. SDFHx1_ASAP7_75t_R in state CLK=1 SE=0 D=0 SI=1 QN=1 at tt_0p70v_25c settled at 2 us by the window test, at 152.5 pW, while its `.op` read 163.6 pW. The acceptance rejected it, 6.8% apart against 5%, and the cell is left out at that corner. Its neighbours with the same clock level needed 4 to 16 us.
 
+## Budgets
+
+CI must end within 60 minutes on two cores: installs, tests, characterisation of the sample, the `.op` runs, pin capacitance and sign-off with its faults. We sized the sample from the cost of each kind measured in `make` runs on this machine, and the sample of the specification fits without a cut.
+
+| part | size | cost in the CI run of 3cc3beb |
+|---|---|---|
+| tests, `make test` | 348 tests, one a listed miss | 401 s |
+| leakage | 468 states | 1494 CPU s, 3.19 a state |
+| pin capacitance | 1368 pin states | 2348 CPU s, 1.72 a pin state |
+| sign-off | logic, arcs, five faults | 103 s, 124 s and 263 s |
+| whole `.ci/run` | | 3059 s, 51.0 minutes |
+
+- The sample holds every kind in R and DFFASRHQNx1 and ICGx3 in L and SL at all three corners of the CI limits. L and SL keep the two new corners.
+- The run shared the machine with `make signoff-full` on the other six cores. The same 1368 pin states took 1699 CPU s in an earlier run of `make` with five workers at the same code, so sharing cost the CI run about 38% on capacitance. The margin under 60 minutes is nine minutes.
+- Before the resistance floor, SDFHx1 pin capacitance alone would have cost about 1400 CPU s a corner, and the sample would not have fitted.
+- `.ci/run` now prints the time at which each stage starts.
+
 ## Full library
 
 `make signoff-full` characterises the 27 cells of `signoff/alder_full.toml` at the five corners of the full limits in `build/full/`, from an empty folder, and then runs our checks and `signoff run signoff/alder_full.toml`. `reports/alder_full_run.md` gives, per cell and corner, the states ok and listed and the CPU seconds a state.
@@ -203,12 +247,14 @@ Its run at commit 3cc3beb took 40.3 minutes of wall time on six cores of this ma
 | capacitance CPU s a pin state | 1.94 |
 | cell libraries left out | 18 of 135 |
 
-- Four leakage states missed. Two SDFHx1_R states and one SDFHx1_SL state failed their `.op`, and BUFx2_SL in state A=1 at ff_0p77v_0c started from an initial solution with Y at 2.1e16 V (row B11 of `doc/design_review.rst`).
+- Four leakage states missed. Two SDFHx1_R states and one SDFHx1_SL state failed their `.op`. BUFx2_SL in state A=1 at ff_0p77v_0c started from an initial solution with Y at 2.1e16 V, which only its `.op` caught in that run. The level check now fails it in the first run and both retries (row B11 of `doc/design_review.rst`).
 - 178 pin states failed the tail check, all on inputs beside a floating stack node: SDFHx1 pins D, SI and SE, ICGx3 pins ENA and CLK, and NAND2xp5 pin B. They fall at the hot corner, at ss_0p63v_100c and in L and SL most.
-- Sign-off ended SIGNOFF FAIL, and its liberty check failed on the 18 left-out cells alone. Its logic check passed 117 items and its arcs check 662. The 18 cells now stand in `signoff/pending` with their errors.
+- Sign-off ended SIGNOFF FAIL, and its liberty check failed on the 18 left-out cells alone. Its logic check passed 117 items and its arcs check 662. The 18 cells now stand in `signoff/pending` with their errors, and `signoff run signoff/alder_full.toml` again on the same build, with those rows, ended SIGNOFF OPEN.
 
 ## What is not covered
 
 - Timing arcs, setup and hold are not written. Sign-off notes their absence.
-- The comparison with the kit's shipped tables, the downstream OpenSTA and Yosys run, the cache and the other kinds stand in `signoff/pending`.
+- The comparison with the kit's shipped tables, the downstream OpenSTA and Yosys run, the `.cdl` against `.sp` choice and the cache stand in `signoff/pending`.
+- The cells that a run leaves out stand in `signoff/pending` by name, corner and error: four in the CI sample and eighteen in the full library.
+- SDFHx1 disagrees with a 5 ps step by 1.9%, past the 1% that we ask, and stands in `signoff/pending`.
 - The capacitance of an output pin is not written, as for the kit's cells.
