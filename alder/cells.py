@@ -105,7 +105,6 @@ class Kind:
     functions: dict
     clock: str = None
     stored: str = None
-    observe_clock: int = None   # clock level at which observe shows the stored value; None: any
     liberty_groups: str = ""
     reachable: Callable = None
     writer: Callable = None
@@ -449,7 +448,7 @@ KINDS = {
         output_rule=_latch_output, next_stored=partial(_latch_next, open_level=0)),
     "ICGx3": Kind(
         name="ICGx3", inputs=("CLK", "ENA", "SE"), outputs=("GCLK",), observe="GCLK",
-        functions={"GCLK": "CLK & IQ"}, clock="CLK", stored="IQ", observe_clock=1,
+        functions={"GCLK": "CLK & IQ"}, clock="CLK", stored="IQ",
         liberty_groups=ICG_STATETABLE,
         reachable=_icg_reachable, writer=_icg_write, output_rule=_icg_output,
         next_stored=_icg_next, internal_rule=_icg_stored,

@@ -81,13 +81,14 @@ def write_report(rows, path, command, run):
              f"Run: `{command}` at {run}. One state of every kind. The scheme in use runs until its "
              "windows settle, and a second run holds a 5 ps step limit through the whole transient at "
              "the same T, with no extension. The difference is the scheme's value over the fine one, "
-             f"less one, and the bound is {BOUND:.0%}. The `.op` column is the acceptance run of the "
+             f"less one, and the bound is {BOUND:.0%}. A scheme status of ok or rejected means that its windows "
+             "settled, and unsettled that they never did. The `.op` column is the acceptance run of the "
              "scheme's state, a DC point with every internal node set from the transient at T.", "",
-             "| Cell | Corner | State | T (ns) | Scheme (pW) | 5 ps step (pW) | Difference | .op (pW) | "
-             "Scheme CPU s | 5 ps CPU s | Verdict |",
-             "|---|---|---|---|---|---|---|---|---|---|---|"]
+             "| Cell | Corner | State | T (ns) | Scheme status | Scheme (pW) | 5 ps step (pW) | Difference | "
+             ".op (pW) | Scheme CPU s | 5 ps CPU s | Verdict |",
+             "|---|---|---|---|---|---|---|---|---|---|---|---|"]
     for row in rows:
-        lines.append(f"| {row['cell']} | {row['corner']} | `{row['key']}` | {row['t_ns']:g} | "
+        lines.append(f"| {row['cell']} | {row['corner']} | `{row['key']}` | {row['t_ns']:g} | {row['scheme_status']} | "
                      f"{row['scheme_pw']:.6g} | {row['fine_pw']:.6g} | {row['difference']:+.3%} | "
                      f"{'none' if row['op_pw'] is None else format(row['op_pw'], '.6g')} | "
                      f"{row['scheme_cpu_s']:.2f} | {row['fine_cpu_s']:.2f} | "
