@@ -395,7 +395,7 @@ We found B7 to B12 while building the other six kinds.
    * - B10
      - The step scheme against a 5 ps step at the same T. SDFHx1_R in state
        CLK=1 SE=1 D=1 SI=0 QN=1 read 1.9% under the 5 ps run at 2 us, and
-       2.1% under it at 200 ns, past the 1% of the issue. The ``.op`` of that
+       2.1% under it at 200 ns, past the 1% that we ask. The ``.op`` of that
        state sides with the scheme. The case stands.
      - medium
      - None yet. The figures of every kind are in ``doc/method.md``, section

@@ -71,7 +71,7 @@ A separate `.op` (`templates/op.sp`) runs for every settled state, with the inpu
 
 ### Step scheme against a fine step
 
-`make fine-step` runs one state of every kind at tt_0p70v_25c twice: with the scheme in use until its windows settle, and then with a 5 ps step limit through the whole transient at the same T, with no extension. It writes `reports/fine_step.md`, and the figures below come from its run at commit a5d32d0 on six cores of this machine.
+`make fine-step` runs one state of every kind at tt_0p70v_25c twice: with the scheme in use until its windows settle, and then with a 5 ps step limit through the whole transient at the same T, with no extension. It writes `reports/fine_step.md`, and the figures below come from its run at commit 4890862 on six cores of this machine, which gave the same values as a first run at a5d32d0.
 
 | cell | state | scheme (pW) | 5 ps step (pW) | difference | `.op` (pW) |
 |---|---|---|---|---|---|
@@ -87,7 +87,7 @@ A separate `.op` (`templates/op.sp`) runs for every settled state, with the inpu
 
 - Every state settled at T = 2 us. Eight kinds agree within 1%. SDFHx1 reads 1.9% under the 5 ps run, past the 1% that we ask, and stands in `signoff/pending` as `fine-step:SDFHx1_ASAP7_75t_R`.
 - The `.op` of the SDFHx1 state reads 162.982 pW, 0.03% from the scheme and 2.0% from the 5 ps run. The 5 ps run reads above its `.op` in seven of the nine states. We have not found why the fine run stays higher.
-- Over the nine states the scheme in use ran 0.535 states per CPU second, extension passes and `.op` included, and the 5 ps step 0.00698, 77 times fewer.
+- Over the nine states the scheme in use ran 0.623 states per CPU second, extension passes and `.op` included, and the 5 ps step 0.0073, 85 times fewer.
 - `tests/test_finestep.py` runs the same nine states at T = 200 ns, where the hold's step limit is already the scheme's 1 ns cap, so that the test fits the CI budget. The SDFHx1 state is still drifting there and reads 2.1% under the 5 ps run, and the test lists it as a miss.
 
 ## Pin capacitance
@@ -220,36 +220,39 @@ Slow states also turn up elsewhere. SDFHx1_ASAP7_75t_R in state CLK=1 SE=0 D=0 S
 
 CI must end within 60 minutes on two cores: installs, tests, characterisation of the sample, the `.op` runs, pin capacitance and sign-off with its faults. We sized the sample from the cost of each kind measured in `make` runs on this machine, and the sample of the specification fits without a cut.
 
-| part | size | cost in the CI run of 3cc3beb |
-|---|---|---|
-| tests, `make test` | 348 tests, one a listed miss | 401 s |
-| leakage | 468 states | 1494 CPU s, 3.19 a state |
-| pin capacitance | 1368 pin states | 2348 CPU s, 1.72 a pin state |
-| sign-off | logic, arcs, five faults | 103 s, 124 s and 263 s |
-| whole `.ci/run` | | 3059 s, 51.0 minutes |
+| part | size | CI run of 3cc3beb | CI run of 31ce722 |
+|---|---|---|---|
+| installs and `make venv` | | not timed | 64 s |
+| tests, `make test` | 348 and 350 tests, one a listed miss | 401 s | 351 s |
+| characterisation, `make` | 468 states, 1368 pin states | not timed | 2019 s |
+| of which leakage | 468 states | 1494 CPU s, 3.19 a state | not summed |
+| of which pin capacitance | 1368 pin states | 2348 CPU s, 1.72 a pin state | 2180 CPU s, 1.59 a pin state |
+| sign-off | logic, arcs, five faults | 103 s, 124 s and 263 s | 362 s in all |
+| whole `.ci/run` | | 3059 s, 51.0 minutes | 2796 s, 46.6 minutes |
 
+- Both runs were `CI=true bash .ci/run` on a clean clone with an empty HOME, pinned to two cores with `taskset -c 0,1`, and both shared the machine with `make signoff-full` on the other six cores. The stage times of the second run come from the lines that `.ci/run` now prints.
 - The sample holds every kind in R and DFFASRHQNx1 and ICGx3 in L and SL at all three corners of the CI limits. L and SL keep the two new corners.
-- The run shared the machine with `make signoff-full` on the other six cores. The same 1368 pin states took 1699 CPU s in an earlier run of `make` with five workers at the same code, so sharing cost the CI run about 38% on capacitance. The margin under 60 minutes is nine minutes.
+- The same 1368 pin states took 1699 CPU s in an earlier run of `make` with five workers at the code of 3cc3beb, so sharing the machine cost the CI runs up to 38% on capacitance. The margin under 60 minutes is 9 to 13 minutes.
 - Before the resistance floor, SDFHx1 pin capacitance alone would have cost about 1400 CPU s a corner, and the sample would not have fitted.
-- `.ci/run` now prints the time at which each stage starts.
 
 ## Full library
 
 `make signoff-full` characterises the 27 cells of `signoff/alder_full.toml` at the five corners of the full limits in `build/full/`, from an empty folder, and then runs our checks and `signoff run signoff/alder_full.toml`. `reports/alder_full_run.md` gives, per cell and corner, the states ok and listed and the CPU seconds a state.
 
-Its run at commit 3cc3beb took 40.3 minutes of wall time on six cores of this machine, while a CI run used the other two.
+Its run at commit 31ce722 took 38.8 minutes of wall time on six cores of this machine, while a CI run used the other two, and ended SIGNOFF OPEN.
 
 | figure | value |
 |---|---|
 | leakage states ok | 1376 of 1380 |
-| leakage CPU s a state | 3.03 |
+| leakage CPU s a state | 2.69 |
 | pin states ok | 3662 of 3840 |
-| capacitance CPU s a pin state | 1.94 |
+| capacitance CPU s a pin state | 1.88 |
 | cell libraries left out | 18 of 135 |
 
-- Four leakage states missed. Two SDFHx1_R states and one SDFHx1_SL state failed their `.op`. BUFx2_SL in state A=1 at ff_0p77v_0c started from an initial solution with Y at 2.1e16 V, which only its `.op` caught in that run. The level check now fails it in the first run and both retries (row B11 of `doc/design_review.rst`).
+- Four leakage states missed. Two SDFHx1_R states and one SDFHx1_SL state failed their `.op`. BUFx2_SL in state A=1 at ff_0p77v_0c starts from an initial solution with Y at 2.1e16 V, and the level check fails it in the first run and both retries (row B11 of `doc/design_review.rst`).
 - 178 pin states failed the tail check, all on inputs beside a floating stack node: SDFHx1 pins D, SI and SE, ICGx3 pins ENA and CLK, and NAND2xp5 pin B. They fall at the hot corner, at ss_0p63v_100c and in L and SL most.
-- Sign-off ended SIGNOFF FAIL, and its liberty check failed on the 18 left-out cells alone. Its logic check passed 117 items and its arcs check 662. The 18 cells now stand in `signoff/pending` with their errors, and `signoff run signoff/alder_full.toml` again on the same build, with those rows, ended SIGNOFF OPEN.
+- Sign-off's liberty check is open on the 18 left-out cells alone, which stand in `signoff/pending` with their errors. Its logic check passed 117 items and its arcs check 662.
+- The first run, at commit 3cc3beb, left out the same 18 cells in 40.3 minutes. There the `.op` rejected BUFx2_SL's state, before the level check was two-sided. Its sign-off ended SIGNOFF FAIL, because the pending rows of those cells did not exist yet.
 
 ## What is not covered
 
