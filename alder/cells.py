@@ -200,8 +200,9 @@ def _dff_write(levels):
                     ("CLK", "rise", 3), stored)
 
 
-def _dff_output(levels, pin):
-    return levels["QN"]
+def _shown(levels, pin):
+    # a sequential cell's one output is the pin that shows its stored value
+    return levels[pin]
 
 
 def _dff_next(before, inputs):
@@ -233,10 +234,6 @@ def _latch_write(levels, open_level):
     )
     return Sequence(vectors, 2, 5, 1 - stored, stored,
                     ("CLK", "rise" if open_level else "fall", 4), stored)
-
-
-def _latch_output(levels, pin):
-    return levels["Q"]
 
 
 def _latch_next(before, inputs, open_level):
@@ -272,10 +269,6 @@ def _icg_write(levels):
     )
     trigger = ("CLK", "rise", 3) if stored else None
     return Sequence(vectors, 1, 3, 1 - stored, stored, trigger, clock & stored)
-
-
-def _icg_output(levels, pin):
-    return levels["GCLK"]
 
 
 def _icg_next(before, inputs):
@@ -402,26 +395,17 @@ ASR_GROUP = (f'ff (IQN,IQNN) {{\n  clocked_on : "CLK";\n  next_state : "!D";\n'
 
 # COMBINATIONAL CELLS
 
-def _inv_write(levels):
-    return Sequence(({"A": levels["A"]},), None, None, None, None, None,
-                    1 - levels["A"])
+def _held_inputs(levels, output):
+    # no stored value: the final inputs from time 0, and the output level
+    return Sequence((dict(levels),), None, None, None, None, None, output(levels, "Y"))
 
 
 def _inv_output(levels, pin):
     return 1 - levels["A"]
 
 
-def _buf_write(levels):
-    return Sequence(({"A": levels["A"]},), None, None, None, None, None, levels["A"])
-
-
 def _buf_output(levels, pin):
     return levels["A"]
-
-
-def _nand_write(levels):
-    vector = {"A": levels["A"], "B": levels["B"]}
-    return Sequence((vector,), None, None, None, None, None, _nand_output(levels, "Y"))
 
 
 def _nand_output(levels, pin):
@@ -433,24 +417,24 @@ KINDS = {
         name="DFFHQNx2", inputs=("CLK", "D"), outputs=("QN",), observe="QN",
         functions={"QN": "IQN"}, clock="CLK", stored="IQN",
         liberty_groups='ff (IQN,IQNN) {\n  clocked_on : "CLK";\n  next_state : "!D";\n}\n',
-        writer=_dff_write, output_rule=_dff_output, next_stored=_dff_next),
+        writer=_dff_write, output_rule=_shown, next_stored=_dff_next),
     "DHLx1": Kind(
         name="DHLx1", inputs=("CLK", "D"), outputs=("Q",), observe="Q",
         functions={"Q": "IQ"}, clock="CLK", stored="IQ",
         liberty_groups='latch (IQ,IQN) {\n  enable : "CLK";\n  data_in : "D";\n}\n',
         reachable=partial(_latch_reachable, open_level=1), writer=partial(_latch_write, open_level=1),
-        output_rule=_latch_output, next_stored=partial(_latch_next, open_level=1)),
+        output_rule=_shown, next_stored=partial(_latch_next, open_level=1)),
     "DLLx1": Kind(
         name="DLLx1", inputs=("CLK", "D"), outputs=("Q",), observe="Q",
         functions={"Q": "IQ"}, clock="CLK", stored="IQ",
         liberty_groups='latch (IQ,IQN) {\n  enable : "!CLK";\n  data_in : "D";\n}\n',
         reachable=partial(_latch_reachable, open_level=0), writer=partial(_latch_write, open_level=0),
-        output_rule=_latch_output, next_stored=partial(_latch_next, open_level=0)),
+        output_rule=_shown, next_stored=partial(_latch_next, open_level=0)),
     "ICGx3": Kind(
         name="ICGx3", inputs=("CLK", "ENA", "SE"), outputs=("GCLK",), observe="GCLK",
         functions={"GCLK": "CLK & IQ"}, clock="CLK", stored="IQ",
         liberty_groups=ICG_STATETABLE,
-        reachable=_icg_reachable, writer=_icg_write, output_rule=_icg_output,
+        reachable=_icg_reachable, writer=_icg_write, output_rule=_shown,
         next_stored=_icg_next, internal_rule=_icg_stored,
         cell_attributes=("clock_gating_integrated_cell : latch_posedge_precontrol;",),
         pin_attributes={"CLK": ("clock_gate_clock_pin : true;",),
@@ -462,21 +446,21 @@ KINDS = {
         name="SDFHx1", inputs=("CLK", "SE", "D", "SI"), outputs=("QN",), observe="QN",
         functions={"QN": "IQN"}, clock="CLK", stored="IQN",
         liberty_groups='ff (IQN,IQNN) {\n  clocked_on : "CLK";\n  next_state : "!((SE&SI)|(!SE&D))";\n}\n',
-        writer=_sdf_write, output_rule=_dff_output, next_stored=_sdf_next),
+        writer=_sdf_write, output_rule=_shown, next_stored=_sdf_next),
     "DFFASRHQNx1": Kind(
         name="DFFASRHQNx1", inputs=("CLK", "D", "RESETN", "SETN"), outputs=("QN",), observe="QN",
         functions={"QN": "IQN"}, clock="CLK", stored="IQN",
         liberty_groups=ASR_GROUP,
-        reachable=_asr_reachable, writer=_asr_write, output_rule=_dff_output, next_stored=_asr_next),
+        reachable=_asr_reachable, writer=_asr_write, output_rule=_shown, next_stored=_asr_next),
     "INVx1": Kind(
         name="INVx1", inputs=("A",), outputs=("Y",), observe="Y",
-        functions={"Y": "!A"}, writer=_inv_write, output_rule=_inv_output),
+        functions={"Y": "!A"}, writer=partial(_held_inputs, output=_inv_output), output_rule=_inv_output),
     "BUFx2": Kind(
         name="BUFx2", inputs=("A",), outputs=("Y",), observe="Y",
-        functions={"Y": "A"}, writer=_buf_write, output_rule=_buf_output),
+        functions={"Y": "A"}, writer=partial(_held_inputs, output=_buf_output), output_rule=_buf_output),
     "NAND2xp5": Kind(
         name="NAND2xp5", inputs=("A", "B"), outputs=("Y",), observe="Y",
-        functions={"Y": "!(A&B)"}, writer=_nand_write, output_rule=_nand_output),
+        functions={"Y": "!(A&B)"}, writer=partial(_held_inputs, output=_nand_output), output_rule=_nand_output),
 }
 
 
