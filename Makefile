@@ -5,9 +5,9 @@ ALDER := $(PY) -m alder
 CONFIG ?= signoff/alder.toml
 
 .PHONY: all venv netlists fidelity corners leakage capacitance second lib check report commit-lib signoff test clean \
-	fine-step signoff-full
+	fine-step signoff-full downstream
 
-all: lib check second report
+all: lib check second downstream report
 
 # ENVIRONMENT
 # The project runs from its root and is not installed, so a patched copy runs its own code
@@ -50,6 +50,16 @@ lib: fidelity leakage capacitance
 check: venv
 	$(ALDER) --config $(CONFIG) check
 
+# DOWNSTREAM
+# Yosys maps shift16, a latch bank and a register bank onto each merged
+# library and OpenSTA's report_power is compared with our states. The CI
+# sample holds combinational cells in R only, and abc needs three classes.
+DOWNSTREAM_FLAVOURS ?= R
+
+downstream: venv
+	$(ALDER) --config $(CONFIG) downstream --flavours $(DOWNSTREAM_FLAVOURS)
+	$(ALDER) --config $(CONFIG) downstream-spice --flavours $(DOWNSTREAM_FLAVOURS)
+
 report: venv
 	$(ALDER) --config $(CONFIG) report
 	$(ALDER) --config $(CONFIG) slow-states
@@ -83,8 +93,11 @@ signoff-full: venv
 	$(ALDER) $(FULL) check
 	$(ALDER) $(FULL) slow-states
 	$(ALDER) $(FULL) capacitance-report
+	$(ALDER) $(FULL) downstream; echo $$? > $(FULL_BUILD)/downstream.status
+	$(ALDER) $(FULL) downstream-spice; echo $$? >> $(FULL_BUILD)/downstream.status
 	signoff run signoff/alder_full.toml; echo $$? > $(FULL_BUILD)/signoff.status
 	$(ALDER) $(FULL) full-report
+	! grep -qv '^0$$' $(FULL_BUILD)/downstream.status
 	exit $$(cat $(FULL_BUILD)/signoff.status)
 
 test: venv

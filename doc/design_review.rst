@@ -5,7 +5,7 @@ This is our table of the findings of the design review of the leakage plan,
 in its two rounds, and of the cases we found while building. Each row gives
 the case that would have failed, how severe it was, what we changed or why
 nothing changed, and the test or run that covers it. Rows 1 to 18 keep the
-review's own numbers. Our own cases are numbered B1 to B12. Where the part
+review's own numbers. Our own cases are numbered B1 to B14. Where the part
 that will cover a finding is not built yet, the row names the key of its
 pending row. Sections of the architecture are named where the plan gives the
 detail.
@@ -49,7 +49,12 @@ First round
      - A duty on every pin that a ``when`` string names, on every instance.
        Each duty is read back and must be 0 or 1. See the architecture,
        section Downstream.
-     - Downstream check not built: pending row ``spec:check:downstream``.
+     - ``tests/test_downstream.py::test_a_duty_read_back_as_one_half_fails``,
+       ``::test_a_pin_left_to_opensta_fails`` and
+       ``::test_a_duty_against_the_pattern_and_a_pin_without_duty_fail``.
+       ``make downstream`` in CI reads every duty back on each instance of
+       shift16, the latch bank and the register bank, on R at the three CI
+       corners (``reports/downstream_alder.md``).
    * - 3
      - ``abc -liberty`` stops on a library whose combinational cells form
        fewer than three classes, so with INVx1 alone there is no mapped
@@ -59,8 +64,13 @@ First round
        architecture, section Cells.
      - Both cells are in the CI sample, and
        ``tests/test_liberty.py::test_tools_read_every_kind`` reads them with
-       OpenSTA and Yosys. The mapping run belongs to
-       ``spec:check:downstream``.
+       OpenSTA and Yosys.
+       ``tests/test_downstream.py::test_shift16_maps_onto_our_flops_and_inverters``
+       maps shift16 onto the committed R library. The Yosys mapping run of
+       ``make downstream`` in CI maps the three designs onto R at the three
+       CI corners. In the full library, the three libraries that lack BUFx2
+       or NAND2xp5 cannot map shift16 and the register bank, and stand in
+       ``signoff/pending``.
    * - 4
      - The shipped RVT TT DFFHQNx2 pairs every VDD ``leakage_power`` group
        with a VSS group of 0, and has two groups without ``when``. Read
@@ -160,11 +170,13 @@ First round
        the total lets the fault through.
      - medium
      - The inverted-state fault is credited to the coverage check, where one
-       state is named twice and another not at all. The downstream check,
-       not built yet, is to bound each instance at 0.1% and the total at 5%.
+       state is named twice and another not at all. The downstream check
+       bounds each instance at 0.1% and the total at 5%.
      - The ``[[fault]]`` entry ``inverted_stored_state`` runs
-       ``python -m alder check``, which fails on coverage. The per-instance
-       bound waits for pending row ``spec:check:downstream``.
+       ``python -m alder check``, which fails on coverage.
+       ``tests/test_downstream.py::test_inverted_stored_state_patch_puts_one_instance_past_its_bound``
+       applies the same patch to a copy of the writer and finds the one
+       shift16 instance in state CLK=1 D=0 QN=1 past 0.1%.
    * - 13
      - DFFHQNx2 reads below the kit in every state, with medians of 21% to
        37% and L and SL at FF within 4 points of 40%. CI runs tt_0p70v_25c
@@ -426,6 +438,30 @@ We found B7 to B12 while building the other six kinds.
        fifteen in the full library.
      - The capacitance runs of ``make`` and ``make signoff-full`` and their
        pending rows.
+   * - B13
+     - abc names its cells ``$abc$123$auto$...`` in the JSON netlist, while
+       ``write_verilog`` renames them ``_16_`` and so on. The duties that we
+       derived from the JSON named pins that OpenSTA could not find, and
+       the power script stopped.
+     - low
+     - ``synth/map.tcl`` runs ``rename -enumerate`` before it writes either
+       file, so both name each instance alike. A duty line that names no pin
+       stops the power script with an error.
+     - ``tests/test_downstream.py::test_a_garbled_duty_file_stops_opensta``
+       and the downstream run of ``make``.
+   * - B14
+     - shift16 whole in ngspice at tt_0p70v_25c, first pattern. The same
+       netlist with its instances named and so ordered differently in the
+       deck read 4010.2 pW in a side run, where ``make downstream`` reads
+       3967.1 pW. Both runs settled, with windows 0.015% and 0.003% apart.
+       The case stands.
+     - low
+     - None yet. Both lie within the 5% of the second simulation, 0.8% and
+       1.9% under OpenSTA's 4042.7 pW. We have not found which nodes take
+       the other value.
+     - ``make downstream`` reports the difference with its sign in
+       ``reports/downstream_spice_alder.md``. ``doc/downstream.md`` gives
+       both runs.
 
 Notes
 -----

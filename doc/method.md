@@ -257,7 +257,7 @@ Its run at commit 31ce722 took 38.8 minutes of wall time on six cores of this ma
 ## What is not covered
 
 - Timing arcs, setup and hold are not written. Sign-off notes their absence.
-- The comparison with the kit's shipped tables, the downstream OpenSTA and Yosys run, the `.cdl` against `.sp` choice and the cache stand in `signoff/pending`.
+- The comparison with the kit's shipped tables, the `.cdl` against `.sp` choice and the cache stand in `signoff/pending`. The downstream OpenSTA and Yosys run has its own note, `doc/downstream.md`.
 - The cells that a run leaves out stand in `signoff/pending` by name, corner and error: four in the CI sample and eighteen in the full library.
 - SDFHx1 disagrees with a 5 ps step by 1.9%, past the 1% that we ask, and stands in `signoff/pending`.
 - The capacitance of an output pin is not written, as for the kit's cells.

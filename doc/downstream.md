@@ -1,0 +1,49 @@
+# Downstream: Yosys and OpenSTA on our Liberty
+
+## Design
+
+We map three small designs onto each merged library of ours and ask OpenSTA for their leakage with every state fixed. Both sides of that comparison come from our own per-state values, so a second simulation of the whole mapped shift register in ngspice closes the loop.
+
+| design | file | what it maps onto |
+|---|---|---|
+| shift16 | `tests/cases/downstream/shift16.v` | 16 DFFHQNx2 and 16 INVx1, one clock, serial in and out |
+| latch_bank | `tests/cases/downstream/latch_bank.v` | four DHLx1 and four DLLx1 |
+| async_bank | `tests/cases/downstream/async_bank.v` | four DFFASRHQNx1, with INVx1, BUFx2 and NAND2xp5 for the reset priority |
+
+- `synth/map.tcl` reads the library as black boxes, runs `synth`, `dfflibmap` and `abc` on the one merged file, `stat -liberty`, and asserts that no internal cell is left. `rename -enumerate` gives the cells plain names, so that the JSON we read and the Verilog that OpenSTA reads name each instance alike.
+- `alder downstream` checks the mapped JSON again: every cell must be one of the library's cells.
+- `sta/power.tcl` reads the library and the mapped Verilog, sets `set_power_activity -duty 0` or `1` with `-density 0` on every input and output pin of every instance and on every input port, prints each pin's activity back, and prints `report_power` and `report_power -instances` with `-digits 8`.
+
+dfflibmap takes DFFHQNx2, DHLx1, DLLx1 and DFFASRHQNx1. It does not use SDFHx1, whose `next_state` selects between two data pins, or ICGx3, which has a statetable and no `ff` or `latch` group.
+
+## Normal operation
+
+`make downstream` runs on R at the three corners of the CI sample, whose L and SL libraries hold no combinational cell. `make signoff-full` runs it on every flavour at all five corners.
+
+For each design and library we apply several patterns. A pattern is a vector sequence from power-up, with no initial state: shift16 takes three words shifted in at each final clock level, the latch bank four enable settings, the register bank the four levels of its reset and set at both clock levels. Our own gate-level evaluation of the mapped netlist, with each kind's next-state rule from `alder/cells.py`, gives every net and every instance's state.
+
+| check | bound |
+|---|---|
+| output ports against the design's own Verilog, per pattern | exact |
+| every duty read back, density 0, set by us | 0 or 1 |
+| OpenSTA's internal and switching power | 0 |
+| each instance's leakage against our state | 0.1% |
+| the total against the sum of our states | 5%, the specification's bound |
+| the move of the total when one stored bit is flipped, against the move of our states | 0.1% |
+| states of DFFHQNx2, DHLx1 and DLLx1 held by some instance over the patterns | every state |
+
+The flip sets one stored bit of the first pattern to its other level and lets the netlist settle without a clock edge. In shift16 that also moves the inverter behind the flop and the next flop's D, and the expected move is the sum over every instance whose state changed.
+
+The 0.1% bound is for rounding alone. Our Liberty writes six significant figures, and OpenSTA's default three digits would already put 183.588 pW 0.22% off.
+
+`reports/downstream_alder.md` gives one row per library and design, and `build/reports/downstream_alder.json` every pattern and instance.
+
+## Second simulation
+
+`alder downstream-spice` simulates the mapped shift16 whole in ngspice on the cells' `.cdl` copies at tt_0p70v_25c, for the first pattern. The pattern is shifted in by its clock sequence, with no `.ic` and no `.nodeset`, and the VDD current is held until its two windows agree, as in the leakage method. Every net must end within 10% of VDD of the level that our evaluation gives. Its VDD power must match OpenSTA's total for the same pattern within 5%, and the report gives the difference with its sign. Current drawn by one cell's input from another cell's output appears in this figure alone.
+
+## Special cases
+
+- Three libraries of the full run lack a combinational class: BUFx2_SL at ff_0p77v_0c, NAND2xp5_L at ff_0p77v_125c and NAND2xp5_SL at ss_0p63v_100c are left out there. abc stops with "Library with only 2 cell classes cannot be used", so shift16 and the register bank do not map onto those libraries. Each stands in `signoff/pending` under a `downstream:alder_full:` key. The latch bank needs no combinational cell and maps.
+- A row under such a key with nothing failing under it fails the command, as sign-off does with its own rows.
+- A failure of Yosys or OpenSTA, an output line we cannot read, a missing result or a state that is not ok fails the design. None is taken as a pass or a zero.
