@@ -433,9 +433,11 @@ def command_downstream(args, kit):
     jobs = [(downstream.DESIGNS[design], Path(args.lib) / f"{liberty.library_name(flavour, corner.name)}.lib",
              corner.name) for flavour in flavours for corner in corner_list for design in designs]
     print(f"downstream: {len(jobs)} mappings on {workers()} workers")
-    records = Parallel(n_jobs=workers())(delayed(_downstream_job)(design, path, corner, args)
-                                         for design, path, corner in jobs)
-    for done, record in enumerate(records, start=1):
+    records = []
+    results = Parallel(n_jobs=workers(), return_as="generator")(
+        delayed(_downstream_job)(design, path, corner, args) for design, path, corner in jobs)
+    for done, record in enumerate(results, start=1):
+        records.append(record)
         worst = max((abs(entry["total_error"]) for entry in record["patterns"]), default=None)
         summary = f"{len(record['patterns'])} patterns" + (f", total within {worst:.4%}" if worst is not None else "")
         print(f"[{done}/{len(jobs)}] {record['library']} {record['design']}: {summary}, "

@@ -22,18 +22,6 @@ CORNER = "tt_0p70v_25c"
 
 
 @pytest.fixture(scope="module")
-def kit():
-    return kitmod.Kit()
-
-
-@pytest.fixture(scope="module")
-def netlists(kit, tmp_path_factory):
-    folder = tmp_path_factory.mktemp("netlists")
-    kitmod.write_netlists(kit, CELLS, folder)
-    return folder
-
-
-@pytest.fixture(scope="module")
 def runs(tmp_path_factory):
     return tmp_path_factory.mktemp("runs")
 

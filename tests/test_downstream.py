@@ -387,3 +387,23 @@ def test_a_garbled_duty_file_stops_opensta(tmp_path, shift16, line, message):
     (tmp_path / "duties.txt").write_text(line + "\n")
     with pytest.raises(ds.DownstreamError, match=message):
         ds.run_power(COMMITTED, mapped / "mapped.v", "shift16", tmp_path / "duties.txt", tmp_path / "run")
+
+
+# REPORT
+
+def record(first, second):
+    entries = [{"pattern": name, "ours_pw": 100.0, "sta_pw": 100.0 * (1 + error), "total_error": error,
+                "worst": (instance, error * 10), "problems": [], "states": {}}
+               for name, instance, error in (("p0", "_1_", first), ("p1", "_2_", second))]
+    return {"design": "shift16", "library": "libA", "corner": "tt_0p70v_25c", "instances": 2, "cells": [INV],
+            "patterns": entries, "flip": None, "problems": []}
+
+
+@pytest.mark.parametrize("first, second, instance, total", [(-0.002, 0.001, "_1_", "-0.2000%"),
+                                                            (0.001, -0.002, "_2_", "-0.2000%")])
+def test_report_names_the_worst_instance_and_total_in_both_orders(tmp_path, first, second, instance, total):
+    entry = record(first, second)
+    assert ds._worst(entry)[1] == instance
+    ds.write_report([entry], tmp_path / "report.md", "make", "abc1234", {})
+    row = next(line for line in (tmp_path / "report.md").read_text().splitlines() if line.startswith("| libA"))
+    assert f"| {total} | {instance} " in row

@@ -11,14 +11,7 @@ from alder.corners import load_corners
 
 ROOT = Path(__file__).resolve().parent.parent
 CORNERS = {c.name: c for c in load_corners(ROOT / "signoff/alder.limits.toml")}
-SAMPLE = ["DFFHQNx2_ASAP7_75t_R", "DHLx1_ASAP7_75t_R", "INVx1_ASAP7_75t_R"]
-
-
-@pytest.fixture(scope="module")
-def netlists(tmp_path_factory):
-    folder = tmp_path_factory.mktemp("netlists")
-    kitmod.write_netlists(kitmod.Kit(), SAMPLE, folder)
-    return folder
+CELLS = ["DFFHQNx2_ASAP7_75t_R", "DHLx1_ASAP7_75t_R", "INVx1_ASAP7_75t_R"]
 
 
 # SETTLE
@@ -172,7 +165,7 @@ def test_state_counts():
 def test_writes_give_complement_then_target(corner, netlists, tmp_path):
     """Every write of the three kinds, simulated once per corner."""
     kit = kitmod.Kit()
-    for cell in SAMPLE:
+    for cell in CELLS:
         result = leakage.characterise(cell, CORNERS[corner], kit, netlists, tmp_path / "runs",
                                       tmp_path / "results", progress=lambda line: None)
         kind = cells.kind_of(cell)

@@ -4,7 +4,7 @@ from pathlib import Path
 
 import pytest
 
-from alder import decks, downstream, kit as kitmod, leakage, ngspice, wholesim
+from alder import decks, downstream, leakage, ngspice, wholesim
 from alder.corners import load_corners
 
 ROOT = Path(__file__).resolve().parent.parent
@@ -14,18 +14,6 @@ TINY = ROOT / "tests" / "cases" / "downstream" / "wholesim_dff_inv.json"
 # CLK rises with D=1, then D falls with CLK high: QN=0, q=1
 VECTORS = ({"clk": 0, "d": 1}, {"clk": 1, "d": 1}, {"clk": 1, "d": 0})
 LEVELS = {"clk": 1, "d": 0, "n5": 0, "q": 1}
-
-
-@pytest.fixture(scope="module")
-def kit():
-    return kitmod.Kit()
-
-
-@pytest.fixture(scope="module")
-def netlists(tmp_path_factory, kit):
-    folder = tmp_path_factory.mktemp("netlists")
-    kitmod.write_netlists(kit, CELLS, folder)
-    return folder
 
 
 def tiny():
