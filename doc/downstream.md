@@ -42,6 +42,22 @@ The 0.1% bound is for rounding alone. Our Liberty writes six significant figures
 
 `alder downstream-spice` simulates the mapped shift16 whole in ngspice on the cells' `.cdl` copies at tt_0p70v_25c, for the first pattern. The pattern is shifted in by its clock sequence, with no `.ic` and no `.nodeset`, and the VDD current is held until its two windows agree, as in the leakage method. Every net must end within 10% of VDD of the level that our evaluation gives. Its VDD power must match OpenSTA's total for the same pattern within 5%, and the report gives the difference with its sign. Current drawn by one cell's input from another cell's output appears in this figure alone.
 
+## Figures
+
+The CI run of commit 0c42d15 wrote `reports/downstream_alder.md` and `reports/downstream_spice_alder.md`. It was `CI=true bash .ci/run` on a clean clone, pinned to two cores while `make signoff-full` used the other six.
+
+| figure | CI run of 0c42d15 |
+|---|---|
+| library and design pairs passed | 9 of 9, on R at three corners |
+| largest total error over 54 patterns | 0.0002% |
+| worst instance | 0.00043% |
+| flipped bit, moves of 10.7 to 5418.5 pW | OpenSTA within 0.0037% of ours |
+| whole shift16 in ngspice at tt_0p70v_25c | 3967.1 pW against OpenSTA's 4042.66 pW, -1.869%, settled at 2 us, 137 CPU s |
+
+`make signoff-full` at commit ab7a770 wrote `reports/downstream_alder_full.md` and `reports/downstream_spice_alder_full.md`. 39 of the 45 pairs passed, and the six listed below failed to map. The whole shift16 read -1.869% in R, -0.117% in L and +0.003% in SL against OpenSTA's total. The leakier the flavour, the smaller the share of input current drawn between cells.
+
+A side run of `alder/wholesim.py` on a mapping of shift16 from an earlier version of the Yosys script, whose instances kept abc's internal names and so stand in another order in the deck, read 4010.2 pW for the same pattern in R. Both runs settled, and they lie 1.1% apart. We have not found which nodes take the other value. Row B14 of `doc/design_review.rst` keeps the case.
+
 ## Special cases
 
 - Three libraries of the full run lack a combinational class: BUFx2_SL at ff_0p77v_0c, NAND2xp5_L at ff_0p77v_125c and NAND2xp5_SL at ss_0p63v_100c are left out there. abc stops with "Library with only 2 cell classes cannot be used", so shift16 and the register bank do not map onto those libraries. Each stands in `signoff/pending` under a `downstream:alder_full:` key. The latch bank needs no combinational cell and maps.
