@@ -413,6 +413,11 @@ def command_capacitance_report(args, kit):
 PENDING = "signoff/pending"
 
 
+def _flavours(names, wanted):
+    present = [flavour for flavour in cells.FLAVOURS if any(cells.flavour_of(name) == flavour for name in names)]
+    return pick(present, wanted, "flavour")
+
+
 def _downstream_job(design, library_path, corner, args):
     folder = Path(args.runs) / "downstream" / Path(library_path).stem / design.name
     try:
@@ -425,8 +430,7 @@ def _downstream_job(design, library_path, corner, args):
 def command_downstream(args, kit):
     names, corner_list = sample(args.config)
     corner_list = pick(corner_list, args.corners, "corner")
-    present = [flavour for flavour in cells.FLAVOURS if any(cells.flavour_of(name) == flavour for name in names)]
-    flavours = pick(present, args.flavours, "flavour")
+    flavours = _flavours(names, args.flavours)
     designs = pick(list(downstream.DESIGNS), args.designs, "design")
     stem = Path(args.config).stem
     rows = downstream.pending_rows(PENDING, stem)
@@ -461,9 +465,8 @@ SPICE_CORNER = "tt_0p70v_25c"
 SPICE_DESIGN = "shift16"
 
 
-def _spice_job(record, args):
+def _spice_job(record, corner, args):
     kit = kitmod.Kit()
-    corner = pick(sample(args.config)[1], [SPICE_CORNER], "corner")[0]
     pattern = downstream.DESIGNS[SPICE_DESIGN].patterns[0]
     mapped = Path(args.runs) / "downstream" / record["library"] / SPICE_DESIGN / "mapped.json"
     netlist = downstream.read_netlist(mapped, SPICE_DESIGN)
@@ -477,9 +480,9 @@ def _spice_job(record, args):
 
 
 def command_downstream_spice(args, kit):
-    names, _ = sample(args.config)
-    present = [flavour for flavour in cells.FLAVOURS if any(cells.flavour_of(name) == flavour for name in names)]
-    flavours = pick(present, args.flavours, "flavour")
+    names, corner_list = sample(args.config)
+    corner = pick(corner_list, [SPICE_CORNER], "corner")[0]
+    flavours = _flavours(names, args.flavours)
     stem = Path(args.config).stem
     source = Path(args.reports) / f"downstream_{stem}.json"
     records = {(record["library"], record["design"]): record
@@ -494,7 +497,7 @@ def command_downstream_spice(args, kit):
                                              f"(run alder downstream first)")
         chosen.append(record)
     print(f"downstream-spice: {len(chosen)} whole {SPICE_DESIGN} runs on {workers()} workers")
-    rows = Parallel(n_jobs=workers())(delayed(_spice_job)(record, args) for record in chosen)
+    rows = Parallel(n_jobs=workers())(delayed(_spice_job)(record, corner, args) for record in chosen)
     failed = 0
     for row in rows:
         row["difference"], row["pass"] = downstream.spice_verdict(row["status"], row["power_pw"], row["sta_pw"])
