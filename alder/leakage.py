@@ -49,6 +49,26 @@ def measure_name(node):
     return "v_" + re.sub(r"[^A-Za-z0-9]", "_", node).lower()
 
 
+def input_measure(pin):
+    return "in_" + pin.lower()
+
+
+def input_levels(kind, state):
+    levels = state.as_dict()
+    return {pin: levels[pin] for pin in kind.inputs}
+
+
+def input_power_pw(levels, currents, vdd):
+    """Power that the input sources deliver, V times I summed over the pins, in pW.
+
+    ngspice's i(v) flows into the source's positive node, so a source that
+    feeds a gate reads negative. A pin held low delivers nothing."""
+    missing = sorted(set(levels) - set(currents))
+    if missing:
+        raise ValueError(f"no current for input {' '.join(missing)}")
+    return -sum(levels[pin] * vdd * currents[pin] for pin in levels) * 1e12 + 0.0
+
+
 def final_values(index, named):
     """Lines that print each vector at the last time point, T itself."""
     # find at= a picosecond before T reported out of interval at T = 16 us,
@@ -78,10 +98,13 @@ def state_block(index, kind, state, timing, vdd, nodes, template_root=None):
         write = (f"meas tran s{index}_t_write trig v({pin.lower()}) val={fmt(vdd / 2)} td={delay} {sense}=1 "
                  f"targ {observe} val={fmt(vdd / 2)} td={delay} {target_sense}=1")
     node_lines = "\n".join(final_values(index, [(measure_name(node), f"v(x1.{node})") for node in nodes]))
+    # each input source's current over the last window, for the input power
+    inputs = "\n".join(f"meas tran s{index}_{input_measure(pin)} avg i(v{pin.lower()}) from={fmt(w2_from)} to={fmt(w2_to)}"
+                       for pin in kind.inputs)
     return decks.template("leakage_state.sp", template_root).substitute(
         index=index, alters=alters, tstep=fmt(timing.dense), t_end=fmt(timing.t_end), tmax=fmt(timing.tmax),
         w1_from=fmt(w1_from), w1_to=fmt(w1_to), w2_from=fmt(w2_from), w2_to=fmt(w2_to),
-        level_measures="\n".join(levels), write_measure=write, node_measures=node_lines)
+        level_measures="\n".join(levels), write_measure=write, node_measures=node_lines, input_measures=inputs)
 
 
 def session_deck(cell, corner, pass_name, kind, indexed_states, timing, kit, subckt, netlist, template_root=None):
@@ -115,6 +138,7 @@ class Track:
 def needed_measures(kind, state, nodes):
     sequence = kind.sequence(state)
     needed = ["w1", "w2", "n1", "n2", "q_final"] + [measure_name(n) for n in nodes]
+    needed += [input_measure(pin) for pin in kind.inputs]
     if sequence.complement_end is not None:
         needed.append("q_comp")
     if sequence.target_end is not None:
@@ -149,7 +173,8 @@ def evaluate(track, block, kind, corner, nodes, max_extensions=MAX_EXTENSIONS):
                     "points": [int(got.get("n1", 0)), int(got.get("n2", 0))],
                     "t_ns": track.timing.t_end * 1e9, "t_write_ps": got.get("t_write", 0) * 1e12 or None,
                     "observed": {k: got[k] for k in ("q_comp", "q_target", "q_final") if k in got},
-                    "nodes": {n: got[measure_name(n)] for n in nodes if measure_name(n) in got}}
+                    "nodes": {n: got[measure_name(n)] for n in nodes if measure_name(n) in got},
+                    "inputs_a": {p: got[input_measure(p)] for p in kind.inputs if input_measure(p) in got}}
     if problems:
         track.record["reason"] = "; ".join(problems)
         return "retry" if track.timing.retry < MAX_RETRIES else "failed"
@@ -185,7 +210,9 @@ def op_deck(cell, corner, kind, state, nodes, kit, subckt, netlist, template_roo
         cell=cell, corner=corner.name, key=state.key, models=kit.models(corner.process),
         netlist=Path(netlist).resolve(), temp=fmt(corner.temp), vdd=fmt(corner.vdd), sources=sources,
         instance=kitmod.instance_line(subckt, "x1", nets_for(kind)), nodesets=nodesets,
-        observe=f"v({kind.observe.lower()})")
+        observe=f"v({kind.observe.lower()})",
+        input_prints="\n".join(f"let op_{input_measure(pin)} = i(v{pin.lower()})\nprint op_{input_measure(pin)}"
+                                for pin in kind.inputs))
 
 
 def acceptance(cell, corner, kind, track, kit, subckt, netlist, folder, template_root=None):
@@ -202,6 +229,10 @@ def acceptance(cell, corner, kind, track, kit, subckt, netlist, folder, template
     level = got.get("op_v")
     if current is None or level is None or problems:
         return None, "; ".join(problems) or ".op printed no current"
+    inputs = {pin: got.get("op_" + input_measure(pin)) for pin in kind.inputs}
+    if None in inputs.values():
+        return None, ".op printed no input current"
+    track.record["op_input_pw"] = input_power_pw(input_levels(kind, track.state), inputs, corner.vdd)
     expected_level = kind.output_level(track.state, kind.observe)
     if not on_rail(level, expected_level, corner.vdd):
         return corner.vdd * abs(current) * 1e12, f".op moved {kind.observe} to {level:.4g} V"
@@ -273,9 +304,11 @@ def characterise(cell, corner, kit, netlist_dir="build/netlists", run_root="buil
         record["op_pw"] = None
         if record["status"] == "settled":
             transient_pw = corner.vdd * abs(record["w2_a"]) * 1e12
+            record["input_pw"] = input_power_pw(input_levels(kind, track.state), record["inputs_a"], corner.vdd)
             op_pw, problem = acceptance(cell, corner, kind, track, kit, subckt, netlist,
                                         folder / "op" / f"state{track.index}", template_root)
             record["op_pw"] = op_pw
+            record["op_input_pw"] = track.record.get("op_input_pw")
             record["transient_pw"] = transient_pw
             if problem:
                 record["status"], record["reason"] = "failed", problem

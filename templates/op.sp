@@ -18,6 +18,7 @@ op
 let op_i = i(vdd)
 let op_v = ${observe}
 print op_i op_v
+${input_prints}
 quit
 .endc
 .end

@@ -36,9 +36,13 @@ def _track(extensions, retry=0):
                                extensions)
 
 
+# input source currents of the kinds used here, overridden by name
+INPUT_CURRENTS = {"in_a": -1.7e-12, "in_clk": -1.7e-12, "in_ena": 1.7e-12, "in_se": 1.7e-12}
+
+
 def _block(**values):
     block = ngspice.Block(0, closed=True)
-    block.values = {f"s0_{name}": value for name, value in values.items()}
+    block.values = {f"s0_{name}": value for name, value in {**INPUT_CURRENTS, **values}.items()}
     return block
 
 
@@ -179,6 +183,18 @@ def test_writes_give_complement_then_target(corner, netlists, tmp_path):
                 assert leakage.on_rail(levels["q_target"], sequence.target_level, vdd)
                 assert 0 < record["t_write_ps"] < decks.STEP_S * 1e12
             assert leakage.on_rail(levels["q_final"], kind.output_level(state, kind.observe), vdd)
+            if record["status"] == "ok":
+                _check_input_power(kind, state, record, vdd)
+
+
+def _check_input_power(kind, state, record, vdd):
+    """Input power by hand from the logged currents, and against the .op as a second run."""
+    by_hand = sum(vdd * -record["inputs_a"][pin] * 1e12 for pin in kind.inputs if state.as_dict()[pin])
+    assert record["input_pw"] == pytest.approx(by_hand, rel=1e-9, abs=1e-12)
+    assert record["input_pw"] == pytest.approx(record["op_input_pw"], rel=0.05, abs=0.01), record["key"]
+    # a gate held high feeds tunnelling current into the cell, so a high pin adds power
+    high = [pin for pin in kind.inputs if state.as_dict()[pin]]
+    assert (record["input_pw"] > 0.1) == bool(high), (record["key"], record["input_pw"])
 
 
 # JOB ERRORS
@@ -243,6 +259,28 @@ def test_node_measure_missing_from_every_state_is_a_job_error():
     leakage.missing_everywhere(blocks, [track], kind, [])
     with pytest.raises(ngspice.JobError, match="v_net1"):
         leakage.missing_everywhere(blocks, [track], kind, ["net1"])
+
+
+def test_input_measure_missing_from_every_state_is_a_job_error():
+    kind, track = _track(0)
+    block = _block(w1=-1e-10, w2=-1e-10, n1=30, n2=30, q_final=0.7)
+    del block.values["s0_in_a"]
+    with pytest.raises(ngspice.JobError, match="in_a"):
+        leakage.missing_everywhere({0: block}, [track], kind, [])
+
+
+# INPUT POWER
+
+def test_input_power_is_v_times_i_of_the_pins_held_high():
+    # A high at 0.7 V feeding 1.7 pA into the gate, B low sinking 1.5 pA
+    power = leakage.input_power_pw({"A": 1, "B": 0}, {"A": -1.7e-12, "B": 1.5e-12}, 0.7)
+    assert power == pytest.approx(1.19)
+    assert leakage.input_power_pw({"A": 0, "B": 0}, {"A": 1.7e-12, "B": 1.5e-12}, 0.7) == 0.0
+
+
+def test_input_power_without_a_current_fails():
+    with pytest.raises(ValueError, match="B"):
+        leakage.input_power_pw({"A": 1, "B": 1}, {"A": -1.7e-12}, 0.7)
 
 
 def test_garbled_results_file_fails(tmp_path):
