@@ -5,9 +5,9 @@ ALDER := $(PY) -m alder
 CONFIG ?= signoff/alder.toml
 
 .PHONY: all venv netlists fidelity corners leakage capacitance second lib check report commit-lib signoff test clean \
-	fine-step signoff-full downstream
+	fine-step signoff-full downstream compare
 
-all: lib check second downstream report
+all: lib compare check second downstream report
 
 # ENVIRONMENT
 # The project runs from its root and is not installed, so a patched copy runs its own code
@@ -50,6 +50,12 @@ lib: fidelity leakage capacitance
 check: venv
 	$(ALDER) --config $(CONFIG) check
 
+# KIT COMPARISON
+# Each state against the kit's when group of the same minterm at the shipped
+# corners. lib already leaves out a flavour whose median misses at tt_0p70v_25c.
+compare: venv
+	$(ALDER) --config $(CONFIG) compare
+
 # DOWNSTREAM
 # Yosys maps shift16, a latch bank and a register bank onto each merged
 # library and OpenSTA's report_power is compared with our states. The CI
@@ -63,6 +69,7 @@ downstream: venv
 report: venv
 	$(ALDER) --config $(CONFIG) report
 	$(ALDER) --config $(CONFIG) slow-states
+	$(ALDER) --config $(CONFIG) off-current
 
 # The committed Liberty that sign-off compares with a fresh build
 commit-lib: lib check
@@ -91,6 +98,7 @@ signoff-full: venv
 	$(ALDER) $(FULL) capacitance
 	$(ALDER) $(FULL) lib
 	$(ALDER) $(FULL) check
+	$(ALDER) $(FULL) compare
 	$(ALDER) $(FULL) slow-states
 	$(ALDER) $(FULL) capacitance-report
 	$(ALDER) $(FULL) downstream; echo $$? > $(FULL_BUILD)/downstream.status

@@ -11,7 +11,7 @@ make        # characterise the sample cells at the three corners, write the merg
 make test   # the tests
 ```
 
-`make` creates `.venv` with the pinned packages of `pyproject.toml`, copies each cell's netlist out of the kit, runs the leakage and pin-capacitance decks, and writes one Liberty file per cell and corner under `build/lib/<corner>/` and one merged library per flavour and corner, `build/lib/alder_seq_<flavour>_<corner>.lib`. It then maps three small designs onto the merged R libraries with Yosys and compares OpenSTA's `report_power` with our states. `ALDER_JOBS` sets the number of ngspice jobs at once (default: every core). Each job is one ngspice session on one thread.
+`make` creates `.venv` with the pinned packages of `pyproject.toml`, copies each cell's netlist out of the kit, runs the leakage and pin-capacitance decks, and writes one Liberty file per cell and corner under `build/lib/<corner>/` and one merged library per flavour and corner, `build/lib/alder_seq_<flavour>_<corner>.lib`. At tt_0p70v_25c it compares every state with the kit's own table, and a flavour whose median error misses 40% is left out of the Liberty and fails the run. It then maps three small designs onto the merged R libraries with Yosys and compares OpenSTA's `report_power` with our states. `ALDER_JOBS` sets the number of ngspice jobs at once (default: every core). Each job is one ngspice session on one thread.
 
 The sample of `make` is the CI sample of `signoff/alder.toml`: every kind in R, and DFFASRHQNx1 and ICGx3 in L and SL, at the three corners of its limits. `make signoff-full` builds all 27 cells of `signoff/alder_full.toml` at all five corners in `build/full/` and signs them off.
 
@@ -24,8 +24,9 @@ The sample of `make` is the CI sample of `signoff/alder.toml`: every kind in R, 
 | `make second` | AC and constant-current second simulations against the charge method at DFFHQNx2_R pin D |
 | `make lib` | per-cell and merged Liberty |
 | `make check` | read-back, convention, coverage and pin-capacitance checks, and `build/reports/extremes.md` |
+| `make compare` | each state against the kit's `when` group of the same minterm at the shipped corners, with the median gate at tt_0p70v_25c, a CSV and histograms in `build/reports/` and `reports/compare_alder.md` (`doc/kit_comparison.md`) |
 | `make downstream` | Yosys maps shift16, a latch bank and a register bank onto each merged R library, OpenSTA's `report_power` with every state fixed is compared with our states, and shift16 runs whole in ngspice at tt_0p70v_25c (`doc/downstream.md`) |
-| `make report` | the committed reports in `reports/`, with the slow-state report, and plots in `build/reports/plots/` |
+| `make report` | the committed reports in `reports/`, with the slow-state report and the off current of one fin of each device type, and plots in `build/reports/plots/` |
 | `make fine-step` | one state of every kind at the step scheme in use and at a 5 ps step throughout, `reports/fine_step.md` |
 | `make signoff-full` | the full library from nothing at all five corners, our checks, `signoff run signoff/alder_full.toml` and `reports/alder_full_run.md` |
 | `make commit-lib` | copies the merged Liberty to `lib/` for sign-off's rebuilt comparison |
@@ -54,5 +55,5 @@ A command stops with an error that names the variable when either is unset or na
 | `sta/` | the OpenSTA power script of the downstream check |
 | `signoff/` | sign-off configuration, the locked limits and the pending list |
 | `lib/` | committed merged Liberty, written by `make commit-lib` |
-| `doc/` | the method note, the downstream note and the design review table |
+| `doc/` | the method note, the downstream note, the kit comparison note and the design review table |
 | `tests/` | tests, with inputs we write in `tests/cases/`, files from elsewhere in `tests/fixtures/` and fault patches in `tests/faults/` |

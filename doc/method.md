@@ -50,10 +50,11 @@ RESETN low forces QN high and SETN low forces QN low. With both low the cell hol
 | `q_final` | `let`, the last sample of `v(<pin>)` | the state held to the end |
 | `t_write` | `trig v(<clock or pin>) ... targ v(<pin>) ...` | the target write moved the pin |
 | `v_<node>` | `let`, the last sample of `v(x1.<node>)` | `.nodeset` values for the acceptance |
+| `in_<pin>` | `avg i(v<pin>)` over [T - W, T] | input power, reported beside the kit comparison |
 
 The final level and the node voltages come from the last sample, at T itself. A `find ... at=` a picosecond before T reported out of interval at T = 16 us, though the last time point lay at T.
 
-The leakage of a state is VDD times the magnitude of `w2`, reported on `related_pg_pin : VDD`. Current drawn through the input sources is not added.
+The leakage of a state is VDD times the magnitude of `w2`, reported on `related_pg_pin : VDD`. Current drawn through the input sources is not added. The result file keeps it as `input_pw`, the sum over the pins of the pin's level times VDD times the current that its source delivers, and the acceptance `.op` prints the same currents as `op_input_pw`. A pin held low delivers nothing by this measure, though gate current still flows into its source. The kit comparison (`doc/kit_comparison.md`) reports the input power as its own column.
 
 ### Time step
 
