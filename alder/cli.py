@@ -358,6 +358,13 @@ def command_compare(args, kit):
         top = compare.worst(chosen)
         worst_text = f", worst {top.key} {top.error:+.1%}" if top else ""
         print(f"compare: {comparison.corner} {comparison.cell}: {len(chosen)} states compared{worst_text}")
+        for row in comparison.rows:
+            if row.kit_pw is None:
+                print(f"compare:   state {row.key} has no kit group")
+            elif row.error is None:
+                print(f"compare:   state {row.key} is not measured ({row.status})")
+        for when in comparison.unmatched_kit:
+            print(f"compare:   kit group {when} names no state of ours")
     for corner in not_shipped:
         print(f"compare: {corner}: the kit ships no library here, not compared")
     csv_path = compare.write_csv(rows, Path(args.reports) / f"compare_{stem}.csv")

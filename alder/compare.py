@@ -269,8 +269,8 @@ def gate(errors, bound=GATE_BOUND, minimum=GATE_MIN_STATES):
         return Verdict(False, None, len(errors), f"{len(errors)} measured states, the gate needs {minimum}")
     median = median_magnitude(errors)
     if median > bound:
-        return Verdict(False, median, len(errors), f"median |error| {median:.2%} over {bound:.0%}")
-    return Verdict(True, median, len(errors), f"median |error| {median:.2%} within {bound:.0%}")
+        return Verdict(False, median, len(errors), f"median magnitude {median:.2%} over {bound:.0%}")
+    return Verdict(True, median, len(errors), f"median magnitude {median:.2%} within {bound:.0%}")
 
 
 def worst(rows):
@@ -425,7 +425,10 @@ def cell_lines(comparisons):
 def flavour_lines(rows):
     lines = ["| flavour | corner | states | median abs error | with input power | median input power (pW) | "
              "result |", "|---|---|---|---|---|---|---|"]
-    for corner in sorted({row.corner for row in rows}):
+    # the gate corner first, then the others in the configuration's order
+    order = list(dict.fromkeys(row.corner for row in rows))
+    order.sort(key=lambda corner: corner != GATE_CORNER)
+    for corner in order:
         for flavour in cells.FLAVOURS:
             chosen = [row for row in measured(rows) if row.flavour == flavour and row.corner == corner]
             if not any(row.flavour == flavour and row.corner == corner for row in rows):

@@ -81,8 +81,9 @@ First round
        not 0.
      - ``tests/test_header.py``: shipped files read "average"
        (``test_shipped_header_reads_average``) and a non-zero VSS group
-       fails (``test_leakage_groups_bad_fail``). The kit comparison is not
-       built: pending row ``spec:check:kit-comparison``.
+       fails (``test_leakage_groups_bad_fail``). The kit comparison reads
+       the kit's groups through the same reader:
+       ``tests/test_compare.py::test_kit_tree_is_read_with_units_and_compressed_files``.
    * - 5
      - DFFHQNx2 has ports ``CLK D QN VDD VSS`` in the ``.cdl`` netlist and
        ``VSS VDD CLK D QN`` in the ``.sp`` netlist, and DFFASRHQNx1 spells
@@ -184,14 +185,20 @@ First round
      - medium
      - The gate is the specification's, at tt_0p70v_25c, per flavour, over 20
        states or more. The FF and SS medians are reported figures.
-     - Not built: pending row ``spec:check:kit-comparison``.
+       ``python -m alder lib`` leaves a flavour that misses out of every
+       corner and fails, and ``python -m alder compare`` fails too.
+     - The kit comparison of ``make`` in CI and of ``make signoff-full``
+       (``doc/kit_comparison.md``), and the gate tests of
+       ``tests/test_compare.py`` just inside and just past 40% with odd and
+       even counts, and ``::test_lib_leaves_a_missed_flavour_out_at_every_corner``.
 
 Second round
 ------------
 
 The second round covered pin capacitance, the downstream run, the kit
-comparison and the cache. We took rows 14, 15 and 17 with pin capacitance
-and row 16 with the CI sample of every kind. Row 18 waits for the cache.
+comparison and the cache. We took rows 14, 15 and 17 with pin capacitance,
+row 16 with the CI sample of every kind and the kit comparison, and row 18
+waits for the cache.
 
 .. list-table::
    :header-rows: 1
@@ -239,9 +246,12 @@ and row 16 with the CI sample of every kind. Row 18 waits for the cache.
        tt_0p70v_25c, so one listed state leaves the kit gate undecided.
      - high
      - DFFASRHQNx1 and ICGx3 in L and SL, 32 states a flavour at
-       tt_0p70v_25c, in ``signoff/alder.toml``.
-     - The CI sample. The gate itself waits for pending row
-       ``spec:check:kit-comparison``.
+       tt_0p70v_25c, in ``signoff/alder.toml``. The median counts every
+       measured state, also those of a cell left out of the library for
+       another state.
+     - The kit comparison in CI, and
+       ``tests/test_compare.py::test_gate_needs_twenty_states``, where 19
+       states fail.
    * - 17
      - Capacitance in every holding state is about 150 pin states a corner
        in the CI sample at 4 to 7.5 CPU s each, which the CI budget did not

@@ -304,6 +304,10 @@ def test_report_names_command_commit_and_worst_state(tmp_path):
     # A=0 reads 20 for 40 (-50%), A=1 45 for 50 (-10%)
     assert "| INVx1_ASAP7_75t_R | tt_0p70v_25c | 2 | -30.0% | 50.0% | 1.800 | A=0 | -50.0% |" in text
     assert "FAIL: 2 measured states" in text
+    # every table row has as many cells as its header
+    for block in text.split("\n\n"):
+        table = [line for line in block.splitlines() if line.startswith("|")]
+        assert len({line.count("|") for line in table}) <= 1, block
     csv_text = compare.write_csv(rows, tmp_path / "compare.csv").read_text()
     assert csv_text.splitlines()[0].startswith("cell,flavour,corner,key,status,ours_pw,input_pw")
     plots = compare.plot_histograms(rows, tmp_path / "plots")
@@ -350,8 +354,8 @@ def test_lib_leaves_a_missed_flavour_out_at_every_corner(tmp_path, monkeypatch, 
     header = read_header([ROOT / "tests" / "cases" / "header" / "seq_TT_average.lib"])
     monkeypatch.setattr(cli, "shipped_header", lambda: header)
     monkeypatch.setattr(cli.cornermod, "check_new_corners", lambda corners, shipped: None)
-    missed = compare.Verdict(False, 0.41, 32, "median |error| 41.00% over 40%")
-    passed = compare.Verdict(True, 0.30, 92, "median |error| 30.00% within 40%")
+    missed = compare.Verdict(False, 0.41, 32, "median magnitude 41.00% over 40%")
+    passed = compare.Verdict(True, 0.30, 92, "median magnitude 30.00% within 40%")
     monkeypatch.setattr(compare, "gate_misses", lambda *args: ({"L": missed}, {"R": passed, "L": missed}))
     args = cli.build_parser().parse_args(["--results", str(tmp_path / "results"), "--lib", str(lib), "lib"])
     assert cli.command_lib(args, kitmod.Kit()) == 1

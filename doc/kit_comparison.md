@@ -1,0 +1,64 @@
+# Leakage against the kit's tables
+
+## Design
+
+At the three corners that the kit ships (tt_0p70v_25c, ff_0p77v_0c and ss_0p63v_100c) we run the same method as at the new corners and compare every measured state with the kit's own Liberty.
+
+- Each state is matched with the kit's VDD `leakage_power` group whose `when` names the same minterm. Both sides are parsed into pin levels and compared by pin name without regard to case, so the kit's `(CLK * !D * QN)` matches our `CLK=1 D=0 QN=1` and RESETN matches RESETn. Our minterm holds the outputs too, since the kit names Y in the groups of INVx1, BUFx2 and NAND2xp5.
+- The error is ours over kit minus one.
+- The gate is the specification's: the median of the error's magnitude per flavour at tt_0p70v_25c, over at least 20 measured states, is within 40%. The median counts every state that passed its acceptance `.op`, also those of a cell left out of the library for another state.
+- The medians at ff_0p77v_0c and ss_0p63v_100c are reported figures, not a gate.
+
+`python -m alder lib` evaluates the gate before it writes anything. A flavour that misses is written at no corner, any merged library of it from an earlier run is removed, and the step fails with the flavour's median. The gate never stands on `signoff/pending`.
+
+## Normal operation
+
+`make` runs `alder compare` on the CI sample after `lib`, and `make signoff-full` runs it on the full library. The kit files are found under `$FLOW_HOME/platforms/asap7/lib/NLDM`: SEQ for the sequential kinds, INVBUF for INVx1 and BUFx2, SIMPLE for NAND2xp5. A file's operating conditions decide whether a corner is shipped, so tt_0p60v_25c and ff_0p77v_125c are named in the output as not compared.
+
+| output | contents |
+|---|---|
+| `reports/compare_<config>.md` | per flavour and corner: states, median magnitude with and without input power, verdict. Per cell and corner: states compared, median error, 90th percentile of the magnitude, spread, worst state. Every state or kit group without a partner, by name |
+| `build/reports/compare_<config>.csv` | one row a state: our value, input power, the kit's `when` and value, both errors |
+| `build/reports/plots/compare_<flavour>_<corner>.png` | histogram of the state errors with the ±40% bounds |
+
+The spread is the largest ratio of ours over kit within a cell over the least. It shows how far the states of one cell move against each other, which is what our method controls, apart from any offset common to every state.
+
+The parsed kit tables are kept in `build/kit/`, one JSON file per kit file, named by the SHA-256 of the file's bytes, so a changed kit file is parsed again.
+
+## Input power
+
+The input sources of a state deliver gate current into the cell. We measure each source's current over the last window and take V times I summed over the pins, where a pin held low adds nothing. It is not added to our Liberty value, which stays the VDD current, and the report gives the medians with it and without it. The acceptance `.op` prints the same currents, and `tests/test_leakage.py` checks the transient against the `.op` within 5% and against V times I taken by hand from the logged currents.
+
+## Figures
+
+FIGURES
+
+## The offset
+
+Our values read below the kit in nearly every state, by a similar share in every cell of a flavour. These facts can be shown on this machine:
+
+- Every `.model` of the kit's three cards, `7nm_TT.pm`, `7nm_FF.pm` and `7nm_SS.pm`, declares `version = 107`.
+- The kit's Verilog-A source of the model names BSIM-CMG release 111.0.0 in its header. The OSDI library that ngspice loads is the kit's `bsimcmg.osdi`.
+- ngspice ignores the declared version. Each of our run logs repeats this for every model of the card, for example the off-current run of `reports/off_current.md`:
+
+```
+.model nmos_lvt bsimcmg_va type=1 version=107 bulkmod=1 igcmod=1 igbmod= ...
+unrecognized parameter (version) - ignored
+```
+
+The same logs show `coremod`, `capmod` and `nseg` ignored as well.
+
+OFFCURRENT
+
+We run the model that the specification names and report the offset beside its cause. We have not run any other release of the model, so we do not claim how much of the offset it explains.
+
+## Special cases
+
+- Two dated files can ship for one library. SIMPLE RVT FF has `_211120` and `_250407`. We take them only when their decompressed text is the same, and fail otherwise.
+- A kit group whose minterm names no state of ours, such as a latch state that cannot be held, is listed by name. A state of ours without a kit group is listed by name. A cell where no kit group names any of our states fails the comparison.
+- A kit value that is not a positive number, a `when` that is not a product of pins, two groups naming one state, a missing or unreadable kit file and a result file without input power each fail the comparison.
+
+## What is not covered
+
+- The cell's value without `when` (`cell_leakage_power`) is not compared. Both libraries take the mean of the states, which the convention check of `python -m alder check` holds for ours.
+- The SRAM flavour has no netlist here and is not compared.
