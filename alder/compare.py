@@ -105,13 +105,20 @@ class KitTables:
     def __init__(self, flow_home, cache=None):
         self.flow_home = flow_home
         self.cache = Path(cache) if cache is not None else None
+        self.files = {}
         self.loaded = {}
+
+    def file(self, group, flavour, process):
+        key = (group, flavour, process)
+        if key not in self.files:
+            self.files[key] = kit_file(group, flavour, process, self.flow_home)
+        return self.files[key]
 
     def library(self, path):
         path = Path(path)
+        if path in self.loaded:
+            return self.loaded[path]
         digest = hashlib.sha256(_read_bytes(path)).hexdigest()
-        if digest in self.loaded:
-            return self.loaded[digest]
         entry = self.cache / f"{digest}.json" if self.cache is not None else None
         table = None
         if entry is not None and entry.is_file():
@@ -126,7 +133,7 @@ class KitTables:
             if entry is not None:
                 write_json(table, entry)
         table["path"] = str(path)
-        self.loaded[digest] = table
+        self.loaded[path] = table
         return table
 
     def cell(self, cell, process):
@@ -134,7 +141,7 @@ class KitTables:
         flavour = cells.flavour_of(cell)
         found = []
         for group in KIT_GROUPS:
-            table = self.library(kit_file(group, flavour, process, self.flow_home))
+            table = self.library(self.file(group, flavour, process))
             if cell in table["cells"]:
                 found.append(table)
         if not found:

@@ -31,15 +31,30 @@ The input sources of a state deliver gate current into the cell. We measure each
 
 ## Figures
 
-FIGURES
+The CI figures come from `.ci/run` on a clean clone of commit 5e7a565 and the full figures from `make signoff-full` at the same commit, which wrote `reports/compare_alder.md` and `reports/compare_alder_full.md`. The full run took 46 minutes on six cores while the CI run used the other two. A state counts when it passed its acceptance `.op`.
+
+| run | flavour | tt_0p70v_25c (gate) | ff_0p77v_0c | ss_0p63v_100c |
+|---|---|---|---|---|
+| CI sample | R | 27.3%, 91 states | not run | not run |
+| CI sample | L | 31.6%, 32 states | not run | not run |
+| CI sample | SL | 31.1%, 32 states | not run | not run |
+| full library | R | 27.3%, 91 states | 22.2%, 91 states | 23.9%, 92 states |
+| full library | L | 32.8%, 92 states | 35.6%, 92 states | 24.9%, 92 states |
+| full library | SL | 32.2%, 92 states | 36.2%, 90 states | 24.6%, 92 states |
+
+- Every one of the 824 states that the full run compared reads below the kit, from 7.6% to 45.3% below.
+- Within a sequential cell the states move together: the spread of ours over kit is at most 1.23, in DFFHQNx2_ASAP7_75t_L at tt_0p70v_25c. The combinational cells, with two or four states each, spread up to 1.53, in NAND2xp5_ASAP7_75t_R at ff_0p77v_0c.
+- Adding the input power moves the medians by at most 1.4 points, at R ff_0p77v_0c (22.2% to 20.8%). Its median is 1.9 to 4.9 pW a state.
+- L and SL at ff_0p77v_0c lie nearest the bound, 4 points under it, but that corner is reported and not gated.
+- Four states of the full run are not measured and are named in the report: two SDFHx1_R states and one SDFHx1_SL state whose `.op` failed or rejected them, and BUFx2_SL with A=1 at ff_0p77v_0c. The kit has a group for each of our states, and each of its groups names one of ours.
 
 ## The offset
 
-Our values read below the kit in nearly every state, by a similar share in every cell of a flavour. These facts can be shown on this machine:
+Every state that we compared reads below the kit, by a similar share within each sequential cell (section Figures). These facts can be shown on this machine:
 
 - Every `.model` of the kit's three cards, `7nm_TT.pm`, `7nm_FF.pm` and `7nm_SS.pm`, declares `version = 107`.
 - The kit's Verilog-A source of the model names BSIM-CMG release 111.0.0 in its header. The OSDI library that ngspice loads is the kit's `bsimcmg.osdi`.
-- ngspice ignores the declared version. Each of our run logs repeats this for every model of the card, for example the off-current run of `reports/off_current.md`:
+- ngspice ignores the declared version. Our run logs say so for each model that the deck uses, for example the off-current run of `reports/off_current.md`:
 
 ```
 .model nmos_lvt bsimcmg_va type=1 version=107 bulkmod=1 igcmod=1 igbmod= ...
@@ -48,9 +63,22 @@ unrecognized parameter (version) - ignored
 
 The same logs show `coremod`, `capmod` and `nseg` ignored as well.
 
-OFFCURRENT
+The off current of one fin of each device type, from the `.op` runs of `reports/off_current.md` (written by `make report` in the CI run of commit 5e7a565), with the gate and bulk at the source and |Vds| = VDD, in pA:
 
-We run the model that the specification names and report the offset beside its cause. We have not run any other release of the model, so we do not claim how much of the offset it explains.
+| device | tt_0p70v_25c | ff_0p77v_0c | ss_0p63v_100c |
+|---|---|---|---|
+| nmos_rvt | 16.6 | 16.0 | 142 |
+| pmos_rvt | 17.9 | 5.62 | 426 |
+| nmos_lvt | 138 | 80.3 | 1100 |
+| pmos_lvt | 183 | 70.4 | 2740 |
+| nmos_slvt | 1370 | 890 | 7180 |
+| pmos_slvt | 1920 | 918 | 17300 |
+
+The SRAM devices of the card are in the report too. No cell of ours uses them.
+
+The drain current holds the gate and gate-induced drain currents as well as the channel current. Below about 10 pA its third digit is not meaningful: a scratch deck, not committed, that read all four terminals of each device left up to 0.2 pA unaccounted.
+
+We run the model that the specification names and report the offset beside these facts. We have not run any other release of the model, so we do not claim how much of the offset it explains.
 
 ## Special cases
 
@@ -60,5 +88,5 @@ We run the model that the specification names and report the offset beside its c
 
 ## What is not covered
 
-- The cell's value without `when` (`cell_leakage_power`) is not compared. Both libraries take the mean of the states, which the convention check of `python -m alder check` holds for ours.
+- The value without `when` is not compared. The kit's sequential libraries take the mean of the states, which `alder/header.py` reads from them, and the convention check of `python -m alder check` holds ours to the same.
 - The SRAM flavour has no netlist here and is not compared.

@@ -221,20 +221,20 @@ Slow states also turn up elsewhere. SDFHx1_ASAP7_75t_R in state CLK=1 SE=0 D=0 S
 
 CI must end within 60 minutes on two cores: installs, tests, characterisation of the sample, the `.op` runs, pin capacitance and sign-off with its faults. We sized the sample from the cost of each kind measured in `make` runs on this machine, and the sample of the specification fits without a cut.
 
-| part | size | CI run of 3cc3beb | CI run of 31ce722 | CI run of 0c42d15 |
-|---|---|---|---|---|
-| installs and `make venv` | | not timed | 64 s | 70 s |
-| tests, `make test` | 348, 350 and 413 tests, one a listed miss | 401 s | 351 s | 288 s |
-| characterisation, `make` | 468 states, 1368 pin states | not timed | 2019 s | 1650 s |
-| of which leakage | 468 states | 1494 CPU s, 3.19 a state | not summed | not summed |
-| of which pin capacitance | 1368 pin states | 2348 CPU s, 1.72 a pin state | 2180 CPU s, 1.59 a pin state | not summed |
-| of which downstream | three designs on R at three corners, shift16 whole | not built | not built | whole shift16 137 CPU s |
-| sign-off | logic, arcs, five faults | 103 s, 124 s and 263 s | 362 s in all | 243 s in all |
-| whole `.ci/run` | | 3059 s, 51.0 minutes | 2796 s, 46.6 minutes | 2251 s, 37.5 minutes |
+| part | size | CI run of 3cc3beb | CI run of 31ce722 | CI run of 0c42d15 | CI run of 5e7a565 |
+|---|---|---|---|---|---|
+| installs and `make venv` | | not timed | 64 s | 70 s | 71 s |
+| tests, `make test` | 348, 350, 413 and 460 tests, one a listed miss | 401 s | 351 s | 288 s | 353 s |
+| characterisation, `make` | 468 states, 1368 pin states | not timed | 2019 s | 1650 s | 2218 s |
+| of which leakage | 468 states | 1494 CPU s, 3.19 a state | not summed | not summed | not summed |
+| of which pin capacitance | 1368 pin states | 2348 CPU s, 1.72 a pin state | 2180 CPU s, 1.59 a pin state | not summed | 2001 CPU s, 1.46 a pin state |
+| of which downstream | three designs on R at three corners, shift16 whole | not built | not built | whole shift16 137 CPU s | whole shift16 224 CPU s |
+| sign-off | logic, arcs, five faults | 103 s, 124 s and 263 s | 362 s in all | 243 s in all | 354 s in all |
+| whole `.ci/run` | | 3059 s, 51.0 minutes | 2796 s, 46.6 minutes | 2251 s, 37.5 minutes | 2996 s, 49.9 minutes |
 
-- All three runs were `CI=true bash .ci/run` on a clean clone with an empty HOME, pinned to two cores with `taskset -c 0,1`, and all shared the machine with `make signoff-full` on the other six cores. The stage times of the second and third runs come from the lines that `.ci/run` prints. In its first minutes the third run also shared its two cores with the tests of a CI run that we had stopped.
+- All four runs were `CI=true bash .ci/run` on a clean clone with an empty HOME, pinned to two cores with `taskset -c 0,1`, and all shared the machine with `make signoff-full` on the other six cores. The stage times of the last three runs come from the lines that `.ci/run` prints. The fourth run added the kit comparison and the input-current measures, and shared the machine with a `make signoff-full` that ran leakage and capacitance over its whole length. In its first minutes the third run also shared its two cores with the tests of a CI run that we had stopped.
 - The sample holds every kind in R and DFFASRHQNx1 and ICGx3 in L and SL at all three corners of the CI limits. L and SL keep the two new corners.
-- The same 1368 pin states took 1699 CPU s in an earlier run of `make` with five workers at the code of 3cc3beb, so sharing the machine cost the CI runs up to 38% on capacitance. The margin under 60 minutes is 9 to 22 minutes.
+- The same 1368 pin states took 1699 CPU s in an earlier run of `make` with five workers at the code of 3cc3beb, so sharing the machine cost the CI runs up to 38% on capacitance. The margin under 60 minutes is 9 to 22 minutes. The CI run of f4cd7ac, alone on the machine, took 2165 s.
 - Before the resistance floor, SDFHx1 pin capacitance alone would have cost about 1400 CPU s a corner, and the sample would not have fitted.
 
 ## Full library
@@ -259,7 +259,7 @@ Its run at commit 31ce722 took 38.8 minutes of wall time on six cores of this ma
 ## What is not covered
 
 - Timing arcs, setup and hold are not written. Sign-off notes their absence.
-- The comparison with the kit's shipped tables, the `.cdl` against `.sp` choice and the cache stand in `signoff/pending`. The downstream OpenSTA and Yosys run has its own note, `doc/downstream.md`.
+- The `.cdl` against `.sp` choice and the cache stand in `signoff/pending`. The comparison with the kit's shipped tables has its own note, `doc/kit_comparison.md`, and so has the downstream OpenSTA and Yosys run, `doc/downstream.md`.
 - The cells that a run leaves out stand in `signoff/pending` by name, corner and error: four in the CI sample and eighteen in the full library.
 - SDFHx1 disagrees with a 5 ps step by 1.9%, past the 1% that we ask, and stands in `signoff/pending`.
 - The capacitance of an output pin is not written, as for the kit's cells.
