@@ -101,6 +101,7 @@ signoff-full: venv
 	$(ALDER) $(FULL) compare
 	$(ALDER) $(FULL) slow-states
 	$(ALDER) $(FULL) capacitance-report
+	$(ALDER) $(FULL) capacitance-sweep
 	$(ALDER) $(FULL) downstream; echo $$? > $(FULL_BUILD)/downstream.status
 	$(ALDER) $(FULL) downstream-spice; echo $$? >> $(FULL_BUILD)/downstream.status
 	signoff run signoff/alder_full.toml; echo $$? > $(FULL_BUILD)/signoff.status

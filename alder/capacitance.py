@@ -12,22 +12,31 @@ LIMITS = Path(__file__).resolve().parent.parent / "signoff" / "alder.limits.toml
 # TIMING
 VECTOR_S = decks.STEP_S  # one write vector
 RAMP_S = decks.EDGE_S    # input ramp
-TAIL_S = 1e-9            # settling after each toggle
-LATE_S = 0.2e-9          # end of the tail, for the settle check
-WRITE_GRID_S = 5e-12     # breakpoints around write edges and unmeasured toggles
-EDGE_GRID_S = 1e-12      # breakpoints over each measured edge
+WINDOW_S = 50e-12        # least window after the ramp end, chosen in doc/method.md
+LATE_END_S = 10e-9       # end of the late charge, from the start of the ramp
+DC_SPAN_S = 0.2e-9       # span of each DC current, before the edge and at the late end
+WRITE_GRID_S = 10e-12    # breakpoints around write edges and unmeasured toggles
+EDGE_GRID_S = 2e-12      # breakpoints over each measured edge
 EDGE_FINE_S = 50e-12     # span of the finest grid from the start of a measured edge
-NEAR_S = 160e-12         # span of the write grid after an edge
-TMAX_S = 50e-12          # step limit between breakpoints
+NEAR_S = 160e-12         # span of the write grid after a measured edge's finest grid
+WRITE_NEAR_S = 60e-12    # span of the write grid after a write edge or an unmeasured toggle
+SLOW_GRID_S = 50e-12     # breakpoints through the writes and to 1 ns after each ramp
+SLOW_END_S = 1e-9
+# On SDFHx1_R pin SI at ff_0p77v_125c with SE low the rise read 0.443 fF
+# after one cycle, 0.467 after two, 0.480 after three and 0.479 after five:
+# a floating stack node beside SI carries charge from one cycle to the next.
+UNMEASURED_CYCLES = 3
+EARLIER_TAIL_S = 1e-9    # the window of the earlier measurand after the ramp
+LATE_RATIO = 1.25        # growth of the breakpoint spacing from ramp + 1 ns to the late end
+TMAX_S = 1e-9            # step limit; the breakpoints hold the step small where it matters
 TSTEP_S = 1e-12
 MAX_RETRIES = 2
 
 # LIMITS
-# The current in the last 0.2 ns of a window, taken as flowing through the
-# whole window, must carry less than 1% of the charge. That bounds both the
-# charge still arriving and the leakage through the pin's source, which is
-# integrated with the charge and not subtracted.
-SETTLED_FRACTION = 0.01
+# Every output within 1% of VDD of its final level at the window end, and the
+# value at half the step and half the breakpoint spacing within 1%
+SETTLE_BAND = 0.01
+HALF_BOUND = 0.01
 LEVEL_FRACTION = 0.10
 AC_FREQUENCY_HZ = 1e9
 AC_BOUND = 0.05
@@ -122,8 +131,22 @@ def vectors_to(kind, holding, count):
 
 @dataclass(frozen=True)
 class Timeline:
+    """Writes, then the pin's toggles, each followed by the late span.
+
+    The unmeasured cycles bring floating stack nodes to the state that the
+    toggling itself keeps. Then three measured cycles follow: the measured
+    one at the session's grid, one at half its breakpoint spacing, and one
+    more at the session's grid. The half-step check compares the middle cycle
+    with the mean of the two beside it, so that a value still drifting from
+    cycle to cycle does not read as a step error."""
     vectors: int        # longest write sequence of the session
     retry: int = 0
+    ramp: float = RAMP_S   # of the measured pin's toggles
+    window: float = WINDOW_S   # least window after the ramp end
+
+    @property
+    def period(self):
+        return LATE_END_S + self.ramp
 
     @property
     def setup_end(self):
@@ -131,15 +154,27 @@ class Timeline:
 
     @property
     def toggles(self):
-        return tuple(self.setup_end + k * (RAMP_S + TAIL_S) for k in range(4))
+        return tuple(self.setup_end + k * self.period for k in range(2 * UNMEASURED_CYCLES + 6))
+
+    @property
+    def unmeasured(self):
+        return self.toggles[:-6]
 
     @property
     def measured(self):
-        return self.toggles[2:]
+        return self.toggles[-6:-4]
+
+    @property
+    def halved(self):
+        return self.toggles[-4:-2]
+
+    @property
+    def following(self):
+        return self.toggles[-2:]
 
     @property
     def stop(self):
-        return self.setup_end + 4 * (RAMP_S + TAIL_S)
+        return self.setup_end + len(self.toggles) * self.period
 
     @property
     def end(self):
@@ -156,8 +191,21 @@ class Timeline:
         return EDGE_GRID_S / 2 ** self.retry
 
     @property
+    def slow_grid(self):
+        return SLOW_GRID_S / 2 ** self.retry
+
+    @property
     def tmax(self):
         return TMAX_S / 2 ** self.retry
+
+    def late_points(self, start, halving=0):
+        """Breakpoints from ramp + 1 ns to the late end, their spacing growing by a fixed ratio."""
+        ratio = LATE_RATIO ** (1 / 2 ** (self.retry + halving))
+        points, offset = [], SLOW_END_S
+        while offset < LATE_END_S - self.ramp:
+            points.append(start + self.ramp + offset)
+            offset *= ratio
+        return points
 
     def grid(self):
         times = set()
@@ -166,14 +214,24 @@ class Timeline:
             count = int(round((stop - start) / step))
             times.update(round(start + k * step, 16) for k in range(count + 1))
 
+        span(0.0, self.setup_end, self.slow_grid)
         for index in range(1, self.vectors):
-            span(index * VECTOR_S - 2 * self.write_grid, index * VECTOR_S + RAMP_S + NEAR_S, self.write_grid)
-        for start in self.toggles[:2]:
-            span(start - 2 * self.write_grid, start + RAMP_S + NEAR_S, self.write_grid)
-        for start in self.measured:
-            span(start - 2 * self.edge_grid, start + EDGE_FINE_S, self.edge_grid)
-            span(start + EDGE_FINE_S, start + EDGE_FINE_S + NEAR_S, self.write_grid)
-        times.update(round(t, 16) for t in (self.measured[1] - LATE_S, self.stop - LATE_S, self.stop, self.end))
+            span(index * VECTOR_S - 2 * self.write_grid, index * VECTOR_S + RAMP_S + WRITE_NEAR_S, self.write_grid)
+        for start in self.toggles:
+            if start in self.unmeasured:
+                # nothing is measured here, and the step control alone keeps
+                # the values of the measured cycles within 0.01%
+                span(start - 2 * self.write_grid, start + self.ramp + WRITE_NEAR_S, self.write_grid)
+            else:
+                scale = 2 if start in self.halved else 1
+                edge, write, slow = self.edge_grid / scale, self.write_grid / scale, self.slow_grid / scale
+                span(start - 2 * edge, start + EDGE_FINE_S, edge)
+                span(start + EDGE_FINE_S, start + EDGE_FINE_S + NEAR_S, write)
+                span(start, start + self.ramp + SLOW_END_S, slow)
+                times.update(round(t, 16) for t in self.late_points(start, scale - 1))
+            times.update(round(t, 16) for t in (start - DC_SPAN_S, start + LATE_END_S - DC_SPAN_S,
+                                                start + LATE_END_S))
+        times.update(round(t, 16) for t in (self.stop, self.end))
         return sorted(t for t in times if 0 <= t <= self.end)
 
 
@@ -185,7 +243,7 @@ def waveform(vectors, pin, measured_pin, timeline, vdd, toggles=None, end=None):
     level = vectors[-1][pin]
     if pin == measured_pin:
         for start in (timeline.toggles if toggles is None else toggles):
-            points += [(start, level * vdd), (start + RAMP_S, (1 - level) * vdd)]
+            points += [(start, level * vdd), (start + timeline.ramp, (1 - level) * vdd)]
             level = 1 - level
     points.append((timeline.end if end is None else end, level * vdd))
     return points
@@ -229,23 +287,71 @@ def render(template_root, name, **fields):
 
 
 OUTPUT_TIMES = ("setup", "before", "away", "back")
+EDGES = (1, 2, 3, 4, 5, 6)   # the measured rise and fall, both at half the spacing, both once more
 
 
-def block_measures(index, kind, pin, timeline, snapshot_nodes=()):
+def window_lines(index, kind, edge, start, ramp, vdd, window=WINDOW_S):
+    """Control lines that set s<i>_wend_<edge>: ramp end + window, or later while an output is still moving.
+
+    An output's final level is its value at the late end. The window ends at
+    the first time point after the last one where an output lies more than
+    1% of VDD from it."""
+    late_end = start + LATE_END_S
+    wend = f"s{index}_wend_{edge}"
+    lines = [f"let {wend} = {fmt(start + ramp + window)}"]
+    for output in kind.outputs:
+        name = f"s{index}_{output.lower()}"
+        inside = f"(time ge {fmt(start)}) and (time le {fmt(late_end)})"
+        lines += [f"meas tran {name}_final_{edge} find v({output.lower()}) at={fmt(late_end)}",
+                  f"let {name}_off_{edge} = {inside} and (abs(v({output.lower()}) - {name}_final_{edge})"
+                  f" gt {fmt(SETTLE_BAND * vdd)})",
+                  f"let {name}_last_{edge} = vecmax({name}_off_{edge} * time)",
+                  f"let {name}_in_{edge} = {inside} and (time gt {name}_last_{edge})",
+                  f"let {name}_enter_{edge} = vecmin({name}_in_{edge} * time"
+                  f" + (1 - {name}_in_{edge}) * {fmt(late_end)})",
+                  f"if {name}_enter_{edge} > {wend}",
+                  f"let {wend} = {name}_enter_{edge}",
+                  "end"]
+    # $& writes six digits, so the end goes up to a whole picosecond, which
+    # six digits hold exactly below 1 us
+    return lines + [f"let {wend} = ceil({wend} / 1e-12 - 1e-6) * 1e-12"]
+
+
+def block_measures(index, kind, pin, timeline, vdd, snapshot_nodes=()):
+    """Measure lines of one block, run only where the analysis reached its stop time.
+
+    A window end computed from the vectors of an aborted analysis would stop
+    the whole session with an invalid expression, so an aborted block leaves
+    its measures out and is retried."""
+    reached = f"s{index}_reached"
+    body = block_body(index, kind, pin, timeline, vdd, snapshot_nodes)
+    return [f"let {reached} = time[length(time) - 1]", f"if {reached} ge {fmt(timeline.stop)}"] + body + ["end"]
+
+
+def block_body(index, kind, pin, timeline, vdd, snapshot_nodes=()):
     source = f"i(v{pin.lower()})"
-    first, second = timeline.measured
-    stop = timeline.stop
-    lines = [
-        f"meas tran s{index}_charge_1 integ {source} from={fmt(first)} to={fmt(second)}",
-        f"meas tran s{index}_charge_2 integ {source} from={fmt(second)} to={fmt(stop)}",
-        f"meas tran s{index}_late_1 integ {source} from={fmt(second - LATE_S)} to={fmt(second)}",
-        f"meas tran s{index}_late_2 integ {source} from={fmt(stop - LATE_S)} to={fmt(stop)}",
-    ]
-    times = dict(zip(OUTPUT_TIMES, (timeline.toggles[0], first, second, stop)))
+    lines = []
+    for edge, start in zip(EDGES, timeline.measured + timeline.halved + timeline.following):
+        late_end = start + LATE_END_S
+        wend = f"s{index}_wend_{edge}"
+        lines += window_lines(index, kind, edge, start, timeline.ramp, vdd, timeline.window)
+        lines += [f"meas tran s{index}_dc_{edge} avg {source} from={fmt(start - DC_SPAN_S)} to={fmt(start)}",
+                  f"meas tran s{index}_charge_{edge} integ {source} from={fmt(start)} to=$&{wend}",
+                  f"meas tran s{index}_late_{edge} integ {source} from=$&{wend} to={fmt(late_end)}",
+                  f"meas tran s{index}_after_{edge} avg {source} from={fmt(late_end - DC_SPAN_S)}"
+                  f" to={fmt(late_end)}",
+                  # the earlier measurand, kept for comparison: ramp start to 1 ns after its end
+                  f"meas tran s{index}_earlier_{edge} integ {source} from={fmt(start)}"
+                  f" to={fmt(start + timeline.ramp + EARLIER_TAIL_S)}",
+                  f"print {wend}"]
+        for output in kind.outputs:
+            lines.append(f"meas tran s{index}_{output.lower()}_wend_{edge} find v({output.lower()}) at=$&{wend}")
+    times = dict(zip(OUTPUT_TIMES, (timeline.toggles[0],) + timeline.measured + (timeline.stop,)))
     for output in kind.outputs:
         for when, time in times.items():
             lines.append(f"meas tran s{index}_{output.lower()}_{when} find v({output.lower()}) at={fmt(time)}")
     # nodes with the pin low (before the measured rise) and high (before its fall)
+    first, second = timeline.measured
     for node in snapshot_nodes:
         name = node_name(node)
         lines += [f"meas tran s{index}_low_{name} find v(x1.{node}) at={fmt(first)}",
@@ -254,7 +360,10 @@ def block_measures(index, kind, pin, timeline, snapshot_nodes=()):
 
 
 def block_names(index, kind, snapshot_nodes=()):
-    names = [f"s{index}_{name}" for name in ("charge_1", "charge_2", "late_1", "late_2")]
+    names = [f"s{index}_{name}_{edge}" for edge in EDGES
+             for name in ("wend", "dc", "charge", "late", "after", "earlier")]
+    names += [f"s{index}_{output.lower()}_{name}_{edge}" for edge in EDGES for output in kind.outputs
+              for name in ("final", "wend")]
     names += [f"s{index}_{output.lower()}_{when}" for output in kind.outputs for when in OUTPUT_TIMES]
     for node in snapshot_nodes:
         names += [f"s{index}_low_{node_name(node)}", f"s{index}_high_{node_name(node)}"]
@@ -273,7 +382,7 @@ def session_deck(cell, corner, kind, pin, indexed_blocks, timeline, kit, subckt,
             for other in kind.inputs)
         states.append(render(template_root, "capacitance_state.sp", index=index, alters=alters,
                              tstep=fmt(TSTEP_S), t_end=fmt(timeline.end), tmax=fmt(timeline.tmax),
-                             measures="\n".join(block_measures(index, kind, pin, timeline, snapshot_nodes))))
+                             measures="\n".join(block_measures(index, kind, pin, timeline, vdd, snapshot_nodes))))
     return render(template_root, "capacitance.sp", cell=cell, corner=corner.name, analysis_name=f"pin {pin}",
                   models=models_path(kit, corner), netlist=Path(netlist).resolve(), temp=fmt(corner.temp),
                   vdd=fmt(vdd), sources=sources, grid=grid_source(timeline.grid()),
@@ -282,12 +391,6 @@ def session_deck(cell, corner, kind, pin, indexed_blocks, timeline, kit, subckt,
 
 # CHECKS
 
-def settled(charge, late):
-    """The tail current, held over the whole window, carries under 1% of the charge."""
-    window = RAMP_S + TAIL_S
-    return abs(late) * window / LATE_S < SETTLED_FRACTION * abs(charge)
-
-
 def rail(voltage, vdd):
     for level in (0, 1):
         if abs(voltage - level * vdd) <= LEVEL_FRACTION * vdd:
@@ -295,14 +398,42 @@ def rail(voltage, vdd):
     return None
 
 
-def edge_capacitance(charge, late, sense, vdd, where):
+def edge_values(values, prefix, edge, start, sense, kind, vdd, where, ramp=RAMP_S, least=WINDOW_S):
+    """Capacitance, late charge and window of one measured edge."""
+    wend = values[f"{prefix}wend_{edge}"]
+    window = wend - start
+    late_end = start + LATE_END_S
+    if not ramp + least - TSTEP_S <= window <= LATE_END_S:
+        raise CapacitanceError(f"{where}: {sense} window {window * 1e12:.4g} ps outside"
+                               f" {(ramp + least) * 1e12:g} ps to {LATE_END_S * 1e12:g} ps")
+    for output in kind.outputs:
+        final = values[f"{prefix}{output.lower()}_final_{edge}"]
+        at_end = values[f"{prefix}{output.lower()}_wend_{edge}"]
+        if not settled_output(at_end, final, vdd):
+            raise CapacitanceError(f"{where}: {output} at {at_end:.4g} V at the {sense} window end, "
+                                   f"{abs(at_end - final) / vdd:.2%} of VDD from its final {final:.4g} V")
+    # the pin's DC current, gate tunnelling, flows through the whole window
+    charge = values[f"{prefix}charge_{edge}"] - values[f"{prefix}dc_{edge}"] * window
+    late = values[f"{prefix}late_{edge}"] - values[f"{prefix}after_{edge}"] * (late_end - wend)
+    earlier = abs(values[f"{prefix}earlier_{edge}"]) / vdd * 1e15
+    return {"value_ff": edge_capacitance(charge, sense, vdd, where), "late_fc": late_charge_fc(late, sense),
+            "window_ps": window * 1e12, "earlier_ff": earlier}
+
+
+def settled_output(voltage, final, vdd):
+    return abs(voltage - final) <= SETTLE_BAND * vdd
+
+
+def edge_capacitance(charge, sense, vdd, where):
     # i(v) flows into the source's + terminal: charging the pin reads negative
     if sense == "rise" and not charge < 0 or sense == "fall" and not charge > 0:
         raise CapacitanceError(f"{where}: {sense} charge {charge:.4g} C has the wrong sign")
-    if not settled(charge, late):
-        raise CapacitanceError(
-            f"{where}: {sense} charge {charge:.4g} C not settled, {late:.4g} C in the last {LATE_S * 1e12:g} ps")
     return abs(charge) / vdd * 1e15
+
+
+def late_charge_fc(late, sense):
+    """Charge after the window in the sense of the edge, in fC: positive where it adds to the edge's charge."""
+    return (-late if sense == "rise" else late) * 1e15
 
 
 def check_outputs(kind, block, values, prefix, vdd, where):
@@ -319,12 +450,34 @@ def check_outputs(kind, block, values, prefix, vdd, where):
                 f" the table gives levels {' '.join(str(level) for level in expected)}")
 
 
-def block_values(kind, block, values, prefix, vdd, where):
+def block_values(kind, block, values, prefix, timeline, vdd, where):
+    """{holding: record} for the measured rise from the low state and fall from the high state.
+
+    A record whose half-step value lies more than 1% from the mean of the
+    cycles beside it is failed."""
     check_outputs(kind, block, values, prefix, vdd, where)
-    return {
-        block.low: edge_capacitance(values[f"{prefix}charge_1"], values[f"{prefix}late_1"], "rise", vdd, where),
-        block.high: edge_capacitance(values[f"{prefix}charge_2"], values[f"{prefix}late_2"], "fall", vdd, where),
-    }
+    records = {}
+    starts = timeline.measured + timeline.halved + timeline.following
+    for entry, sense, edges in ((block.low, "rise", (1, 3, 5)), (block.high, "fall", (2, 4, 6))):
+        record, halved, following = (
+            edge_values(values, prefix, edge, starts[edge - 1], sense, kind, vdd, where, timeline.ramp,
+                        timeline.window) for edge in edges)
+        record.update(half_ff=halved["value_ff"], next_ff=following["value_ff"], status="ok", reason="")
+        moved = half_step_move(record["value_ff"], halved["value_ff"], following["value_ff"])
+        if moved is not None:
+            record.update(status="failed", reason=moved)
+        records[entry] = record
+    return records
+
+
+def half_step_move(value, halved, following):
+    """None where the value at half the spacing lies within 1% of the mean of the cycles beside it."""
+    beside = (value + following) / 2
+    moved = halved / beside - 1
+    if abs(moved) <= HALF_BOUND:
+        return None
+    return (f"half step moves the value {moved:+.2%} ({beside:.4g} fF, the mean of {value:.4g} and"
+            f" {following:.4g} fF, to {halved:.4g} fF)")
 
 
 # SESSIONS AND LOGS
@@ -376,7 +529,7 @@ def models_path(kit, corner):
 # ONE PIN
 
 def measure_pin(cell, corner, pin, kit, netlist_dir="build/netlists", run_root="build/runs", template_root=None,
-                states=None):
+                states=None, ramp=RAMP_S, window=WINDOW_S):
     """Every holding state of one pin: one ngspice session, one block a toggle cycle, retried blocks after."""
     corner = corner_of(corner)
     kind = cells.kind_of(cell)
@@ -387,7 +540,7 @@ def measure_pin(cell, corner, pin, kit, netlist_dir="build/netlists", run_root="
     folder = Path(run_root) / corner.name / cell / f"capacitance_{pin.lower()}"
     records, cpu, sessions, retry = {}, 0.0, 0, 0
     while pending:
-        timeline = Timeline(count, retry)
+        timeline = Timeline(count, retry, ramp, window)
         name = f"pass{sessions}_r{retry}"
         indexed = list(enumerate(pending))
         deck = session_deck(cell, corner, kind, pin, indexed, timeline, kit, subckt, netlist, template_root)
@@ -401,11 +554,10 @@ def measure_pin(cell, corner, pin, kit, netlist_dir="build/netlists", run_root="
         missing_everywhere(found, indexed, kind, folder / name)
         again = []
         for index, block in indexed:
-            outcome = block_outcome(kind, block, found[index], index, corner.vdd, f"{folder / name} {pin}")
+            outcome = block_outcome(kind, block, found[index], index, timeline, corner.vdd, f"{folder / name} {pin}")
             if isinstance(outcome, dict):
-                for entry, value in outcome.items():
-                    records[entry] = {"value_ff": value, "status": "ok", "reason": "", "retries": retry,
-                                      "run": str(folder / name)}
+                for entry, record in outcome.items():
+                    records[entry] = dict(record, retries=retry, run=str(folder / name))
             elif retry < MAX_RETRIES:
                 again.append(block)
             else:
@@ -419,12 +571,14 @@ def measure_pin(cell, corner, pin, kit, netlist_dir="build/netlists", run_root="
             record = {"key": entry.key, "levels": entry.state.as_dict(), "sense": entry.sense,
                       "follows": entry.follows}
             record.update(records[entry])
+            if record["status"] != "ok":
+                record["value_ff"] = None
             entries.append(record)
     return {"states": entries, "cpu_s": round(cpu, 3), "sessions": sessions}
 
 
-def block_outcome(kind, block, found, index, vdd, where):
-    """{holding: fF} for both edges of a finished block, or the reason it failed."""
+def block_outcome(kind, block, found, index, timeline, vdd, where):
+    """{holding: figures} for both edges of a finished block, or the reason it failed."""
     prefix = f"s{index}_"
     if found.problems:
         return "; ".join(found.problems)
@@ -433,7 +587,7 @@ def block_outcome(kind, block, found, index, vdd, where):
     if missing:
         return "missing " + " ".join(missing)
     try:
-        return block_values(kind, block, got, prefix, vdd, f"{where} {block.low.key}")
+        return block_values(kind, block, got, prefix, timeline, vdd, f"{where} {block.low.key}")
     except CapacitanceError as error:
         return str(error)
 
@@ -534,9 +688,25 @@ def validate(result, source="capacitance result"):
                 raise CapacitanceError(f"{here}: key {state['key']!r} names other levels than {held.key}")
             if state["status"] not in ("ok", "failed"):
                 raise CapacitanceError(f"{here}: status {state['status']!r}")
-            if state["status"] == "ok" and not _positive(state["value_ff"]):
-                raise CapacitanceError(f"{here}: value_ff {state['value_ff']!r} is not a positive number")
+            if state["status"] == "ok":
+                ok_figures(state, here)
     return result
+
+
+def _number(value):
+    return isinstance(value, (int, float)) and not isinstance(value, bool) and math.isfinite(value)
+
+
+def ok_figures(state, where):
+    for key in ("value_ff", "half_ff", "next_ff"):
+        if not _positive(state.get(key)):
+            raise CapacitanceError(f"{where}: {key} {state.get(key)!r} is not a positive number")
+    if not _number(state.get("late_fc")):
+        raise CapacitanceError(f"{where}: late_fc {state.get('late_fc')!r} is not a number")
+    window = state.get("window_ps")
+    low, high = (RAMP_S + WINDOW_S - TSTEP_S) * 1e12, LATE_END_S * 1e12
+    if not _number(window) or not low <= window <= high:
+        raise CapacitanceError(f"{where}: window_ps {window!r} is not between {low:g} and {high:g}")
 
 
 def load_result(path):
@@ -564,6 +734,20 @@ def least(states, sense=None):
         if (sense is None or state["sense"] == sense) and state["status"] == "ok":
             if best is None or state["value_ff"] < best["value_ff"]:
                 best = state
+    return best
+
+
+def cycle_move(state):
+    """The move of an ok state's value to the cycle after the half-step one, as a share of the value."""
+    return state["next_ff"] / state["value_ff"] - 1
+
+
+def largest_cycle_move(states):
+    """The ok state whose value moves most in magnitude to the later cycle; equal moves go to the first listed."""
+    best = None
+    for state in states:
+        if state["status"] == "ok" and (best is None or abs(cycle_move(state)) > abs(cycle_move(best))):
+            best = state
     return best
 
 
@@ -635,7 +819,7 @@ def snapshots(cell, corner, kind, pin, blocks, kit, subckt, netlist, folder, tem
     result = []
     for index, block in indexed:
         prefix = f"s{index}_"
-        block_values(kind, block, values, prefix, corner.vdd, folder / "snapshot.sp")
+        block_values(kind, block, values, prefix, timeline, corner.vdd, folder / "snapshot.sp")
         low = {node: values[f"{prefix}low_{node_name(node)}"] for node in nodes}
         high = {node: values[f"{prefix}high_{node_name(node)}"] for node in nodes}
         for output in kind.outputs:
@@ -755,7 +939,7 @@ def drive_parts(kind, pin, states, timeline, subckt, vdd, current):
             if other != pin:
                 points = waveform(vectors, other, pin, timeline, vdd, end=end)
                 sources.append(f"v{tag}_{other.lower()} {tag}_{other.lower()} 0 pwl({pwl_text(points)})")
-        points = waveform(vectors, pin, pin, timeline, vdd, toggles=timeline.toggles[:2], end=end)
+        points = waveform(vectors, pin, pin, timeline, vdd, toggles=timeline.unmeasured, end=end)
         if entry.sense == "rise":
             fade = f"tanh((v({node}) - {fmt(vdd * (1 + DRIVE_LOW))}) / {fmt(CLAMP_V)})"
             terminals = f"0 {node}"
@@ -789,20 +973,27 @@ def drive_check(cell, pin, corner, kit, result, levels, netlist_dir="build/netli
     for block in blocks_for(kind, pin, states):
         charge.update(charge_values(result, block))
     netlist, subckt = netlist_copy(cell, netlist_dir)
-    folder = Path(run_root) / corner.name / cell / f"capacitance_drive_{pin.lower()}"
-    timeline = Timeline(write_length(kind, states))
-    sources, instances, measures, names = drive_parts(kind, pin, states, timeline, subckt, corner.vdd, current)
-    release = timeline.measured[0]
-    end = release + DRIVE_SPAN_S
-    times = {t for t in timeline.grid() if t < release}
-    times.update(round(release + k * DRIVE_STEP_S, 16) for k in range(int(round(DRIVE_SPAN_S / DRIVE_STEP_S)) + 1))
-    control = "\n".join([f"tran {fmt(TSTEP_S)} {fmt(end)} 0 {fmt(TMAX_S)}"] + measures)
-    deck = render(template_root, "capacitance.sp", cell=cell, corner=corner.name, analysis_name=f"drive {pin}",
-                  models=models_path(kit, corner), netlist=Path(netlist).resolve(), temp=fmt(corner.temp),
-                  vdd=fmt(corner.vdd), sources="\n".join(sources), grid=grid_source(sorted(times)),
-                  instances="\n".join(instances), nodesets="", control=control)
-    run = session(folder, "drive.sp", deck, kit)
-    where = folder / "drive.sp"
+    base = Path(run_root) / corner.name / cell / f"capacitance_drive_{pin.lower()}"
+    # an abort at a write edge runs again at half the spacing, as a capacitance block does
+    for retry in range(MAX_RETRIES + 1):
+        timeline = Timeline(write_length(kind, states), retry)
+        sources, instances, measures, names = drive_parts(kind, pin, states, timeline, subckt, corner.vdd, current)
+        release = timeline.measured[0]
+        end = release + DRIVE_SPAN_S
+        times = {t for t in timeline.grid() if t < release}
+        times.update(round(release + k * DRIVE_STEP_S, 16)
+                     for k in range(int(round(DRIVE_SPAN_S / DRIVE_STEP_S)) + 1))
+        control = "\n".join([f"tran {fmt(TSTEP_S)} {fmt(end)} 0 {fmt(timeline.tmax)}"] + measures)
+        deck = render(template_root, "capacitance.sp", cell=cell, corner=corner.name, analysis_name=f"drive {pin}",
+                      models=models_path(kit, corner), netlist=Path(netlist).resolve(), temp=fmt(corner.temp),
+                      vdd=fmt(corner.vdd), sources="\n".join(sources), grid=grid_source(sorted(times)),
+                      instances="\n".join(instances), nodesets="", control=control)
+        folder = base if retry == 0 else base / f"r{retry}"
+        run = session(folder, "drive.sp", deck, kit)
+        where = folder / "drive.sp"
+        aborted = any(pattern.search(line) for line in run.log.splitlines() for pattern in ngspice.ABORT_PATTERNS)
+        if not aborted or retry == MAX_RETRIES:
+            break
     log_problems(run.log, where)
     got = read_values(run.log, names, where)
     swing = (DRIVE_HIGH - DRIVE_LOW) * corner.vdd
@@ -821,4 +1012,141 @@ def drive_check(cell, pin, corner, kit, result, levels, netlist_dir="build/netli
             raise CapacitanceError(f"{where}: {entry.key} {entry.sense} took {seconds:.4g} s")
         rows.append(comparison("drive", entry, charge[entry], current * seconds / swing * 1e15, bound))
     return {"cell": cell, "corner": corner.name, "pin": pin, "method": "drive", "levels": levels,
-            "current_a": current, "bound": bound, "rows": rows, "cpu_s": round(run.cpu_s, 3), "run": str(folder)}
+            "current_a": current, "bound": bound, "rows": rows, "cpu_s": round(run.cpu_s, 3), "run": str(folder),
+            "retries": retry}
+
+
+# SLEW AND DRIVE RATE
+# One pin state and its partner at several input ramps, and the drive at
+# several currents, to show how the single Liberty number depends on slew
+
+SWEEP_RAMPS_S = (20e-12, 40e-12, 80e-12)
+SWEEP_CURRENTS_A = (1e-6, 5e-6, 20e-6)
+SWEEP_WINDOWS_S = (10e-12, 20e-12, 50e-12, 100e-12, 200e-12)
+
+
+def ramp_sweep(cell, corner, pin, key, kit, netlist_dir="build/netlists", run_root="build/runs",
+               template_root=None, ramps=SWEEP_RAMPS_S):
+    """Rows of the charge method at each ramp, for the holding state named by key and its partner."""
+    corner = corner_of(corner)
+    kind = cells.kind_of(cell)
+    chosen = [entry for entry in kind.holding_states(pin) if entry.key == key]
+    if not chosen:
+        raise CapacitanceError(f"{cell} {pin}: no holding state {key}")
+    rows = []
+    for ramp in ramps:
+        folder = Path(run_root) / f"ramp_{ramp * 1e12:g}ps"
+        measured = measure_pin(cell, corner, pin, kit, netlist_dir, folder, template_root, chosen, ramp)
+        for state in measured["states"]:
+            if state["status"] != "ok":
+                raise CapacitanceError(f"{cell} {pin} {state['key']} at a {ramp * 1e12:g} ps ramp: {state['reason']}")
+            rows.append({"ramp_ps": ramp * 1e12, "state": state["key"], "sense": state["sense"],
+                         "value_ff": state["value_ff"], "half_ff": state["half_ff"], "next_ff": state["next_ff"],
+                         "late_fc": state["late_fc"],
+                         "window_ps": state["window_ps"], "earlier_ff": state["earlier_ff"],
+                         "cpu_s": measured["cpu_s"]})
+    return rows
+
+
+def window_sweep(cell, corner, pin, levels, kit, netlist_dir="build/netlists", run_root="build/runs",
+                 template_root=None, windows=SWEEP_WINDOWS_S):
+    """Rows of the charge method at each least window, for the holding states whose other levels match."""
+    corner = corner_of(corner)
+    kind = cells.kind_of(cell)
+    chosen = matching_states(kind, pin, levels)
+    rows = []
+    for window in windows:
+        folder = Path(run_root) / f"window_{window * 1e12:g}ps"
+        measured = measure_pin(cell, corner, pin, kit, netlist_dir, folder, template_root, chosen, window=window)
+        for state in measured["states"]:
+            if state["status"] != "ok":
+                raise CapacitanceError(f"{cell} {pin} {state['key']} with a {window * 1e12:g} ps window:"
+                                       f" {state['reason']}")
+            rows.append({"cell": cell, "corner": corner.name, "pin": pin, "least_ps": window * 1e12,
+                         "ramp_ps": RAMP_S * 1e12,
+                         "state": state["key"], "sense": state["sense"], "value_ff": state["value_ff"],
+                         "window_ps": state["window_ps"], "cpu_s": measured["cpu_s"]})
+    return rows
+
+
+def drive_sweep(cell, corner, pin, levels, result, kit, netlist_dir="build/netlists", run_root="build/runs",
+                template_root=None, currents=SWEEP_CURRENTS_A):
+    """The constant-current drive at each current against the charge method's values of the result."""
+    rows = []
+    for current in currents:
+        check = drive_check(cell, pin, corner, kit, result, levels, netlist_dir,
+                            Path(run_root) / f"drive_{current * 1e6:g}ua", template_root, current=current)
+        rows += [dict(row, current_ua=current * 1e6) for row in check["rows"]]
+    return rows
+
+
+# LATE CHARGE BY COUPLING
+# A second route to the late charge on the plain netlist: with the pin held,
+# the charge into the gates it drives moves only as their sources and drains
+# move, dQ = -(cgs dVs + cgd dVd) for each device, with the model's own
+# capacitances read at both ends of the late span and averaged.
+
+def late_by_coupling(cell, corner, pin, key, kit, netlist_dir="build/netlists", run_root="build/runs",
+                     template_root=None):
+    """(late charge from the pin current, late charge from coupling) in fC, on the .cdl copy."""
+    corner = corner_of(corner)
+    kind = cells.kind_of(cell)
+    holding = [entry for entry in kind.holding_states(pin) if entry.key == key]
+    if not holding:
+        raise CapacitanceError(f"{cell} {pin}: no holding state {key}")
+    netlist = Path(netlist_dir) / cells.flavour_of(cell) / f"{cell}.cdl"
+    if not netlist.is_file():
+        raise CapacitanceError(f"netlist copy missing: {netlist} (run the netlists step)")
+    subckt = kitmod.read_subckt(netlist, cell)
+    block = blocks_for(kind, pin, holding)[0]
+    edge = 1 if holding[0] == block.low else 2
+    ports = {port.lower(): port for port in subckt.ports}
+    top = {port.lower(): net for port, net in nets_for(kind).items()}
+    gated = [device for device in subckt.devices if device.terminals[1].lower() == pin.lower()]
+    if not gated:
+        raise CapacitanceError(f"{cell}: no device has its gate on {pin}")
+
+    def node(net):
+        return f"v({top[net.lower()]})" if net.lower() in ports else f"v(x1.{net})"
+
+    # an abort at a write edge runs again at half the spacing, as a capacitance block does
+    for retry in range(MAX_RETRIES + 1):
+        timeline = Timeline(write_length(kind, [block.low]), retry)
+        start = (timeline.measured + timeline.halved)[edge - 1]
+        late_end = start + LATE_END_S
+        saves, lines, names = [], [f"if s0_reached ge {fmt(timeline.stop)}"], []
+        for number, device in enumerate(gated):
+            instance = f"@n.x1.{device.name.lower()}"
+            for cap in ("cgs", "cgd"):
+                saves.append(f"{instance}[{cap}]")
+                for when, time in (("w", f"$&s0_wend_{edge}"), ("l", fmt(late_end))):
+                    lines.append(f"meas tran k{number}_{cap}_{when} find {instance}[{cap}] at={time}")
+                    names.append(f"k{number}_{cap}_{when}")
+            for terminal, net in (("d", device.terminals[0]), ("s", device.terminals[2])):
+                for when, time in (("w", f"$&s0_wend_{edge}"), ("l", fmt(late_end))):
+                    lines.append(f"meas tran k{number}_{terminal}_{when} find {node(net)} at={time}")
+                    names.append(f"k{number}_{terminal}_{when}")
+        lines.append("end")
+        deck = session_deck(cell, corner, kind, pin, [(0, block)], timeline, kit, subckt, netlist, template_root)
+        deck = deck.replace("\ntran ", f"\nsave all {' '.join(saves)}\ntran ", 1)
+        deck = deck.replace('echo "alder state 0 end"', "\n".join(lines) + '\necho "alder state 0 end"', 1)
+        folder = Path(run_root) / corner.name / cell / f"late_coupling_{pin.lower()}" / f"r{retry}"
+        run = session(folder, "coupling.sp", deck, kit)
+        aborted = any(pattern.search(line) for line in run.log.splitlines() for pattern in ngspice.ABORT_PATTERNS)
+        if not aborted or retry == MAX_RETRIES:
+            break
+    log_problems(run.log, folder / "coupling.sp")
+    values = read_values(run.log, names + block_names(0, kind), folder / "coupling.sp")
+    figures = block_values(kind, block, values, "s0_", timeline, corner.vdd, folder / "coupling.sp")
+    direct = figures[holding[0]]["late_fc"]
+    coupled = 0.0
+    for number in range(len(gated)):
+        for terminal, cap in (("s", "cgs"), ("d", "cgd")):
+            mean = (values[f"k{number}_{cap}_w"] + values[f"k{number}_{cap}_l"]) / 2
+            moved = values[f"k{number}_{terminal}_l"] - values[f"k{number}_{terminal}_w"]
+            coupled -= mean * moved
+    # charge into the gates, in the sense of the edge as late_charge_fc gives it
+    coupled_fc = coupled * 1e15 if holding[0].sense == "rise" else -coupled * 1e15
+    return {"cell": cell, "corner": corner.name, "pin": pin, "state": key, "sense": holding[0].sense,
+            "direct_fc": direct, "coupling_fc": coupled_fc, "devices": [device.name for device in gated],
+            "cpu_s": round(run.cpu_s, 3), "run": str(folder)}

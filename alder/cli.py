@@ -157,6 +157,9 @@ SECOND_PIN = "D"
 SECOND_CORNER = "tt_0p70v_25c"
 SECOND_AC = {"CLK": 1}
 SECOND_DRIVE = {"CLK": 0}
+# The worst pin state of the CI sample under the earlier tail check (2.96%),
+# with floating stack nodes beside ENA while SE is high
+TAIL_DRIVE = ("ICGx3_ASAP7_75t_L", "ENA", "ff_0p77v_125c", {"CLK": 0, "SE": 1})
 
 
 def second_path(results_dir):
@@ -170,11 +173,15 @@ def command_second(args, kit):
     path.unlink(missing_ok=True)
     result = capacitance.load_result(capacitance.result_path(args.results, corner, SECOND_CELL))
     template = args.templates
+    cell, pin, tail_corner, levels = TAIL_DRIVE
+    tail_corner = pick(corner_list, [tail_corner], "corner")[0]
+    tail_result = capacitance.load_result(capacitance.result_path(args.results, tail_corner, cell))
     checks_run = [
         capacitance.ac_check(SECOND_CELL, SECOND_PIN, corner, kit, result, SECOND_AC, args.netlists, args.runs,
                              template),
         capacitance.drive_check(SECOND_CELL, SECOND_PIN, corner, kit, result, SECOND_DRIVE, args.netlists,
                                 args.runs, template),
+        capacitance.drive_check(cell, pin, tail_corner, kit, tail_result, levels, args.netlists, args.runs, template),
     ]
     failures = 0
     for check in checks_run:
@@ -182,12 +189,65 @@ def command_second(args, kit):
             other = row[f"{check['method']}_ff"]
             verdict = "ok" if row["pass"] else "FAIL"
             failures += not row["pass"]
-            print(f"second: {check['method']} {SECOND_CELL} {SECOND_PIN} {row['state']} {row['sense']}:"
+            print(f"second: {check['method']} {check['cell']} {check['pin']} {row['state']} {row['sense']}:"
                   f" charge {row['charge_ff']:.4f} fF, {check['method']} {other:.4f} fF,"
                   f" ratio {row['ratio']:.4f} (bound {check['bound']:.0%}) {verdict}")
     leakage.write_json({"checks": checks_run}, path)
     print(f"second: wrote {path}")
     return 1 if failures else 0
+
+
+# SLEW AND DRIVE RATE
+# The full library's pin beside floating stack nodes at three ramps and three
+# drive currents, the former tail cases against the drive, and the window
+SWEEP = ("SDFHx1_ASAP7_75t_SL", "D", "ff_0p77v_125c", "CLK=1 SE=1 D=0 SI=0 QN=1", {"CLK": 1, "SE": 1, "SI": 0, "QN": 1})
+TAIL_CASES = (("SDFHx1_ASAP7_75t_SL", "D", "ff_0p77v_125c", {"CLK": 1, "SE": 1, "SI": 0, "QN": 1}),
+              ("NAND2xp5_ASAP7_75t_SL", "B", "ss_0p63v_100c", {"A": 0}))
+
+
+def command_capacitance_sweep(args, kit):
+    names, corner_list = sample(args.config)
+    cell, pin, corner_name, key, levels = SWEEP
+    corner = pick(corner_list, [corner_name], "corner")[0]
+    if cell not in names:
+        raise ValueError(f"capacitance-sweep needs {cell} in the configuration (make signoff-full)")
+    folder = Path(args.runs) / "sweep"
+    result = capacitance.load_result(capacitance.result_path(args.results, corner, cell))
+    ramp_rows = capacitance.ramp_sweep(cell, corner, pin, key, kit, args.netlists, folder, args.templates)
+    drive_rows = capacitance.drive_sweep(cell, corner, pin, levels, result, kit, args.netlists, folder,
+                                         args.templates)
+    tail_rows, window_rows = [], []
+    cases = [(case, True) for case in TAIL_CASES] + [(TAIL_DRIVE, False)]
+    for (case_cell, case_pin, case_corner, case_levels), former_tail in cases:
+        corner = pick(corner_list, [case_corner], "corner")[0]
+        result = capacitance.load_result(capacitance.result_path(args.results, corner, case_cell))
+        earlier = {state["key"]: state.get("earlier_ff") for state in result["pins"][case_pin]["states"]}
+        check = capacitance.drive_check(case_cell, case_pin, corner, kit, result, case_levels, args.netlists, folder,
+                                        args.templates)
+        rows = [dict(row, cell=case_cell, pin=case_pin, corner=corner.name, earlier_ff=earlier[row["state"]])
+                for row in check["rows"]]
+        if former_tail:
+            tail_rows += rows
+        drives = {row["state"]: row["drive_ff"] for row in rows}
+        for row in capacitance.window_sweep(case_cell, corner, case_pin, case_levels, kit, args.netlists,
+                                            folder / case_cell, args.templates):
+            if row["state"] not in drives:
+                raise ValueError(f"capacitance-sweep: no drive value for {case_cell} {row['state']}")
+            window_rows.append(dict(row, drive_ff=drives[row["state"]]))
+    target = Path("reports") / f"capacitance_sweep_{Path(args.config).stem}.md"
+    report.write_sweep(ramp_rows, drive_rows, tail_rows, window_rows, target,
+                       REPORT_RUNS.get(Path(args.config).stem, f"make CONFIG={args.config}"))
+    for row in ramp_rows:
+        print(f"capacitance-sweep: ramp {row['ramp_ps']:g} ps {row['state']} {row['sense']}: {row['value_ff']:.4f} fF")
+    for row in window_rows:
+        print(f"capacitance-sweep: window {row['least_ps']:g} ps {row['cell']} {row['state']} {row['sense']}:"
+              f" {row['value_ff']:.4f} fF over {row['window_ps']:.0f} ps")
+    for row in drive_rows + tail_rows:
+        print(f"capacitance-sweep: drive {row.get('current_ua', 5):g} uA {row.get('cell', cell)} {row['state']}"
+              f" {row['sense']}: charge {row['charge_ff']:.4f} fF, drive {row['drive_ff']:.4f} fF")
+    print(f"capacitance-sweep: wrote {target}")
+    failed = [row for row in tail_rows if not row["pass"]]
+    return 1 if failed else 0
 
 
 # FINE STEP
@@ -590,7 +650,8 @@ COMMANDS = {"netlists": command_netlists, "fidelity": command_fidelity, "leakage
             "capacitance-report": command_capacitance_report, "fine-step": command_fine_step,
             "slow-states": command_slow_states, "full-report": command_full_report,
             "downstream": command_downstream, "downstream-spice": command_downstream_spice,
-            "compare": command_compare, "off-current": command_off_current}
+            "compare": command_compare, "off-current": command_off_current,
+            "capacitance-sweep": command_capacitance_sweep}
 
 
 def build_parser():

@@ -77,6 +77,13 @@ def executable():
     return path
 
 
+def line_buffer():
+    path = shutil.which("stdbuf")
+    if path is None:
+        raise JobError("stdbuf (coreutils) is not on PATH")
+    return path
+
+
 def run(folder, deck_name, deck_text, osdi):
     """One ngspice session in its own folder, single-threaded."""
     folder = Path(folder)
@@ -88,8 +95,10 @@ def run(folder, deck_name, deck_text, osdi):
     log_path = folder / (Path(deck_name).stem + ".log")
     environment = dict(os.environ, OMP_NUM_THREADS="1", HOME=str(folder))
     before = resource.getrusage(resource.RUSAGE_CHILDREN)
+    # ngspice buffers stdout in blocks and not stderr, so a note on stderr could
+    # split a printed value; stdbuf makes stdout write whole lines
     with open(log_path, "w") as log:
-        completed = subprocess.run([executable(), "-b", deck_name], cwd=folder, stdout=log,
+        completed = subprocess.run([line_buffer(), "-oL", executable(), "-b", deck_name], cwd=folder, stdout=log,
                                    stderr=subprocess.STDOUT, stdin=subprocess.DEVNULL,
                                    env=environment)
     after = resource.getrusage(resource.RUSAGE_CHILDREN)

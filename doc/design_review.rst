@@ -2,10 +2,11 @@ Design review
 =============
 
 This is our table of the findings of the design review of the leakage plan,
-in its two rounds, and of the cases we found while building. Each row gives
+in its three rounds, and of the cases we found while building. Each row gives
 the case that would have failed, how severe it was, what we changed or why
-nothing changed, and the test or run that covers it. Rows 1 to 18 keep the
-review's own numbers. Our own cases are numbered B1 to B14. Where the part
+nothing changed, and the test or run that covers it. Rows 1 to 25 keep the
+review's own numbers, and the third round's rows that are not taken yet are
+left out. Our own cases are numbered B1 to B16. Where the part
 that will cover a finding is not built yet, the row names the key of its
 pending row. Sections of the architecture are named where the plan gives the
 detail.
@@ -275,6 +276,59 @@ waits for the cache.
      - Every deck gets its own key. Not built yet.
      - Pending row ``spec:job-pool-and-cache``.
 
+Third round
+-----------
+
+The third round covered floating stack nodes in pin capacitance and in
+leakage. We took rows 19, 23 and 25 with the capacitance measurand. Rows 20
+to 22, 24, 26 and 27 belong to the leakage repairs and are not taken yet.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 32 8 30 26
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 19
+     - SDFHx1_SL pin D at ff_0p77v_125c, CLK=1 SE=1 D=0 SI=0 QN=1, rising:
+       the edge lifts two stack nodes beside the D nMOS, which drain for
+       about 2 ns, so the 1 ns window read far above a 5 uA drive and failed
+       the tail check. Fifteen cells and corners of the full library and
+       three of the CI sample were left out this way (row B12).
+     - high
+     - The capacitance is the charge of the transition: ramp start to 50 ps
+       after the ramp or to the outputs' settling, whichever is later, less
+       the pin's DC current over the window. The charge after it, to 10 ns,
+       is kept as the late charge in fC.
+     - ``tests/test_capacitance.py::test_scan_flop_d_at_the_hot_corner_agrees_with_the_drive``
+       (0.4569 fF against a drive of 0.4636 fF), the drive check of
+       ``python -m alder second`` at ICGx3_L pin ENA at ff_0p77v_125c, and
+       ``reports/capacitance_sweep_alder_full.md`` from
+       ``make signoff-full``.
+   * - 23
+     - A doubling test of the window (ramp + X against ramp + 2X within 1%)
+       would keep row 19's state out: the late Miller current starts at
+       once.
+     - high
+     - Two convergence checks at 1%: every output within 1% of VDD of its
+       final level at the window end, and the value of a half-step cycle
+       within 1% of the mean of the measured cycle and the later one
+       (row B16).
+     - ``tests/test_capacitance.py``: an output 1.01% of VDD off fails and
+       0.99% passes, a half-step move of 1.01% is listed and 0.99% passes,
+       on a level and on a drifting value, and row 19's state passes.
+   * - 25
+     - A late span to 10 ns at the 50 ps step limit would add hundreds of
+       points a block.
+     - medium
+     - The step limit is 1 ns, and breakpoints every 50 ps to ramp + 1 ns and
+       at spacings growing by 1.25 after it hold the step.
+     - The capacitance CPU seconds of the CI run in ``doc/method.md``,
+       section Budgets.
+
 Cases found while building
 --------------------------
 
@@ -443,11 +497,9 @@ We found B7 to B12 while building the other six kinds.
        tail check fails by 1.0% to 13.8%, most at the hot corners and in L
        and SL. The case stands.
      - medium
-     - None: the tail bound stays at 1%. Each such cell is left out at that
-       corner and listed with its shares, three in the CI sample and
-       fifteen in the full library.
-     - The capacitance runs of ``make`` and ``make signoff-full`` and their
-       pending rows.
+     - None at first: the tail bound stayed at 1%. The measurand of row 19
+       replaces the tail check.
+     - Row 19.
    * - B13
      - abc names its cells ``$abc$123$auto$...`` in the JSON netlist, while
        ``write_verilog`` renames them ``_16_`` and so on. The duties that we
@@ -472,6 +524,30 @@ We found B7 to B12 while building the other six kinds.
      - ``make downstream`` reports the difference with its sign in
        ``reports/downstream_spice_alder.md``. ``doc/downstream.md`` gives
        both runs.
+
+   * - B15
+     - SDFHx1_R pin SI at ff_0p77v_125c with SE low, CLK=1 SE=0 D=1 SI=0
+       QN=0, rising: the value after one unmeasured cycle of 10 ns edges
+       was 0.443 fF, after two 0.467 fF and after three 0.480 fF. A
+       floating stack node beside SI keeps part of each kick, and the
+       half-step cycle, one cycle later, read 5.4% high.
+     - medium
+     - Three unmeasured cycles before the measured one. The value of a
+       single edge after a long hold is not measured.
+     - The half-step check of every pin state in ``make``.
+   * - B16
+     - The half-step cycle came after the measured one, so the check also
+       saw one more cycle of toggle history. In a run of
+       ``make signoff-full`` on a copy of the work tree it listed
+       SDFHx1_SL pin SI at ff_0p77v_0c at +1.84% and +1.61%, and SDFHx1_R
+       pin SI at ss_0p63v_100c at +1.23%. At the session's spacing the same
+       cycle moved +1.78%, +1.40% and +1.15%, so the step was not the cause.
+     - medium
+     - A later cycle at the session's spacing follows the half-step cycle,
+       and the check compares with the mean of the two beside it. The
+       largest move to the later cycle is reported per pin, with no bound.
+     - ``tests/test_capacitance.py::test_half_step_against_the_cycles_beside_it``
+       and the capacitance runs of ``make signoff-full``.
 
 Notes
 -----

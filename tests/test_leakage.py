@@ -246,6 +246,13 @@ def test_osdi_that_does_not_load_is_a_job_error(tmp_path, netlists):
         ngspice.run(tmp_path / "run", "leakage.sp", deck, broken)
 
 
+def test_missing_line_buffer_is_a_job_error(tmp_path, monkeypatch):
+    real = ngspice.shutil.which
+    monkeypatch.setattr(ngspice.shutil, "which", lambda name: None if name == "stdbuf" else real(name))
+    with pytest.raises(ngspice.JobError, match="stdbuf"):
+        ngspice.run(tmp_path / "run", "leakage.sp", "* empty\n.end\n", kitmod.Kit().osdi())
+
+
 def test_measure_missing_from_every_state_is_a_job_error():
     kind, track = _track(0)
     blocks = {0: _block(w1=-1e-10, n1=30, n2=30, q_final=0.7)}

@@ -336,8 +336,11 @@ def made_up(cell, corner=CORNER):
     states = [{"key": s.key, "levels": s.as_dict(), "when": s.when, "status": "ok", "leakage_pw": 100.0 + i,
                "op_pw": 100.0 + i, "reason": ""} for i, s in enumerate(kind.states())]
     pins = {pin: {"states": [{"key": h.key, "levels": h.state.as_dict(), "sense": h.sense, "follows": h.follows,
-                              "status": "ok", "value_ff": 0.5 if h.sense == "rise" else 0.6, "reason": "",
-                              "retries": 0} for h in kind.holding_states(pin)], "cpu_s": 1.0, "sessions": 1}
+                              "status": "ok", "value_ff": 0.5 if h.sense == "rise" else 0.6,
+                              "half_ff": 0.5 if h.sense == "rise" else 0.6,
+                              "next_ff": 0.5 if h.sense == "rise" else 0.6, "late_fc": 0.0, "window_ps": 70.0,
+                              "reason": "", "retries": 0} for h in kind.holding_states(pin)],
+                  "cpu_s": 1.0, "sessions": 1}
             for pin in kind.inputs}
     result = {"cell": cell, "kind": kind.name, "flavour": "R", "corner": corner["name"], "vdd": corner["vdd"],
               "temp": corner["temp"], "states": states}

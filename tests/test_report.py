@@ -28,7 +28,8 @@ def capacitance_result(cell=CELL, corner="tt_0p60v_25c"):
     pins = {}
     for pin in kind.inputs:
         entries = [{"key": h.key, "levels": h.state.as_dict(), "sense": h.sense, "follows": h.follows,
-                    "status": "ok", "value_ff": 0.5, "reason": "", "retries": 0} for h in kind.holding_states(pin)]
+                    "status": "ok", "value_ff": 0.5, "half_ff": 0.5, "next_ff": 0.5, "late_fc": 0.01, "window_ps": 70.0,
+                    "reason": "", "retries": 0} for h in kind.holding_states(pin)]
         pins[pin] = {"states": entries, "cpu_s": 2.0 * len(entries), "sessions": 1}
     return {"cell": cell, "corner": corner, "vdd": 0.6, "netlist": "sp", "pins": pins,
             "cpu_s": sum(entry["cpu_s"] for entry in pins.values())}
@@ -105,3 +106,30 @@ def test_signoff_verdict_missing_or_garbled_is_not_read(tmp_path):
     assert report.signoff_verdict(garbled).startswith("not read")
     garbled.write_text(json.dumps({"verdict": "FAIL"}))
     assert report.signoff_verdict(garbled) == "SIGNOFF FAIL"
+
+
+# WINDOW SWEEP
+
+def window_row(least, value, window, state="A=0 B=0", sense="rise", drive=0.3):
+    return {"cell": "NAND2xp5_ASAP7_75t_SL", "corner": "ss_0p63v_100c", "pin": "B", "least_ps": least,
+            "ramp_ps": 20.0, "state": state, "sense": sense, "value_ff": value, "window_ps": window,
+            "drive_ff": drive}
+
+
+def test_window_table_sorts_the_windows_and_marks_an_extended_one():
+    rows = [window_row(50.0, 0.2766, 70.0), window_row(10.0, 0.2804, 43.0),
+            window_row(10.0, 0.2954, 30.0, "A=0 B=1", "fall", 0.31), window_row(50.0, 0.2948, 70.0, "A=0 B=1", "fall", 0.31)]
+    lines = report.window_table(rows)
+    header = next(line for line in lines if line.startswith("| Cell"))
+    assert header.index("+ 10 ps") < header.index("+ 50 ps")
+    rise = next(line for line in lines if "`A=0 B=0`" in line)
+    fall = next(line for line in lines if "`A=0 B=1`" in line)
+    assert "| 0.2804 (43) | 0.2766 | 0.3000 |" in rise
+    assert "| 0.2954 | 0.2948 | 0.3100 |" in fall
+
+
+def test_window_table_without_a_drive_or_a_window_fails():
+    with pytest.raises(ValueError, match="no drive value"):
+        report.window_table([window_row(10.0, 0.28, 30.0, drive=None)])
+    with pytest.raises(ValueError, match=r"has no value at \+ 50 ps"):
+        report.window_table([window_row(10.0, 0.28, 30.0), window_row(50.0, 0.29, 70.0, "A=0 B=1", "fall")])

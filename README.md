@@ -28,7 +28,7 @@ The sample of `make` is the CI sample of `signoff/alder.toml`: every kind in R, 
 | `make downstream` | Yosys maps shift16, a latch bank and a register bank onto each merged R library, OpenSTA's `report_power` with every state fixed is compared with our states, and shift16 runs whole in ngspice at tt_0p70v_25c (`doc/downstream.md`) |
 | `make report` | the committed reports in `reports/`, with the slow-state report and the off current of one fin of each device type, and plots in `build/reports/plots/` |
 | `make fine-step` | one state of every kind at the step scheme in use and at a 5 ps step throughout, `reports/fine_step.md` |
-| `make signoff-full` | the full library from nothing at all five corners, our checks, `signoff run signoff/alder_full.toml` and `reports/alder_full_run.md` |
+| `make signoff-full` | the full library from nothing at all five corners, our checks, `signoff run signoff/alder_full.toml`, `reports/alder_full_run.md`, and `reports/capacitance_sweep_alder_full.md` with pin capacitance against ramp, window and drive current |
 | `make commit-lib` | copies the merged Liberty to `lib/` for sign-off's rebuilt comparison |
 | `make signoff` | `signoff run signoff/alder.toml` |
 

@@ -123,16 +123,62 @@ An output, or a transparent latch's stored value, may follow the pin. The result
 A state and its partner with the pin at the other level make one toggle cycle, and each state's value is the charge of the edge that leaves it: a rising value where the pin starts low, a falling value where it starts high. One ngspice session measures one pin of one cell at one corner on the extracted `.sp` copy, which carries the wire capacitance. The deck comes from `templates/capacitance.sp` with one block a cycle from `templates/capacitance_state.sp`. Each block alters the PWL sources of every input, runs `tran` and measures, as the leakage session does.
 
 - Writes: the leakage method's write sequence brings the cell into the cycle's low state, one vector every 0.5 ns.
-- Unmeasured cycle: the pin goes up and back down. The first toggle after the writes also moves floating stack nodes that the clock edges left behind.
-- Measured cycle: the pin goes up and back down with 20 ps ramps. `integ` of the pin source's current over each edge and its 1 ns tail, over the swing, gives the two values.
+- Unmeasured cycles: the pin goes up and back down three times, 10 ns after each edge. Floating stack nodes beside the pin's devices carry charge from one cycle to the next, so the value depends on how often the pin has moved (section Toggle history).
+- Measured cycle: the pin goes up and back down with 20 ps ramps. Its two edges give the values.
+- Half-step cycle: the same again at half the breakpoint spacing, for the convergence check.
+- Later cycle: the same again at the session's spacing. It brackets the half-step cycle in time, so that a value still moving from cycle to cycle is not taken for a step error.
 
-Each block checks every output at the end of the writes, before the measured cycle, between its edges and at its end, against the level that the cell table gives. It also checks that the current of the last 0.2 ns of each tail, held over the whole window, carries less than 1% of the charge.
+The capacitance of an edge is the charge that the pin source delivers from the start of its ramp to the window end, less the pin's DC current before the edge times the window, over the swing. The DC current is the average over the 0.2 ns before the edge, gate tunnelling of 2 to 8 pA. The window ends 50 ps after the ramp ends, or at the first time point after which every output stays within 1% of VDD of its final level, whichever is later. The final level is the output's value 10 ns after the ramp start. The control script computes the window end from the vectors and writes it to the `integ` measure, rounded up to a whole picosecond, because `$&` writes six digits.
 
-Liberty gets the largest rising value as `rise_capacitance`, the largest falling value as `fall_capacitance` and the larger of the two as `capacitance`. The result file `build/results/<corner>/<cell>.cap.json` keeps every state's value, and `reports/capacitance_alder.md` lists, for each pin and corner, the least and the largest value with their states. The capacitance check of `python -m alder check` recomputes the three values from the result file, apart from the writer, and fails on any written value more than 1e-5 away.
+Each block checks every output at the end of the writes, before the measured cycle, between its edges and at its end, against the level that the cell table gives. Two convergence checks replace the earlier tail check, both at 1%:
+
+- Every output lies within 1% of VDD of its final level at the window end.
+- The value of the half-step cycle agrees within 1% with the mean of the measured and the later cycle.
+
+A pin state that misses either is listed with its figure, and its cell is left out at that corner.
+
+Liberty gets the largest rising value as `rise_capacitance`, the largest falling value as `fall_capacitance` and the larger of the two as `capacitance`. The result file `build/results/<corner>/<cell>.cap.json` keeps every state's value with its half-step value (`half_ff`), the later cycle's value (`next_ff`), the window and the late charge. `reports/capacitance_alder.md` lists, for each pin and corner, the least and the largest value with their states, the least and largest late charge, and the largest move to the later cycle. The capacitance check of `python -m alder check` recomputes the three Liberty values from the result file, apart from the writer, and fails on any written value more than 1e-5 away.
+
+### Window
+
+An edge can kick a floating stack node beside the pin's device, which then drains by leakage over nanoseconds while the pin supplies the Miller current. That late current does not load a driver during its transition. We chose 50 ps after the ramp from the cells that failed the earlier tail check, against a 5 uA constant-current drive, whose 10% to 90% time on these pins is 55 to 70 ps, so that both see the same share of the Miller current.
+
+| pin state | corner | ramp + 10 ps | + 20 ps | + 50 ps | + 100 ps | + 200 ps | drive 5 uA |
+|---|---|---|---|---|---|---|---|
+| SDFHx1_SL D, CLK=1 SE=1 D=0 SI=0 QN=1, rise | ff_0p77v_125c | 0.4518 | 0.4531 | 0.4571 | 0.4636 | 0.4764 | 0.4636 |
+| SDFHx1_SL D, CLK=1 SE=1 D=1 SI=0 QN=1, fall | ff_0p77v_125c | 0.5623 | 0.5643 | 0.5666 | 0.5676 | 0.5681 | 0.5886 |
+| NAND2xp5_SL B, A=0 B=0, rise | ss_0p63v_100c | 0.2817 | 0.2800 | 0.2779 | 0.2767 | 0.2760 | 0.2873 |
+| NAND2xp5_SL B, A=0 B=1, fall | ss_0p63v_100c | 0.2948 | 0.2947 | 0.2943 | 0.2936 | 0.2923 | 0.2989 |
+| ICGx3_L ENA, CLK=1 ENA=0 SE=1 GCLK=0, rise | ff_0p77v_125c | 0.2876 | 0.2875 | 0.2872 | 0.2867 | 0.2858 | 0.2895 |
+| ICGx3_L ENA, CLK=1 ENA=1 SE=1 GCLK=0, fall | ff_0p77v_125c | 0.2766 | 0.2753 | 0.2739 | 0.2731 | 0.2727 | 0.2819 |
+
+Values in fF, from a script outside the repository that called `measure_pin` and `drive_check` of the work tree with one unmeasured cycle and 1 ps breakpoints over the edges, before the toggle history was found. At 50 ps every row lies 0.8% to 3.7% below the drive. No fixed window matches the drive on every row: the falling SDFHx1 edge stays 3.6% low even at 200 ps, while the NAND2xp5 and ICGx3 rows move away from the drive as the window grows. TOFILL: rerun with three unmeasured cycles from a committed command.
+
+### Late charge
+
+The charge from the window end to 10 ns after the ramp start, with the DC current at that time subtracted, is kept per state as `late_fc`, in the sense of the edge: positive where it adds to the edge's charge. It is not capacitance and is not in Liberty. The breakpoints grow by a ratio of 1.25 after ramp + 1 ns, so the late span costs about 11 breakpoints an edge.
+
+We check it at one point against a second route on the plain netlist: with the pin held, the charge into the gates it drives moves only as their sources and drains move, dQ = -(cgs dVs + cgd dVd) for each device, with the model's own capacitances read at both ends of the late span. On SDFHx1_SL pin D at ff_0p77v_125c, rising from CLK=1 SE=1 D=0 SI=0 QN=1, the pin current gave 0.0860 fC and the coupling 0.0841 fC, and the extracted netlist 0.0859 fC. On NAND2xp5_SL pin B at ss_0p63v_100c, falling from A=0 B=1, they gave -0.00753 fC and -0.00754 fC: the stack node is kicked down there, so the late charge works against the edge. `tests/test_capacitance.py::test_late_charge_agrees_with_the_coupling_route` asks for 10%.
+
+### Toggle history
+
+On SDFHx1_R pin SI at ff_0p77v_125c with SE low (CLK=1 SE=0 D=1 SI=0 QN=0, rising), the value after one unmeasured cycle was 0.443 fF, after two 0.467 fF, after three 0.480 fF and after five 0.479 fF, at 10 ns a cycle. A floating stack node beside SI keeps part of each kick. We run three unmeasured cycles.
+
+At the cold and the slow corner such a node drains more slowly, and the value still moves after three cycles. On SDFHx1_SL pin SI at ff_0p77v_0c, in the same state, the measured cycle read 0.4810 fF, the half-step cycle 0.4899 fF and the later cycle 0.4977 fF, 3.5% above the measured one.
+
+- When the half-step cycle came last, the check compared it with the measured cycle alone. It listed this state and its partner at +1.84% and +1.61%, and SDFHx1_R pin SI at ss_0p63v_100c in the same state at +1.23% (`make signoff-full` on a copy of the work tree).
+- With the half-step cycle run at the session's spacing instead, the same three moves read +1.78%, +1.40% and +1.15%, so the step was not their cause.
+- Now the later cycle brackets the half-step cycle, and the check compares with the mean of the two beside it. The first state then reads +0.11%.
+
+The figures of this section come from a script outside the repository that called `measure_pin` of the work tree. The capacitance report gives the largest move to the later cycle per pin and corner, with no bound. A value that still moves is the value after three unmeasured cycles at 10 ns a cycle, not a steady state, and a pin that toggles at another rate would read another value. The value of a single edge after a long hold is not measured.
 
 ### Time step
 
-Breakpoints come from a flat grid source, as in the leakage deck: every 5 ps from 10 ps before to 160 ps after each write edge and each unmeasured toggle, every 1 ps over the first 50 ps of each measured edge, then every 5 ps for 160 ps. Elsewhere the step is limited to 50 ps. A block that aborts runs again in a new session with half the breakpoint spacing and half the step limit, at most twice. After that its two states are listed without a value, and the cell gets no library.
+Breakpoints come from a flat grid source, as in the leakage deck: every 50 ps through the writes, every 10 ps from 20 ps before to 60 ps after each write edge and each unmeasured toggle, every 2 ps over the first 50 ps of each measured edge, then every 10 ps for 160 ps, every 50 ps to 1 ns after the ramp, and then at spacings growing by 1.25 to the late end. The half-step cycle halves every spacing, and the later cycle has the measured cycle's. The step limit is 1 ns, so the breakpoints alone hold the step small where we measure.
+
+An unmeasured toggle has breakpoints over its edge alone, and after them ngspice's step control grows the step to the limit. Against 50 ps breakpoints to 1 ns and the late breakpoints on those toggles too, this moved no value by more than 0.001% on SDFHx1_R pin D at tt_0p70v_25c, SDFHx1_SL pin D and ICGx3_L pin ENA at ff_0p77v_125c and NAND2xp5_SL pin B at ss_0p63v_100c. It cut the SDFHx1_R session from 74.2 to 61.1 CPU s (a script outside the repository, one core each, before the later cycle was added).
+
+A block that aborts runs again in a new session with half every spacing and half the step limit, at most twice. After that its two states are listed without a value, and the cell gets no library. The constant-current drive and the coupling route retry the same way.
 
 ### Resistance floor
 
