@@ -385,12 +385,12 @@ def write_sweep(ramp_rows, drive_rows, tail_rows, window_rows, target, command):
              " single number moves with the input slew and with the drive current on a pin beside floating stack"
              " nodes.", "",
              "## Charge method at three ramps", "",
-             "| Ramp (ps) | State | Edge | Capacitance (fF) | Half step (fF) | Window (ps) | Late charge (fC) |"
-             " Earlier 1 ns window (fF) |", "|---|---|---|---|---|---|---|---|"]
+             "| Ramp (ps) | State | Edge | Capacitance (fF) | Half step (fF) | Later cycle (fF) | Window (ps) |"
+             " Late charge (fC) | Earlier 1 ns window (fF) |", "|---|---|---|---|---|---|---|---|---|"]
     for row in ramp_rows:
         lines.append(f"| {row['ramp_ps']:g} | `{row['state']}` | {row['sense']} | {row['value_ff']:.4f} |"
-                     f" {row['half_ff']:.4f} | {row['window_ps']:.1f} | {row['late_fc']:.4f} |"
-                     f" {row['earlier_ff']:.4f} |")
+                     f" {row['half_ff']:.4f} | {row['next_ff']:.4f} | {row['window_ps']:.1f} |"
+                     f" {row['late_fc']:.4f} | {row['earlier_ff']:.4f} |")
     lines += ["", "## Constant-current drive at three currents", "",
               "| Current (uA) | State | Edge | Charge method (fF) | Drive (fF) | Ratio |", "|---|---|---|---|---|---|"]
     for row in drive_rows:

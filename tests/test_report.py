@@ -133,3 +133,19 @@ def test_window_table_without_a_drive_or_a_window_fails():
         report.window_table([window_row(10.0, 0.28, 30.0, drive=None)])
     with pytest.raises(ValueError, match=r"has no value at \+ 50 ps"):
         report.window_table([window_row(10.0, 0.28, 30.0), window_row(50.0, 0.29, 70.0, "A=0 B=1", "fall")])
+
+
+def test_sweep_report_holds_every_table(tmp_path):
+    ramp = {"ramp_ps": 40.0, "state": "A=0 B=0", "sense": "rise", "value_ff": 0.28, "half_ff": 0.281,
+            "next_ff": 0.282, "window_ps": 90.0, "late_fc": -0.0075, "earlier_ff": 0.276}
+    drive = {"current_ua": 20.0, "state": "A=0 B=0", "sense": "rise", "charge_ff": 0.28, "drive_ff": 0.27,
+             "ratio": 1.037}
+    tail = dict(drive, cell="NAND2xp5_ASAP7_75t_SL", pin="B", corner="ss_0p63v_100c", earlier_ff=0.283, ratio=0.95,
+                drive_ff=0.2947, **{"pass": True})
+    target = report.write_sweep([ramp], [drive], [tail], [window_row(50.0, 0.2766, 70.0)], tmp_path / "sweep.md",
+                                "make signoff-full")
+    text = target.read_text()
+    assert "| 40 | `A=0 B=0` | rise | 0.2800 | 0.2810 | 0.2820 | 90.0 | -0.0075 | 0.2760 |" in text
+    assert "| 20 | `A=0 B=0` | rise | 0.2800 | 0.2700 | 1.0370 |" in text
+    assert "| 0.2800 | 0.2830 | 0.2947 | 0.9500 | pass |" in text
+    assert "| + 50 ps (fF) |" in text and "| 0.2766 | 0.3000 |" in text
