@@ -1112,7 +1112,7 @@ def late_by_coupling(cell, corner, pin, key, kit, netlist_dir="build/netlists", 
     # an abort at a write edge runs again at half the spacing, as a capacitance block does
     for retry in range(MAX_RETRIES + 1):
         timeline = Timeline(write_length(kind, [block.low]), retry)
-        start = (timeline.measured + timeline.halved)[edge - 1]
+        start = timeline.measured[edge - 1]
         late_end = start + LATE_END_S
         saves, lines, names = [], [f"if s0_reached ge {fmt(timeline.stop)}"], []
         for number, device in enumerate(gated):

@@ -307,7 +307,8 @@ to 22, 24, 26 and 27 belong to the leakage repairs and are not taken yet.
        (0.4569 fF against a drive of 0.4636 fF), the drive check of
        ``python -m alder second`` at ICGx3_L pin ENA at ff_0p77v_125c, and
        ``reports/capacitance_sweep_alder_full.md`` from
-       ``make signoff-full``.
+       ``make signoff-full`` at 015d6f3, where every pin state of the full
+       library passed.
    * - 23
      - A doubling test of the window (ramp + X against ramp + 2X within 1%)
        would keep row 19's state out: the late Miller current starts at
@@ -326,8 +327,9 @@ to 22, 24, 26 and 27 belong to the leakage repairs and are not taken yet.
      - medium
      - The step limit is 1 ns, and breakpoints every 50 ps to ramp + 1 ns and
        at spacings growing by 1.25 after it hold the step.
-     - The capacitance CPU seconds of the CI run in ``doc/method.md``,
-       section Budgets.
+     - The capacitance CPU seconds of the CI run of 9713a84 and the
+       estimate of the late span's share, 11.5% to 17%, in
+       ``doc/method.md``, section Budgets.
 
 Cases found while building
 --------------------------

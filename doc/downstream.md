@@ -54,12 +54,12 @@ The CI run of commit 0c42d15 wrote `reports/downstream_alder.md` and `reports/do
 | flipped bit, moves of 10.7 to 5418.5 pW | OpenSTA within 0.0037% of ours |
 | whole shift16 in ngspice at tt_0p70v_25c | 3967.1 pW against OpenSTA's 4042.66 pW, -1.869%, settled at 2 us, 137 CPU s |
 
-`make signoff-full` at commit ab7a770 wrote `reports/downstream_alder_full.md` and `reports/downstream_spice_alder_full.md`. 39 of the 45 pairs passed, and the six listed below failed to map. The whole shift16 read -1.869% in R, -0.117% in L and +0.003% in SL against OpenSTA's total. The leakier the flavour, the smaller the share of input current drawn between cells.
+`make signoff-full` at commit 015d6f3 wrote `reports/downstream_alder_full.md` and `reports/downstream_spice_alder_full.md`. 43 of the 45 pairs passed, and the two listed below failed to map. The whole shift16 read -1.869% in R, -0.117% in L and +0.003% in SL against OpenSTA's total. The leakier the flavour, the smaller the share of input current drawn between cells.
 
 A side run of `alder/wholesim.py` on a mapping of shift16 from an earlier version of the Yosys script, whose instances kept abc's internal names and so stand in another order in the deck, read 4010.2 pW for the same pattern in R. Both runs settled, and they lie 1.1% apart. We have not found which nodes take the other value. Row B14 of `doc/design_review.rst` keeps the case.
 
 ## Special cases
 
-- Three libraries of the full run lack a combinational class: BUFx2_SL at ff_0p77v_0c, NAND2xp5_L at ff_0p77v_125c and NAND2xp5_SL at ss_0p63v_100c are left out there. abc stops with "Library with only 2 cell classes cannot be used", so shift16 and the register bank do not map onto those libraries. Each stands in `signoff/pending` under a `downstream:alder_full:` key. The latch bank needs no combinational cell and maps.
+- One library of the full run lacks a combinational class: BUFx2_SL is left out at ff_0p77v_0c for a leakage state. abc stops with "Library with only 2 cell classes cannot be used", so shift16 and the register bank do not map onto that library. NAND2xp5_L at ff_0p77v_125c and NAND2xp5_SL at ss_0p63v_100c, left out under the earlier capacitance tail check, are back, and so are their four pairs. The two pairs that do not map stand in `signoff/pending` under `downstream:alder_full:` keys. The latch bank needs no combinational cell and maps.
 - A row under such a key with nothing failing under it fails the command, as sign-off does with its own rows.
 - A failure of Yosys or OpenSTA, an output line we cannot read, a missing result or a state that is not ok fails the design. None is taken as a pass or a zero.

@@ -141,18 +141,22 @@ Liberty gets the largest rising value as `rise_capacitance`, the largest falling
 
 ### Window
 
-An edge can kick a floating stack node beside the pin's device, which then drains by leakage over nanoseconds while the pin supplies the Miller current. That late current does not load a driver during its transition. We chose 50 ps after the ramp from the cells that failed the earlier tail check, against a 5 uA constant-current drive, whose 10% to 90% time on these pins is 55 to 70 ps, so that both see the same share of the Miller current.
+An edge can kick a floating stack node beside the pin's device, which then drains by leakage over nanoseconds while the pin supplies the Miller current. That late current does not load a driver during its transition. We chose 50 ps after the ramp from the cells that failed the earlier tail check, against a 5 uA constant-current drive. The drive's 10% to 90% time is C × 0.8 VDD / I, 29 to 73 ps on the pins below. A window from the ramp start to ramp + 50 ps, 70 ps in all, spans the drive's time on the SDFHx1 pin, where the late current is largest, so both methods see the Miller current over about the same time there.
 
 | pin state | corner | ramp + 10 ps | + 20 ps | + 50 ps | + 100 ps | + 200 ps | drive 5 uA |
 |---|---|---|---|---|---|---|---|
-| SDFHx1_SL D, CLK=1 SE=1 D=0 SI=0 QN=1, rise | ff_0p77v_125c | 0.4518 | 0.4531 | 0.4571 | 0.4636 | 0.4764 | 0.4636 |
-| SDFHx1_SL D, CLK=1 SE=1 D=1 SI=0 QN=1, fall | ff_0p77v_125c | 0.5623 | 0.5643 | 0.5666 | 0.5676 | 0.5681 | 0.5886 |
-| NAND2xp5_SL B, A=0 B=0, rise | ss_0p63v_100c | 0.2817 | 0.2800 | 0.2779 | 0.2767 | 0.2760 | 0.2873 |
-| NAND2xp5_SL B, A=0 B=1, fall | ss_0p63v_100c | 0.2948 | 0.2947 | 0.2943 | 0.2936 | 0.2923 | 0.2989 |
-| ICGx3_L ENA, CLK=1 ENA=0 SE=1 GCLK=0, rise | ff_0p77v_125c | 0.2876 | 0.2875 | 0.2872 | 0.2867 | 0.2858 | 0.2895 |
-| ICGx3_L ENA, CLK=1 ENA=1 SE=1 GCLK=0, fall | ff_0p77v_125c | 0.2766 | 0.2753 | 0.2739 | 0.2731 | 0.2727 | 0.2819 |
+| SDFHx1_SL D, CLK=1 SE=1 D=0 SI=0 QN=1, rise | ff_0p77v_125c | 0.4516 | 0.4530 | 0.4569 | 0.4634 | 0.4763 | 0.4636 |
+| SDFHx1_SL D, CLK=1 SE=1 D=1 SI=0 QN=1, fall | ff_0p77v_125c | 0.5632 | 0.5652 | 0.5674 | 0.5685 | 0.5689 | 0.5886 |
+| NAND2xp5_SL B, A=0 B=0, rise | ss_0p63v_100c | 0.2804 | 0.2786 | 0.2766 | 0.2754 | 0.2746 | 0.2873 |
+| NAND2xp5_SL B, A=0 B=1, fall | ss_0p63v_100c | 0.2954 | 0.2952 | 0.2948 | 0.2942 | 0.2928 | 0.2988 |
+| ICGx3_L ENA, CLK=0 ENA=0 SE=1 GCLK=0, rise | ff_0p77v_125c | 0.2878 | 0.2877 | 0.2874 | 0.2869 | 0.2860 | 0.2895 |
+| ICGx3_L ENA, CLK=0 ENA=1 SE=1 GCLK=0, fall | ff_0p77v_125c | 0.2771 | 0.2758 | 0.2744 | 0.2736 | 0.2732 | 0.2819 |
 
-Values in fF, from a script outside the repository that called `measure_pin` and `drive_check` of the work tree with one unmeasured cycle and 1 ps breakpoints over the edges, before the toggle history was found. At 50 ps every row lies 0.8% to 3.7% below the drive. No fixed window matches the drive on every row: the falling SDFHx1 edge stays 3.6% low even at 200 ps, while the NAND2xp5 and ICGx3 rows move away from the drive as the window grows. TOFILL: rerun with three unmeasured cycles from a committed command.
+Values in fF, from `reports/capacitance_sweep_alder_full.md`, which `make signoff-full` writes with `python -m alder capacitance-sweep`. In every row the outputs had settled by the least window, so the window ran from the ramp start to ramp + 20 ps + the column's time.
+
+- At 50 ps every row lies 0.7% to 3.7% below the drive.
+- The SDFHx1 rise is the one that the late Miller current moves most: +0.9% from 20 to 50 ps, +1.4% from 50 to 100 ps and +2.8% from 100 to 200 ps. A window that grows with the node's drain would count charge that a driver does not see during its edge.
+- No fixed window matches the drive on every row. The falling SDFHx1 edge stays 3.4% low even at 200 ps, while the NAND2xp5 and ICGx3 rows move away from the drive as the window grows.
 
 ### Late charge
 
@@ -190,37 +194,41 @@ We measured the floor before adopting it, on every holding state of every pin of
 
 ### Second simulations
 
-Two second simulations at DFFHQNx2_ASAP7_75t_R pin D at tt_0p70v_25c check the charge method, in `python -m alder second`, which `make` runs.
+Three second simulations check the charge method, in `python -m alder second`, which `make` runs. The first two are at DFFHQNx2_ASAP7_75t_R pin D at tt_0p70v_25c.
 
 - CLK high, where D drives gates alone: an AC analysis at 1 GHz at both DC levels of D, with a `.nodeset` on every node from the transient, must agree with the charge method within 5%. An AC point sees no switching charge, so it reads the same value with CLK low.
-- CLK low, where D also switches the master latch's input stage: after the writes and the unmeasured cycle a switch lets go of D, and a 5 uA current source drives it away from the state. C = I t / dV between 10% and 90% of the swing must agree within 10%.
+- CLK low, where D also switches the master latch's input stage: after the writes and the unmeasured cycles a switch lets go of D, and a 5 uA current source drives it away from the state. C = I t / dV between 10% and 90% of the swing must agree within 10%.
+- The same drive at ICGx3_ASAP7_75t_L pin ENA at ff_0p77v_125c with CLK low and SE high, the CI sample's worst pin state under the earlier tail check (2.96%), where floating stack nodes sit beside ENA.
+
+`make signoff-full` adds the drive at SDFHx1_ASAP7_75t_SL pin D at ff_0p77v_125c with CLK and SE high, and at NAND2xp5_ASAP7_75t_SL pin B at ss_0p63v_100c with A low, both within 10%, in `reports/capacitance_sweep_alder_full.md`. `tests/test_capacitance.py` runs the SDFHx1 state too.
 
 The drive current sets how far the input stage has switched when D reaches 90%. We use 5 uA, at which 10% to 90% of 0.7 V on 0.55 fF takes about 60 ps. In a probe during development the same drive at 20 uA read 7% (rising) and 10% (falling) below the charge method, because the master's input stage was still switching when D reached 90%.
 
 ### Figures
 
-The figures come from `.ci/run` on a clean clone of commit 3cc3beb, pinned to two cores with `taskset -c 0,1` while `make signoff-full` ran on the other six. `make` in that run wrote `reports/capacitance_alder.md`, which we committed. Values at tt_0p70v_25c:
+The figures come from `.ci/run` on a clean clone of commit 9713a84, pinned to two cores with `taskset -c 0,1` while `make signoff-full` ran on the other six. `make` in that run wrote `reports/capacitance_alder.md`, which we committed. Values at tt_0p70v_25c:
 
 | cell | pin | least value and its state | largest value and its state |
 |---|---|---|---|
-| DFFHQNx2_ASAP7_75t_R | D | 0.4405 fF, CLK=1 D=1 QN=1, fall | 0.5536 fF, CLK=0 D=0 QN=1, rise |
-| DFFHQNx2_ASAP7_75t_R | CLK | 0.4691 fF, CLK=1 D=1 QN=0, fall | 0.4700 fF, CLK=0 D=1 QN=0, rise |
-| DHLx1_ASAP7_75t_R | D | 0.4296 fF, CLK=0 D=0 Q=0, rise | 0.5439 fF, CLK=1 D=1 Q=1, fall |
-| DLLx1_ASAP7_75t_R | D | 0.4338 fF, CLK=1 D=0 Q=0, rise | 0.5500 fF, CLK=0 D=1 Q=1, fall |
-| ICGx3_ASAP7_75t_R | CLK | 1.6280 fF, CLK=1 ENA=0 SE=0 GCLK=0, fall | 2.1135 fF, CLK=1 ENA=0 SE=1 GCLK=1, fall |
-| ICGx3_ASAP7_75t_R | ENA | 0.2557 fF, CLK=1 ENA=1 SE=1 GCLK=0, fall | 0.4219 fF, CLK=1 ENA=0 SE=0 GCLK=0, rise |
-| SDFHx1_ASAP7_75t_R | D | 0.3666 fF, CLK=0 SE=1 D=0 SI=0 QN=0, rise | 0.5346 fF, CLK=0 SE=0 D=0 SI=0 QN=1, rise |
-| SDFHx1_ASAP7_75t_R | SE | 0.7962 fF, CLK=0 SE=1 D=1 SI=0 QN=0, fall | 1.0530 fF, CLK=0 SE=1 D=0 SI=1 QN=0, fall |
-| DFFASRHQNx1_ASAP7_75t_R | D | 0.4415 fF, CLK=1 D=1 RESETN=0 SETN=0 QN=0, fall | 0.5547 fF, CLK=0 D=0 RESETN=0 SETN=0 QN=0, rise |
-| DFFASRHQNx1_ASAP7_75t_R | SETN | 0.8348 fF, CLK=1 D=1 RESETN=1 SETN=0 QN=0, rise | 1.0898 fF, CLK=0 D=0 RESETN=0 SETN=0 QN=0, rise |
-| NAND2xp5_ASAP7_75t_R | B | 0.2950 fF, A=0 B=0, rise | 0.5148 fF, A=1 B=1, fall |
-| INVx1_ASAP7_75t_R | A | 0.6143 fF, A=0, rise | 0.6144 fF, A=1, fall |
+| DFFHQNx2_ASAP7_75t_R | D | 0.4406 fF, CLK=1 D=0 QN=0, rise | 0.5532 fF, CLK=0 D=0 QN=0, rise |
+| DFFHQNx2_ASAP7_75t_R | CLK | 0.4697 fF, CLK=1 D=1 QN=0, fall | 0.4698 fF, CLK=0 D=0 QN=1, rise |
+| DHLx1_ASAP7_75t_R | D | 0.4299 fF, CLK=0 D=0 Q=1, rise | 0.5442 fF, CLK=1 D=0 Q=0, rise |
+| DLLx1_ASAP7_75t_R | D | 0.4340 fF, CLK=1 D=0 Q=1, rise | 0.5503 fF, CLK=0 D=0 Q=0, rise |
+| ICGx3_ASAP7_75t_R | CLK | 1.6304 fF, CLK=1 ENA=0 SE=0 GCLK=0, fall | 2.1151 fF, CLK=0 ENA=1 SE=0 GCLK=0, rise |
+| ICGx3_ASAP7_75t_R | ENA | 0.2565 fF, CLK=0 ENA=1 SE=1 GCLK=0, fall | 0.4217 fF, CLK=1 ENA=0 SE=0 GCLK=0, rise |
+| SDFHx1_ASAP7_75t_R | D | 0.3675 fF, CLK=0 SE=1 D=0 SI=0 QN=1, rise | 0.5363 fF, CLK=0 SE=0 D=1 SI=0 QN=1, fall |
+| SDFHx1_ASAP7_75t_R | SE | 0.7914 fF, CLK=0 SE=0 D=1 SI=0 QN=1, rise | 1.0537 fF, CLK=0 SE=1 D=0 SI=1 QN=1, fall |
+| DFFASRHQNx1_ASAP7_75t_R | D | 0.4416 fF, CLK=1 D=0 RESETN=1 SETN=1 QN=0, rise | 0.5543 fF, CLK=0 D=0 RESETN=1 SETN=0 QN=0, rise |
+| DFFASRHQNx1_ASAP7_75t_R | SETN | 0.8314 fF, CLK=0 D=1 RESETN=1 SETN=1 QN=0, fall | 1.0854 fF, CLK=0 D=0 RESETN=0 SETN=1 QN=1, fall |
+| NAND2xp5_ASAP7_75t_R | B | 0.2954 fF, A=0 B=0, rise | 0.5154 fF, A=1 B=1, fall |
+| INVx1_ASAP7_75t_R | A | 0.6133 fF, A=0, rise | 0.6151 fF, A=1, fall |
 
-- The data, enable, scan and asynchronous inputs of the sequential cells read 24% to 65% more in their largest state than in their least, and NAND2xp5 pin B reads 75% more with A high, where B switches the output. A clock input varies by 0.2% or less, except the clock gate's CLK, which also drives GCLK's stage when IQ is high (30%).
-- The second simulations in the same run: with CLK high the charge method read 0.3% to 0.5% below the AC value (0.4405 to 0.4414 fF against 0.4426 fF). With CLK low it read 0.4% to 1.6% below the drive (0.5527 to 0.5536 fF against 0.5551 to 0.5618 fF).
-- The capacitance of the CI sample, 1368 pin states in 105 sessions at three corners, took 2347.5 CPU s, 1.72 CPU s a pin state. 24 pin states failed the tail check, all at ff_0p77v_125c, and their three cells are left out at that corner (row B12 of `doc/design_review.rst`).
+- The data, enable, scan and asynchronous inputs of the sequential cells read 22% to 73% more in their largest state than in their least, and NAND2xp5 pin B reads 75% more with A high, where B switches the output. A clock input varies by 0.6% or less, except the clock gate's CLK, which also drives GCLK's stage when IQ is high (30% to 34%).
+- The second simulations in the same run: with CLK high the charge method read between 0.4% below and 0.5% above the AC value (0.4406 to 0.4450 fF against 0.4426 fF). With CLK low it read 2.0% to 2.8% below the drive (0.5494 to 0.5532 fF against 0.5604 to 0.5689 fF). At ICGx3_L pin ENA at ff_0p77v_125c it read 0.7% and 2.6% below the drive (0.2874 and 0.2744 fF against 0.2895 and 0.2819 fF).
+- The capacitance of the CI sample, 1368 pin states in 105 sessions at three corners, took 2804.6 CPU s, 2.05 CPU s a pin state. No pin state was listed, and no cell is left out for its capacitance. SDFHx1_R, ICGx3_L and ICGx3_SL at ff_0p77v_125c, left out under the earlier tail check, are back in the committed Liberty.
+- The largest move to the later cycle in the CI sample was +0.46%, on NAND2xp5_R pin B at tt_0p60v_25c in state A=0 B=0, and +0.45% on the same state at the other two corners.
 - CI holds every state at every corner, so the reduced CI mode of the plan, with every state at tt_0p70v_25c and only each pin's largest state at the other corners, is not built.
-- Against a 1 ps step and 1 ps breakpoints throughout, on DFFHQNx2_ASAP7_75t_R pin D at tt_0p70v_25c with CLK low and QN high, the step scheme read 0.55363 fF against 0.55274 fF rising and 0.55269 fF against 0.55225 fF falling, in 2.55 CPU s against 15.8 (a run of `tests/test_capacitance.py::test_edge_grid_agrees_with_a_fine_step_throughout` with `pytest -s` on this machine at commit 989a021). The test asks for 0.5%.
+- Against a 1 ps step and 1 ps breakpoints throughout, on DFFHQNx2_ASAP7_75t_R pin D at tt_0p70v_25c with CLK low and QN high, the step scheme read 0.55316 fF against 0.55300 fF rising and 0.54946 fF against 0.54885 fF falling, in 4.0 CPU s against 96.5 (a run of `tests/test_capacitance.py::test_edge_grid_agrees_with_a_fine_step_throughout` with `pytest -s` on this machine at commit 015d6f3). The test asks for 0.5%.
 
 ## Failures
 
@@ -233,7 +241,7 @@ No value is ever filled in for a failed run. A cell with a state that is not ok 
 
 ## Leakage figures
 
-The figures below come from the same run as the pin capacitance figures: `.ci/run` on a clean clone of commit 3cc3beb, pinned to two cores while `make signoff-full` ran on the other six. `make report` in that run wrote `reports/leakage_summary.md`, `reports/extremes.md` and `reports/slow_states_alder.md`, which we committed. The CPU seconds include each state's share of its ngspice session, its extension passes and its `.op`.
+The figures below come from `.ci/run` on a clean clone of commit 3cc3beb, pinned to two cores while `make signoff-full` ran on the other six. `make report` in that run wrote `reports/leakage_summary.md`, `reports/extremes.md` and `reports/slow_states_alder.md`, which we committed. The CPU seconds include each state's share of its ngspice session, its extension passes and its `.op`.
 
 | kind | states at three corners | CPU s a state | held past 2 us | listed |
 |---|---|---|---|---|
@@ -267,45 +275,50 @@ Slow states also turn up elsewhere. SDFHx1_ASAP7_75t_R in state CLK=1 SE=0 D=0 S
 
 CI must end within 60 minutes on two cores: installs, tests, characterisation of the sample, the `.op` runs, pin capacitance and sign-off with its faults. We sized the sample from the cost of each kind measured in `make` runs on this machine, and the sample of the specification fits without a cut.
 
-| part | size | CI run of 3cc3beb | CI run of 31ce722 | CI run of 0c42d15 | CI run of 5e7a565 |
-|---|---|---|---|---|---|
-| installs and `make venv` | | not timed | 64 s | 70 s | 71 s |
-| tests, `make test` | 348, 350, 413 and 460 tests, one a listed miss | 401 s | 351 s | 288 s | 353 s |
-| characterisation, `make` | 468 states, 1368 pin states | not timed | 2019 s | 1650 s | 2218 s |
-| of which leakage | 468 states | 1494 CPU s, 3.19 a state | not summed | not summed | not summed |
-| of which pin capacitance | 1368 pin states | 2348 CPU s, 1.72 a pin state | 2180 CPU s, 1.59 a pin state | not summed | 2001 CPU s, 1.46 a pin state |
-| of which downstream | three designs on R at three corners, shift16 whole | not built | not built | whole shift16 137 CPU s | whole shift16 224 CPU s |
-| sign-off | logic, arcs, five faults | 103 s, 124 s and 263 s | 362 s in all | 243 s in all | 354 s in all |
-| whole `.ci/run` | | 3059 s, 51.0 minutes | 2796 s, 46.6 minutes | 2251 s, 37.5 minutes | 2996 s, 49.9 minutes |
+| part | size | CI run of 3cc3beb | CI run of 31ce722 | CI run of 0c42d15 | CI run of 5e7a565 | CI run of 9713a84 |
+|---|---|---|---|---|---|---|
+| installs and `make venv` | | not timed | 64 s | 70 s | 71 s | 49 s |
+| tests, `make test` | 348, 350, 413, 460 and 516 tests, one a listed miss | 401 s | 351 s | 288 s | 353 s | 404 s |
+| characterisation, `make` | 468 states, 1368 pin states | not timed | 2019 s | 1650 s | 2218 s | 2377 s |
+| of which leakage | 468 states | 1494 CPU s, 3.19 a state | not summed | not summed | not summed | 1074 CPU s, 2.30 a state |
+| of which pin capacitance | 1368 pin states | 2348 CPU s, 1.72 a pin state | 2180 CPU s, 1.59 a pin state | not summed | 2001 CPU s, 1.46 a pin state | 2805 CPU s, 2.05 a pin state |
+| of which the late span of pin capacitance | 1368 pin states | not built | not built | not built | not built | about 320 to 480 CPU s, estimated |
+| of which downstream | three designs on R at three corners, shift16 whole | not built | not built | whole shift16 137 CPU s | whole shift16 224 CPU s | whole shift16 149 CPU s |
+| sign-off | logic, arcs, five faults | 103 s, 124 s and 263 s | 362 s in all | 243 s in all | 354 s in all | 371 s in all |
+| whole `.ci/run` | | 3059 s, 51.0 minutes | 2796 s, 46.6 minutes | 2251 s, 37.5 minutes | 2996 s, 49.9 minutes | 3201 s, 53.4 minutes |
 
-- All four runs were `CI=true bash .ci/run` on a clean clone with an empty HOME, pinned to two cores with `taskset -c 0,1`, and all shared the machine with `make signoff-full` on the other six cores. The stage times of the last three runs come from the lines that `.ci/run` prints. The fourth run added the kit comparison and the input-current measures, and shared the machine with a `make signoff-full` that ran leakage and capacitance over its whole length. In its first minutes the third run also shared its two cores with the tests of a CI run that we had stopped.
+- All five runs were `CI=true bash .ci/run` on a clean clone with an empty HOME, pinned to two cores with `taskset -c 0,1`, and all shared the machine with `make signoff-full` on the other six cores. The stage times of the last four runs come from the lines that `.ci/run` prints. The fourth run added the kit comparison and the input-current measures, and shared the machine with a `make signoff-full` that ran leakage and capacitance over its whole length. So did the fifth, which measured pin capacitance as the charge of the transition, with three unmeasured cycles and three measured ones a block. In its first minutes the third run also shared its two cores with the tests of a CI run that we had stopped.
 - The sample holds every kind in R and DFFASRHQNx1 and ICGx3 in L and SL at all three corners of the CI limits. L and SL keep the two new corners.
 - The same 1368 pin states took 1699 CPU s in an earlier run of `make` with five workers at the code of 3cc3beb, so sharing the machine cost the CI runs up to 38% on capacitance. The margin under 60 minutes is 9 to 22 minutes. The CI run of f4cd7ac, alone on the machine, took 2165 s.
 - Before the resistance floor, SDFHx1 pin capacitance alone would have cost about 1400 CPU s a corner, and the sample would not have fitted.
+- The late span is not timed apart in a run. We estimated its share from two sessions at tt_0p70v_25c, each run with the late end at 10 ns and at 1.25 ns, on one core each: SDFHx1_R pin D took 51.5 and 45.6 CPU s (11.5% for the late span) and DFFASRHQNx1_R pin D 37.5 and 31.1 CPU s (17%). A script outside the repository called `measure_pin` of the work tree at 9713a84's capacitance code for this. The row applies those shares to the run's 2805 CPU s.
+- Against the run of 5e7a565 the pin capacitance took 40% more CPU time: each block now runs three unmeasured cycles and three measured ones, each 10 ns long, where it ran one of each with a 1 ns tail. The CI run still ended 6.6 minutes inside the hour while it shared the machine.
 
 ## Full library
 
 `make signoff-full` characterises the 27 cells of `signoff/alder_full.toml` at the five corners of the full limits in `build/full/`, from an empty folder, and then runs our checks and `signoff run signoff/alder_full.toml`. `reports/alder_full_run.md` gives, per cell and corner, the states ok and listed and the CPU seconds a state.
 
-Its run at commit 31ce722 took 38.8 minutes of wall time on six cores of this machine, while a CI run used the other two, and ended SIGNOFF OPEN.
+Its run at commit 015d6f3 took 44.8 minutes of wall time on six cores of this machine, from characterisation to sign-off, while a CI run used the other two at first, and ended SIGNOFF OPEN.
 
 | figure | value |
 |---|---|
 | leakage states ok | 1376 of 1380 |
-| leakage CPU s a state | 2.69 |
-| pin states ok | 3662 of 3840 |
-| capacitance CPU s a pin state | 1.88 |
-| cell libraries left out | 18 of 135 |
+| leakage CPU s a state | 2.35 |
+| pin states ok | 3840 of 3840 |
+| capacitance CPU s a pin state | 1.97 |
+| cell libraries left out | 4 of 135 |
 
-- Four leakage states missed. Two SDFHx1_R states and one SDFHx1_SL state failed their `.op`. BUFx2_SL in state A=1 at ff_0p77v_0c starts from an initial solution with Y at 2.1e16 V, and the level check fails it in the first run and both retries (row B11 of `doc/design_review.rst`).
-- 178 pin states failed the tail check, all on inputs beside a floating stack node: SDFHx1 pins D, SI and SE, ICGx3 pins ENA and CLK, and NAND2xp5 pin B. They fall at the hot corner, at ss_0p63v_100c and in L and SL most.
-- Sign-off's liberty check is open on the 18 left-out cells alone, which stand in `signoff/pending` with their errors. Its logic check passed 117 items and its arcs check 662.
-- The first run, at commit 3cc3beb, left out the same 18 cells in 40.3 minutes. There the `.op` rejected BUFx2_SL's state, before the level check was two-sided. Its sign-off ended SIGNOFF FAIL, because the pending rows of those cells did not exist yet.
+- Four leakage states missed. Two SDFHx1_R states were rejected by their `.op` and one SDFHx1_SL state failed it. BUFx2_SL in state A=1 at ff_0p77v_0c starts from an initial solution with Y at 2.1e16 V, and the level check fails it in the first run and both retries (row B11 of `doc/design_review.rst`).
+- Every pin state passed both convergence checks. The 178 pin states that the earlier tail check failed, on SDFHx1 pins D, SI and SE, ICGx3 pins ENA and CLK and NAND2xp5 pin B, are in, and so are the fourteen cells and corners that they kept out.
+- The largest moves to the later cycle were +3.45% on SDFHx1_SL pin SI at ff_0p77v_0c and +2.27% on SDFHx1_R pin SI at ss_0p63v_100c, both in state CLK=1 SE=0 D=1 SI=0 QN=0 (section Toggle history). Every other pin and corner moved 0.84% or less.
+- Sign-off's liberty check is open on the four left-out cells alone, which stand in `signoff/pending` with their errors. Its logic check passed 131 items and its arcs check 752.
+- The run before, at commit 9713a84, listed no pin state either, and its sweep report read the same values. We stopped it during the whole shift16 runs, before sign-off, because the pending rows of the cells that it brought back were still in place. Commit 015d6f3 removed them, and we ran again.
+- The run at commit 31ce722 left out eighteen cells in 38.8 minutes, fourteen of them for the tail check.
 
 ## What is not covered
 
 - Timing arcs, setup and hold are not written. Sign-off notes their absence.
 - The `.cdl` against `.sp` choice and the cache stand in `signoff/pending`. The comparison with the kit's shipped tables has its own note, `doc/kit_comparison.md`, and so has the downstream OpenSTA and Yosys run, `doc/downstream.md`.
-- The cells that a run leaves out stand in `signoff/pending` by name, corner and error: four in the CI sample and eighteen in the full library.
+- The cells that a run leaves out stand in `signoff/pending` by name, corner and error: one in the CI sample and four in the full library, all for leakage states.
 - SDFHx1 disagrees with a 5 ps step by 1.9%, past the 1% that we ask, and stands in `signoff/pending`.
 - The capacitance of an output pin is not written, as for the kit's cells.

@@ -1,6 +1,6 @@
 # Downstream: Yosys mapping and OpenSTA report_power
 
-Written by `make signoff-full` at commit ab7a770. Each design is mapped by `synth/map.tcl` onto one merged library of ours, and `sta/power.tcl` fixes every pin that a `when` string names with `set_power_activity`. We compare OpenSTA's leakage with the sum of our measured states: the total within 5%, each instance within 0.1%, and the move of the total when one stored bit is flipped within 0.1% of the move of our states. `build/reports/downstream_alder_full.json` holds every pattern and instance.
+Written by `make signoff-full` at commit 015d6f3. Each design is mapped by `synth/map.tcl` onto one merged library of ours, and `sta/power.tcl` fixes every pin that a `when` string names with `set_power_activity`. We compare OpenSTA's leakage with the sum of our measured states: the total within 5%, each instance within 0.1%, and the move of the total when one stored bit is flipped within 0.1% of the move of our states. `build/reports/downstream_alder_full.json` holds every pattern and instance.
 
 ## Results
 
@@ -24,9 +24,9 @@ Written by `make signoff-full` at commit ab7a770. Each design is mapped by `synt
 | alder_seq_L_tt_0p60v_25c | shift16 | 32 | 6 | 24221.3 to 28001 | -0.0001% | _34_ -0.00037% | _32_: +236.415, +236.412 | pass |
 | alder_seq_L_tt_0p60v_25c | latch_bank | 8 | 4 | 7613.31 to 7794.87 | -0.0000% | _2_ -0.00035% | _1_: +134.984, +134.983 | pass |
 | alder_seq_L_tt_0p60v_25c | async_bank | 17 | 8 | 9540.16 to 11521.4 | -0.0002% | _28_ -0.00042% | _26_: -254.553, -254.558 | pass |
-| alder_seq_L_ff_0p77v_125c | shift16 | 0 | 0 | none | none | none | none | fail |
+| alder_seq_L_ff_0p77v_125c | shift16 | 32 | 6 | 1.91169e+06 to 2.2198e+06 | +0.0002% | _33_ -0.00036% | _32_: +29290.4, +29290.5 | pass |
 | alder_seq_L_ff_0p77v_125c | latch_bank | 8 | 4 | 603647 to 616980 | +0.0000% | _7_ -0.00007% | _1_: +7857.28, +7857.3 | pass |
-| alder_seq_L_ff_0p77v_125c | async_bank | 0 | 0 | none | none | none | none | fail |
+| alder_seq_L_ff_0p77v_125c | async_bank | 17 | 8 | 781531 to 937818 | -0.0001% | _18_ +0.00033% | _26_: -21844.8, -21845.1 | pass |
 | alder_seq_L_tt_0p70v_25c | shift16 | 32 | 6 | 31462.7 to 36512.3 | +0.0001% | _33_ +0.00022% | _32_: +321.39, +321.386 | pass |
 | alder_seq_L_tt_0p70v_25c | latch_bank | 8 | 4 | 9903.97 to 10147.5 | +0.0001% | _0_ -0.00042% | _1_: +174.471, +174.47 | pass |
 | alder_seq_L_tt_0p70v_25c | async_bank | 17 | 8 | 12424.4 to 15050.6 | +0.0001% | _26_ -0.00027% | _26_: -330.265, -330.264 | pass |
@@ -48,9 +48,9 @@ Written by `make signoff-full` at commit ab7a770. Each design is mapped by `synt
 | alder_seq_SL_ff_0p77v_0c | shift16 | 0 | 0 | none | none | none | none | fail |
 | alder_seq_SL_ff_0p77v_0c | latch_bank | 8 | 4 | 60818.2 to 62372.6 | -0.0000% | _4_ +0.00006% | _1_: +1320.33, +1320.33 | pass |
 | alder_seq_SL_ff_0p77v_0c | async_bank | 0 | 0 | none | none | none | none | fail |
-| alder_seq_SL_ss_0p63v_100c | shift16 | 0 | 0 | none | none | none | none | fail |
+| alder_seq_SL_ss_0p63v_100c | shift16 | 32 | 6 | 2.18378e+06 to 2.51876e+06 | +0.0001% | _33_ +0.00025% | _32_: +35810.6, +35810.9 | pass |
 | alder_seq_SL_ss_0p63v_100c | latch_bank | 8 | 4 | 687921 to 701375 | -0.0000% | _7_ +0.00006% | _1_: +7793.54, +7793.52 | pass |
-| alder_seq_SL_ss_0p63v_100c | async_bank | 0 | 0 | none | none | none | none | fail |
+| alder_seq_SL_ss_0p63v_100c | async_bank | 17 | 8 | 898444 to 1.06822e+06 | +0.0001% | _28_ +0.00046% | _26_: -25454.4, -25454 | pass |
 
 ## Mapped cells
 
@@ -74,9 +74,9 @@ Written by `make signoff-full` at commit ab7a770. Each design is mapped by `synt
 | alder_seq_L_tt_0p60v_25c | shift16 | DFFHQNx2_ASAP7_75t_L, INVx1_ASAP7_75t_L |
 | alder_seq_L_tt_0p60v_25c | latch_bank | DHLx1_ASAP7_75t_L, DLLx1_ASAP7_75t_L |
 | alder_seq_L_tt_0p60v_25c | async_bank | BUFx2_ASAP7_75t_L, DFFASRHQNx1_ASAP7_75t_L, INVx1_ASAP7_75t_L, NAND2xp5_ASAP7_75t_L |
-| alder_seq_L_ff_0p77v_125c | shift16 |  |
+| alder_seq_L_ff_0p77v_125c | shift16 | DFFHQNx2_ASAP7_75t_L, INVx1_ASAP7_75t_L |
 | alder_seq_L_ff_0p77v_125c | latch_bank | DHLx1_ASAP7_75t_L, DLLx1_ASAP7_75t_L |
-| alder_seq_L_ff_0p77v_125c | async_bank |  |
+| alder_seq_L_ff_0p77v_125c | async_bank | BUFx2_ASAP7_75t_L, DFFASRHQNx1_ASAP7_75t_L, INVx1_ASAP7_75t_L, NAND2xp5_ASAP7_75t_L |
 | alder_seq_L_tt_0p70v_25c | shift16 | DFFHQNx2_ASAP7_75t_L, INVx1_ASAP7_75t_L |
 | alder_seq_L_tt_0p70v_25c | latch_bank | DHLx1_ASAP7_75t_L, DLLx1_ASAP7_75t_L |
 | alder_seq_L_tt_0p70v_25c | async_bank | BUFx2_ASAP7_75t_L, DFFASRHQNx1_ASAP7_75t_L, INVx1_ASAP7_75t_L, NAND2xp5_ASAP7_75t_L |
@@ -98,21 +98,13 @@ Written by `make signoff-full` at commit ab7a770. Each design is mapped by `synt
 | alder_seq_SL_ff_0p77v_0c | shift16 |  |
 | alder_seq_SL_ff_0p77v_0c | latch_bank | DHLx1_ASAP7_75t_SL, DLLx1_ASAP7_75t_SL |
 | alder_seq_SL_ff_0p77v_0c | async_bank |  |
-| alder_seq_SL_ss_0p63v_100c | shift16 |  |
+| alder_seq_SL_ss_0p63v_100c | shift16 | DFFHQNx2_ASAP7_75t_SL, INVx1_ASAP7_75t_SL |
 | alder_seq_SL_ss_0p63v_100c | latch_bank | DHLx1_ASAP7_75t_SL, DLLx1_ASAP7_75t_SL |
-| alder_seq_SL_ss_0p63v_100c | async_bank |  |
+| alder_seq_SL_ss_0p63v_100c | async_bank | BUFx2_ASAP7_75t_SL, DFFASRHQNx1_ASAP7_75t_SL, INVx1_ASAP7_75t_SL, NAND2xp5_ASAP7_75t_SL |
 
 ## Failures
 
-- alder_seq_L_ff_0p77v_125c/shift16 (listed in signoff/pending: abc: NAND2xp5_L is left out at this corner (capacitance tail), so only INVx1 and BUFx2 remain):
-  - yosys exit 1 in build/full/runs/downstream/alder_seq_L_ff_0p77v_125c/shift16: Library with only 2 cell classes cannot be used. | ** cmd error: aborting 'source /tmp/yosys-abc-5Wf9E8/abc.script' | ERROR: ABC script did not complete successfully
-- alder_seq_L_ff_0p77v_125c/async_bank (listed in signoff/pending: abc: NAND2xp5_L is left out at this corner (capacitance tail), so only INVx1 and BUFx2 remain):
-  - yosys exit 1 in build/full/runs/downstream/alder_seq_L_ff_0p77v_125c/async_bank: Library with only 2 cell classes cannot be used. | ** cmd error: aborting 'source /tmp/yosys-abc-hDGBKb/abc.script' | ERROR: ABC script did not complete successfully
 - alder_seq_SL_ff_0p77v_0c/shift16 (listed in signoff/pending: abc: BUFx2_SL is left out at this corner (runaway initial solution), so only INVx1 and NAND2xp5 remain):
-  - yosys exit 1 in build/full/runs/downstream/alder_seq_SL_ff_0p77v_0c/shift16: Library with only 2 cell classes cannot be used. | ** cmd error: aborting 'source /tmp/yosys-abc-qQA8Ss/abc.script' | ERROR: ABC script did not complete successfully
+  - yosys exit 1 in build/full/runs/downstream/alder_seq_SL_ff_0p77v_0c/shift16: Library with only 2 cell classes cannot be used. | ** cmd error: aborting 'source /tmp/yosys-abc-KRl6jV/abc.script' | ERROR: ABC script did not complete successfully
 - alder_seq_SL_ff_0p77v_0c/async_bank (listed in signoff/pending: abc: BUFx2_SL is left out at this corner (runaway initial solution), so only INVx1 and NAND2xp5 remain):
-  - yosys exit 1 in build/full/runs/downstream/alder_seq_SL_ff_0p77v_0c/async_bank: Library with only 2 cell classes cannot be used. | ** cmd error: aborting 'source /tmp/yosys-abc-sAh9PZ/abc.script' | ERROR: ABC script did not complete successfully
-- alder_seq_SL_ss_0p63v_100c/shift16 (listed in signoff/pending: abc: NAND2xp5_SL is left out at this corner (capacitance tail), so only INVx1 and BUFx2 remain):
-  - yosys exit 1 in build/full/runs/downstream/alder_seq_SL_ss_0p63v_100c/shift16: Library with only 2 cell classes cannot be used. | ** cmd error: aborting 'source /tmp/yosys-abc-6sj1a6/abc.script' | ERROR: ABC script did not complete successfully
-- alder_seq_SL_ss_0p63v_100c/async_bank (listed in signoff/pending: abc: NAND2xp5_SL is left out at this corner (capacitance tail), so only INVx1 and BUFx2 remain):
-  - yosys exit 1 in build/full/runs/downstream/alder_seq_SL_ss_0p63v_100c/async_bank: Library with only 2 cell classes cannot be used. | ** cmd error: aborting 'source /tmp/yosys-abc-z2uVXK/abc.script' | ERROR: ABC script did not complete successfully
+  - yosys exit 1 in build/full/runs/downstream/alder_seq_SL_ff_0p77v_0c/async_bank: Library with only 2 cell classes cannot be used. | ** cmd error: aborting 'source /tmp/yosys-abc-PG1qc1/abc.script' | ERROR: ABC script did not complete successfully
