@@ -771,6 +771,14 @@ def pin_capacitance(result, pin):
 # Both start from the same writes and the same unmeasured cycle as the
 # charge method, at the holding states of the pin whose other levels match.
 
+def named_state(kind, pin, key):
+    """The pin's holding state whose key is given, in a list."""
+    chosen = [entry for entry in kind.holding_states(pin) if entry.key == key]
+    if not chosen:
+        raise CapacitanceError(f"{kind.name} {pin}: no holding state {key}")
+    return chosen
+
+
 def matching_states(kind, pin, levels):
     """The pin's holding states whose other levels match."""
     chosen = [entry for entry in kind.holding_states(pin)
@@ -991,8 +999,7 @@ def drive_check(cell, pin, corner, kit, result, levels, netlist_dir="build/netli
         folder = base if retry == 0 else base / f"r{retry}"
         run = session(folder, "drive.sp", deck, kit)
         where = folder / "drive.sp"
-        aborted = any(pattern.search(line) for line in run.log.splitlines() for pattern in ngspice.ABORT_PATTERNS)
-        if not aborted or retry == MAX_RETRIES:
+        if not run.aborted or retry == MAX_RETRIES:
             break
     log_problems(run.log, where)
     got = read_values(run.log, names, where)
@@ -1030,9 +1037,7 @@ def ramp_sweep(cell, corner, pin, key, kit, netlist_dir="build/netlists", run_ro
     """Rows of the charge method at each ramp, for the holding state named by key and its partner."""
     corner = corner_of(corner)
     kind = cells.kind_of(cell)
-    chosen = [entry for entry in kind.holding_states(pin) if entry.key == key]
-    if not chosen:
-        raise CapacitanceError(f"{cell} {pin}: no holding state {key}")
+    chosen = named_state(kind, pin, key)
     rows = []
     for ramp in ramps:
         folder = Path(run_root) / f"ramp_{ramp * 1e12:g}ps"
@@ -1091,9 +1096,7 @@ def late_by_coupling(cell, corner, pin, key, kit, netlist_dir="build/netlists", 
     """(late charge from the pin current, late charge from coupling) in fC, on the .cdl copy."""
     corner = corner_of(corner)
     kind = cells.kind_of(cell)
-    holding = [entry for entry in kind.holding_states(pin) if entry.key == key]
-    if not holding:
-        raise CapacitanceError(f"{cell} {pin}: no holding state {key}")
+    holding = named_state(kind, pin, key)
     netlist = Path(netlist_dir) / cells.flavour_of(cell) / f"{cell}.cdl"
     if not netlist.is_file():
         raise CapacitanceError(f"netlist copy missing: {netlist} (run the netlists step)")
@@ -1132,8 +1135,7 @@ def late_by_coupling(cell, corner, pin, key, kit, netlist_dir="build/netlists", 
         deck = deck.replace('echo "alder state 0 end"', "\n".join(lines) + '\necho "alder state 0 end"', 1)
         folder = Path(run_root) / corner.name / cell / f"late_coupling_{pin.lower()}" / f"r{retry}"
         run = session(folder, "coupling.sp", deck, kit)
-        aborted = any(pattern.search(line) for line in run.log.splitlines() for pattern in ngspice.ABORT_PATTERNS)
-        if not aborted or retry == MAX_RETRIES:
+        if not run.aborted or retry == MAX_RETRIES:
             break
     log_problems(run.log, folder / "coupling.sp")
     values = read_values(run.log, names + block_names(0, kind), folder / "coupling.sp")

@@ -57,6 +57,10 @@ class Run:
     returncode: int
     cpu_s: float
 
+    @property
+    def aborted(self):
+        return any(p.search(line) for line in self.log.splitlines() for p in ABORT_PATTERNS)
+
 
 @dataclass
 class Block:
