@@ -464,12 +464,34 @@ def command_check(args, kit):
             print(f"check: {merged.name}: {len(present)} cells, {len(found)} failures")
             rows += checks.extremes([Path(args.results) / corner.name / f"{name}.json" for name in names
                                      if cells.flavour_of(name) == flavour])
-    report = Path(args.reports) / "extremes.md"
-    checks.write_extremes_report(rows, report)
-    print(f"check: wrote {report}")
+    report_path = Path(args.reports) / "extremes.md"
+    checks.write_extremes_report(rows, report_path)
+    print(f"check: wrote {report_path}")
+    failures += closure_figure(args, names, corner_list)
     for line in failures:
         print(f"check: {line}")
     return 1 if failures else 0
+
+
+def closure_figure(args, names, corner_list):
+    """Failures of the closure figure: misses with no row closure:<configuration>, or a row with no miss."""
+    stem = Path(args.config).stem
+    paths = [Path(args.results) / corner.name / f"{name}.json" for corner in corner_list for name in names]
+    judged, misses = checks.closure(paths)
+    target = Path("reports") / f"closure_{stem}.md"
+    checks.write_closure_report(judged, misses, target, REPORT_RUNS.get(stem, f"make CONFIG={args.config}"),
+                                f"commit {report.commit()}")
+    print(f"check: closure: {judged} states, {len(misses)} past 0.1% of their cell's smallest state; wrote {target}")
+    for miss in misses:
+        print(f"check:   {miss['corner']} {miss['cell']} {miss['key']}: {miss['error_a'] * 1e12:+.4g} pA "
+              f"against {miss['bound_a'] * 1e12:.4g} pA")
+    key = f"closure:{stem}"
+    rows = [line.split()[0] for line in Path(PENDING).read_text().splitlines() if line.strip()]
+    if misses and key not in rows:
+        return [f"closure: {len(misses)} states past the bound and no row {key} in {PENDING}"]
+    if not misses and key in rows:
+        return [f"closure: row {key} in {PENDING} has nothing failing under it"]
+    return []
 
 
 def command_commit_lib(args, kit):
@@ -603,10 +625,12 @@ def _spice_job(record, corner, args):
     netlist = downstream.read_netlist(mapped, SPICE_DESIGN)
     trace = downstream.run_pattern(netlist, pattern)
     expected = {net: level for net, level in trace.nets.items() if net not in ("0", "1")}
+    t_start, cell, key = wholesim.start_time(netlist, downstream.states(netlist, trace), args.results, corner.name)
     folder = Path(args.runs) / "downstream_spice" / record["library"]
-    result = wholesim.simulate(netlist, pattern.vectors, expected, corner, kit, args.netlists, folder)
+    result = wholesim.simulate(netlist, pattern.vectors, expected, corner, kit, args.netlists, folder, t_start)
     result.pop("nets")
-    return {**result, "library": record["library"], "pattern": pattern.name,
+    return {**result, "library": record["library"], "design": SPICE_DESIGN, "pattern": pattern.name,
+            "start_cell": cell, "start_state": key,
             "sta_pw": record["patterns"][0]["sta_pw"], "ours_pw": record["patterns"][0]["ours_pw"]}
 
 
@@ -615,6 +639,7 @@ def command_downstream_spice(args, kit):
     corner = pick(corner_list, [SPICE_CORNER], "corner")[0]
     flavours = _flavours(names, args.flavours)
     stem = Path(args.config).stem
+    pending = downstream.pending_rows(PENDING, stem, wholesim.PENDING_CHECK)
     source = Path(args.reports) / f"downstream_{stem}.json"
     records = {(record["library"], record["design"]): record
                for record in leakage.read_json(source, downstream.DownstreamError)}
@@ -629,19 +654,27 @@ def command_downstream_spice(args, kit):
         chosen.append(record)
     print(f"downstream-spice: {len(chosen)} whole {SPICE_DESIGN} runs on {workers()} workers")
     rows = Parallel(n_jobs=workers())(delayed(_spice_job)(record, corner, args) for record in chosen)
-    failed = 0
     for row in rows:
         row["difference"], row["pass"] = downstream.spice_verdict(row["status"], row["power_pw"], row["sta_pw"])
-        failed += not row["pass"]
+    failed, listed, stale = wholesim.verdict(rows, pending)
+    listed_keys = {wholesim.row_key(row) for row in listed}
+    for row in rows:
+        row["result"] = "pass" if row["pass"] else "listed" if wholesim.row_key(row) in listed_keys else "fail"
         power = f"{row['power_pw']:.6g} pW" if row["power_pw"] else f"no power ({row['reason']})"
         difference = f"{row['difference']:+.3%}" if row["difference"] is not None else "none"
         print(f"downstream-spice: {row['library']} {row['pattern']}: ngspice {power}, OpenSTA {row['sta_pw']:.6g} pW, "
-              f"{difference} at T = {row['t_ns']:g} ns ({row['cpu_s']:.1f} CPU s) {'ok' if row['pass'] else 'FAIL'}")
+              f"{difference} at T = {row['t_ns']:g} ns from {row['t_start_ns']:g} ns ({row['start_cell']} "
+              f"{row['start_state']}), {row['extensions']} of {row['extension_limit']} extensions "
+              f"({row['cpu_s']:.1f} CPU s) {row['result'] if row['result'] != 'fail' else 'FAIL'}")
     leakage.write_json(rows, Path(args.reports) / f"downstream_spice_{stem}.json")
     target = Path("reports") / f"downstream_spice_{stem}.md"
-    downstream.write_spice_report(rows, target, REPORT_RUNS.get(stem, f"make CONFIG={args.config}"), report.commit())
-    print(f"downstream-spice: wrote {target}")
-    return 1 if failed else 0
+    downstream.write_spice_report(rows, target, REPORT_RUNS.get(stem, f"make CONFIG={args.config}"),
+                                  report.commit(), pending)
+    for key in stale:
+        print(f"downstream-spice: signoff/pending row {key} has nothing failing under it")
+    print(f"downstream-spice: wrote {target}; {len(rows) - len(failed) - len(listed)} pass, {len(listed)} listed, "
+          f"{len(failed)} fail")
+    return 1 if failed or stale else 0
 
 
 COMMANDS = {"netlists": command_netlists, "fidelity": command_fidelity, "leakage": command_leakage,

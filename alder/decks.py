@@ -11,7 +11,7 @@ DENSE_S = 5e-12          # breakpoint spacing through the writes
 SETTLE_S = 150e-12       # dense tail after the last edge
 # Stack nodes between off devices relax over microseconds. Started at 100 ns,
 # DHLx1_R CLK=0 D=0 Q=0 at tt_0p70v_25c passed the window test at 200 ns while
-# 5.7% below its .op, so the hold starts at 2 us and doubles at most four times.
+# 5.7% below its .op, so the hold starts at 2 us and doubles at most five times.
 T_START_S = 2e-6
 TMAX_CAP_S = 1e-9        # largest step in the hold
 WINDOW_POINTS = 25       # step chosen for this many points a window; the check asks for 20
@@ -34,13 +34,13 @@ class Timing:
 
     @property
     def dense(self):
-        # each retry halves both the breakpoint spacing and the step limit
+        # a retry halves the write grid and never the hold step, so that a
+        # retry at T = 64 us does not cost four times the points
         return DENSE_S / 2 ** self.retry
 
     @property
     def tmax(self):
-        limit = min(TMAX_CAP_S, self.window / WINDOW_POINTS) if self.step is None else self.step
-        return limit / 2 ** self.retry
+        return min(TMAX_CAP_S, self.window / WINDOW_POINTS) if self.step is None else self.step
 
 
 def template(name, root=None):
@@ -56,18 +56,20 @@ def fmt(value):
 
 # WAVEFORMS
 
-def edges(vectors, pin, vdd):
-    """Corner points of one input: held from 0, a ramp at each vector change."""
+def edges(vectors, pin, vdd, vss=0.0):
+    """Corner points of one input: held from 0, a ramp at each vector change.
+
+    vss is the potential of the VSS rail in the deck."""
     level = vectors[0][pin]
-    points = [(0.0, level * vdd)]
+    points = [(0.0, level * vdd + vss)]
     for index, vector in enumerate(vectors[1:], start=1):
         if vector[pin] != level:
             start = index * STEP_S
-            points.append((start, level * vdd))
-            points.append((start + EDGE_S, vector[pin] * vdd))
+            points.append((start, level * vdd + vss))
+            points.append((start + EDGE_S, vector[pin] * vdd + vss))
             level = vector[pin]
     if len(points) == 1:
-        points.append((STEP_S, level * vdd))
+        points.append((STEP_S, level * vdd + vss))
     return points
 
 

@@ -665,8 +665,9 @@ def check_design(design, liberty_path, results_dir, corner, folder, progress=pri
 # LISTED MISSES
 # Rows of signoff/pending keyed downstream:<configuration>:<library>/<design>
 
-def pending_rows(path, configuration):
-    prefix = f"downstream:{configuration}:"
+def pending_rows(path, configuration, check="downstream"):
+    # the whole ngspice run has rows of its own, keyed downstream-spice:
+    prefix = f"{check}:{configuration}:"
     rows = {}
     path = Path(path)
     if not path.is_file():
@@ -754,7 +755,7 @@ def spice_verdict(status, power_pw, sta_pw):
     return difference, abs(difference) <= TOTAL_FRACTION
 
 
-def write_spice_report(rows, out_path, command, commit):
+def write_spice_report(rows, out_path, command, commit, pending):
     lines = ["# Downstream: shift16 whole in ngspice", "",
              f"Written by `{command}` at commit {commit}. The mapped shift16 runs whole in ngspice on the cells' "
              "`.cdl` copies at tt_0p70v_25c. Its first pattern is shifted in by its clock sequence from power-up, "
@@ -762,13 +763,26 @@ def write_spice_report(rows, out_path, command, commit):
              "must end on the level that our evaluation gives. The VDD power must match OpenSTA's total for the same "
              f"pattern within {TOTAL_FRACTION:.0%}. The difference is ngspice over OpenSTA minus one. Current that one "
              "cell's input draws from another cell's output is in the ngspice figure alone.", "",
-             "| library | pattern | ngspice (pW) | OpenSTA (pW) | difference | T (ns) | retries | CPU s | result |",
-             "|---|---|---|---|---|---|---|---|---|"]
+             "The run has its own settle limit. It starts at the largest T that the per-cell runs needed for the "
+             "states its instances hold, and the table names the cell and state that set it. It may then double T "
+             "as often as its limit, in brackets beside the extensions used. A run still moving after that is "
+             "unsettled and fails, unless signoff/pending lists it.", "",
+             "| library | pattern | ngspice (pW) | OpenSTA (pW) | difference | start T (ns) | set by | T (ns) "
+             "| extensions (limit) | retries | CPU s | result |",
+             "|---|---|---|---|---|---|---|---|---|---|---|---|"]
     for row in rows:
         power = f"{row['power_pw']:.6g}" if row["power_pw"] else f"none: {row['reason']}"
         difference = f"{row['difference']:+.3%}" if row["difference"] is not None else "none"
         lines.append(f"| {row['library']} | {row['pattern']} | {power} | {row['sta_pw']:.6g} | {difference} "
-                     f"| {row['t_ns']:g} | {row['retries']} | {row['cpu_s']:.1f} | {'pass' if row['pass'] else 'fail'} |")
+                     f"| {row['t_start_ns']:g} | {row['start_cell']} {row['start_state']} | {row['t_ns']:g} "
+                     f"| {row['extensions']} ({row['extension_limit']}) | {row['retries']} | {row['cpu_s']:.1f} "
+                     f"| {row['result']} |")
+    listed = [row for row in rows if row["result"] == "listed"]
+    if listed:
+        lines += ["", "## Listed", ""]
+        for row in listed:
+            key = f"{row['library']}/{row['design']}"
+            lines.append(f"- {key} is unsettled and listed in signoff/pending: {pending[key]}")
     out_path = Path(out_path)
     out_path.parent.mkdir(parents=True, exist_ok=True)
     out_path.write_text("\n".join(lines) + "\n")

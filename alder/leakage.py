@@ -9,12 +9,21 @@ from alder.decks import Timing, fmt
 
 # LIMITS
 SETTLE_FRACTION = 0.01
+NODE_FRACTION = 0.01          # of VDD, between T/2 and T
+RANGE = (-0.10, 1.10)         # of VDD, every node and output at T/2 and T
 MIN_POINTS = 20
-MAX_EXTENSIONS = 4
+MAX_EXTENSIONS = 5
 MAX_RETRIES = 2
 LEVEL_FRACTION = 0.10
 ACCEPT_FRACTION = 0.05
 ACCEPT_FLOOR_PW = 0.5
+CLOSURE_FRACTION = 0.001      # of the cell's smallest state
+
+# RETRY LADDER
+# How each run finds its first operating point. BUFx2_SL A=1 at ff_0p77v_0c
+# converged to Y = 2.1e16 V by the default route in every run of a ladder
+# that changed only the grid.
+OPERATING_POINT = ("* default operating point", "option noopiter", "option noopiter gminsteps=0")
 
 
 # CHECKS
@@ -23,6 +32,34 @@ def settled(w1, w2, n1, n2):
     if n1 < MIN_POINTS or n2 < MIN_POINTS:
         return False
     return abs(w1 - w2) <= SETTLE_FRACTION * abs(w2)
+
+
+def largest_move(half, final):
+    """The node that moved most between T/2 and T, and its move in volts."""
+    if not half or set(half) != set(final):
+        missing = sorted(set(half) ^ set(final)) or ["every node"]
+        raise ValueError(f"node values incomplete: {' '.join(missing)}")
+    node = max(sorted(final), key=lambda name: abs(final[name] - half[name]))
+    return node, final[node] - half[node]
+
+
+def nodes_settled(move, vdd):
+    return abs(move) < NODE_FRACTION * vdd
+
+
+def out_of_range(values, vdd):
+    """Names and voltages that lie outside -10% to 110% of VDD."""
+    low, high = RANGE[0] * vdd, RANGE[1] * vdd
+    return [(name, value) for name, value in sorted(values.items()) if not low <= value <= high]
+
+
+def closure_bound_a(smallest_a):
+    return CLOSURE_FRACTION * abs(smallest_a)
+
+
+def closed(supply_a, closure_a, smallest_a):
+    """i(vdd) against -(i(vss) + the inputs), within 0.1% of the cell's smallest state."""
+    return abs(supply_a - closure_a) <= closure_bound_a(smallest_a)
 
 
 def on_rail(voltage, level, vdd):
@@ -45,8 +82,25 @@ def nets_for(kind):
     return nets
 
 
+def safe_name(node):
+    return re.sub(r"[^A-Za-z0-9]", "_", node).lower()
+
+
 def measure_name(node):
-    return "v_" + re.sub(r"[^A-Za-z0-9]", "_", node).lower()
+    return "v_" + safe_name(node)
+
+
+def half_name(node):
+    return "h_" + safe_name(node)
+
+
+def output_name(pin, half=False):
+    return ("oh_" if half else "o_") + pin.lower()
+
+
+def relative(net):
+    """The let vector of a net against the VSS rail, which the deck holds at -VDD."""
+    return "r_" + safe_name(net)
 
 
 def input_measure(pin):
@@ -80,10 +134,15 @@ def final_values(index, named):
 def state_block(index, kind, state, timing, vdd, nodes, template_root=None):
     sequence = kind.sequence(state)
     alters = "\n".join(
-        f"alter @v{pin.lower()}[pwl] = [ {decks.pwl_text(decks.edges(sequence.vectors, pin, vdd))} ]"
+        f"alter @v{pin.lower()}[pwl] = [ {decks.pwl_text(decks.edges(sequence.vectors, pin, vdd, -vdd))} ]"
         for pin in kind.inputs)
     (w1_from, w1_to), (w2_from, w2_to) = timing.windows
-    observe = f"v({kind.observe.lower()})"
+    # every voltage is read against the VSS rail
+    nets = [pin.lower() for pin in kind.outputs] + [f"x1.{node}" for node in nodes]
+    if sequence.trigger is not None and sequence.trigger[0].lower() not in nets:
+        nets.append(sequence.trigger[0].lower())
+    relatives = "\n".join(f"let {relative(net)} = v({net}) - v(vss)" for net in nets)
+    observe = relative(kind.observe.lower())
     levels = []
     if sequence.complement_end is not None:
         levels.append(f"meas tran s{index}_q_comp find {observe} at={fmt(decks.vector_end(sequence.complement_end))}")
@@ -95,30 +154,39 @@ def state_block(index, kind, state, timing, vdd, nodes, template_root=None):
         pin, sense, vector = sequence.trigger
         delay = fmt(vector * decks.STEP_S - decks.DENSE_S)
         target_sense = "rise" if sequence.target_level else "fall"
-        write = (f"meas tran s{index}_t_write trig v({pin.lower()}) val={fmt(vdd / 2)} td={delay} {sense}=1 "
+        write = (f"meas tran s{index}_t_write trig {relative(pin.lower())} val={fmt(vdd / 2)} td={delay} {sense}=1 "
                  f"targ {observe} val={fmt(vdd / 2)} td={delay} {target_sense}=1")
-    node_lines = "\n".join(final_values(index, [(measure_name(node), f"v(x1.{node})") for node in nodes]))
+    finals = [(measure_name(node), relative(f"x1.{node}")) for node in nodes]
+    finals += [(output_name(pin), relative(pin.lower())) for pin in kind.outputs]
+    half = fmt(timing.t_end / 2)
+    halves = [f"meas tran s{index}_{half_name(node)} find {relative(f'x1.{node}')} at={half}" for node in nodes]
+    halves += [f"meas tran s{index}_{output_name(pin, True)} find {relative(pin.lower())} at={half}"
+               for pin in kind.outputs]
+    node_lines = "\n".join(final_values(index, finals) + halves)
     # each input source's current over the last window, for the input power
     inputs = "\n".join(f"meas tran s{index}_{input_measure(pin)} avg i(v{pin.lower()}) from={fmt(w2_from)} to={fmt(w2_to)}"
                        for pin in kind.inputs)
     return decks.template("leakage_state.sp", template_root).substitute(
         index=index, alters=alters, tstep=fmt(timing.dense), t_end=fmt(timing.t_end), tmax=fmt(timing.tmax),
+        relative=relatives,
         w1_from=fmt(w1_from), w1_to=fmt(w1_to), w2_from=fmt(w2_from), w2_to=fmt(w2_to),
         level_measures="\n".join(levels), write_measure=write, node_measures=node_lines, input_measures=inputs)
 
 
 def session_deck(cell, corner, pass_name, kind, indexed_states, timing, kit, subckt, netlist, template_root=None):
+    if timing.retry >= len(OPERATING_POINT):
+        raise ValueError(f"retry {timing.retry} has no operating-point setting")
     vdd = corner.vdd
     nodes = kitmod.internal_nodes(subckt)
-    sources = "\n".join(f"v{pin.lower()} {pin.lower()} 0 pwl(0 0 1n 0)" for pin in kind.inputs)
+    sources = "\n".join(f"v{pin.lower()} {pin.lower()} 0 pwl(0 {fmt(-vdd)} 1n {fmt(-vdd)})" for pin in kind.inputs)
     # one grid for the session, long enough for its longest write
     vectors = max((kind.sequence(state).vectors for _, state in indexed_states), key=len)
     grid = " ".join(f"{fmt(t)} 0" for t in decks.grid_points(vectors, timing))
     blocks = "\n".join(state_block(i, kind, s, timing, vdd, nodes, template_root) for i, s in indexed_states)
     return decks.template("leakage.sp", template_root).substitute(
         cell=cell, corner=corner.name, pass_name=pass_name, models=kit.models(corner.process),
-        netlist=Path(netlist).resolve(), temp=fmt(corner.temp), vdd=fmt(vdd), sources=sources,
-        dense_ps=fmt(timing.dense * 1e12), grid=grid,
+        netlist=Path(netlist).resolve(), temp=fmt(corner.temp), vss=fmt(-vdd), sources=sources,
+        dense_ps=fmt(timing.dense * 1e12), grid=grid, operating_point=OPERATING_POINT[timing.retry],
         instance=kitmod.instance_line(subckt, "x1", nets_for(kind)), states=blocks)
 
 
@@ -137,7 +205,8 @@ class Track:
 
 def needed_measures(kind, state, nodes):
     sequence = kind.sequence(state)
-    needed = ["w1", "w2", "n1", "n2", "q_final"] + [measure_name(n) for n in nodes]
+    needed = ["w1", "w2", "n1", "n2", "q_final"] + [measure_name(n) for n in nodes] + [half_name(n) for n in nodes]
+    needed += [output_name(pin, half) for pin in kind.outputs for half in (False, True)]
     needed += [input_measure(pin) for pin in kind.inputs]
     if sequence.complement_end is not None:
         needed.append("q_comp")
@@ -169,21 +238,44 @@ def evaluate(track, block, kind, corner, nodes, max_extensions=MAX_EXTENSIONS):
             problems.append(f"{name} {got[name]:.4g} V is not level {level}")
     if "t_write" in got and not 0 < got["t_write"] < decks.STEP_S:
         problems.append(f"t_write {got['t_write']:.4g} s outside the vector")
+    # a runaway node moves nothing, so the node test cannot see it
+    at_times = {}
+    for node in nodes:
+        at_times[f"x1.{node} at T/2"] = got.get(half_name(node))
+        at_times[f"x1.{node} at T"] = got.get(measure_name(node))
+    for pin in kind.outputs:
+        at_times[f"{pin} at T/2"] = got.get(output_name(pin, True))
+        at_times[f"{pin} at T"] = got.get(output_name(pin))
+    for name, value in out_of_range({k: v for k, v in at_times.items() if v is not None}, vdd):
+        problems.append(f"{name} {value:.4g} V outside {RANGE[0]:.0%} to {RANGE[1]:.0%} of VDD")
     track.record = {"w1_a": got.get("w1"), "w2_a": got.get("w2"),
                     "points": [int(got.get("n1", 0)), int(got.get("n2", 0))],
                     "t_ns": track.timing.t_end * 1e9, "t_write_ps": got.get("t_write", 0) * 1e12 or None,
                     "observed": {k: got[k] for k in ("q_comp", "q_target", "q_final") if k in got},
                     "nodes": {n: got[measure_name(n)] for n in nodes if measure_name(n) in got},
-                    "inputs_a": {p: got[input_measure(p)] for p in kind.inputs if input_measure(p) in got}}
+                    "half_nodes": {n: got[half_name(n)] for n in nodes if half_name(n) in got},
+                    "outputs": {p: got[output_name(p)] for p in kind.outputs if output_name(p) in got},
+                    "inputs_a": {p: got[input_measure(p)] for p in kind.inputs if input_measure(p) in got},
+                    "operating_point": OPERATING_POINT[track.timing.retry]}
     if problems:
         track.record["reason"] = "; ".join(problems)
         return "retry" if track.timing.retry < MAX_RETRIES else "failed"
     if got["n1"] < MIN_POINTS or got["n2"] < MIN_POINTS:
         track.record["reason"] = f"windows hold {int(got['n1'])} and {int(got['n2'])} points"
         return "retry" if track.timing.retry < MAX_RETRIES else "failed"
-    if settled(got["w1"], got["w2"], got["n1"], got["n2"]):
+    windows = settled(got["w1"], got["w2"], got["n1"], got["n2"])
+    if nodes:
+        node, move = largest_move(track.record["half_nodes"], track.record["nodes"])
+        track.record["node_move"] = {"node": node, "volts": move}
+        still = nodes_settled(move, vdd)
+    else:
+        node, move, still = None, 0.0, True
+    if windows and still:
         return "settled"
-    track.record["reason"] = f"windows {got['w1']:.6g} A and {got['w2']:.6g} A at T = {track.timing.t_end * 1e9:g} ns"
+    reason = f"windows {got['w1']:.6g} A and {got['w2']:.6g} A at T = {track.timing.t_end * 1e9:g} ns"
+    if node is not None:
+        reason += f", largest node move x1.{node} {move * 1e3:+.4g} mV"
+    track.record["reason"] = reason
     return "extend" if track.extensions < max_extensions else "unsettled"
 
 
@@ -202,24 +294,38 @@ def missing_everywhere(blocks, tracks, kind, nodes):
 
 # ACCEPTANCE
 
-def op_deck(cell, corner, kind, state, nodes, kit, subckt, netlist, template_root=None):
+def op_deck(cell, corner, kind, state, nodes, outputs, kit, subckt, netlist, template_root=None):
+    """Two copies of the cell: ground on the VDD rail for i(vdd), ground on the VSS rail for the closure.
+
+    nodes and outputs hold the transient's voltages at T against VSS."""
     levels = state.as_dict()
-    sources = "\n".join(f"v{pin.lower()} {pin.lower()} 0 {fmt(levels[pin] * corner.vdd)}" for pin in kind.inputs)
-    nodesets = "\n".join(f".nodeset v(x1.{node})={fmt(value)}" for node, value in nodes.items())
+    vdd = corner.vdd
+    sources = "\n".join(f"v{pin.lower()} {pin.lower()} 0 {fmt(levels[pin] * vdd - vdd)}" for pin in kind.inputs)
+    closure_sources = "\n".join(f"v{pin.lower()}_c {pin.lower()}_c 0 {fmt(levels[pin] * vdd)}" for pin in kind.inputs)
+    closure_nets = {pin: f"{net}_c" for pin, net in nets_for(kind).items()}
+    nodesets = [f".nodeset v(x1.{node})={fmt(value - vdd)}" for node, value in nodes.items()]
+    nodesets += [f".nodeset v(x2.{node})={fmt(value)}" for node, value in nodes.items()]
+    # without the outputs, direct Newton failed on SDFHx1_SL at ff_0p77v_0c and
+    # gmin stepping then flipped the stored value
+    nodesets += [f".nodeset v({pin.lower()})={fmt(outputs[pin] - vdd)}" for pin in kind.outputs]
+    nodesets += [f".nodeset v({pin.lower()}_c)={fmt(outputs[pin])}" for pin in kind.outputs]
+    closure_sum = " + ".join(["i(vss_c)"] + [f"i(v{pin.lower()}_c)" for pin in kind.inputs])
     return decks.template("op.sp", template_root).substitute(
         cell=cell, corner=corner.name, key=state.key, models=kit.models(corner.process),
-        netlist=Path(netlist).resolve(), temp=fmt(corner.temp), vdd=fmt(corner.vdd), sources=sources,
-        instance=kitmod.instance_line(subckt, "x1", nets_for(kind)), nodesets=nodesets,
-        observe=f"v({kind.observe.lower()})",
+        netlist=Path(netlist).resolve(), temp=fmt(corner.temp), vdd=fmt(vdd), vss=fmt(-vdd), sources=sources,
+        instance=kitmod.instance_line(subckt, "x1", nets_for(kind)), closure_sources=closure_sources,
+        closure_instance=kitmod.instance_line(subckt, "x2", closure_nets), nodesets="\n".join(nodesets),
+        observe=kind.observe.lower(), closure_sum=closure_sum,
         input_prints="\n".join(f"let op_{input_measure(pin)} = i(v{pin.lower()})\nprint op_{input_measure(pin)}"
                                 for pin in kind.inputs))
 
 
 def acceptance(cell, corner, kind, track, kit, subckt, netlist, folder, template_root=None):
     expected = set(kitmod.internal_nodes(subckt))
-    if set(track.record["nodes"]) != expected:
+    if set(track.record["nodes"]) != expected or set(track.record["outputs"]) != set(kind.outputs):
         raise ngspice.JobError(f"{cell} {track.state.key}: node voltages incomplete for the .op")
-    deck = op_deck(cell, corner, kind, track.state, track.record["nodes"], kit, subckt, netlist, template_root)
+    deck = op_deck(cell, corner, kind, track.state, track.record["nodes"], track.record["outputs"], kit, subckt,
+                   netlist, template_root)
     run = ngspice.run(folder, "op.sp", deck, kit.osdi())
     track.cpu_s += run.cpu_s
     got = ngspice.values(run.log)
@@ -227,16 +333,38 @@ def acceptance(cell, corner, kind, track, kit, subckt, netlist, folder, template
                 if any(p.search(line) for p in ngspice.NUMERIC_PATTERNS)]
     current = got.get("op_i")
     level = got.get("op_v")
-    if current is None or level is None or problems:
+    closure = got.get("op_closure")
+    if current is None or level is None or closure is None or problems:
         return None, "; ".join(problems) or ".op printed no current"
     inputs = {pin: got.get("op_" + input_measure(pin)) for pin in kind.inputs}
     if None in inputs.values():
         return None, ".op printed no input current"
     track.record["op_input_pw"] = input_power_pw(input_levels(kind, track.state), inputs, corner.vdd)
+    track.record["op_a"] = current
+    track.record["closure_a"] = closure
     expected_level = kind.output_level(track.state, kind.observe)
     if not on_rail(level, expected_level, corner.vdd):
         return corner.vdd * abs(current) * 1e12, f".op moved {kind.observe} to {level:.4g} V"
     return corner.vdd * abs(current) * 1e12, ""
+
+
+def closure_check(records):
+    """Each state's .op i(vdd) against its closure copy, bound by the cell's smallest state.
+
+    Marks each state with an .op closure_ok and its error. Returns the bound
+    in amperes, or None where no state reached its .op. A miss leaves the
+    state's value alone: the two copies are solved to the .op's own Newton
+    tolerance, and the miss is a figure of the method, listed in signoff/pending."""
+    measured = [record for record in records if record.get("op_a") is not None]
+    if not measured:
+        return None
+    smallest = min(abs(record["op_a"]) for record in measured)
+    for record in measured:
+        if record.get("closure_a") is None:
+            raise ValueError(f"{record['key']}: .op without its closure current")
+        record["closure_error_a"] = record["op_a"] - record["closure_a"]
+        record["closure_ok"] = closed(record["op_a"], record["closure_a"], smallest)
+    return closure_bound_a(smallest)
 
 
 # ONE CELL AT ONE CORNER
@@ -308,7 +436,8 @@ def characterise(cell, corner, kit, netlist_dir="build/netlists", run_root="buil
             op_pw, problem = acceptance(cell, corner, kind, track, kit, subckt, netlist,
                                         folder / "op" / f"state{track.index}", template_root)
             record["op_pw"] = op_pw
-            record["op_input_pw"] = track.record.get("op_input_pw")
+            for name in ("op_input_pw", "op_a", "closure_a"):
+                record[name] = track.record.get(name)
             record["transient_pw"] = transient_pw
             if problem:
                 record["status"], record["reason"] = "failed", problem
@@ -323,8 +452,9 @@ def characterise(cell, corner, kit, netlist_dir="build/netlists", run_root="buil
         record["retries"] = track.timing.retry
         record["history"] = track.history
         states.append(record)
+    bound = closure_check(states)
     result = {"cell": cell, "kind": kind.name, "flavour": flavour, "corner": corner.name,
-              "vdd": corner.vdd, "temp": corner.temp, "states": states}
+              "vdd": corner.vdd, "temp": corner.temp, "closure_bound_a": bound, "states": states}
     write_json(result, result_path)
     failed = [s for s in states if s["status"] != "ok"]
     progress(f"{corner.name} {cell}: {len(states) - len(failed)}/{len(states)} states ok"

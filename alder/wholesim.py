@@ -1,12 +1,17 @@
+import math
 import re
 from pathlib import Path
 
-from alder import cells, decks, kit as kitmod, leakage, ngspice
+from alder import cells, checks, decks, downstream, kit as kitmod, leakage, ngspice
 from alder.decks import Timing, fmt
 
 RAILS = {"0": "vss", "1": "vdd"}
 RESERVED = {"0", "vdd", "vss", "alder_grid"}
 WINDOW_MEASURES = ("w1", "w2", "n1", "n2")
+# Each microsecond of hold is dear on the whole netlist, so the run starts
+# where the per-cell runs ended and may double once, whatever their limit
+WHOLE_EXTENSIONS = 1
+PENDING_CHECK = "downstream-spice"
 
 
 # NAMES
@@ -85,7 +90,7 @@ def deck(netlist, vectors, corner, kit, netlist_dir, timing, template_root=None)
 
 # ONE RUN
 
-def evaluate(log, expected, timing, extensions, vdd, max_extensions=leakage.MAX_EXTENSIONS):
+def evaluate(log, expected, timing, extensions, vdd, max_extensions=WHOLE_EXTENSIONS):
     """Outcome of one run ('retry', 'extend', 'unsettled', 'settled' or 'failed') and its record.
 
     expected maps each SPICE net name to its logic level.
@@ -121,10 +126,51 @@ def evaluate(log, expected, timing, extensions, vdd, max_extensions=leakage.MAX_
     return ("extend" if extensions < max_extensions else "unsettled"), record
 
 
+# START TIME
+
+def start_time(netlist, instance_states, results_dir, corner_name):
+    """(T in s, cell, state key) of the longest hold that the per-cell runs needed for the states held.
+
+    instance_states maps each instance to its cells.State, as downstream.states gives it.
+    """
+    held = sorted({(netlist.instances[name].cell, state.key) for name, state in instance_states.items()})
+    if not held:
+        raise downstream.DownstreamError(f"{netlist.top}: no instance holds a state")
+    entries = {}
+    for cell in sorted({cell for cell, _ in held}):
+        path = Path(results_dir) / corner_name / f"{cell}.json"
+        try:
+            result = checks.load_result(path)
+        except checks.ResultError as error:
+            keys = ", ".join(key for held_cell, key in held if held_cell == cell)
+            raise downstream.DownstreamError(f"no leakage result for {cell} at {corner_name}, which the pattern "
+                                             f"holds in {keys}: {error}") from None
+        if result["cell"] != cell or result["corner"] != corner_name:
+            raise downstream.DownstreamError(f"{path}: holds {result['cell']} at {result['corner']}")
+        entries[cell] = (path, {entry["key"]: entry for entry in result["states"]})
+    best = None
+    for cell, key in held:
+        path, states = entries[cell]
+        entry = states.get(key)
+        if entry is None:
+            raise downstream.DownstreamError(f"{path}: no record of state {key}, which the pattern holds")
+        if entry["status"] != "ok":
+            raise downstream.DownstreamError(f"{path}: state {key}, which the pattern holds, is {entry['status']}"
+                                             + (f" ({entry['reason']})" if entry.get("reason") else ""))
+        t_ns = entry.get("t_ns")
+        if isinstance(t_ns, bool) or not isinstance(t_ns, (int, float)) or not math.isfinite(t_ns) or t_ns <= 0:
+            raise downstream.DownstreamError(f"{path}: state {key} has T {t_ns!r}, not a time in ns")
+        # ties go to the first cell and state by name
+        if best is None or t_ns > best[0]:
+            best = (t_ns, cell, key)
+    t_ns, cell, key = best
+    return t_ns / 1e9, cell, key
+
+
 # WHOLE DESIGN
 
-def simulate(netlist, vectors, expected_nets, corner, kit, netlist_dir, run_folder, template_root=None,
-             t_start=decks.T_START_S, max_extensions=leakage.MAX_EXTENSIONS):
+def simulate(netlist, vectors, expected_nets, corner, kit, netlist_dir, run_folder, t_start, template_root=None,
+             max_extensions=WHOLE_EXTENSIONS):
     names = net_names(netlist)
     unknown = [name for net, name in names.items() if expected_nets.get(net) not in (0, 1)]
     if unknown:
@@ -151,5 +197,27 @@ def simulate(netlist, vectors, expected_nets, corner, kit, netlist_dir, run_fold
     power = corner.vdd * abs(record["w2_a"]) * 1e12 if status == "ok" else None
     return {"status": status, "reason": record["reason"], "power_pw": power,
             "w1_a": record["w1_a"], "w2_a": record["w2_a"], "points": record["points"],
-            "t_ns": record["t_ns"], "retries": timing.retry, "extensions": extensions,
+            "t_start_ns": t_start * 1e9, "t_ns": record["t_ns"], "retries": timing.retry,
+            "extensions": extensions, "extension_limit": max_extensions,
             "cpu_s": round(cpu_s, 3), "nets": record["nets"], "run": str(folder), "history": history}
+
+
+# VERDICT
+# Rows of signoff/pending keyed downstream-spice:<configuration>:<library>/<design>
+
+def row_key(row):
+    return f"{row['library']}/{row['design']}"
+
+
+def verdict(rows, pending):
+    """(failed, listed, stale) of the whole runs.
+
+    A row of signoff/pending lists a run that is still moving after its
+    extension, and nothing else: any other failure fails under it too.
+    """
+    failing = {row_key(row): row for row in rows if not row["pass"]}
+    listed = [row for key, row in failing.items() if key in pending and row["status"] == "unsettled"]
+    failed = [row for key, row in failing.items() if not (key in pending and row["status"] == "unsettled")]
+    judged = {row_key(row) for row in rows}
+    stale = sorted(key for key in pending if key in judged and key not in failing)
+    return failed, listed, stale

@@ -4,8 +4,11 @@
 .temp ${temp}
 
 * SUPPLIES
-vdd vdd 0 ${vdd}
-vss vss 0 0
+* Ground sits on the VDD rail. A source on a net away from ground reads its
+* current only on steps of up to 0.9 pA, because the model clamps the source
+* and drain resistance to 1 mOhm (doc/method.md, Current resolution).
+vdd vdd 0 0
+vss vss 0 ${vss}
 
 * INPUTS
 ${sources}
@@ -19,6 +22,7 @@ ${instance}
 
 .control
 set num_threads=1
+${operating_point}
 ${states}
 quit
 .endc

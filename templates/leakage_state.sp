@@ -1,6 +1,7 @@
 echo "alder state ${index} begin"
 ${alters}
 tran ${tstep} ${t_end} 0 ${tmax}
+${relative}
 meas tran s${index}_w1 avg i(vdd) from=${w1_from} to=${w1_to}
 meas tran s${index}_w2 avg i(vdd) from=${w2_from} to=${w2_to}
 let s${index}_n1 = mean((time ge ${w1_from}) and (time le ${w1_to})) * length(time)

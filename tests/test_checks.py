@@ -441,3 +441,65 @@ def test_capacitance_cell_without_result_fails(tmp_path):
     path = library(tmp_path / "dff.lib", result())
     (failure,) = checks.capacitance(path, [])
     assert "no capacitance result" in failure
+
+
+# CLOSURE
+
+def _closure_result(*entries, bound=0.05e-12):
+    states = []
+    for key, op_a, error, ok in entries:
+        states.append({"key": key, "levels": {"A": int(key[-1])}, "when": "A" if key[-1] == "1" else "!A",
+                       "status": "ok", "leakage_pw": 35.0, "reason": "", "op_a": op_a,
+                       "closure_error_a": error, "closure_ok": ok})
+    return {"cell": "INVx1_ASAP7_75t_R", "corner": "tt_0p70v_25c", "closure_bound_a": bound, "states": states}
+
+
+def test_closure_lists_each_miss_in_both_orders():
+    hit, miss = ("A=0", -50e-12, 0.01e-12, True), ("A=1", -53e-12, 0.06e-12, False)
+    for entries in ((hit, miss), (miss, hit)):
+        judged, misses = checks.closure([_closure_result(*entries)])
+        assert judged == 2
+        assert [m["key"] for m in misses] == ["A=1"]
+        assert misses[0]["error_a"] == pytest.approx(0.06e-12)
+
+
+def test_closure_skips_a_state_without_op_and_fails_on_missing_figures():
+    judged, misses = checks.closure([_closure_result(("A=0", None, None, None))])
+    assert (judged, misses) == (0, [])
+    for broken in ({"closure_ok": None}, {"closure_error_a": "garbled"}, {"closure_error_a": None}):
+        result = _closure_result(("A=0", -50e-12, 0.0, True))
+        result["states"][0].update(broken)
+        with pytest.raises(ResultError, match="closure"):
+            checks.closure([result])
+    result = _closure_result(("A=0", -50e-12, 0.0, True))
+    del result["closure_bound_a"]
+    with pytest.raises(ResultError, match="closure"):
+        checks.closure([result])
+
+
+def test_closure_report_names_each_miss(tmp_path):
+    _, misses = checks.closure([_closure_result(("A=1", -53e-12, 0.06e-12, False))])
+    text = checks.write_closure_report(2, misses, tmp_path / "closure.md", "make", "commit test").read_text()
+    assert "| INVx1_ASAP7_75t_R | tt_0p70v_25c | `A=1` | -53 | +0.06 | 0.05 | 0.113% |" in text
+    assert "2 states judged, 1 past the bound." in text
+
+
+def test_closure_figure_needs_its_row_exactly_when_a_state_misses(tmp_path, monkeypatch):
+    from types import SimpleNamespace
+    from alder import cli
+    from alder.corners import load_corners
+    corner = [c for c in load_corners(Path(__file__).parent.parent / "signoff/alder.limits.toml")
+              if c.name == "tt_0p70v_25c"]
+    monkeypatch.chdir(tmp_path)
+    results = tmp_path / "results" / "tt_0p70v_25c"
+    results.mkdir(parents=True)
+    args = SimpleNamespace(config="signoff/alder.toml", results=str(tmp_path / "results"))
+    pending = tmp_path / "pending"
+    monkeypatch.setattr(cli, "PENDING", str(pending))
+    for ok, row, failing in ((True, False, False), (False, False, True), (False, True, False), (True, True, True)):
+        result = _closure_result(("A=0", -50e-12, 0.01e-12, True), ("A=1", -53e-12, 0.06e-12, ok))
+        (results / "INVx1_ASAP7_75t_R.json").write_text(json.dumps(result))
+        pending.write_text("# rows\n" + ("closure:alder  2 states past the bound\n" if row else ""))
+        found = cli.closure_figure(args, ["INVx1_ASAP7_75t_R"], corner)
+        assert bool(found) == failing, (ok, row, found)
+    assert (tmp_path / "reports" / "closure_alder.md").is_file()

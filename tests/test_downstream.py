@@ -357,6 +357,14 @@ def test_pending_rows_listed_failing_and_stale(tmp_path):
     assert stale == ["libB/shift16"]
 
 
+def test_whole_run_rows_are_kept_apart(tmp_path):
+    pending = tmp_path / "pending"
+    pending.write_text("downstream:alder:libA/shift16  abc lacks a class\n"
+                       "downstream-spice:alder:libB/shift16  moving at 8 us\n")
+    assert ds.pending_rows(pending, "alder") == {"libA/shift16": "abc lacks a class"}
+    assert ds.pending_rows(pending, "alder", "downstream-spice") == {"libB/shift16": "moving at 8 us"}
+
+
 def test_missing_pending_list_fails(tmp_path):
     with pytest.raises(ds.DownstreamError, match="pending list missing"):
         ds.pending_rows(tmp_path / "pending", "alder")
@@ -407,3 +415,20 @@ def test_report_names_the_worst_instance_and_total_in_both_orders(tmp_path, firs
     ds.write_report([entry], tmp_path / "report.md", "make", "abc1234", {})
     row = next(line for line in (tmp_path / "report.md").read_text().splitlines() if line.startswith("| libA"))
     assert f"| {total} | {instance} " in row
+
+
+def spice_row(library, status, result):
+    return {"library": library, "design": "shift16", "pattern": "word 3333 in 0 clk 0", "status": status,
+            "power_pw": 70.0 if status == "ok" else None, "reason": "" if status == "ok" else "windows still apart",
+            "sta_pw": 70.0, "difference": 0.0 if status == "ok" else None, "t_start_ns": 4000.0,
+            "start_cell": DFF, "start_state": "CLK=1 D=0 QN=0", "t_ns": 8000.0, "extensions": 1,
+            "extension_limit": 1, "retries": 0, "cpu_s": 40.0, "result": result}
+
+
+def test_whole_run_report_names_its_start_and_limit(tmp_path):
+    rows = [spice_row("libA", "ok", "pass"), spice_row("libB", "unsettled", "listed")]
+    ds.write_spice_report(rows, tmp_path / "report.md", "make", "abc1234", {"libB/shift16": "moving at 8 us"})
+    text = (tmp_path / "report.md").read_text()
+    line = next(line for line in text.splitlines() if line.startswith("| libA"))
+    assert f"| 4000 | {DFF} CLK=1 D=0 QN=0 | 8000 | 1 (1) |" in line and line.endswith("| pass |")
+    assert "- libB/shift16 is unsettled and listed in signoff/pending: moving at 8 us" in text

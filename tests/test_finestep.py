@@ -52,11 +52,6 @@ def test_empty_report_fails(tmp_path):
 
 
 # ONE STATE OF EVERY KIND
-# The scan flop's state, the review's slow one, is still drifting at 200 ns
-# and the scheme read 2.1% below the 5 ps step there. It stands in
-# signoff/pending as a listed miss.
-LISTED = {"SDFHx1_ASAP7_75t_R"}
-
 
 def _compare(cell, netlists, runs):
     return finestep.compare(cell, CORNER, kitmod.Kit(), netlists, runs, t_start=T_TEST_S, max_extensions=0)
@@ -76,9 +71,7 @@ def compared(tmp_path_factory):
     return {row["cell"]: row for row in rows}
 
 
-@pytest.mark.parametrize("cell", [
-    pytest.param(cell, marks=pytest.mark.xfail(strict=True, reason="listed miss, signoff/pending"))
-    if cell in LISTED else cell for cell in CELLS])
+@pytest.mark.parametrize("cell", CELLS)
 def test_scheme_agrees_with_a_five_picosecond_step(compared, cell):
     row = compared[cell]
     assert row["t_ns"] == pytest.approx(T_TEST_S * 1e9)

@@ -1,4 +1,5 @@
 import json
+import re
 import shutil
 import subprocess
 import sys
@@ -36,13 +37,14 @@ def _track(extensions, retry=0):
                                extensions)
 
 
-# input source currents of the kinds used here, overridden by name
+# input source currents and output levels of the kinds used here, overridden by name
 INPUT_CURRENTS = {"in_a": -1.7e-12, "in_clk": -1.7e-12, "in_ena": 1.7e-12, "in_se": 1.7e-12}
+OUTPUT_LEVELS = {"o_y": 0.0, "oh_y": 0.0, "o_gclk": 0.0, "oh_gclk": 0.0}
 
 
 def _block(**values):
     block = ngspice.Block(0, closed=True)
-    block.values = {f"s0_{name}": value for name, value in {**INPUT_CURRENTS, **values}.items()}
+    block.values = {f"s0_{name}": value for name, value in {**INPUT_CURRENTS, **OUTPUT_LEVELS, **values}.items()}
     return block
 
 
@@ -117,10 +119,13 @@ def test_runaway_initial_solution_fails_the_level_check():
     assert "is not level 1" in track.record["reason"]
 
 
-def test_retry_halves_step_and_breakpoint_spacing():
-    first, second = decks.Timing(2e-6, 0), decks.Timing(2e-6, 1)
-    assert second.tmax == pytest.approx(first.tmax / 2)
-    assert second.dense == pytest.approx(first.dense / 2)
+def test_retry_halves_the_write_grid_and_never_the_hold_step():
+    for t_end in (2e-6, 64e-6):
+        first, second, third = (decks.Timing(t_end, retry) for retry in range(3))
+        assert second.dense == pytest.approx(first.dense / 2)
+        assert third.dense == pytest.approx(first.dense / 4)
+        assert first.tmax == second.tmax == third.tmax
+    assert decks.Timing(64e-6, 2).tmax == decks.TMAX_CAP_S
 
 
 # ACCEPTANCE
@@ -305,30 +310,50 @@ def test_garbled_results_file_fails(tmp_path):
 
 # ACCEPTANCE DECK
 
-def test_op_deck_sets_every_internal_node(netlists):
+def test_op_deck_sets_every_internal_node_and_output_in_both_copies(netlists):
     cell = "DFFHQNx2_ASAP7_75t_R"
     subckt = kitmod.read_subckt(netlists / "R" / f"{cell}.cdl", cell)
     nodes = {node: 0.1 for node in kitmod.internal_nodes(subckt)}
     kind = cells.KINDS["DFFHQNx2"]
-    deck = leakage.op_deck(cell, CORNERS["tt_0p70v_25c"], kind, kind.states()[0], nodes, kitmod.Kit(), subckt,
-                           netlists / "R" / f"{cell}.cdl")
-    set_nodes = {line.split("(")[1].split(")")[0][3:] for line in deck.splitlines() if line.startswith(".nodeset")}
-    assert set_nodes == set(nodes)
-    assert len(set_nodes) >= 12
+    deck = leakage.op_deck(cell, CORNERS["tt_0p70v_25c"], kind, kind.states()[0], nodes, {"QN": 0.7},
+                           kitmod.Kit(), subckt, netlists / "R" / f"{cell}.cdl")
+    nodesets = dict(line[len(".nodeset v("):].split(")=") for line in deck.splitlines()
+                    if line.startswith(".nodeset"))
+    assert len(nodes) >= 12
+    # the leakage copy has ground on VDD, so its voltages sit 0.7 V lower
+    assert {name[3:]: float(value) for name, value in nodesets.items() if name.startswith("x1.")} == \
+        pytest.approx({node: 0.1 - 0.7 for node in nodes})
+    assert {name[3:]: float(value) for name, value in nodesets.items() if name.startswith("x2.")} == \
+        pytest.approx(nodes)
+    assert float(nodesets["qn"]) == pytest.approx(0.0) and float(nodesets["qn_c"]) == pytest.approx(0.7)
+    assert "vdd vdd 0 0\n" in deck and "vss vss 0 -0.7\n" in deck
+    assert "vdd_c vdd_c 0 0.7\n" in deck and "vss_c vss_c 0 0\n" in deck
 
 
 # START TIME
 
 def test_short_start_passes_a_state_that_acceptance_rejects(netlists, tmp_path):
-    """Why the hold starts at 2 us: at 100 ns this state passes the window test but not its .op."""
+    """Why the hold starts at 2 us: started at 100 ns, this state passed the window test at 200 ns but not its .op.
+
+    The node test now sees the drift of pd1 that the windows missed: at 200 ns
+    with no extension allowed the state is listed unsettled, and from 100 ns
+    with its doublings it settles at 3.2 us and passes its .op."""
     cell = "DHLx1_ASAP7_75t_R"
     state = "CLK=0 D=0 Q=0"
     short = leakage.characterise(cell, CORNERS["tt_0p70v_25c"], kitmod.Kit(), netlists, tmp_path / "short",
-                                 tmp_path / "short_results", progress=lambda line: None, t_start=100e-9,
-                                 only={state})
+                                 tmp_path / "short_results", progress=lambda line: None, t_start=200e-9,
+                                 only={state}, max_extensions=0)
     record = short["states"][0]
-    assert record["status"] == "rejected"
-    assert record["t_ns"] < 1000
+    assert record["status"] == "unsettled"
+    assert record["leakage_pw"] is None
+    windows = [float(value) for value in re.findall(r"windows (\S+) A and (\S+) A", record["reason"])[0]]
+    assert leakage.settled(*windows, 20, 20)
+    assert "largest node move x1.pd1" in record["reason"]
+    extended = leakage.characterise(cell, CORNERS["tt_0p70v_25c"], kitmod.Kit(), netlists, tmp_path / "extended",
+                                    tmp_path / "extended_results", progress=lambda line: None, t_start=100e-9,
+                                    only={state})
+    assert extended["states"][0]["status"] == "ok"
+    assert extended["states"][0]["t_ns"] > 1000
     long = leakage.characterise(cell, CORNERS["tt_0p70v_25c"], kitmod.Kit(), netlists, tmp_path / "long",
                                 tmp_path / "long_results", progress=lambda line: None, only={state})
     assert long["states"][0]["status"] == "ok"
@@ -359,7 +384,9 @@ def test_fine_step_limit_reaches_the_deck(netlists):
                                                  netlists / "R" / "DFFHQNx2_ASAP7_75t_R.cdl")
     assert "tran 5e-12 2e-06 0 1e-09" in decks_text["scheme"]
     assert "tran 5e-12 2e-06 0 5e-12" in decks_text["fine"]
-    assert decks.Timing(2e-6, 1, 5e-12).tmax == pytest.approx(2.5e-12)
+    # a retry halves the write grid and keeps the step limit, fine or not
+    assert decks.Timing(2e-6, 1, 5e-12).tmax == pytest.approx(5e-12)
+    assert decks.Timing(2e-6, 1, 5e-12).dense == pytest.approx(2.5e-12)
 
 
 def test_final_value_lines_read_the_last_sample():
@@ -402,3 +429,209 @@ def test_session_where_every_state_aborts_is_numerical():
     block = _block(w1=0.0, w2=0.0, n1=1, n2=1)
     block.problems = ["doAnalyses: TRAN:  Timestep too small; time = 1e-09"]
     leakage.missing_everywhere({0: block}, [track], kind, [])
+
+
+# NODE TEST
+
+def _node_track(extensions=0, retry=0):
+    kind = cells.KINDS["INVx1"]
+    return kind, leakage.Track(0, kind.states()[0], decks.Timing(decks.T_START_S * 2 ** extensions, retry),
+                               extensions)
+
+
+def _node_block(half, final, **values):
+    nodes = {f"h_{name}": value for name, value in half.items()}
+    nodes.update({f"v_{name}": value for name, value in final.items()})
+    return _block(w1=-1.0e-10, w2=-1.0e-10, n1=30, n2=30, q_final=0.7, **nodes, **values)
+
+
+def test_node_move_just_inside_one_percent_of_vdd_settles():
+    kind, track = _node_track()
+    corner = CORNERS["tt_0p70v_25c"]
+    block = _node_block({"net1": 0.2400, "net2": 0.5}, {"net1": 0.2400 - 0.00699, "net2": 0.5})
+    assert leakage.evaluate(track, block, kind, corner, ["net1", "net2"]) == "settled"
+    assert track.record["node_move"]["node"] == "net1"
+
+
+def test_node_move_just_past_one_percent_of_vdd_extends_with_flat_windows():
+    """SDFHx1_R CLK=1 SE=0 D=0 SI=1 QN=1 at tt_0p70v_25c: net0118 fell while i(vdd) stayed flat."""
+    corner = CORNERS["tt_0p70v_25c"]
+    for move in (-0.00701, 0.00701):
+        kind, track = _node_track()
+        block = _node_block({"net1": 0.24, "net2": 0.5}, {"net1": 0.24 + move, "net2": 0.5})
+        assert leakage.evaluate(track, block, kind, corner, ["net1", "net2"]) == "extend"
+        assert "x1.net1" in track.record["reason"]
+
+
+def test_still_moving_after_five_doublings_is_listed_with_windows_and_node():
+    corner = CORNERS["tt_0p70v_25c"]
+    assert leakage.MAX_EXTENSIONS == 5
+    assert decks.T_START_S * 2 ** leakage.MAX_EXTENSIONS == pytest.approx(64e-6)
+    kind, track = _node_track(extensions=leakage.MAX_EXTENSIONS)
+    block = _node_block({"net0118": 0.24}, {"net0118": 0.11})
+    assert leakage.evaluate(track, block, kind, corner, ["net0118"]) == "unsettled"
+    assert "windows -1e-10 A and -1e-10 A at T = 64000 ns" in track.record["reason"]
+    assert "x1.net0118 -130 mV" in track.record["reason"]
+
+
+def test_largest_move_is_picked_in_both_orders():
+    half = {"a": 0.10, "b": 0.20}
+    assert leakage.largest_move(half, {"a": 0.13, "b": 0.21}) == ("a", pytest.approx(0.03))
+    assert leakage.largest_move(half, {"a": 0.11, "b": 0.23}) == ("b", pytest.approx(0.03))
+    # a fall counts by its size
+    assert leakage.largest_move(half, {"a": 0.05, "b": 0.23}) == ("a", pytest.approx(-0.05))
+    assert leakage.largest_move(half, {"a": 0.12, "b": 0.14}) == ("b", pytest.approx(-0.06))
+
+
+def test_missing_node_measure_fails():
+    with pytest.raises(ValueError, match="b"):
+        leakage.largest_move({"a": 0.1}, {"a": 0.1, "b": 0.2})
+    with pytest.raises(ValueError):
+        leakage.largest_move({}, {})
+    corner = CORNERS["tt_0p70v_25c"]
+    kind, track = _node_track(retry=leakage.MAX_RETRIES)
+    block = _node_block({"net1": 0.24}, {"net1": 0.24})
+    del block.values["s0_h_net1"]
+    assert leakage.evaluate(track, block, kind, corner, ["net1"]) == "failed"
+    assert "missing h_net1" in track.record["reason"]
+    with pytest.raises(ngspice.JobError, match="h_net1"):
+        leakage.missing_everywhere({0: block}, [track], kind, ["net1"])
+
+
+# RANGE CHECK
+
+def test_range_is_minus_ten_to_one_hundred_ten_percent_of_vdd():
+    vdd = 0.7
+    inside = {"a": -0.0699, "b": 0.7699}
+    assert leakage.out_of_range(inside, vdd) == []
+    assert leakage.out_of_range({"a": -0.0701, "b": 0.7701}, vdd) == [("a", -0.0701), ("b", 0.7701)]
+
+
+RUNAWAY_LOG = """alder state 0 begin
+s0_w1               =  -1.000000e-10 from=  7.500000e-07 to=  1.000000e-06
+s0_w2               =  -1.000000e-10 from=  1.750000e-06 to=  2.000000e-06
+s0_n1 = 3.000000e+01
+s0_n2 = 3.000000e+01
+s0_in_a             =  -1.700000e-12 from=  1.750000e-06 to=  2.000000e-06
+s0_q_final = 7.000000e-01
+s0_v_net1 = 2.148566e+16
+s0_v_net2 = 3.000000e-01
+s0_o_y = 7.000000e-01
+s0_h_net1           =  2.148566e+16
+s0_h_net2           =  3.000000e-01
+s0_oh_y             =  7.000000e-01
+alder state 0 end
+"""
+
+
+def test_planted_runaway_node_is_a_numerical_failure():
+    """A node held at 2e16 V moves nothing and the observed pin is on its rail."""
+    corner = CORNERS["tt_0p70v_25c"]
+    blocks = ngspice.blocks(RUNAWAY_LOG)
+    kind, track = _node_track()
+    assert leakage.evaluate(track, blocks[0], kind, corner, ["net1", "net2"]) == "retry"
+    assert "x1.net1 at T 2.149e+16 V outside" in track.record["reason"]
+    kind, track = _node_track(retry=leakage.MAX_RETRIES)
+    assert leakage.evaluate(track, blocks[0], kind, corner, ["net1", "net2"]) == "failed"
+    healthy = ngspice.blocks(RUNAWAY_LOG.replace("2.148566e+16", "2.400000e-01"))
+    kind, track = _node_track()
+    assert leakage.evaluate(track, healthy[0], kind, corner, ["net1", "net2"]) == "settled"
+
+
+def test_output_out_of_range_at_half_time_is_a_numerical_failure():
+    corner = CORNERS["tt_0p70v_25c"]
+    blocks = ngspice.blocks(RUNAWAY_LOG.replace("2.148566e+16", "2.400000e-01")
+                            .replace("s0_oh_y             =  7.000000e-01", "s0_oh_y             =  7.710000e-01"))
+    kind, track = _node_track()
+    assert leakage.evaluate(track, blocks[0], kind, corner, ["net1", "net2"]) == "retry"
+    assert "Y at T/2 0.771 V outside" in track.record["reason"]
+
+
+# RETRY LADDER
+
+def _failing_runs(monkeypatch, log_for):
+    """Stand-in for ngspice.run that records each deck and answers with log_for(deck)."""
+    decks_run = []
+
+    def fake_run(folder, deck_name, deck_text, osdi):
+        decks_run.append(deck_text)
+        return ngspice.Run(Path(folder), log_for(deck_text), 0, 0.1)
+
+    monkeypatch.setattr(ngspice, "run", fake_run)
+    return decks_run
+
+
+def test_failing_operating_point_runs_each_retry_step_once(netlists, tmp_path, monkeypatch):
+    def log_for(deck):
+        return ("alder state 0 begin\nWarning: Dynamic gmin stepping failed\n"
+                "doAnalyses: iteration limit reached\ntran simulation(s) aborted\nalder state 0 end\n")
+
+    decks_run = _failing_runs(monkeypatch, log_for)
+    result = leakage.characterise("INVx1_ASAP7_75t_R", CORNERS["tt_0p70v_25c"], kitmod.Kit(), netlists,
+                                  tmp_path / "runs", tmp_path / "results", progress=lambda line: None,
+                                  only={"A=0"})
+    record = result["states"][0]
+    assert record["status"] == "failed" and record["leakage_pw"] is None
+    assert record["retries"] == leakage.MAX_RETRIES == 2
+    assert len(decks_run) == 3
+    settings = [[line for line in deck.splitlines() if line in leakage.OPERATING_POINT] for deck in decks_run]
+    assert settings == [["* default operating point"], ["option noopiter"], ["option noopiter gminsteps=0"]]
+    steps = [[line for line in deck.splitlines() if line.startswith("tran ")] for deck in decks_run]
+    assert steps == [["tran 5e-12 2e-06 0 1e-09"], ["tran 2.5e-12 2e-06 0 1e-09"], ["tran 1.25e-12 2e-06 0 1e-09"]]
+
+
+def test_no_setting_past_the_ladder():
+    kind = cells.KINDS["INVx1"]
+    with pytest.raises(ValueError, match="retry 3"):
+        leakage.session_deck("INVx1_ASAP7_75t_R", CORNERS["tt_0p70v_25c"], "p", kind, [(0, kind.states()[0])],
+                             decks.Timing(2e-6, 3), None, None, "unused")
+
+
+# CLOSURE
+
+def test_closure_just_inside_and_just_past_a_tenth_of_a_percent_of_the_smallest_state():
+    smallest = -50e-12
+    assert leakage.closed(-200e-12, -200e-12 + 0.0499e-12, smallest)
+    assert leakage.closed(-200e-12, -200e-12 - 0.0499e-12, smallest)
+    assert not leakage.closed(-200e-12, -200e-12 + 0.0501e-12, smallest)
+    assert not leakage.closed(-200e-12, -200e-12 - 0.0501e-12, smallest)
+
+
+def _closure_records(first, second):
+    return [{"key": "A=0", "status": "ok", "leakage_pw": 1.0, "op_a": first[0], "closure_a": first[1]},
+            {"key": "A=1", "status": "ok", "leakage_pw": 1.0, "op_a": second[0], "closure_a": second[1]}]
+
+
+def test_closure_bound_is_taken_from_the_smallest_state_in_both_orders():
+    small, large = (-50e-12, -50e-12), (-500e-12, -500e-12 + 0.07e-12)
+    for records in (_closure_records(small, large), _closure_records(large, small)):
+        bound = leakage.closure_check(records)
+        assert bound == pytest.approx(0.05e-12)
+        by_key = {record["op_a"]: record for record in records}
+        assert by_key[-50e-12]["closure_ok"] and not by_key[-500e-12]["closure_ok"]
+        assert by_key[-500e-12]["closure_error_a"] == pytest.approx(-0.07e-12)
+        # a miss is a figure of the method and keeps the value
+        assert all(record["status"] == "ok" and record["leakage_pw"] == 1.0 for record in records)
+
+
+def test_closure_without_its_second_current_fails():
+    records = _closure_records((-50e-12, -50e-12), (-60e-12, -60e-12))
+    records[1]["closure_a"] = None
+    with pytest.raises(ValueError, match="closure"):
+        leakage.closure_check(records)
+    assert leakage.closure_check([{"key": "A=0", "status": "failed", "op_a": None}]) is None
+
+
+def test_op_without_its_closure_current_fails(netlists, tmp_path, monkeypatch):
+    kind = cells.KINDS["INVx1"]
+    subckt = kitmod.read_subckt(netlists / "R" / "INVx1_ASAP7_75t_R.cdl", "INVx1_ASAP7_75t_R")
+    track = leakage.Track(0, kind.states()[0], decks.Timing(2e-6))
+    track.record = {"nodes": {}, "outputs": {"Y": 0.7}}
+    complete = "op_i = -5.0e-11\nop_v = 7.0e-01\nop_closure = -5.0e-11\nop_in_a = 1.7e-12\n"
+    for log, ok in ((complete, True), (complete.replace("op_closure = -5.0e-11\n", ""), False),
+                    (complete.replace("op_closure = -5.0e-11", "op_closure = garbled"), False)):
+        _failing_runs(monkeypatch, lambda deck: log)
+        value, problem = leakage.acceptance("INVx1_ASAP7_75t_R", CORNERS["tt_0p70v_25c"], kind, track,
+                                            kitmod.Kit(), subckt, netlists / "R" / "INVx1_ASAP7_75t_R.cdl",
+                                            tmp_path / "op")
+        assert (value is not None and not problem) == ok, log
