@@ -379,15 +379,18 @@ def closure(results):
     for result in _results(results):
         bound = result.get("closure_bound_a")
         for entry in result["states"]:
-            if entry.get("op_a") is None:
+            if entry["status"] != "ok":
                 continue
-            error, ok = entry.get("closure_error_a"), entry.get("closure_ok")
-            if not _is_number(bound) or not _is_number(error) or not isinstance(ok, bool):
+            error, ok, problem = entry.get("closure_error_a"), entry.get("closure_ok"), entry.get("closure_problem")
+            # a closure run that failed has a reason and no error
+            failed_run = ok is False and error is None and isinstance(problem, str) and problem
+            if not _is_number(bound) or not isinstance(ok, bool) or not (_is_number(error) or failed_run):
                 raise ResultError(f"{result['cell']} {result['corner']} {entry['key']}: closure figures missing")
             judged += 1
             if not ok:
                 misses.append({"cell": result["cell"], "corner": result["corner"], "key": entry["key"],
-                               "error_a": error, "bound_a": bound, "op_a": entry["op_a"]})
+                               "error_a": error, "bound_a": bound, "op_a": entry["op_a"],
+                               "problem": problem or ""})
     return judged, misses
 
 
@@ -401,9 +404,13 @@ def write_closure_report(judged, misses, path, command, run):
         lines += ["| Cell | Corner | State | .op i(vdd) (pA) | Difference (pA) | Bound (pA) | Of the state |",
                   "|---|---|---|---|---|---|---|"]
         for miss in sorted(misses, key=lambda m: (m["corner"], m["cell"], m["key"])):
+            if miss["error_a"] is None:
+                difference, share = f"no value: {miss['problem']}", "none"
+            else:
+                difference = f"{miss['error_a'] * 1e12:+.4g}"
+                share = f"{abs(miss['error_a'] / miss['op_a']):.3%}"
             lines.append(f"| {miss['cell']} | {miss['corner']} | `{miss['key']}` | {miss['op_a'] * 1e12:.6g} | "
-                         f"{miss['error_a'] * 1e12:+.4g} | {miss['bound_a'] * 1e12:.4g} | "
-                         f"{abs(miss['error_a'] / miss['op_a']):.3%} |")
+                         f"{difference} | {miss['bound_a'] * 1e12:.4g} | {share} |")
     path = Path(path)
     path.parent.mkdir(parents=True, exist_ok=True)
     path.write_text("\n".join(lines) + "\n")

@@ -483,8 +483,9 @@ def closure_figure(args, names, corner_list):
                                 f"commit {report.commit()}")
     print(f"check: closure: {judged} states, {len(misses)} past 0.1% of their cell's smallest state; wrote {target}")
     for miss in misses:
-        print(f"check:   {miss['corner']} {miss['cell']} {miss['key']}: {miss['error_a'] * 1e12:+.4g} pA "
-              f"against {miss['bound_a'] * 1e12:.4g} pA")
+        difference = "no value" if miss["error_a"] is None else f"{miss['error_a'] * 1e12:+.4g} pA"
+        print(f"check:   {miss['corner']} {miss['cell']} {miss['key']}: {difference} "
+              f"against {miss['bound_a'] * 1e12:.4g} pA{' (' + miss['problem'] + ')' if miss['problem'] else ''}")
     key = f"closure:{stem}"
     rows = [line.split()[0] for line in Path(PENDING).read_text().splitlines() if line.strip()]
     if misses and key not in rows:

@@ -294,30 +294,30 @@ def missing_everywhere(blocks, tracks, kind, nodes):
 
 # ACCEPTANCE
 
-def op_deck(cell, corner, kind, state, nodes, outputs, kit, subckt, netlist, template_root=None):
-    """Two copies of the cell: ground on the VDD rail for i(vdd), ground on the VSS rail for the closure.
+def op_deck(cell, corner, kind, state, nodes, outputs, kit, subckt, netlist, template_root=None, closure=False):
+    """The acceptance .op with ground on the VDD rail, or its closure run with ground on the VSS rail.
 
     nodes and outputs hold the transient's voltages at T against VSS."""
     levels = state.as_dict()
     vdd = corner.vdd
-    sources = "\n".join(f"v{pin.lower()} {pin.lower()} 0 {fmt(levels[pin] * vdd - vdd)}" for pin in kind.inputs)
-    closure_sources = "\n".join(f"v{pin.lower()}_c {pin.lower()}_c 0 {fmt(levels[pin] * vdd)}" for pin in kind.inputs)
-    closure_nets = {pin: f"{net}_c" for pin, net in nets_for(kind).items()}
-    nodesets = [f".nodeset v(x1.{node})={fmt(value - vdd)}" for node, value in nodes.items()]
-    nodesets += [f".nodeset v(x2.{node})={fmt(value)}" for node, value in nodes.items()]
+    vss = 0.0 if closure else -vdd
+    sources = "\n".join(f"v{pin.lower()} {pin.lower()} 0 {fmt(levels[pin] * vdd + vss)}" for pin in kind.inputs)
+    nodesets = [f".nodeset v(x1.{node})={fmt(value + vss)}" for node, value in nodes.items()]
     # without the outputs, direct Newton failed on SDFHx1_SL at ff_0p77v_0c and
     # gmin stepping then flipped the stored value
-    nodesets += [f".nodeset v({pin.lower()})={fmt(outputs[pin] - vdd)}" for pin in kind.outputs]
-    nodesets += [f".nodeset v({pin.lower()}_c)={fmt(outputs[pin])}" for pin in kind.outputs]
-    closure_sum = " + ".join(["i(vss_c)"] + [f"i(v{pin.lower()}_c)" for pin in kind.inputs])
-    return decks.template("op.sp", template_root).substitute(
+    nodesets += [f".nodeset v({pin.lower()})={fmt(outputs[pin] + vss)}" for pin in kind.outputs]
+    return decks.template("closure.sp" if closure else "op.sp", template_root).substitute(
         cell=cell, corner=corner.name, key=state.key, models=kit.models(corner.process),
-        netlist=Path(netlist).resolve(), temp=fmt(corner.temp), vdd=fmt(vdd), vss=fmt(-vdd), sources=sources,
-        instance=kitmod.instance_line(subckt, "x1", nets_for(kind)), closure_sources=closure_sources,
-        closure_instance=kitmod.instance_line(subckt, "x2", closure_nets), nodesets="\n".join(nodesets),
-        observe=kind.observe.lower(), closure_sum=closure_sum,
+        netlist=Path(netlist).resolve(), temp=fmt(corner.temp), vdd=fmt(vdd), vss=fmt(vss), sources=sources,
+        instance=kitmod.instance_line(subckt, "x1", nets_for(kind)), nodesets="\n".join(nodesets),
+        observe=kind.observe.lower(),
+        closure_sum=" + ".join(["i(vss)"] + [f"i(v{pin.lower()})" for pin in kind.inputs]),
         input_prints="\n".join(f"let op_{input_measure(pin)} = i(v{pin.lower()})\nprint op_{input_measure(pin)}"
                                 for pin in kind.inputs))
+
+
+def _numeric_problems(log):
+    return [line.strip() for line in log.splitlines() if any(p.search(line) for p in ngspice.NUMERIC_PATTERNS)]
 
 
 def acceptance(cell, corner, kind, track, kit, subckt, netlist, folder, template_root=None):
@@ -329,39 +329,61 @@ def acceptance(cell, corner, kind, track, kit, subckt, netlist, folder, template
     run = ngspice.run(folder, "op.sp", deck, kit.osdi())
     track.cpu_s += run.cpu_s
     got = ngspice.values(run.log)
-    problems = [line.strip() for line in run.log.splitlines()
-                if any(p.search(line) for p in ngspice.NUMERIC_PATTERNS)]
+    problems = _numeric_problems(run.log)
     current = got.get("op_i")
     level = got.get("op_v")
-    closure = got.get("op_closure")
-    if current is None or level is None or closure is None or problems:
+    if current is None or level is None or problems:
         return None, "; ".join(problems) or ".op printed no current"
     inputs = {pin: got.get("op_" + input_measure(pin)) for pin in kind.inputs}
     if None in inputs.values():
         return None, ".op printed no input current"
     track.record["op_input_pw"] = input_power_pw(input_levels(kind, track.state), inputs, corner.vdd)
     track.record["op_a"] = current
-    track.record["closure_a"] = closure
     expected_level = kind.output_level(track.state, kind.observe)
     if not on_rail(level, expected_level, corner.vdd):
         return corner.vdd * abs(current) * 1e12, f".op moved {kind.observe} to {level:.4g} V"
+    track.record["closure_a"], track.record["closure_problem"] = closure_run(
+        cell, corner, kind, track, kit, subckt, netlist, folder, template_root)
     return corner.vdd * abs(current) * 1e12, ""
+
+
+def closure_run(cell, corner, kind, track, kit, subckt, netlist, folder, template_root=None):
+    """-(i(vss) + the inputs) of the same .op with ground on VSS, or None and the reason.
+
+    A separate run: one deck with both copies failed to converge on
+    DFFASRHQNx1_R at ff_0p77v_0c, where each copy alone converged."""
+    deck = op_deck(cell, corner, kind, track.state, track.record["nodes"], track.record["outputs"], kit, subckt,
+                   netlist, template_root, closure=True)
+    run = ngspice.run(folder, "closure.sp", deck, kit.osdi())
+    track.cpu_s += run.cpu_s
+    got = ngspice.values(run.log)
+    problems = _numeric_problems(run.log)
+    if problems or got.get("op_closure") is None or got.get("op_v") is None:
+        return None, "; ".join(problems) or "closure .op printed no current"
+    if not on_rail(got["op_v"], kind.output_level(track.state, kind.observe), corner.vdd):
+        return None, f"closure .op moved {kind.observe} to {got['op_v']:.4g} V"
+    return got["op_closure"], ""
 
 
 def closure_check(records):
     """Each state's .op i(vdd) against its closure copy, bound by the cell's smallest state.
 
-    Marks each state with an .op closure_ok and its error. Returns the bound
-    in amperes, or None where no state reached its .op. A miss leaves the
+    Marks each ok state with closure_ok and its error. Returns the bound in
+    amperes, or None where no state is ok. A miss leaves the
     state's value alone: the two copies are solved to the .op's own Newton
     tolerance, and the miss is a figure of the method, listed in signoff/pending."""
-    measured = [record for record in records if record.get("op_a") is not None]
+    measured = [record for record in records if record["status"] == "ok"]
     if not measured:
         return None
     smallest = min(abs(record["op_a"]) for record in measured)
     for record in measured:
         if record.get("closure_a") is None:
-            raise ValueError(f"{record['key']}: .op without its closure current")
+            problem = record.get("closure_problem")
+            if not problem:
+                raise ValueError(f"{record['key']}: .op without its closure current")
+            # a closure run that failed is a miss, never a pass
+            record["closure_error_a"], record["closure_ok"] = None, False
+            continue
         record["closure_error_a"] = record["op_a"] - record["closure_a"]
         record["closure_ok"] = closed(record["op_a"], record["closure_a"], smallest)
     return closure_bound_a(smallest)
@@ -436,7 +458,7 @@ def characterise(cell, corner, kit, netlist_dir="build/netlists", run_root="buil
             op_pw, problem = acceptance(cell, corner, kind, track, kit, subckt, netlist,
                                         folder / "op" / f"state{track.index}", template_root)
             record["op_pw"] = op_pw
-            for name in ("op_input_pw", "op_a", "closure_a"):
+            for name in ("op_input_pw", "op_a", "closure_a", "closure_problem"):
                 record[name] = track.record.get(name)
             record["transient_pw"] = transient_pw
             if problem:

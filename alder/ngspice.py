@@ -12,6 +12,7 @@ class JobError(RuntimeError):
 
 
 # LOG PATTERNS
+RHS_INVALID = re.compile(r"RHS .* invalid", re.I)
 # Model-card warnings ("unrecognized parameter", "Model issue") are normal for
 # the kit's BSIM-CMG cards under OSDI and are not errors.
 JOB_PATTERNS = (
@@ -25,7 +26,7 @@ JOB_PATTERNS = (
     re.compile(r"Simulation interrupted due to error", re.I),
     re.compile(r"bad syntax", re.I),
     re.compile(r"no such function", re.I),
-    re.compile(r"RHS .* invalid", re.I),
+    RHS_INVALID,
 )
 # the analysis itself stopped
 ABORT_PATTERNS = (
@@ -34,6 +35,8 @@ ABORT_PATTERNS = (
     re.compile(r"no convergence", re.I),
     re.compile(r"(gmin|source) stepping failed", re.I),
     re.compile(r"iteration limit reached", re.I),
+    re.compile(r"DC solution failed", re.I),
+    re.compile(r"operating point could not be simulated", re.I),
 )
 # a measure found nothing in a finished analysis
 MEASURE_PATTERNS = (
@@ -116,8 +119,12 @@ def run(folder, deck_name, deck_text, osdi):
 def job_errors(result):
     if result.returncode != 0:
         raise JobError(f"ngspice exit {result.returncode} in {result.folder}: {first_error(result.log)}")
+    aborted = result.aborted
     for line in result.log.splitlines():
         for pattern in JOB_PATTERNS:
+            # a let on the vectors of an analysis that failed finds none
+            if pattern is RHS_INVALID and aborted:
+                continue
             if pattern.search(line):
                 raise JobError(f"{result.folder}: {line.strip()}")
 

@@ -5,8 +5,7 @@ This is our table of the findings of the design review of the leakage plan,
 in its three rounds, and of the cases we found while building. Each row gives
 the case that would have failed, how severe it was, what we changed or why
 nothing changed, and the test or run that covers it. Rows 1 to 25 keep the
-review's own numbers, and the third round's rows that are not taken yet are
-left out. Our own cases are numbered B1 to B16. Where the part
+review's own numbers. Our own cases are numbered B1 to B18. Where the part
 that will cover a finding is not built yet, the row names the key of its
 pending row. Sections of the architecture are named where the plan gives the
 detail.
@@ -280,8 +279,8 @@ Third round
 -----------
 
 The third round covered floating stack nodes in pin capacitance and in
-leakage. We took rows 19, 23 and 25 with the capacitance measurand. Rows 20
-to 22, 24, 26 and 27 belong to the leakage repairs and are not taken yet.
+leakage. We took rows 19, 23 and 25 with the capacitance measurand, and rows
+20 to 22, 24, 26 and 27 with the leakage repairs.
 
 .. list-table::
    :header-rows: 1
@@ -330,6 +329,84 @@ to 22, 24, 26 and 27 belong to the leakage repairs and are not taken yet.
      - The capacitance CPU seconds of the CI run of 9713a84 and the
        estimate of the late span's share, 11.5% to 17%, in
        ``doc/method.md``, section Budgets.
+   * - 20
+     - SDFHx1_R at tt_0p70v_25c, CLK=1 SE=0 D=0 SI=1 QN=1: the windows read
+       152.3 and 152.5 pW at T = 2 us while net0118 falls 137 mV between
+       T/2 and T, and the ``.op`` reads 163.6 pW.
+     - high
+     - The settle check adds a node test: every internal node moves less
+       than 1% of VDD between T/2 and T. T doubles at most five times, to
+       64 us. A state still moving is listed with its windows and its
+       largest node move by name.
+     - ``tests/test_leakage.py::test_node_move_just_past_one_percent_of_vdd_extends_with_flat_windows``,
+       ``::test_largest_move_is_picked_in_both_orders``,
+       ``::test_missing_node_measure_fails`` and
+       ``::test_still_moving_after_five_doublings_is_listed_with_windows_and_node``.
+       The state settles at 8 us in the CI run and is back in the committed
+       Liberty.
+   * - 21
+     - ``i(vdd)`` lies on 0.909 pA steps in the transient and the ``.op``,
+       and the 5 ps run reads 5.1 pA above the scheme while ``i(vss)`` and
+       the inputs agree within 0.1 pA. One step is 1.8% of INVx1_R.
+     - medium
+     - The steps come from the model's 1 mOhm clamp on the source and
+       drain resistance: a rail away from ground carries 1000 S times its
+       voltage from every device, and its source current resolves only to
+       the floating-point step of that sum. The Newton tolerances do not
+       change it. The decks put ground on the VDD rail, and the leakage
+       stays ``avg i(vdd)``. A closure ``.op`` of each state with ground on
+       VSS gives -(i(vss) + inputs), which is compared with ``i(vdd)`` of
+       the acceptance ``.op`` (row B18).
+     - ``tests/test_resolution.py``: the supply sweep in both decks, and
+       the hand check of INVx1_R with A=0 at tt_0p70v_25c against
+       -(i(vss) + i(va)) with ground on VSS (35.40547 against 35.40546 pW,
+       bound 0.5%). ``make fine-step`` and
+       ``tests/test_finestep.py``, where SDFHx1 now agrees.
+   * - 22
+     - BUFx2_SL, A=1, ff_0p77v_0c: the first operating point converges to
+       Y = 2.1e16 V, and every retry repeats it because retries change only
+       the step and grid.
+     - medium
+     - A retry ladder that changes how the first operating point is found:
+       ``noopiter``, then source stepping alone. With ground on VDD the
+       default route finds the right solution, and the state passes in its
+       first run.
+     - ``tests/test_resolution.py::test_each_rung_of_the_ladder_on_the_old_runaway``
+       (with ground on VSS the default route runs away and both retry
+       settings reach 0.77 V) and
+       ``::test_buffer_high_at_ff_cold_passes_and_matches_its_op``. The
+       full run of ``make signoff-full``.
+   * - 24
+     - The whole shift16 run would inherit the node test and T up to 64 us.
+       Its hold costs about 8 CPU s a microsecond on one job, up to 29
+       minutes, against a CI margin of 9 to 22 minutes.
+     - medium
+     - The whole run starts at the largest T that the per-cell runs needed
+       for the states it holds, may extend once, and is listed if still
+       moving. A missing or failed per-cell record of a held state stops
+       the command.
+     - ``tests/test_wholesim.py`` (the largest T in both orders, missing
+       and garbled results, a run still moving after one extension) and
+       the CI stage times in ``doc/method.md``, section Budgets.
+   * - 26
+     - The first draft put ``noopiter`` on all 1380 states after trying it
+       on 25 INVx1 and BUFx2 states, and a retry at T = 64 us that halves
+       the hold step costs up to 256k points.
+     - medium
+     - The default operating point stays. ``noopiter`` and source stepping
+       are the two retries, and a retry halves the write grid only.
+     - ``tests/test_leakage.py::test_failing_operating_point_runs_each_retry_step_once``
+       and ``::test_retry_halves_the_write_grid_and_never_the_hold_step``.
+   * - 27
+     - A runaway on an internal node passes everything: it does not move,
+       the level check reads the observed pin, and the ``.nodeset`` steers
+       the ``.op`` to the same solution.
+     - low
+     - Every internal node and output lies between -10% and 110% of VDD at
+       T/2 and at T, and a miss is a numerical failure.
+     - ``tests/test_leakage.py::test_planted_runaway_node_is_a_numerical_failure``,
+       ``::test_output_out_of_range_at_half_time_is_a_numerical_failure``
+       and ``::test_range_is_minus_ten_to_one_hundred_ten_percent_of_vdd``.
 
 Cases found while building
 --------------------------
@@ -463,32 +540,30 @@ We found B7 to B12 while building the other six kinds.
        its ``.op``, 163.6 pW. The neighbouring states needed 4 to 16 us. The
        case stands.
      - medium
-     - None in the method: acceptance is the gate and never sets T. The
-       state is rejected, the cell is left out of that corner's library, and
-       the row stands in ``signoff/pending`` with both values. The full
-       library has two more: SDFHx1_R at ff_0p77v_0c, 6.6% over its
-       ``.op``, and SDFHx1_SL at ff_0p77v_0c, whose ``.op`` flipped QN.
-     - The ``make`` run of CI, ``make signoff-full`` and their pending
-       rows.
+     - Acceptance is still the gate and never sets T. The node test of
+       row 20 now sets T: the state settles at 8 us. The full library had
+       two more: SDFHx1_R at ff_0p77v_0c, 6.6% over its ``.op``, and
+       SDFHx1_SL at ff_0p77v_0c, whose ``.op`` flipped QN (row B17).
+     - Row 20, the ``make`` run of CI and ``make signoff-full``.
    * - B10
      - The step scheme against a 5 ps step at the same T. SDFHx1_R in state
        CLK=1 SE=1 D=1 SI=0 QN=1 read 1.9% under the 5 ps run at 2 us, and
        2.1% under it at 200 ns, past the 1% that we ask. The ``.op`` of that
        state sides with the scheme. The case stands.
      - medium
-     - None yet. The figures of every kind are in ``doc/method.md``, section
-       Step scheme against a fine step.
-     - ``tests/test_finestep.py::test_scheme_agrees_with_a_five_picosecond_step``,
-       where the SDFHx1 case is a listed miss, ``reports/fine_step.md`` and
-       the pending row ``fine-step:SDFHx1_ASAP7_75t_R``.
+     - The coarse reading of row 21 was the cause. With ground on VDD the
+       scheme and the 5 ps run agree within 1% in every kind. See
+       ``doc/method.md``, section Step scheme against a fine step.
+     - ``tests/test_finestep.py::test_scheme_agrees_with_a_five_picosecond_step``
+       and ``reports/fine_step.md``.
    * - B11
      - BUFx2_SL at ff_0p77v_0c, A=1. The initial transient solution put Y at
        2.1e16 V, the windows agreed at 2.1e19 A, and the one-sided level
        check passed Y as high. Only the acceptance stopped the value.
      - high
      - The level checks of the leakage and capacitance runs ask for 10% of
-       VDD around the rail on either side. The state now fails its level
-       check and is listed.
+       VDD around the rail on either side. The state then failed its level
+       check and was listed, until row 22 brought it back.
      - ``tests/test_leakage.py::test_rail_is_ten_percent_of_vdd_on_either_side``,
        ``::test_runaway_initial_solution_fails_the_level_check`` and
        ``tests/test_capacitance.py::test_rails_just_past_ten_percent``.
@@ -550,6 +625,33 @@ We found B7 to B12 while building the other six kinds.
        largest move to the later cycle is reported per pin, with no bound.
      - ``tests/test_capacitance.py::test_half_step_against_the_cycles_beside_it``
        and the capacitance runs of ``make signoff-full``.
+   * - B17
+     - SDFHx1_SL at ff_0p77v_0c. With a ``.nodeset`` on the internal nodes
+       alone, direct Newton failed in the acceptance ``.op`` of one state of
+       the old deck and of three states of a trial deck that held a closure
+       copy beside the cell, and gmin stepping then flipped QN.
+     - medium
+     - The ``.nodeset`` also sets every output. All 32 states of that cell
+       then pass.
+     - ``tests/test_leakage.py::test_op_deck_sets_every_internal_node_and_output_in_both_runs``
+       and ``make signoff-full``.
+   * - B18
+     - The closure ``.op`` and the acceptance ``.op`` are separate Newton
+       solutions that stop at the ``.op``'s tolerance, 0.1% of each node's
+       voltage plus 1 uV. A node near VDD is held tighter in the run with
+       ground on VDD, and a node near VSS in the other. On floating nodes
+       the two differ by up to 0.16 mV, and their currents by up to about
+       0.1% of a state, so the closure misses 0.1% of the cell's smallest
+       state in some states. One deck with both copies was tried first: its
+       joint solve failed every route on DFFASRHQNx1_R at ff_0p77v_0c, where
+       each copy alone converged. The case stands.
+     - medium
+     - The closure runs as its own ``.op``. ``reltol`` of 1e-4 and tighter
+       does not converge. A miss keeps the state's value and is written by
+       name to ``reports/closure_<configuration>.md``.
+     - ``tests/test_checks.py::test_closure_figure_needs_its_row_exactly_when_a_state_misses``,
+       ``tests/test_leakage.py::test_closure_run_that_fails_is_a_miss_with_its_reason``
+       and the pending rows ``closure:alder`` and ``closure:alder_full``.
 
 Notes
 -----

@@ -463,9 +463,18 @@ def test_closure_lists_each_miss_in_both_orders():
         assert misses[0]["error_a"] == pytest.approx(0.06e-12)
 
 
-def test_closure_skips_a_state_without_op_and_fails_on_missing_figures():
-    judged, misses = checks.closure([_closure_result(("A=0", None, None, None))])
-    assert (judged, misses) == (0, [])
+def test_closure_skips_a_state_that_is_not_ok_and_fails_on_missing_figures():
+    result = _closure_result(("A=0", None, None, None))
+    result["states"][0]["status"] = "failed"
+    assert checks.closure([result]) == (0, [])
+    # a closure run that failed is a miss with its reason
+    result = _closure_result(("A=0", -50e-12, None, False))
+    result["states"][0]["closure_problem"] = "closure .op moved Y to 3.6e-06 V"
+    judged, misses = checks.closure([result])
+    assert judged == 1 and misses[0]["error_a"] is None and "moved Y" in misses[0]["problem"]
+    result["states"][0]["closure_problem"] = ""
+    with pytest.raises(ResultError, match="closure"):
+        checks.closure([result])
     for broken in ({"closure_ok": None}, {"closure_error_a": "garbled"}, {"closure_error_a": None}):
         result = _closure_result(("A=0", -50e-12, 0.0, True))
         result["states"][0].update(broken)
@@ -503,3 +512,11 @@ def test_closure_figure_needs_its_row_exactly_when_a_state_misses(tmp_path, monk
         found = cli.closure_figure(args, ["INVx1_ASAP7_75t_R"], corner)
         assert bool(found) == failing, (ok, row, found)
     assert (tmp_path / "reports" / "closure_alder.md").is_file()
+
+
+def test_closure_report_gives_the_reason_of_a_failed_run(tmp_path):
+    result = _closure_result(("A=1", -53e-12, None, False))
+    result["states"][0]["closure_problem"] = "closure .op printed no current"
+    _, misses = checks.closure([result])
+    text = checks.write_closure_report(1, misses, tmp_path / "closure.md", "make", "commit test").read_text()
+    assert "| `A=1` | -53 | no value: closure .op printed no current | 0.05 | none |" in text

@@ -310,24 +310,26 @@ def test_garbled_results_file_fails(tmp_path):
 
 # ACCEPTANCE DECK
 
-def test_op_deck_sets_every_internal_node_and_output_in_both_copies(netlists):
+def test_op_deck_sets_every_internal_node_and_output_in_both_runs(netlists):
     cell = "DFFHQNx2_ASAP7_75t_R"
     subckt = kitmod.read_subckt(netlists / "R" / f"{cell}.cdl", cell)
     nodes = {node: 0.1 for node in kitmod.internal_nodes(subckt)}
     kind = cells.KINDS["DFFHQNx2"]
-    deck = leakage.op_deck(cell, CORNERS["tt_0p70v_25c"], kind, kind.states()[0], nodes, {"QN": 0.7},
-                           kitmod.Kit(), subckt, netlists / "R" / f"{cell}.cdl")
-    nodesets = dict(line[len(".nodeset v("):].split(")=") for line in deck.splitlines()
-                    if line.startswith(".nodeset"))
     assert len(nodes) >= 12
-    # the leakage copy has ground on VDD, so its voltages sit 0.7 V lower
-    assert {name[3:]: float(value) for name, value in nodesets.items() if name.startswith("x1.")} == \
-        pytest.approx({node: 0.1 - 0.7 for node in nodes})
-    assert {name[3:]: float(value) for name, value in nodesets.items() if name.startswith("x2.")} == \
-        pytest.approx(nodes)
-    assert float(nodesets["qn"]) == pytest.approx(0.0) and float(nodesets["qn_c"]) == pytest.approx(0.7)
-    assert "vdd vdd 0 0\n" in deck and "vss vss 0 -0.7\n" in deck
-    assert "vdd_c vdd_c 0 0.7\n" in deck and "vss_c vss_c 0 0\n" in deck
+    decks_text = {closure: leakage.op_deck(cell, CORNERS["tt_0p70v_25c"], kind, kind.states()[0], nodes,
+                                           {"QN": 0.7}, kitmod.Kit(), subckt, netlists / "R" / f"{cell}.cdl",
+                                           closure=closure) for closure in (False, True)}
+    # the acceptance run has ground on VDD, so its voltages sit 0.7 V lower
+    for closure, offset in ((False, -0.7), (True, 0.0)):
+        deck = decks_text[closure]
+        nodesets = dict(line[len(".nodeset v("):].split(")=") for line in deck.splitlines()
+                        if line.startswith(".nodeset"))
+        assert {name[3:]: float(value) for name, value in nodesets.items() if name.startswith("x1.")} == \
+            pytest.approx({node: 0.1 + offset for node in nodes})
+        assert float(nodesets["qn"]) == pytest.approx(0.7 + offset)
+    assert "vdd vdd 0 0\n" in decks_text[False] and "vss vss 0 -0.7\n" in decks_text[False]
+    assert "vdd vdd 0 0.7\n" in decks_text[True] and "vss vss 0 0\n" in decks_text[True]
+    assert "let op_closure = -(i(vss) + i(vclk) + i(vd))" in decks_text[True]
 
 
 # START TIME
@@ -614,7 +616,14 @@ def test_closure_bound_is_taken_from_the_smallest_state_in_both_orders():
         assert all(record["status"] == "ok" and record["leakage_pw"] == 1.0 for record in records)
 
 
-def test_closure_without_its_second_current_fails():
+def test_closure_bound_ignores_a_state_that_is_not_ok():
+    records = _closure_records((-50e-12, -50e-12), (-500e-12, -500e-12 + 0.07e-12))
+    records[0]["status"], records[0]["leakage_pw"] = "failed", None
+    assert leakage.closure_check(records) == pytest.approx(0.5e-12)
+    assert records[1]["closure_ok"] and "closure_ok" not in records[0]
+
+
+def test_closure_without_its_second_current_or_reason_fails():
     records = _closure_records((-50e-12, -50e-12), (-60e-12, -60e-12))
     records[1]["closure_a"] = None
     with pytest.raises(ValueError, match="closure"):
@@ -622,16 +631,63 @@ def test_closure_without_its_second_current_fails():
     assert leakage.closure_check([{"key": "A=0", "status": "failed", "op_a": None}]) is None
 
 
-def test_op_without_its_closure_current_fails(netlists, tmp_path, monkeypatch):
+OP_LOG = "op_i = -5.0e-11\nop_v = 7.0e-01\nop_in_a = 1.7e-12\n"
+CLOSURE_LOG = "op_closure = -5.0e-11\nop_v = 7.0e-01\n"
+
+
+def _acceptance(netlists, tmp_path, monkeypatch, op_log, closure_log):
     kind = cells.KINDS["INVx1"]
     subckt = kitmod.read_subckt(netlists / "R" / "INVx1_ASAP7_75t_R.cdl", "INVx1_ASAP7_75t_R")
     track = leakage.Track(0, kind.states()[0], decks.Timing(2e-6))
     track.record = {"nodes": {}, "outputs": {"Y": 0.7}}
-    complete = "op_i = -5.0e-11\nop_v = 7.0e-01\nop_closure = -5.0e-11\nop_in_a = 1.7e-12\n"
-    for log, ok in ((complete, True), (complete.replace("op_closure = -5.0e-11\n", ""), False),
-                    (complete.replace("op_closure = -5.0e-11", "op_closure = garbled"), False)):
-        _failing_runs(monkeypatch, lambda deck: log)
-        value, problem = leakage.acceptance("INVx1_ASAP7_75t_R", CORNERS["tt_0p70v_25c"], kind, track,
-                                            kitmod.Kit(), subckt, netlists / "R" / "INVx1_ASAP7_75t_R.cdl",
-                                            tmp_path / "op")
-        assert (value is not None and not problem) == ok, log
+    runs = _failing_runs(monkeypatch, lambda deck: closure_log if deck.startswith("* closure") else op_log)
+    value, problem = leakage.acceptance("INVx1_ASAP7_75t_R", CORNERS["tt_0p70v_25c"], kind, track,
+                                        kitmod.Kit(), subckt, netlists / "R" / "INVx1_ASAP7_75t_R.cdl",
+                                        tmp_path / "op")
+    return value, problem, track.record, runs
+
+
+def test_op_and_its_closure_run_give_both_currents(netlists, tmp_path, monkeypatch):
+    value, problem, record, runs = _acceptance(netlists, tmp_path, monkeypatch, OP_LOG, CLOSURE_LOG)
+    assert (value, problem) == (pytest.approx(35.0), "")
+    assert record["op_a"] == -5.0e-11 and record["closure_a"] == -5.0e-11 and record["closure_problem"] == ""
+    assert len(runs) == 2
+
+
+def test_op_without_its_current_fails_the_state(netlists, tmp_path, monkeypatch):
+    for log in (OP_LOG.replace("op_i = -5.0e-11\n", ""), OP_LOG.replace("op_i = -5.0e-11", "op_i = garbled"),
+                OP_LOG + "DC solution failed -\n"):
+        value, problem, _, runs = _acceptance(netlists, tmp_path, monkeypatch, log, CLOSURE_LOG)
+        assert value is None and problem, log
+        assert len(runs) == 1
+
+
+def test_closure_run_that_fails_is_a_miss_with_its_reason(netlists, tmp_path, monkeypatch):
+    for log, reason in ((CLOSURE_LOG.replace("op_closure = -5.0e-11\n", ""), "printed no current"),
+                        (CLOSURE_LOG + "Warning: source stepping failed\n", "source stepping failed"),
+                        (CLOSURE_LOG.replace("op_v = 7.0e-01", "op_v = 3.6e-06"), "moved Y")):
+        value, problem, record, _ = _acceptance(netlists, tmp_path, monkeypatch, OP_LOG, log)
+        assert value == pytest.approx(35.0) and problem == ""
+        assert record["closure_a"] is None and reason in record["closure_problem"]
+        states = [{"key": "A=0", "status": "ok", "leakage_pw": 35.0, **record}]
+        assert leakage.closure_check(states) == pytest.approx(0.05e-12)
+        assert states[0]["closure_ok"] is False and states[0]["closure_error_a"] is None
+
+
+# JOB ERRORS OF AN .op
+
+FAILED_OP_LOG = """Warning: source stepping failed
+Error: Transient op failed, timestep too small
+DC solution failed -
+Error: RHS "i(vdd)" invalid
+"""
+
+
+def test_let_after_a_failed_op_is_numerical_and_a_garbled_let_is_a_job_error(tmp_path):
+    run = ngspice.Run(tmp_path, FAILED_OP_LOG, 0, 0.1)
+    assert run.aborted
+    ngspice.job_errors(run)
+    garbled = ngspice.Run(tmp_path, 'op_i = 1e-10\nError: RHS "i(vdd" invalid\n', 0, 0.1)
+    assert not garbled.aborted
+    with pytest.raises(ngspice.JobError, match="RHS"):
+        ngspice.job_errors(garbled)

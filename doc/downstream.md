@@ -40,7 +40,9 @@ The 0.1% bound is for rounding alone. Our Liberty writes six significant figures
 
 ## Second simulation
 
-`alder downstream-spice` simulates the mapped shift16 whole in ngspice on the cells' `.cdl` copies at tt_0p70v_25c, for the first pattern. The pattern is shifted in by its clock sequence, with no `.ic` and no `.nodeset`, and the VDD current is held until its two windows agree, as in the leakage method. Every net must end within 10% of VDD of the level that our evaluation gives. Its VDD power must match OpenSTA's total for the same pattern within 5%, and the report gives the difference with its sign. Current drawn by one cell's input from another cell's output appears in this figure alone.
+`alder downstream-spice` simulates the mapped shift16 whole in ngspice on the cells' `.cdl` copies at tt_0p70v_25c, for the first pattern. The pattern is shifted in by its clock sequence, with no `.ic` and no `.nodeset`, and the VDD current is held until its two windows agree, as in the leakage method. The deck keeps ground on VSS, so its `i(vdd)` reads on the coarse steps of section Supply current of `doc/method.md`. On a total of some 4000 pW they are far inside the 5% of this comparison. Every net must end within 10% of VDD of the level that our evaluation gives. Its VDD power must match OpenSTA's total for the same pattern within 5%, and the report gives the difference with its sign. Current drawn by one cell's input from another cell's output appears in this figure alone.
+
+The whole run has its own limit, because its hold costs about 8 CPU s a microsecond on one job. It starts at the largest T that the per-cell runs needed for the states that its instances hold, read from their result files, and it may double once. A held state with no result, or one that is not ok, stops the command. A run still moving after its doubling fails, unless `signoff/pending` lists it under `downstream-spice:<configuration>:<library>/shift16`. The report gives the start T, the state that set it and the doublings used.
 
 ## Figures
 

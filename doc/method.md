@@ -24,6 +24,8 @@ We run the kit's plain `.cdl` netlist, copied one cell a file with `N` before ea
 
 One ngspice session serves one cell at one corner. The deck comes from `templates/leakage.sp` with one block a state from `templates/leakage_state.sp`. It loads the models once, and for each state its control script alters the input PWL sources, runs `tran` and measures. No `.ic` or `.nodeset` is used in the transient.
 
+The deck puts ground on the VDD rail: `vdd vdd 0 0`, `vss vss 0 -VDD`, and each input at its level times VDD less VDD. Only the supply current is read from the source, and section Supply current gives the reason. Every voltage is read against the VSS rail through a `let` vector `r_<net> = v(<net>) - v(vss)`, because `meas` takes no `v(a,b)`. So every voltage in the result files, the tables below and the reports is a level above VSS, as before.
+
 Each state has three phases, with one input vector every 0.5 ns and 20 ps ramps.
 
 - Complement write: a clock sequence stores the opposite of the target value.
@@ -46,15 +48,29 @@ RESETN low forces QN high and SETN low forces QN low. With both low the cell hol
 |---|---|---|
 | `w1`, `w2` | `avg i(vdd)` over [T/2 - W, T/2] and [T - W, T], W = T/8 | leakage current and settle check |
 | `n1`, `n2` | points of each window, counted from the time vector | at least 20 a window |
-| `q_comp`, `q_target` | `find v(<pin>) at=` the end of each write | the writes stored what they should |
-| `q_final` | `let`, the last sample of `v(<pin>)` | the state held to the end |
-| `t_write` | `trig v(<clock or pin>) ... targ v(<pin>) ...` | the target write moved the pin |
-| `v_<node>` | `let`, the last sample of `v(x1.<node>)` | `.nodeset` values for the acceptance |
+| `q_comp`, `q_target` | `find r_<pin> at=` the end of each write | the writes stored what they should |
+| `q_final` | `let`, the last sample of `r_<pin>` | the state held to the end |
+| `t_write` | `trig r_<clock or pin> ... targ r_<pin> ...` | the target write moved the pin |
+| `v_<node>`, `o_<output>` | `let`, the last sample of `r_x1_<node>` or `r_<output>` | node test, range check and the `.nodeset` values of the acceptance |
+| `h_<node>`, `oh_<output>` | `find ... at=` T/2 | node test and range check |
 | `in_<pin>` | `avg i(v<pin>)` over [T - W, T] | input power, reported beside the kit comparison |
 
-The final level and the node voltages come from the last sample, at T itself. A `find ... at=` a picosecond before T reported out of interval at T = 16 us, though the last time point lay at T.
+The final level and the node voltages at T come from the last sample, at T itself. A `find ... at=` a picosecond before T reported out of interval at T = 16 us, though the last time point lay at T. T/2 is a breakpoint of the grid, so `find ... at=` reads a time point there.
 
 The leakage of a state is VDD times the magnitude of `w2`, reported on `related_pg_pin : VDD`. Current drawn through the input sources is not added. The result file keeps it as `input_pw`, the sum over the pins of the pin's level times VDD times the current that its source delivers, and the acceptance `.op` prints the same currents as `op_input_pw`. A pin held low delivers nothing by this measure, though gate current still flows into its source. The kit comparison (`doc/kit_comparison.md`) reports the input power as its own column.
+
+### Supply current
+
+The source of a net that lies away from ground reads its current only on coarse steps. The kit's cards set `rshs` and `rshd` to 0, and BSIM-CMG then clamps the source and drain resistance at 1 mOhm (the clamp is in the kit's `bsimcmg_body.include`). Each device so ties a 1000 S conductance between its terminal and an internal node. The row of a rail at potential V in the circuit matrix carries terms of 1000 S times V from every device on that rail, and the solve resolves the rail's source current only to the floating-point step of their sum.
+
+- With ground on VSS, as our decks had it, `i(vdd)` of INVx1_R lay on steps of 2^-43 A (0.114 pA) and that of SDFHx1_R on steps of 2^-40 A (0.909 pA) at 0.7 V, in the transient and in the `.op`. `i(vss)` and the input sources, whose nets lie at ground or drive gates alone, resolved finely.
+- The Newton tolerances are not the cause. On INVx1_R at tt_0p70v_25c, `abstol` of 1e-15 and of 1e-18 with `reltol` of 1e-6 left the same steps.
+- With ground on VDD the steps move to `i(vss)`, and `i(vdd)` moves smoothly. `tests/test_resolution.py::test_supply_current_resolves_finely_only_with_ground_on_its_rail` sweeps the supply of INVx1_R by 1 uV steps in both decks and shows both.
+- The leakage stays `avg i(vdd)` over the windows, as the specification asks. Reading `i(vss)` with ground on VSS would have added the gate current of the inputs, 2 to 8 pA a pin.
+
+Hand check: INVx1_R with A=0 at tt_0p70v_25c reads 35.40547 pW in the library run. A transient with ground on VSS, written by hand in `tests/test_resolution.py::test_inverter_leakage_against_a_second_current_route`, gives 35.40546 pW from -(i(vss) + i(va)) over the same window, where its own `i(vdd)` reads 35.473 pW, 0.19% off by one step of 2^-43 A. The test asks for 0.5%.
+
+The closure check of the acceptance (section Acceptance) compares `i(vdd)` with a second reading in every state.
 
 ### Time step
 
@@ -62,13 +78,30 @@ A maximum step of 20 ps or more stops with "timestep too small" at the clock edg
 
 ### Settle check
 
-The windows agree within 1% and hold at least 20 points each. Otherwise the state runs again with T doubled, at most four times. A state that never settles is listed with its last two window values and gets no value.
+A state has settled when three tests pass.
 
-T starts at 2 us. With T starting at 100 ns, DHLx1_ASAP7_75t_R in state CLK=0 D=0 Q=0 at tt_0p70v_25c passed the window test at 200 ns while its value, 126.1 pW, was 5.7% below its `.op`, 133.7 pW. Stack nodes between off devices relax over microseconds, and two windows inside the first few hundred nanoseconds cannot see that. The test `test_short_start_passes_a_state_that_acceptance_rejects` runs that case.
+- The windows agree within 1%.
+- Each window holds at least 20 points.
+- Every internal node of the cell moves less than 1% of VDD between T/2 and T.
+
+Otherwise the state runs again with T doubled, at most five times (T = 64 us). A state that never settles is listed with its last two window values and its largest node move by name, and gets no value.
+
+The node test is there because a floating node can drift for microseconds while the supply current stays flat. SDFHx1_R in state CLK=1 SE=0 D=0 SI=1 QN=1 at tt_0p70v_25c read -217.171 and -217.482 pA in its windows at T = 2 us, 0.14% apart, while net0118 fell by 136.7 mV between T/2 and T. Its `.op` read 163.6 pW and the state had been rejected. The node test extends it to 4 us, where net0118 still falls by 88 mV and the windows move 7%, and it settles at 8 us at 162.885 pW against 162.838 pW from its `.op`, in a probe run on the work tree before the CI run.
+
+Range check: every internal node and every output lies between -10% and 110% of VDD at T/2 and at T. A runaway node moves nothing, so the node test cannot see it, and the `.nodeset` of the acceptance would steer the `.op` to the same solution. A miss is a numerical failure. `tests/test_leakage.py::test_planted_runaway_node_is_a_numerical_failure` feeds a log with a node held at 2.1e16 V.
+
+T starts at 2 us. With T starting at 100 ns, DHLx1_ASAP7_75t_R in state CLK=0 D=0 Q=0 at tt_0p70v_25c passed the window test at 200 ns while its value, 126.1 pW, was 5.7% below its `.op`, 133.7 pW. Stack nodes between off devices relax over microseconds, and two windows inside the first few hundred nanoseconds cannot see that. The node test does see it: pd1 falls 28.7 mV between 100 and 200 ns, and from a 100 ns start the state now doubles to 3.2 us and passes its `.op`. The test `test_short_start_passes_a_state_that_acceptance_rejects` runs that case.
 
 ### Acceptance
 
-A separate `.op` (`templates/op.sp`) runs for every settled state, with the inputs at their final DC levels and a `.nodeset` on every internal node at the voltage that the transient reached at T. The state passes when the transient and the `.op` agree within 5% of the `.op` value or 0.5 pW, whichever is larger, and the `.op` keeps the observed pin on its rail. The acceptance is a gate and never changes T.
+A separate `.op` (`templates/op.sp`) runs for every settled state, with the inputs at their final DC levels and a `.nodeset` on every internal node and every output at the voltage that the transient reached at T. The state passes when the transient and the `.op` agree within 5% of the `.op` value or 0.5 pW, whichever is larger, and the `.op` keeps the observed pin on its rail. The acceptance is a gate and never changes T.
+
+Ground sits on the VDD rail, as in the transient, so that the `.op` reads `i(vdd)` finely.
+
+- Outputs: with a `.nodeset` on the internal nodes alone, SDFHx1_SL at ff_0p77v_0c lost one state of the old deck and three of a trial deck, where direct Newton failed and gmin stepping flipped QN. With the outputs set as well, all 32 states of that cell converge and pass (probe run on the work tree).
+- Closure: a second `.op` of the same state, `templates/closure.sp`, has ground on the VSS rail, where `i(vss)` and the input sources read finely. It starts from the same node voltages. Its -(i(vss) + the input currents) is compared with the `.op` value of `i(vdd)`, and the bound is 0.1% of the cell's smallest state at that corner. `make check` writes every miss by name to `reports/closure_<configuration>.md`. A miss keeps the state's value, and the row `closure:<configuration>` in `signoff/pending` must stand exactly while a miss does. A closure run that fails to converge, or that moves the observed pin, is a miss with its reason.
+- The closure runs alone. A trial deck held both copies of the cell in one `.op`, and on DFFASRHQNx1_R at ff_0p77v_0c, state CLK=0 D=0 RESETN=0 SETN=1 QN=1, the joint solve failed every route while each copy alone converged at once.
+- The two runs are separate Newton solutions, and each stops when its last update is below 0.1% of each node's voltage plus 1 uV. The two runs hold a node at different potentials, so they stop at different distances from the solution. On SDFHx1_R at tt_0p70v_25c, state CLK=1 SE=1 D=1 SI=0 QN=1, pd3 and pd4 differ by 0.16 and 0.14 mV between the copies, and the currents by 0.043 pA (0.019%). `reltol` of 1e-4, 3e-5 and 1e-5 did not converge, and `reltol` of 1e-4 with `itl1` of 1000 converged to another state. On INVx1_R, with no floating node, the two readings agree within 1e-20 A.
 
 ### Step scheme against a fine step
 
@@ -235,7 +268,17 @@ The figures come from `.ci/run` on a clean clone of commit 9713a84, pinned to tw
 Failures fall into two classes, told apart in `alder/ngspice.py` and `alder/leakage.py`.
 
 - Job errors stop the command with a non-zero exit and leave no result file: a non-zero ngspice exit, a parse or model error in the log, an OSDI file that is missing or does not load, a measure missing from every state of a session, or a state block that never closes.
-- Numerical failures of one state are retried at most twice, each time with half the maximum step and half the breakpoint spacing through the writes (5, 2.5 and 1.25 ps): "timestep too small", an operating point that does not converge, a measure out of interval in that state alone, and a write or level check that fails. The state is then listed.
+- Numerical failures of one state are retried at most twice: "timestep too small", an operating point that does not converge, a measure out of interval in that state alone, a write or level check that fails, and a node or output out of range. The state is then listed.
+
+Each retry changes how the first operating point is found and halves the breakpoint spacing through the writes. It never halves the hold step, so that a retry at T = 64 us does not cost four times the points.
+
+| run | first operating point | write grid | hold step |
+|---|---|---|---|
+| first | ngspice's default: direct Newton, then gmin and source stepping | 5 ps | min(1 ns, W/25) |
+| first retry | `option noopiter`, straight to gmin stepping | 2.5 ps | the same |
+| second retry | `option noopiter gminsteps=0`, source stepping alone | 1.25 ps | the same |
+
+BUFx2_SL in state A=1 at ff_0p77v_0c is the case for the ladder. With ground on VSS, the default route put Y at 2.1e16 V, and the old retries, which changed only the step, repeated it. Both retry settings reach Y = 0.77 V (`tests/test_resolution.py::test_each_rung_of_the_ladder_on_the_old_runaway`). With ground on VDD the default route itself finds the right solution, so the state passes in its first run, at 5527.48 pW against 5527.48 pW from its `.op` (`::test_buffer_high_at_ff_cold_passes_and_matches_its_op`). `tests/test_leakage.py::test_failing_operating_point_runs_each_retry_step_once` shows the three settings and grids, each run once, on a state whose operating point always fails.
 
 No value is ever filled in for a failed run. A cell with a state that is not ok gets no per-cell library, any older one is removed, and the cell stays out of the merged library.
 
