@@ -201,6 +201,7 @@ class Track:
     cpu_s: float = 0.0
     record: dict = field(default_factory=dict)
     history: list = field(default_factory=list)
+    extended_by: list = field(default_factory=list)   # the test that each doubling answered
 
 
 def needed_measures(kind, state, nodes):
@@ -272,6 +273,7 @@ def evaluate(track, block, kind, corner, nodes, max_extensions=MAX_EXTENSIONS):
         node, move, still = None, 0.0, True
     if windows and still:
         return "settled"
+    track.record["settle_miss"] = "nodes" if windows else "windows" if still else "windows and nodes"
     reason = f"windows {got['w1']:.6g} A and {got['w2']:.6g} A at T = {track.timing.t_end * 1e9:g} ns"
     if node is not None:
         reason += f", largest node move x1.{node} {move * 1e3:+.4g} mV"
@@ -439,6 +441,7 @@ def characterise(cell, corner, kit, netlist_dir="build/netlists", run_root="buil
                     track.timing = Timing(track.timing.t_end, track.timing.retry + 1, step)
                     open_tracks.append(track)
                 elif outcome == "extend":
+                    track.extended_by.append(track.record["settle_miss"])
                     track.extensions += 1
                     track.timing = Timing(track.timing.t_end * 2, track.timing.retry, step)
                     open_tracks.append(track)
@@ -473,6 +476,7 @@ def characterise(cell, corner, kit, netlist_dir="build/netlists", run_root="buil
         record["extensions"] = track.extensions
         record["retries"] = track.timing.retry
         record["history"] = track.history
+        record["extended_by"] = track.extended_by
         states.append(record)
     bound = closure_check(states)
     result = {"cell": cell, "kind": kind.name, "flavour": flavour, "corner": corner.name,

@@ -53,6 +53,7 @@ def test_unsettled_state_extends_then_is_listed_without_value():
     corner = CORNERS["tt_0p70v_25c"]
     block = _block(w1=-1.03e-10, w2=-1.0e-10, n1=30, n2=30, q_final=0.7)
     assert leakage.evaluate(track, block, kind, corner, []) == "extend"
+    assert track.record["settle_miss"] == "windows"
     kind, track = _track(leakage.MAX_EXTENSIONS)
     assert leakage.evaluate(track, block, kind, corner, []) == "unsettled"
     assert "windows" in track.record["reason"]
@@ -463,6 +464,7 @@ def test_node_move_just_past_one_percent_of_vdd_extends_with_flat_windows():
         block = _node_block({"net1": 0.24, "net2": 0.5}, {"net1": 0.24 + move, "net2": 0.5})
         assert leakage.evaluate(track, block, kind, corner, ["net1", "net2"]) == "extend"
         assert "x1.net1" in track.record["reason"]
+        assert track.record["settle_miss"] == "nodes"
 
 
 def test_still_moving_after_five_doublings_is_listed_with_windows_and_node():

@@ -7,14 +7,17 @@ from alder import cells, checks, report
 CELL = "DFFHQNx2_ASAP7_75t_R"
 
 
-def leakage_result(cell=CELL, corner="tt_0p60v_25c", t_ns=None, listed=()):
+def leakage_result(cell=CELL, corner="tt_0p60v_25c", t_ns=None, listed=(), extended_by=None):
     kind = cells.kind_of(cell)
     states = []
     for number, state in enumerate(kind.states()):
+        t_end = (t_ns or {}).get(state.key, 2000.0)
+        doublings = {2000.0: 0, 4000.0: 1, 8000.0: 2}[t_end]
+        tests = (extended_by or {}).get(state.key, ["windows"] * doublings)
         entry = {"key": state.key, "levels": state.as_dict(), "when": state.when, "status": "ok",
                  "leakage_pw": 100.0 + number, "op_pw": 100.0 + number, "transient_pw": 100.0 + number,
-                 "w1_a": -1e-10, "w2_a": -1e-10, "t_ns": (t_ns or {}).get(state.key, 2000.0), "cpu_s": 1.0,
-                 "reason": ""}
+                 "w1_a": -1e-10, "w2_a": -1e-10, "t_ns": t_end, "cpu_s": 1.0,
+                 "reason": "", "extensions": doublings, "extended_by": tests}
         if state.key in listed:
             entry.update(status="unsettled", leakage_pw=None, op_pw=None, w1_a=-1.2e-10,
                          reason="windows 1.2e-10 A and 1e-10 A at T = 32000 ns")
@@ -54,6 +57,29 @@ def test_slow_states_count_each_t_and_name_the_late_and_the_listed(tmp_path):
     text = target.read_text()
     assert "`CLK=1 D=1 QN=1` | 8000" in text and "`CLK=0 D=0 QN=0` | 4000" in text
     assert "`CLK=1 D=0 QN=0` | unsettled" in text and "1.2e-10" in text
+
+
+def test_slow_states_name_the_test_behind_each_doubling(tmp_path):
+    late = {"CLK=1 D=1 QN=1": 8000.0, "CLK=0 D=0 QN=0": 4000.0}
+    tests = {"CLK=1 D=1 QN=1": ["nodes", "windows and nodes"], "CLK=0 D=0 QN=0": ["windows"]}
+    path = write(tmp_path, "a.json", leakage_result(t_ns=late, extended_by=tests))
+    target = tmp_path / "slow.md"
+    report.write_slow_states([path], target, "test", 2000.0)
+    text = target.read_text()
+    assert "2 states, of which the node test alone doubled 1 at least once" in text
+    assert "`CLK=1 D=1 QN=1` | 8000 | nodes, windows and nodes |" in text
+    assert "`CLK=0 D=0 QN=0` | 4000 | windows |" in text
+
+
+def test_slow_states_fail_on_doublings_without_their_tests(tmp_path):
+    late = {"CLK=1 D=1 QN=1": 8000.0}
+    for tests in (["nodes"], ["nodes", "garbled"], None):
+        result = leakage_result(t_ns=late, extended_by={"CLK=1 D=1 QN=1": tests})
+        if tests is None:
+            del [s for s in result["states"] if s["key"] == "CLK=1 D=1 QN=1"][0]["extended_by"]
+        path = write(tmp_path, "a.json", result)
+        with pytest.raises(ValueError, match="CLK=1 D=1 QN=1"):
+            report.write_slow_states([path], tmp_path / "slow.md", "test", 2000.0)
 
 
 def test_slow_states_without_a_late_or_listed_state_say_none(tmp_path):

@@ -23,7 +23,7 @@ The sample of `make` is the CI sample of `signoff/alder.toml`: every kind in R, 
 | `make capacitance` | pin capacitance in every holding state on the extracted netlist, `build/results/<corner>/<cell>.cap.json` |
 | `make second` | AC and constant-current second simulations against the charge method at DFFHQNx2_R pin D |
 | `make lib` | per-cell and merged Liberty |
-| `make check` | read-back, convention, coverage and pin-capacitance checks, and `build/reports/extremes.md` |
+| `make check` | read-back, convention, coverage and pin-capacitance checks, `build/reports/extremes.md`, and the supply-current closure of every state in `reports/closure_alder.md` |
 | `make compare` | each state against the kit's `when` group of the same minterm at the shipped corners, with the median gate at tt_0p70v_25c, a CSV and histograms in `build/reports/` and `reports/compare_alder.md` (`doc/kit_comparison.md`) |
 | `make downstream` | Yosys maps shift16, a latch bank and a register bank onto each merged R library, OpenSTA's `report_power` with every state fixed is compared with our states, and shift16 runs whole in ngspice at tt_0p70v_25c (`doc/downstream.md`) |
 | `make report` | the committed reports in `reports/`, with the slow-state report and the off current of one fin of each device type, and plots in `build/reports/plots/` |
@@ -50,7 +50,7 @@ A command stops with an error that names the variable when either is unset or na
 | path | contents |
 |---|---|
 | `alder/` | the package: cell table, kit access, decks, ngspice runs, Liberty writer, checks |
-| `templates/` | SPICE deck templates for leakage, the acceptance `.op`, pin capacitance and the whole shift16 |
+| `templates/` | SPICE deck templates for leakage, the acceptance `.op` and its closure run, pin capacitance and the whole shift16 |
 | `synth/` | the Yosys mapping script of the downstream check |
 | `sta/` | the OpenSTA power script of the downstream check |
 | `signoff/` | sign-off configuration, the locked limits and the pending list |
