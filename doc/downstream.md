@@ -40,28 +40,30 @@ The 0.1% bound is for rounding alone. Our Liberty writes six significant figures
 
 ## Second simulation
 
-`alder downstream-spice` simulates the mapped shift16 whole in ngspice on the cells' `.cdl` copies at tt_0p70v_25c, for the first pattern. The pattern is shifted in by its clock sequence, with no `.ic` and no `.nodeset`, and the VDD current is held until its two windows agree, as in the leakage method. The deck keeps ground on VSS, so its `i(vdd)` reads on the coarse steps of section Supply current of `doc/method.md`. On a total of some 4000 pW they are far inside the 5% of this comparison. Every net must end within 10% of VDD of the level that our evaluation gives. Its VDD power must match OpenSTA's total for the same pattern within 5%, and the report gives the difference with its sign. Current drawn by one cell's input from another cell's output appears in this figure alone.
+`alder downstream-spice` simulates the mapped shift16 whole in ngspice on the cells' `.cdl` copies at tt_0p70v_25c, for the first pattern. The pattern is shifted in by its clock sequence, with no `.ic` and no `.nodeset`, and the VDD current is held until its two windows agree, as in the leakage method. The deck keeps ground on VSS, so its `i(vdd)` reads on the coarse steps of section Supply current of `doc/method.md`. We have not measured the step on this netlist. It grows with the number of devices on the rail, and it is 0.909 pA on one SDFHx1. Every net must end within 10% of VDD of the level that our evaluation gives. Its VDD power must match OpenSTA's total for the same pattern within 5%, and the report gives the difference with its sign. Current drawn by one cell's input from another cell's output appears in this figure alone.
 
 The whole run has its own limit, because its hold costs about 8 CPU s a microsecond on one job. It starts at the largest T that the per-cell runs needed for the states that its instances hold, read from their result files, and it may double once. A held state with no result, or one that is not ok, stops the command. A run still moving after its doubling fails, unless `signoff/pending` lists it under `downstream-spice:<configuration>:<library>/shift16`. The report gives the start T, the state that set it and the doublings used.
 
 ## Figures
 
-The CI run of commit 0c42d15 wrote `reports/downstream_alder.md` and `reports/downstream_spice_alder.md`. It was `CI=true bash .ci/run` on a clean clone, pinned to two cores while `make signoff-full` used the other six.
+The CI run of commit c5ba966 wrote `reports/downstream_alder.md` and `reports/downstream_spice_alder.md`. It was `CI=true bash .ci/run` on a clean clone, pinned to two cores while `make signoff-full` used the other six.
 
-| figure | CI run of 0c42d15 |
+| figure | CI run of c5ba966 |
 |---|---|
 | library and design pairs passed | 9 of 9, on R at three corners |
 | largest total error over 54 patterns | 0.0002% |
-| worst instance | 0.00043% |
-| flipped bit, moves of 10.7 to 5418.5 pW | OpenSTA within 0.0037% of ours |
-| whole shift16 in ngspice at tt_0p70v_25c | 3967.1 pW against OpenSTA's 4042.66 pW, -1.869%, settled at 2 us, 137 CPU s |
+| worst instance | 0.00039% |
+| flipped bit, moves of 10.9 to 5418.2 pW | OpenSTA within 0.0035% of ours |
+| whole shift16 in ngspice at tt_0p70v_25c | 3967.1 pW against OpenSTA's 4039.46 pW, -1.792%, settled at 2 us from a start of 2 us, 148 CPU s |
 
-`make signoff-full` at commit 015d6f3 wrote `reports/downstream_alder_full.md` and `reports/downstream_spice_alder_full.md`. 43 of the 45 pairs passed, and the two listed below failed to map. The whole shift16 read -1.869% in R, -0.117% in L and +0.003% in SL against OpenSTA's total. The leakier the flavour, the smaller the share of input current drawn between cells.
+The CI run of 0c42d15, before the decks put ground on the VDD rail, read the same whole shift16 against OpenSTA's 4042.66 pW, -1.869%. The whole run's deck did not change, and OpenSTA's total moved with our state values.
+
+`make signoff-full` at commit c5ba966 wrote `reports/downstream_alder_full.md` and `reports/downstream_spice_alder_full.md`. All 45 pairs passed. The whole shift16 read -1.792% in R, -0.054% in L and +0.007% in SL against OpenSTA's total. The leakier the flavour, the smaller the share of input current drawn between cells.
 
 A side run of `alder/wholesim.py` on a mapping of shift16 from an earlier version of the Yosys script, whose instances kept abc's internal names and so stand in another order in the deck, read 4010.2 pW for the same pattern in R. Both runs settled, and they lie 1.1% apart. We have not found which nodes take the other value. Row B14 of `doc/design_review.rst` keeps the case.
 
 ## Special cases
 
-- One library of the full run lacks a combinational class: BUFx2_SL is left out at ff_0p77v_0c for a leakage state. abc stops with "Library with only 2 cell classes cannot be used", so shift16 and the register bank do not map onto that library. NAND2xp5_L at ff_0p77v_125c and NAND2xp5_SL at ss_0p63v_100c, left out under the earlier capacitance tail check, are back, and so are their four pairs. The two pairs that do not map stand in `signoff/pending` under `downstream:alder_full:` keys. The latch bank needs no combinational cell and maps.
-- A row under such a key with nothing failing under it fails the command, as sign-off does with its own rows.
+- A library that lacks a combinational class cannot take shift16 or the register bank: abc stops with "Library with only 2 cell classes cannot be used". In the run at 015d6f3, BUFx2_SL was left out at ff_0p77v_0c for a leakage state, and those two pairs stood in `signoff/pending` under `downstream:alder_full:` keys. At c5ba966 every library holds all three classes, and the rows are gone. The latch bank needs no combinational cell and maps.
+- A row under such a key with nothing failing under it fails the command, as sign-off does with its own rows. The same holds for the `downstream-spice:` rows of the whole run.
 - A failure of Yosys or OpenSTA, an output line we cannot read, a missing result or a state that is not ok fails the design. None is taken as a pass or a zero.

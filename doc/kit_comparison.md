@@ -31,22 +31,23 @@ The input sources of a state deliver gate current into the cell. We measure each
 
 ## Figures
 
-The CI figures come from `.ci/run` on a clean clone of commit 5e7a565 and the full figures from `make signoff-full` at the same commit, which wrote `reports/compare_alder.md` and `reports/compare_alder_full.md`. The full run took 46 minutes on six cores while the CI run used the other two. A state counts when it passed its acceptance `.op`.
+The CI figures come from `.ci/run` on a clean clone of commit c5ba966 and the full figures from `make signoff-full` at the same commit, which wrote `reports/compare_alder.md` and `reports/compare_alder_full.md`. The full run took 51 minutes on six cores while the CI run used the other two for most of it. A state counts when it passed its acceptance `.op`. Since that commit the decks read the supply current with ground on the VDD rail (`doc/method.md`, section Supply current).
 
 | run | flavour | tt_0p70v_25c (gate) | ff_0p77v_0c | ss_0p63v_100c |
 |---|---|---|---|---|
-| CI sample | R | 27.3%, 91 states | not run | not run |
+| CI sample | R | 27.2%, 92 states | not run | not run |
 | CI sample | L | 31.6%, 32 states | not run | not run |
 | CI sample | SL | 31.1%, 32 states | not run | not run |
-| full library | R | 27.3%, 91 states | 22.2%, 91 states | 23.9%, 92 states |
+| full library | R | 27.2%, 92 states | 21.3%, 92 states | 23.9%, 92 states |
 | full library | L | 32.8%, 92 states | 35.6%, 92 states | 24.9%, 92 states |
-| full library | SL | 32.2%, 92 states | 36.2%, 90 states | 24.6%, 92 states |
+| full library | SL | 32.2%, 92 states | 36.6%, 92 states | 24.6%, 92 states |
 
-- Every one of the 824 states that the full run compared reads below the kit, from 7.6% to 45.3% below.
-- Within a sequential cell the states move together: the spread of ours over kit is at most 1.23, in DFFHQNx2_ASAP7_75t_L at tt_0p70v_25c. The combinational cells, with two or four states each, spread up to 1.53, in NAND2xp5_ASAP7_75t_R at ff_0p77v_0c.
-- Adding the input power moves the medians by at most 1.4 points, at R ff_0p77v_0c (22.2% to 20.8%). Its median is 1.9 to 4.9 pW a state.
-- L and SL at ff_0p77v_0c lie nearest the bound, 4 points under it, but that corner is reported and not gated.
-- Four states of the full run are not measured and are named in the report: two SDFHx1_R states and one SDFHx1_SL state whose `.op` failed or rejected them, and BUFx2_SL with A=1 at ff_0p77v_0c. The kit has a group for each of our states, and each of its groups names one of ours.
+- Every one of the 828 states that the full run compared reads below the kit, from 7.6% to 45.3% below.
+- Within a sequential cell the states move together: the spread of ours over kit is at most 1.23, in DFFHQNx2_ASAP7_75t_L at tt_0p70v_25c. The combinational cells, with two or four states each, spread up to 1.52, in NAND2xp5_ASAP7_75t_R at ff_0p77v_0c.
+- Adding the input power moves the medians by at most 1.4 points, at R ff_0p77v_0c (21.3% to 20.0%). Its median is 1.9 to 4.9 pW a state.
+- L and SL at ff_0p77v_0c lie nearest the bound, 3.4 to 4.4 points under it, but that corner is reported and not gated.
+- Every state of the full run is measured. The kit has a group for each of our states, and each of its groups names one of ours.
+- The run at 5e7a565, with ground on VSS, read the same medians within 0.9 points and left four states unmeasured.
 
 ## The offset
 
@@ -63,7 +64,7 @@ unrecognized parameter (version) - ignored
 
 The same logs show `coremod`, `capmod` and `nseg` ignored as well.
 
-The off current of one fin of each device type, from the `.op` runs of `reports/off_current.md` (written by `make report` in the CI run of commit 5e7a565), with the gate and bulk at the source and |Vds| = VDD, in pA:
+The off current of one fin of each device type, from the `.op` runs of `reports/off_current.md` (written by `make report` in the CI run of commit 5e7a565, and with the same values in the CI run of c5ba966), with the gate and bulk at the source and |Vds| = VDD, in pA:
 
 | device | tt_0p70v_25c | ff_0p77v_0c | ss_0p63v_100c |
 |---|---|---|---|

@@ -24,7 +24,7 @@ We run the kit's plain `.cdl` netlist, copied one cell a file with `N` before ea
 
 One ngspice session serves one cell at one corner. The deck comes from `templates/leakage.sp` with one block a state from `templates/leakage_state.sp`. It loads the models once, and for each state its control script alters the input PWL sources, runs `tran` and measures. No `.ic` or `.nodeset` is used in the transient.
 
-The deck puts ground on the VDD rail: `vdd vdd 0 0`, `vss vss 0 -VDD`, and each input at its level times VDD less VDD. Only the supply current is read from the source, and section Supply current gives the reason. Every voltage is read against the VSS rail through a `let` vector `r_<net> = v(<net>) - v(vss)`, because `meas` takes no `v(a,b)`. So every voltage in the result files, the tables below and the reports is a level above VSS, as before.
+The deck puts ground on the VDD rail: `vdd vdd 0 0`, `vss vss 0 -VDD`, and each input at its level times VDD less VDD. Section Supply current gives the reason. Every voltage is read against the VSS rail through a `let` vector `r_<net> = v(<net>) - v(vss)`, because `meas` takes no `v(a,b)`. So every voltage in the result files, the tables below and the reports is a level above VSS.
 
 Each state has three phases, with one input vector every 0.5 ns and 20 ps ramps.
 
@@ -68,7 +68,7 @@ The source of a net that lies away from ground reads its current only on coarse 
 - With ground on VDD the steps move to `i(vss)`, and `i(vdd)` moves smoothly. `tests/test_resolution.py::test_supply_current_resolves_finely_only_with_ground_on_its_rail` sweeps the supply of INVx1_R by 1 uV steps in both decks and shows both.
 - The leakage stays `avg i(vdd)` over the windows, as the specification asks. Reading `i(vss)` with ground on VSS would have added the gate current of the inputs, 2 to 8 pA a pin.
 
-Hand check: INVx1_R with A=0 at tt_0p70v_25c reads 35.40547 pW in the library run. A transient with ground on VSS, written by hand in `tests/test_resolution.py::test_inverter_leakage_against_a_second_current_route`, gives 35.40546 pW from -(i(vss) + i(va)) over the same window, where its own `i(vdd)` reads 35.473 pW, 0.19% off by one step of 2^-43 A. The test asks for 0.5%.
+Hand check: INVx1_R with A=0 at tt_0p70v_25c reads 35.40547 pW in the CI run of c5ba966. A transient with ground on VSS, the deck that `tests/test_resolution.py::test_inverter_leakage_against_a_second_current_route` writes, gave 35.40546 pW from -(i(vss) + i(va)) over the same window in a probe run, where its own `i(vdd)` read 35.473 pW, 0.19% off. The test asks for 0.5%.
 
 The closure check of the acceptance (section Acceptance) compares `i(vdd)` with a second reading in every state.
 
@@ -86,7 +86,7 @@ A state has settled when three tests pass.
 
 Otherwise the state runs again with T doubled, at most five times (T = 64 us). A state that never settles is listed with its last two window values and its largest node move by name, and gets no value.
 
-The node test is there because a floating node can drift for microseconds while the supply current stays flat. SDFHx1_R in state CLK=1 SE=0 D=0 SI=1 QN=1 at tt_0p70v_25c read -217.171 and -217.482 pA in its windows at T = 2 us, 0.14% apart, while net0118 fell by 136.7 mV between T/2 and T. Its `.op` read 163.6 pW and the state had been rejected. The node test extends it to 4 us, where net0118 still falls by 88 mV and the windows move 7%, and it settles at 8 us at 162.885 pW against 162.838 pW from its `.op`, in a probe run on the work tree before the CI run.
+The node test is there because a floating node can drift for microseconds while the supply current stays flat. SDFHx1_R in state CLK=1 SE=0 D=0 SI=1 QN=1 at tt_0p70v_25c read -217.171 and -217.482 pA in its windows at T = 2 us, 0.14% apart, while net0118 fell by 136.7 mV between T/2 and T. Its `.op` read 163.6 pW and the state had been rejected. The node test extends it to 4 us, where net0118 still falls by 88 mV and the windows move 7%, and it settles at 8 us at 162.885 pW against 162.889 pW from its `.op`, in the CI run of c5ba966.
 
 Range check: every internal node and every output lies between -10% and 110% of VDD at T/2 and at T. A runaway node moves nothing, so the node test cannot see it, and the `.nodeset` of the acceptance would steer the `.op` to the same solution. A miss is a numerical failure. `tests/test_leakage.py::test_planted_runaway_node_is_a_numerical_failure` feeds a log with a node held at 2.1e16 V.
 
@@ -101,28 +101,28 @@ Ground sits on the VDD rail, as in the transient, so that the `.op` reads `i(vdd
 - Outputs: with a `.nodeset` on the internal nodes alone, SDFHx1_SL at ff_0p77v_0c lost one state of the old deck and three of a trial deck, where direct Newton failed and gmin stepping flipped QN. With the outputs set as well, all 32 states of that cell converge and pass (probe run on the work tree).
 - Closure: a second `.op` of the same state, `templates/closure.sp`, has ground on the VSS rail, where `i(vss)` and the input sources read finely. It starts from the same node voltages. Its -(i(vss) + the input currents) is compared with the `.op` value of `i(vdd)`, and the bound is 0.1% of the cell's smallest state at that corner. `make check` writes every miss by name to `reports/closure_<configuration>.md`. A miss keeps the state's value, and the row `closure:<configuration>` in `signoff/pending` must stand exactly while a miss does. A closure run that fails to converge, or that moves the observed pin, is a miss with its reason.
 - The closure runs alone. A trial deck held both copies of the cell in one `.op`, and on DFFASRHQNx1_R at ff_0p77v_0c, state CLK=0 D=0 RESETN=0 SETN=1 QN=1, the joint solve failed every route while each copy alone converged at once.
-- The two runs are separate Newton solutions, and each stops when its last update is below 0.1% of each node's voltage plus 1 uV. The two runs hold a node at different potentials, so they stop at different distances from the solution. On SDFHx1_R at tt_0p70v_25c, state CLK=1 SE=1 D=1 SI=0 QN=1, pd3 and pd4 differ by 0.16 and 0.14 mV between the copies, and the currents by 0.043 pA (0.019%). `reltol` of 1e-4, 3e-5 and 1e-5 did not converge, and `reltol` of 1e-4 with `itl1` of 1000 converged to another state. On INVx1_R, with no floating node, the two readings agree within 1e-20 A.
+- The two runs are separate Newton solutions, and each stops when its last update is below 0.1% of each node's voltage plus 1 uV. The two runs hold a node at different potentials, so they stop at different distances from the solution. On SDFHx1_R at tt_0p70v_25c, state CLK=1 SE=1 D=1 SI=0 QN=1, pd3 and pd4 differ by 0.16 and 0.14 mV between the two solutions, and the currents by 0.043 pA (0.019%), in a trial deck. `reltol` of 1e-4, 3e-5 and 1e-5 did not converge, and `reltol` of 1e-4 with `itl1` of 1000 converged to another state. On INVx1_R, with no floating node, the two readings agree within 1e-20 A.
 
 ### Step scheme against a fine step
 
-`make fine-step` runs one state of every kind at tt_0p70v_25c twice: with the scheme in use until its windows settle, and then with a 5 ps step limit through the whole transient at the same T, with no extension. It writes `reports/fine_step.md`, and the figures below come from its run at commit 4890862 on six cores of this machine, which gave the same values as a first run at a5d32d0.
+`make fine-step` runs one state of every kind at tt_0p70v_25c twice: with the scheme in use until its windows settle, and then with a 5 ps step limit through the whole transient at the same T, with no extension. It writes `reports/fine_step.md`. The figures below come from its run at commit c5ba966 on six cores of this machine, with ground on the VDD rail.
 
 | cell | state | scheme (pW) | 5 ps step (pW) | difference | `.op` (pW) |
 |---|---|---|---|---|---|
-| DFFHQNx2_ASAP7_75t_R | CLK=0 D=1 QN=0 | 214.037 | 215.822 | -0.83% | 214.55 |
-| DHLx1_ASAP7_75t_R | CLK=0 D=1 Q=0 | 146.933 | 147.59 | -0.45% | 147.702 |
-| DLLx1_ASAP7_75t_R | CLK=1 D=1 Q=0 | 146.408 | 147.343 | -0.63% | 146.429 |
-| ICGx3_ASAP7_75t_R | CLK=1 ENA=0 SE=0 GCLK=1 | 354.73 | 354.238 | +0.14% | 353.339 |
-| SDFHx1_ASAP7_75t_R | CLK=1 SE=1 D=1 SI=0 QN=1 | 163.026 | 166.194 | -1.91% | 162.982 |
-| DFFASRHQNx1_ASAP7_75t_R | CLK=0 D=1 RESETN=1 SETN=1 QN=0 | 218.771 | 219.848 | -0.49% | 217.733 |
-| INVx1_ASAP7_75t_R | A=0 | 35.4769 | 35.3489 | +0.36% | 35.3339 |
-| BUFx2_ASAP7_75t_R | A=1 | 95.7093 | 95.8063 | -0.10% | 95.9742 |
-| NAND2xp5_ASAP7_75t_R | A=1 B=0 | 35.316 | 35.4959 | -0.51% | 35.1747 |
+| DFFHQNx2_ASAP7_75t_R | CLK=0 D=1 QN=0 | 213.643 | 213.641 | +0.001% | 213.634 |
+| DHLx1_ASAP7_75t_R | CLK=0 D=1 Q=0 | 147.274 | 147.274 | +0.000% | 147.267 |
+| DLLx1_ASAP7_75t_R | CLK=1 D=1 Q=0 | 146.486 | 146.483 | +0.002% | 146.477 |
+| ICGx3_ASAP7_75t_R | CLK=1 ENA=0 SE=0 GCLK=1 | 353.862 | 353.862 | -0.000% | 353.852 |
+| SDFHx1_ASAP7_75t_R | CLK=1 SE=1 D=1 SI=0 QN=1 | 162.581 | 162.583 | -0.001% | 162.439 |
+| DFFASRHQNx1_ASAP7_75t_R | CLK=0 D=1 RESETN=1 SETN=1 QN=0 | 218.479 | 218.478 | +0.001% | 218.477 |
+| INVx1_ASAP7_75t_R | A=0 | 35.4055 | 35.4055 | +0.000% | 35.4054 |
+| BUFx2_ASAP7_75t_R | A=1 | 95.8885 | 95.8885 | +0.000% | 95.8881 |
+| NAND2xp5_ASAP7_75t_R | A=1 B=0 | 35.2435 | 35.2435 | +0.000% | 35.2435 |
 
-- Every state settled at T = 2 us. Eight kinds agree within 1%. SDFHx1 reads 1.9% under the 5 ps run, past the 1% that we ask, and stands in `signoff/pending` as `fine-step:SDFHx1_ASAP7_75t_R`.
-- The `.op` of the SDFHx1 state reads 162.982 pW, 0.03% from the scheme and 2.0% from the 5 ps run. The 5 ps run reads above its `.op` in seven of the nine states. We have not found why the fine run stays higher.
-- Over the nine states the scheme in use ran 0.623 states per CPU second, extension passes and `.op` included, and the 5 ps step 0.0073, 85 times fewer.
-- `tests/test_finestep.py` runs the same nine states at T = 200 ns, where the hold's step limit is already the scheme's 1 ns cap, so that the test fits the CI budget. The SDFHx1 state is still drifting there and reads 2.1% under the 5 ps run, and the test lists it as a miss.
+- Every state settled at T = 2 us, and every kind agrees within 0.002%, against a bound of 1%.
+- The run at commit 4890862, with ground on VSS, had read SDFHx1 1.9% under the 5 ps run and the other kinds 0.1% to 0.8% apart. Those differences came with the coarse steps of `i(vdd)` (section Supply current), and with ground on VDD they are gone. So is the row `fine-step:SDFHx1_ASAP7_75t_R` of `signoff/pending`.
+- Over the nine states the scheme in use ran 0.516 states per CPU second, extension passes and both `.op` runs included, and the 5 ps step 0.00668, 77 times fewer.
+- `tests/test_finestep.py` runs the same nine states at T = 200 ns, where the hold's step limit is already the scheme's 1 ns cap, so that the test fits the CI budget. SDFHx1 now agrees there too.
 
 ## Pin capacitance
 
@@ -278,90 +278,109 @@ Each retry changes how the first operating point is found and halves the breakpo
 | first retry | `option noopiter`, straight to gmin stepping | 2.5 ps | the same |
 | second retry | `option noopiter gminsteps=0`, source stepping alone | 1.25 ps | the same |
 
-BUFx2_SL in state A=1 at ff_0p77v_0c is the case for the ladder. With ground on VSS, the default route put Y at 2.1e16 V, and the old retries, which changed only the step, repeated it. Both retry settings reach Y = 0.77 V (`tests/test_resolution.py::test_each_rung_of_the_ladder_on_the_old_runaway`). With ground on VDD the default route itself finds the right solution, so the state passes in its first run, at 5527.48 pW against 5527.48 pW from its `.op` (`::test_buffer_high_at_ff_cold_passes_and_matches_its_op`). `tests/test_leakage.py::test_failing_operating_point_runs_each_retry_step_once` shows the three settings and grids, each run once, on a state whose operating point always fails.
+BUFx2_SL in state A=1 at ff_0p77v_0c is the case for the ladder. With ground on VSS, the default route put Y at 2.1e16 V, and the old retries, which changed only the step and the grid, repeated it. Both retry settings reach Y = 0.77 V (`tests/test_resolution.py::test_each_rung_of_the_ladder_on_the_old_runaway`). With ground on VDD the default route itself finds the right solution, so the state passes in its first run, at 5527.48 pW against 5527.48 pW from its `.op` (`::test_buffer_high_at_ff_cold_passes_and_matches_its_op`). `tests/test_leakage.py::test_failing_operating_point_runs_each_retry_step_once` shows the three settings and grids, each run once, on a state whose operating point always fails.
 
 No value is ever filled in for a failed run. A cell with a state that is not ok gets no per-cell library, any older one is removed, and the cell stays out of the merged library.
 
 ## Leakage figures
 
-The figures below come from `.ci/run` on a clean clone of commit 3cc3beb, pinned to two cores while `make signoff-full` ran on the other six. `make report` in that run wrote `reports/leakage_summary.md`, `reports/extremes.md` and `reports/slow_states_alder.md`, which we committed. The CPU seconds include each state's share of its ngspice session, its extension passes and its `.op`.
+The figures below come from `.ci/run` on a clean clone of commit c5ba966, pinned to two cores while `make signoff-full` ran on the other six for most of its length. `make report` in that run wrote `reports/leakage_summary.md`, `reports/extremes.md` and `reports/slow_states_alder.md`, and `make check` wrote `reports/closure_alder.md`. We committed all four. The CPU seconds include each state's share of its ngspice session, its extension passes and both `.op` runs.
 
-| kind | states at three corners | CPU s a state | held past 2 us | listed |
+| kind | states at three corners | CPU s a state | held past 2 us | listed | closure misses |
+|---|---|---|---|---|---|
+| DFFHQNx2 | 24 | 2.15 | 0 | 0 | 0 |
+| DHLx1 | 18 | 1.64 | 0 | 0 | 0 |
+| DLLx1 | 18 | 1.68 | 0 | 0 | 0 |
+| ICGx3, R, L and SL | 108 | 2.29 | 1 | 0 | 0 |
+| SDFHx1 | 96 | 3.70 | 11 | 0 | 1 |
+| DFFASRHQNx1, R, L and SL | 180 | 3.75 | 10 | 0 | 0 |
+| INVx1 | 6 | 0.17 | 0 | 0 | 0 |
+| BUFx2 | 6 | 0.27 | 0 | 0 | 0 |
+| NAND2xp5 | 12 | 0.27 | 0 | 0 | 1 |
+
+Every state settled and passed its `.op`, so SDFHx1_R is back in the library at tt_0p70v_25c. Of the 22 states held past 2 us, the node test alone doubled 9 at least once while their windows agreed. The two closure misses are NAND2xp5_R A=0 B=0 at 0.211% and SDFHx1_R CLK=1 SE=0 D=1 SI=1 QN=0 at 0.193% of their states, both at tt_0p70v_25c.
+
+### Cost
+
+| run | states | CPU s a state | states per CPU second | held past 2 us |
 |---|---|---|---|---|
-| DFFHQNx2 | 24 | 2.60 | 0 | 0 |
-| DHLx1 | 18 | 2.07 | 0 | 0 |
-| DLLx1 | 18 | 2.18 | 1 | 0 |
-| ICGx3, R, L and SL | 108 | 2.58 | 1 | 0 |
-| SDFHx1 | 96 | 4.20 | 8 | 1 |
-| DFFASRHQNx1, R, L and SL | 180 | 3.70 | 4 | 0 |
-| INVx1 | 6 | 0.16 | 0 | 0 |
-| BUFx2 | 6 | 0.31 | 0 | 0 |
-| NAND2xp5 | 12 | 0.27 | 0 | 0 |
+| CI sample, CI run of 6174010, alone on the machine | 468 | 1.90 | 0.525 | 14 |
+| CI sample, CI run of 9713a84, machine shared | 468 | 2.30 | 0.436 | not counted |
+| CI sample, CI run of c5ba966, machine shared | 468 | 2.98 | 0.336 | 22 |
+| full library, `make signoff-full` at 015d6f3 | 1380 | 2.35 | 0.426 | not counted |
+| full library, `make signoff-full` at c5ba966 | 1380 | 3.10 | 0.323 | 77 |
 
-The 468 states took 1494 CPU s, 3.19 a state. Every state of the four clock-gate and set-reset cells of L and SL settled and passed its `.op`, so each of those flavours holds 32 states at tt_0p70v_25c. The one listed state is SDFHx1_ASAP7_75t_R CLK=1 SE=0 D=0 SI=1 QN=1 at tt_0p70v_25c (section Slow states).
+- The node test costs the doublings it asks for. In the full run at c5ba966 it alone doubled 57 of the 77 states held past 2 us at least once, and SDFHx1_R in state CLK=1 SE=0 D=1 SI=0 QN=0 at ff_0p77v_0c ran to the last doubling, T = 64 us, where it settled at 100.332 pW against 100.279 pW from its `.op` (92.9 CPU s).
+- A run is no dearer than before. Cell by cell at tt_0p70v_25c with no extension, one process a core on cores 2 and 3 while CI used 0 and 1, the code of 6174010 and of c5ba966 took 2.39 and 2.34 CPU s a state on DFFHQNx2_R, 2.41 and 2.42 on SDFHx1_R, and 0.160 and 0.177 on INVx1_R. The second `.op` is inside those figures. The probe ran `leakage.characterise` of each checkout from a script outside the repository.
+- CPU seconds on this machine also move with its load. The two CI runs of the same 468 states before the node test differ by 20%.
 
 ## Slow states
 
 SDFHx1 and DFFASRHQNx1 have the most stack nodes between off devices, and the lowered supply and the hot corner are where those nodes settle slowest. `make` writes `reports/slow_states_alder.md` for the CI sample and `make signoff-full` writes `reports/slow_states_alder_full.md` for every flavour. Each gives the number of states that settled at each T, names every state that needed more than 2 us, and lists any state that never settled or failed its `.op`.
 
-In the run of `make signoff-full` at commit 3cc3beb every one of the 312 states of the two kinds at those two corners settled and passed its `.op`.
+Each report also names, for every doubling, the test that asked for it: the windows, the node test, or both. In the run of `make signoff-full` at commit c5ba966 every one of the 312 states of the two kinds at those two corners settled and passed its `.op`. The node test alone asked for a doubling of 3 of the 10 states held past 2 us.
 
 | cell | corner | states | settled at 2 us | at 4 us | at 8 us |
 |---|---|---|---|---|---|
-| SDFHx1_ASAP7_75t_R | tt_0p60v_25c | 32 | 28 | 2 | 2 |
-| DFFASRHQNx1_ASAP7_75t_R | tt_0p60v_25c | 20 | 17 | 1 | 2 |
+| SDFHx1_ASAP7_75t_R | tt_0p60v_25c | 32 | 27 | 3 | 2 |
+| DFFASRHQNx1_ASAP7_75t_R | tt_0p60v_25c | 20 | 15 | 2 | 3 |
 | every other cell of the two kinds at the two corners | | 260 | 260 | 0 | 0 |
 
-Slow states also turn up elsewhere. SDFHx1_ASAP7_75t_R in state CLK=1 SE=0 D=0 SI=1 QN=1 at tt_0p70v_25c settled at 2 us by the window test, at 152.5 pW, while its `.op` read 163.6 pW. The acceptance rejected it, 6.8% apart against 5%, and the cell is left out at that corner. Its neighbours with the same clock level needed 4 to 16 us.
+Slow states also turn up elsewhere, and most of them at tt_0p70v_25c and ff_0p77v_0c. SDFHx1_ASAP7_75t_R in state CLK=1 SE=0 D=0 SI=1 QN=1 at tt_0p70v_25c settled at 2 us by the window test alone, at 152.5 pW, 6.8% under its `.op`, and was rejected. The node test now holds it to 8 us (section Settle check). In the same run the state CLK=1 SE=0 D=1 SI=0 QN=0 of that cell at ff_0p77v_0c needed 64 us, the last doubling.
 
 ## Budgets
 
-CI must end within 60 minutes on two cores: installs, tests, characterisation of the sample, the `.op` runs, pin capacitance and sign-off with its faults. We sized the sample from the cost of each kind measured in `make` runs on this machine, and the sample of the specification fits without a cut.
+CI must end within 60 minutes on two cores: installs, tests, characterisation of the sample, the `.op` runs, pin capacitance and sign-off with its faults. We sized the sample from the cost of each kind measured in `make` runs on this machine, and the sample of the specification has fitted without a cut so far. Since commit c5ba966 the margin is gone (see below), and `.ci/run` now runs the tests beside the characterisation.
 
-| part | size | CI run of 3cc3beb | CI run of 31ce722 | CI run of 0c42d15 | CI run of 5e7a565 | CI run of 9713a84 |
-|---|---|---|---|---|---|---|
-| installs and `make venv` | | not timed | 64 s | 70 s | 71 s | 49 s |
-| tests, `make test` | 348, 350, 413, 460 and 516 tests, one a listed miss | 401 s | 351 s | 288 s | 353 s | 404 s |
-| characterisation, `make` | 468 states, 1368 pin states | not timed | 2019 s | 1650 s | 2218 s | 2377 s |
-| of which leakage | 468 states | 1494 CPU s, 3.19 a state | not summed | not summed | not summed | 1074 CPU s, 2.30 a state |
-| of which pin capacitance | 1368 pin states | 2348 CPU s, 1.72 a pin state | 2180 CPU s, 1.59 a pin state | not summed | 2001 CPU s, 1.46 a pin state | 2805 CPU s, 2.05 a pin state |
-| of which the late span of pin capacitance | 1368 pin states | not built | not built | not built | not built | about 320 to 480 CPU s, estimated |
-| of which downstream | three designs on R at three corners, shift16 whole | not built | not built | whole shift16 137 CPU s | whole shift16 224 CPU s | whole shift16 149 CPU s |
-| sign-off | logic, arcs, five faults | 103 s, 124 s and 263 s | 362 s in all | 243 s in all | 354 s in all | 371 s in all |
-| whole `.ci/run` | | 3059 s, 51.0 minutes | 2796 s, 46.6 minutes | 2251 s, 37.5 minutes | 2996 s, 49.9 minutes | 3201 s, 53.4 minutes |
+| part | size | CI run of 3cc3beb | CI run of 31ce722 | CI run of 0c42d15 | CI run of 5e7a565 | CI run of 9713a84 | CI run of c5ba966 |
+|---|---|---|---|---|---|---|---|
+| installs and `make venv` | | not timed | 64 s | 70 s | 71 s | 49 s | 64 s |
+| tests, `make test` | 348, 350, 413, 460, 516 and 565 tests | 401 s | 351 s | 288 s | 353 s | 404 s | 516 s |
+| characterisation, `make` | 468 states, 1368 pin states | not timed | 2019 s | 1650 s | 2218 s | 2377 s | 2654 s |
+| of which leakage | 468 states | 1494 CPU s, 3.19 a state | not summed | not summed | not summed | 1074 CPU s, 2.30 a state | 1394 CPU s, 2.98 a state |
+| of which pin capacitance | 1368 pin states | 2348 CPU s, 1.72 a pin state | 2180 CPU s, 1.59 a pin state | not summed | 2001 CPU s, 1.46 a pin state | 2805 CPU s, 2.05 a pin state | 3044 CPU s, 2.23 a pin state |
+| of which the late span of pin capacitance | 1368 pin states | not built | not built | not built | not built | about 320 to 480 CPU s, estimated | not estimated |
+| of which downstream | three designs on R at three corners, shift16 whole | not built | not built | whole shift16 137 CPU s | whole shift16 224 CPU s | whole shift16 149 CPU s | whole shift16 148 CPU s |
+| sign-off | logic, arcs, five faults | 103 s, 124 s and 263 s | 362 s in all | 243 s in all | 354 s in all | 371 s in all | 365 s in all |
+| whole `.ci/run` | | 3059 s, 51.0 minutes | 2796 s, 46.6 minutes | 2251 s, 37.5 minutes | 2996 s, 49.9 minutes | 3201 s, 53.4 minutes | 3599 s, 60.0 minutes |
 
-- All five runs were `CI=true bash .ci/run` on a clean clone with an empty HOME, pinned to two cores with `taskset -c 0,1`, and all shared the machine with `make signoff-full` on the other six cores. The stage times of the last four runs come from the lines that `.ci/run` prints. The fourth run added the kit comparison and the input-current measures, and shared the machine with a `make signoff-full` that ran leakage and capacitance over its whole length. So did the fifth, which measured pin capacitance as the charge of the transition, with three unmeasured cycles and three measured ones a block. In its first minutes the third run also shared its two cores with the tests of a CI run that we had stopped.
+- All six runs were `CI=true bash .ci/run` on a clean clone with an empty HOME, pinned to two cores with `taskset -c 0,1`, and all shared the machine with `make signoff-full` on the other six cores. The stage times of the last four runs come from the lines that `.ci/run` prints. The fourth run added the kit comparison and the input-current measures, and shared the machine with a `make signoff-full` that ran leakage and capacitance over its whole length. So did the fifth, which measured pin capacitance as the charge of the transition, with three unmeasured cycles and three measured ones a block. In its first minutes the third run also shared its two cores with the tests of a CI run that we had stopped.
 - The sample holds every kind in R and DFFASRHQNx1 and ICGx3 in L and SL at all three corners of the CI limits. L and SL keep the two new corners.
 - The same 1368 pin states took 1699 CPU s in an earlier run of `make` with five workers at the code of 3cc3beb, so sharing the machine cost the CI runs up to 38% on capacitance. The margin under 60 minutes is 9 to 22 minutes. The CI run of f4cd7ac, alone on the machine, took 2165 s.
 - Before the resistance floor, SDFHx1 pin capacitance alone would have cost about 1400 CPU s a corner, and the sample would not have fitted.
 - The late span is not timed apart in a run. We estimated its share from two sessions at tt_0p70v_25c, each run with the late end at 10 ns and at 1.25 ns, on one core each: SDFHx1_R pin D took 51.5 and 45.6 CPU s (11.5% for the late span) and DFFASRHQNx1_R pin D 37.5 and 31.1 CPU s (17%). A script outside the repository called `measure_pin` of the work tree at 9713a84's capacitance code for this. The row applies those shares to the run's 2805 CPU s.
 - Against the run of 5e7a565 the pin capacitance took 40% more CPU time: each block now runs three unmeasured cycles and three measured ones, each 10 ns long, where it ran one of each with a 1 ns tail. The CI run still ended 6.6 minutes inside the hour while it shared the machine.
+- The run of c5ba966 brought the node test, the second `.op` and 49 more tests. Its leakage took 30% more CPU time than at 9713a84, from the doublings that the node test asks for (section Cost), and its tests 112 s more. It ended at 3599 s, one second inside the hour, while `make signoff-full` ran beside it for 55 of its 60 minutes. Sign-off failed there on the committed Liberty, which still lacked SDFHx1_R at tt_0p70v_25c, and the Liberty of `lib/` comes from that run.
+- pytest runs on one core for most of its length, and the second core waited. `.ci/run` now starts `make test` beside `make all` and prints the tests' output whole when they end, and a failure of either fails the run. The first run in that layout is the CI run of the commit that brings this note, and its times are not in the table.
 
 ## Full library
 
 `make signoff-full` characterises the 27 cells of `signoff/alder_full.toml` at the five corners of the full limits in `build/full/`, from an empty folder, and then runs our checks and `signoff run signoff/alder_full.toml`. `reports/alder_full_run.md` gives, per cell and corner, the states ok and listed and the CPU seconds a state.
 
-Its run at commit 015d6f3 took 44.8 minutes of wall time on six cores of this machine, from characterisation to sign-off, while a CI run used the other two at first, and ended SIGNOFF OPEN.
+Its run at commit c5ba966 took 51.4 minutes of wall time on six cores of this machine, from characterisation to sign-off, while a CI run used the other two for most of it, and ended SIGNOFF PASS. `make fine-step` then ran in the same clone.
 
-| figure | value |
-|---|---|
-| leakage states ok | 1376 of 1380 |
-| leakage CPU s a state | 2.35 |
-| pin states ok | 3840 of 3840 |
-| capacitance CPU s a pin state | 1.97 |
-| cell libraries left out | 4 of 135 |
+| figure | run at 015d6f3 | run at c5ba966 |
+|---|---|---|
+| leakage states ok | 1376 of 1380 | 1380 of 1380 |
+| leakage CPU s a state | 2.35 | 3.10 |
+| pin states ok | 3840 of 3840 | 3840 of 3840 |
+| capacitance CPU s a pin state | 1.97 | 2.25 |
+| cell libraries left out | 4 of 135 | 0 of 135 |
+| downstream pairs passed | 43 of 45 | 45 of 45 |
+| closure misses | not built | 9 of 1380 states |
 
-- Four leakage states missed. Two SDFHx1_R states were rejected by their `.op` and one SDFHx1_SL state failed it. BUFx2_SL in state A=1 at ff_0p77v_0c starts from an initial solution with Y at 2.1e16 V, and the level check fails it in the first run and both retries (row B11 of `doc/design_review.rst`).
-- Every pin state passed both convergence checks. The 178 pin states that the earlier tail check failed, on SDFHx1 pins D, SI and SE, ICGx3 pins ENA and CLK and NAND2xp5 pin B, are in, and so are the fourteen cells and corners that they kept out.
-- The largest moves to the later cycle were +3.45% on SDFHx1_SL pin SI at ff_0p77v_0c and +2.27% on SDFHx1_R pin SI at ss_0p63v_100c, both in state CLK=1 SE=0 D=1 SI=0 QN=0 (section Toggle history). Every other pin and corner moved 0.84% or less.
-- Sign-off's liberty check is open on the four left-out cells alone, which stand in `signoff/pending` with their errors. Its logic check passed 131 items and its arcs check 752.
-- The run before, at commit 9713a84, listed no pin state either, and its sweep report read the same values. We stopped it during the whole shift16 runs, before sign-off, because the pending rows of the cells that it brought back were still in place. Commit 015d6f3 removed them, and we ran again.
-- The run at commit 31ce722 left out eighteen cells in 38.8 minutes, fourteen of them for the tail check.
+- The four cells that the run at 015d6f3 left out are back. SDFHx1_R at tt_0p70v_25c and ff_0p77v_0c settled under the node test and passed their `.op`. SDFHx1_SL at ff_0p77v_0c passed once the `.op` set the outputs as well (row B17 of `doc/design_review.rst`). BUFx2_SL in state A=1 at ff_0p77v_0c found its first operating point by the default route with ground on VDD, at 5527.48 pW against 5527.48 pW from its `.op`. With BUFx2_SL back, shift16 and the register bank map onto the SL library at ff_0p77v_0c again, and their two rows left `signoff/pending`.
+- The nine closure misses lie between 0.066% and 0.27% of their states: five states of SDFHx1_R, one of DFFASRHQNx1_R, and state A=0 B=0 of NAND2xp5_R at two corners and of NAND2xp5_L at one (`reports/closure_alder_full.md`).
+- The whole shift16 read -1.792% in R, -0.054% in L and +0.007% in SL against OpenSTA's total, each from a start of 2 us with no doubling. L and SL needed one retry each.
+- Every pin state passed both convergence checks, as in the run before.
+- Sign-off passed the lock, liberty (425 items), logic (135) and arcs (777). The rows that stay in `signoff/pending` are the specification's open items and the closure figure, and none of them is sign-off's own.
 
 ## What is not covered
 
 - Timing arcs, setup and hold are not written. Sign-off notes their absence.
 - The `.cdl` against `.sp` choice and the cache stand in `signoff/pending`. The comparison with the kit's shipped tables has its own note, `doc/kit_comparison.md`, and so has the downstream OpenSTA and Yosys run, `doc/downstream.md`.
-- The cells that a run leaves out stand in `signoff/pending` by name, corner and error: one in the CI sample and four in the full library, all for leakage states.
-- SDFHx1 disagrees with a 5 ps step by 1.9%, past the 1% that we ask, and stands in `signoff/pending`.
+- A cell that a run leaves out stands in `signoff/pending` by name, corner and error. The runs at c5ba966 left none out.
+- The closure of the supply current misses 0.1% of the cell's smallest state in 2 states of the CI sample and 9 of the full library, by up to 0.27% of a state. The two `.op` runs stop at different distances from the solution on floating nodes (section Acceptance), and a tighter Newton tolerance does not converge. The figure stands in `signoff/pending` as `closure:alder` and `closure:alder_full`.
+- The whole shift16 run keeps ground on VSS, so its supply current reads on the coarse steps.
+- A state that needs more than 64 us is listed, not run longer. SDFHx1_R at ff_0p77v_0c settled at the last doubling.
 - The capacitance of an output pin is not written, as for the kit's cells.

@@ -1,20 +1,20 @@
 # Downstream: Yosys mapping and OpenSTA report_power
 
-Written by `make` at commit 0c42d15. Each design is mapped by `synth/map.tcl` onto one merged library of ours, and `sta/power.tcl` fixes every pin that a `when` string names with `set_power_activity`. We compare OpenSTA's leakage with the sum of our measured states: the total within 5%, each instance within 0.1%, and the move of the total when one stored bit is flipped within 0.1% of the move of our states. `build/reports/downstream_alder.json` holds every pattern and instance.
+Written by `make` at commit c5ba966. Each design is mapped by `synth/map.tcl` onto one merged library of ours, and `sta/power.tcl` fixes every pin that a `when` string names with `set_power_activity`. We compare OpenSTA's leakage with the sum of our measured states: the total within 5%, each instance within 0.1%, and the move of the total when one stored bit is flipped within 0.1% of the move of our states. `build/reports/downstream_alder.json` holds every pattern and instance.
 
 ## Results
 
 | library | design | instances | patterns | ours (pW) | largest total error | worst instance | flipped bit: ours, OpenSTA (pW) | result |
 |---|---|---|---|---|---|---|---|---|
-| alder_seq_R_tt_0p60v_25c | shift16 | 32 | 6 | 2548.84 to 2926.56 | -0.0002% | _32_ +0.00034% | _32_: +22.0195, +22.0188 | pass |
-| alder_seq_R_tt_0p60v_25c | latch_bank | 8 | 4 | 796.239 to 812.626 | -0.0002% | _6_ -0.00043% | _1_: +10.7256, +10.7252 | pass |
-| alder_seq_R_tt_0p60v_25c | async_bank | 17 | 8 | 1024.02 to 1195.61 | -0.0001% | _27_ -0.00031% | _26_: -21.7225, -21.7231 | pass |
-| alder_seq_R_ff_0p77v_125c | shift16 | 32 | 6 | 320185 to 371957 | +0.0001% | _32_ +0.00030% | _32_: +5418.52, +5418.49 | pass |
-| alder_seq_R_ff_0p77v_125c | latch_bank | 8 | 4 | 101045 to 103417 | +0.0001% | _0_ +0.00036% | _1_: +1131.76, +1131.8 | pass |
-| alder_seq_R_ff_0p77v_125c | async_bank | 17 | 8 | 132663 to 158688 | -0.0001% | _28_ +0.00032% | _26_: -3721.26, -3721.24 | pass |
-| alder_seq_R_tt_0p70v_25c | shift16 | 32 | 6 | 3522.21 to 4042.66 | -0.0002% | _32_ -0.00027% | _32_: +28.8507, +28.8511 | pass |
-| alder_seq_R_tt_0p70v_25c | latch_bank | 8 | 4 | 1095.81 to 1118.1 | +0.0001% | _7_ +0.00035% | _1_: +14.0753, +14.0751 | pass |
-| alder_seq_R_tt_0p70v_25c | async_bank | 17 | 8 | 1415.34 to 1655.35 | -0.0001% | _26_ -0.00024% | _26_: -25.096, -25.0959 | pass |
+| alder_seq_R_tt_0p60v_25c | shift16 | 32 | 6 | 2549.4 to 2924.96 | +0.0001% | _32_ +0.00032% | _32_: +22.133, +22.1332 | pass |
+| alder_seq_R_tt_0p60v_25c | latch_bank | 8 | 4 | 796.075 to 811.828 | -0.0002% | _6_ +0.00039% | _1_: +10.8749, +10.8749 | pass |
+| alder_seq_R_tt_0p60v_25c | async_bank | 17 | 8 | 1025.46 to 1197.56 | -0.0001% | _26_ -0.00034% | _26_: -21.5129, -21.5128 | pass |
+| alder_seq_R_ff_0p77v_125c | shift16 | 32 | 6 | 320199 to 371975 | -0.0001% | _35_ +0.00023% | _32_: +5418.16, +5418.14 | pass |
+| alder_seq_R_ff_0p77v_125c | latch_bank | 8 | 4 | 101050 to 103421 | +0.0002% | _6_ +0.00035% | _1_: +1131.95, +1131.99 | pass |
+| alder_seq_R_ff_0p77v_125c | async_bank | 17 | 8 | 132668 to 158692 | +0.0002% | _28_ +0.00031% | _26_: -3721.61, -3721.64 | pass |
+| alder_seq_R_tt_0p70v_25c | shift16 | 32 | 6 | 3515.72 to 4039.46 | +0.0001% | _33_ +0.00021% | _32_: +28.2207, +28.2214 | pass |
+| alder_seq_R_tt_0p70v_25c | latch_bank | 8 | 4 | 1097.3 to 1117.92 | -0.0001% | _0_ +0.00036% | _1_: +13.7468, +13.747 | pass |
+| alder_seq_R_tt_0p70v_25c | async_bank | 17 | 8 | 1416.28 to 1647.52 | -0.0001% | _19_ -0.00036% | _26_: -27.0068, -27.0066 | pass |
 
 ## Mapped cells
 

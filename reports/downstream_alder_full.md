@@ -1,56 +1,56 @@
 # Downstream: Yosys mapping and OpenSTA report_power
 
-Written by `make signoff-full` at commit 015d6f3. Each design is mapped by `synth/map.tcl` onto one merged library of ours, and `sta/power.tcl` fixes every pin that a `when` string names with `set_power_activity`. We compare OpenSTA's leakage with the sum of our measured states: the total within 5%, each instance within 0.1%, and the move of the total when one stored bit is flipped within 0.1% of the move of our states. `build/reports/downstream_alder_full.json` holds every pattern and instance.
+Written by `make signoff-full` at commit c5ba966. Each design is mapped by `synth/map.tcl` onto one merged library of ours, and `sta/power.tcl` fixes every pin that a `when` string names with `set_power_activity`. We compare OpenSTA's leakage with the sum of our measured states: the total within 5%, each instance within 0.1%, and the move of the total when one stored bit is flipped within 0.1% of the move of our states. `build/reports/downstream_alder_full.json` holds every pattern and instance.
 
 ## Results
 
 | library | design | instances | patterns | ours (pW) | largest total error | worst instance | flipped bit: ours, OpenSTA (pW) | result |
 |---|---|---|---|---|---|---|---|---|
-| alder_seq_R_tt_0p60v_25c | shift16 | 32 | 6 | 2548.84 to 2926.56 | -0.0002% | _32_ +0.00034% | _32_: +22.0195, +22.0188 | pass |
-| alder_seq_R_tt_0p60v_25c | latch_bank | 8 | 4 | 796.239 to 812.626 | -0.0002% | _6_ -0.00043% | _1_: +10.7256, +10.7252 | pass |
-| alder_seq_R_tt_0p60v_25c | async_bank | 17 | 8 | 1024.02 to 1195.61 | -0.0001% | _27_ -0.00031% | _26_: -21.7225, -21.7231 | pass |
-| alder_seq_R_ff_0p77v_125c | shift16 | 32 | 6 | 320185 to 371957 | +0.0001% | _32_ +0.00030% | _32_: +5418.52, +5418.49 | pass |
-| alder_seq_R_ff_0p77v_125c | latch_bank | 8 | 4 | 101045 to 103417 | +0.0001% | _0_ +0.00036% | _1_: +1131.76, +1131.8 | pass |
-| alder_seq_R_ff_0p77v_125c | async_bank | 17 | 8 | 132663 to 158688 | -0.0001% | _28_ +0.00032% | _26_: -3721.26, -3721.24 | pass |
-| alder_seq_R_tt_0p70v_25c | shift16 | 32 | 6 | 3522.21 to 4042.66 | -0.0002% | _32_ -0.00027% | _32_: +28.8507, +28.8511 | pass |
-| alder_seq_R_tt_0p70v_25c | latch_bank | 8 | 4 | 1095.81 to 1118.1 | +0.0001% | _7_ +0.00035% | _1_: +14.0753, +14.0751 | pass |
-| alder_seq_R_tt_0p70v_25c | async_bank | 17 | 8 | 1415.34 to 1655.35 | -0.0001% | _26_ -0.00024% | _26_: -25.096, -25.0959 | pass |
-| alder_seq_R_ff_0p77v_0c | shift16 | 32 | 6 | 2504.36 to 2835.2 | -0.0002% | _34_ -0.00034% | _32_: -5.89953, -5.89883 | pass |
-| alder_seq_R_ff_0p77v_0c | latch_bank | 8 | 4 | 769.177 to 777.828 | +0.0001% | _3_ +0.00049% | _1_: +7.51304, +7.51288 | pass |
-| alder_seq_R_ff_0p77v_0c | async_bank | 17 | 8 | 1013.01 to 1219.85 | -0.0001% | _26_ +0.00035% | _26_: -6.84009, -6.84009 | pass |
-| alder_seq_R_ss_0p63v_100c | shift16 | 32 | 6 | 50425 to 58241.5 | -0.0001% | _32_ -0.00024% | _32_: +902.987, +902.979 | pass |
-| alder_seq_R_ss_0p63v_100c | latch_bank | 8 | 4 | 15854.8 to 16220.3 | -0.0001% | _4_ -0.00028% | _1_: +151.439, +151.44 | pass |
-| alder_seq_R_ss_0p63v_100c | async_bank | 17 | 8 | 21063.2 to 25026.1 | +0.0001% | _19_ +0.00033% | _26_: -598.149, -598.142 | pass |
-| alder_seq_L_tt_0p60v_25c | shift16 | 32 | 6 | 24221.3 to 28001 | -0.0001% | _34_ -0.00037% | _32_: +236.415, +236.412 | pass |
-| alder_seq_L_tt_0p60v_25c | latch_bank | 8 | 4 | 7613.31 to 7794.87 | -0.0000% | _2_ -0.00035% | _1_: +134.984, +134.983 | pass |
-| alder_seq_L_tt_0p60v_25c | async_bank | 17 | 8 | 9540.16 to 11521.4 | -0.0002% | _28_ -0.00042% | _26_: -254.553, -254.558 | pass |
-| alder_seq_L_ff_0p77v_125c | shift16 | 32 | 6 | 1.91169e+06 to 2.2198e+06 | +0.0002% | _33_ -0.00036% | _32_: +29290.4, +29290.5 | pass |
-| alder_seq_L_ff_0p77v_125c | latch_bank | 8 | 4 | 603647 to 616980 | +0.0000% | _7_ -0.00007% | _1_: +7857.28, +7857.3 | pass |
-| alder_seq_L_ff_0p77v_125c | async_bank | 17 | 8 | 781531 to 937818 | -0.0001% | _18_ +0.00033% | _26_: -21844.8, -21845.1 | pass |
-| alder_seq_L_tt_0p70v_25c | shift16 | 32 | 6 | 31462.7 to 36512.3 | +0.0001% | _33_ +0.00022% | _32_: +321.39, +321.386 | pass |
-| alder_seq_L_tt_0p70v_25c | latch_bank | 8 | 4 | 9903.97 to 10147.5 | +0.0001% | _0_ -0.00042% | _1_: +174.471, +174.47 | pass |
-| alder_seq_L_tt_0p70v_25c | async_bank | 17 | 8 | 12424.4 to 15050.6 | +0.0001% | _26_ -0.00027% | _26_: -330.265, -330.264 | pass |
-| alder_seq_L_ff_0p77v_0c | shift16 | 32 | 6 | 16271 to 18920.2 | -0.0000% | _17_ -0.00030% | _32_: +95.552, +95.552 | pass |
-| alder_seq_L_ff_0p77v_0c | latch_bank | 8 | 4 | 5118.58 to 5241.51 | +0.0000% | _1_ +0.00007% | _1_: +106.704, +106.704 | pass |
-| alder_seq_L_ff_0p77v_0c | async_bank | 17 | 8 | 6263.23 to 7815.85 | +0.0001% | _14_ -0.00030% | _26_: -147.429, -147.428 | pass |
-| alder_seq_L_ss_0p63v_100c | shift16 | 32 | 6 | 340499 to 392750 | +0.0002% | _35_ +0.00030% | _32_: +5578.2, +5578.22 | pass |
-| alder_seq_L_ss_0p63v_100c | latch_bank | 8 | 4 | 107055 to 109476 | +0.0000% | _7_ -0.00035% | _1_: +1199.47, +1199.5 | pass |
-| alder_seq_L_ss_0p63v_100c | async_bank | 17 | 8 | 140461 to 167164 | +0.0001% | _26_ +0.00022% | _26_: -3983.3, -3983.26 | pass |
-| alder_seq_SL_tt_0p60v_25c | shift16 | 32 | 6 | 249424 to 288451 | +0.0002% | _34_ +0.00033% | _32_: +2563.14, +2563.1 | pass |
-| alder_seq_SL_tt_0p60v_25c | latch_bank | 8 | 4 | 78458.1 to 80304.4 | -0.0001% | _2_ -0.00034% | _1_: +1381.35, +1381.36 | pass |
-| alder_seq_SL_tt_0p60v_25c | async_bank | 17 | 8 | 98372.8 to 118943 | -0.0001% | _28_ -0.00040% | _26_: -2686.31, -2686.31 | pass |
-| alder_seq_SL_ff_0p77v_125c | shift16 | 32 | 6 | 1.06502e+07 to 1.23704e+07 | +0.0001% | _17_ +0.00030% | _32_: +163711, +163711 | pass |
-| alder_seq_SL_ff_0p77v_125c | latch_bank | 8 | 4 | 3.37989e+06 to 3.43039e+06 | +0.0000% | _5_ +0.00010% | _1_: +45983.9, +45984.1 | pass |
-| alder_seq_SL_ff_0p77v_125c | async_bank | 17 | 8 | 4.33227e+06 to 5.1897e+06 | +0.0000% | _14_ +0.00030% | _26_: -121615, -121614 | pass |
-| alder_seq_SL_tt_0p70v_25c | shift16 | 32 | 6 | 321359 to 373152 | +0.0002% | _32_ +0.00027% | _32_: +3499.31, +3499.37 | pass |
-| alder_seq_SL_tt_0p70v_25c | latch_bank | 8 | 4 | 101300 to 103772 | -0.0002% | _1_ -0.00030% | _1_: +1777.86, +1777.91 | pass |
-| alder_seq_SL_tt_0p70v_25c | async_bank | 17 | 8 | 127138 to 154311 | -0.0001% | _18_ -0.00029% | _26_: -3492.63, -3492.63 | pass |
-| alder_seq_SL_ff_0p77v_0c | shift16 | 0 | 0 | none | none | none | none | fail |
-| alder_seq_SL_ff_0p77v_0c | latch_bank | 8 | 4 | 60818.2 to 62372.6 | -0.0000% | _4_ +0.00006% | _1_: +1320.33, +1320.33 | pass |
-| alder_seq_SL_ff_0p77v_0c | async_bank | 0 | 0 | none | none | none | none | fail |
-| alder_seq_SL_ss_0p63v_100c | shift16 | 32 | 6 | 2.18378e+06 to 2.51876e+06 | +0.0001% | _33_ +0.00025% | _32_: +35810.6, +35810.9 | pass |
-| alder_seq_SL_ss_0p63v_100c | latch_bank | 8 | 4 | 687921 to 701375 | -0.0000% | _7_ +0.00006% | _1_: +7793.54, +7793.52 | pass |
-| alder_seq_SL_ss_0p63v_100c | async_bank | 17 | 8 | 898444 to 1.06822e+06 | +0.0001% | _28_ +0.00046% | _26_: -25454.4, -25454 | pass |
+| alder_seq_R_tt_0p60v_25c | shift16 | 32 | 6 | 2549.4 to 2924.96 | +0.0001% | _32_ +0.00032% | _32_: +22.133, +22.1332 | pass |
+| alder_seq_R_tt_0p60v_25c | latch_bank | 8 | 4 | 796.075 to 811.828 | -0.0002% | _6_ +0.00039% | _1_: +10.8749, +10.8749 | pass |
+| alder_seq_R_tt_0p60v_25c | async_bank | 17 | 8 | 1025.46 to 1197.56 | -0.0001% | _26_ -0.00034% | _26_: -21.5129, -21.5128 | pass |
+| alder_seq_R_ff_0p77v_125c | shift16 | 32 | 6 | 320199 to 371975 | -0.0001% | _35_ +0.00023% | _32_: +5418.16, +5418.14 | pass |
+| alder_seq_R_ff_0p77v_125c | latch_bank | 8 | 4 | 101050 to 103421 | +0.0002% | _6_ +0.00035% | _1_: +1131.95, +1131.99 | pass |
+| alder_seq_R_ff_0p77v_125c | async_bank | 17 | 8 | 132668 to 158692 | +0.0002% | _28_ +0.00031% | _26_: -3721.61, -3721.64 | pass |
+| alder_seq_R_tt_0p70v_25c | shift16 | 32 | 6 | 3515.72 to 4039.46 | +0.0001% | _33_ +0.00021% | _32_: +28.2207, +28.2214 | pass |
+| alder_seq_R_tt_0p70v_25c | latch_bank | 8 | 4 | 1097.3 to 1117.92 | -0.0001% | _0_ +0.00036% | _1_: +13.7468, +13.747 | pass |
+| alder_seq_R_tt_0p70v_25c | async_bank | 17 | 8 | 1416.28 to 1647.52 | -0.0001% | _19_ -0.00036% | _26_: -27.0068, -27.0066 | pass |
+| alder_seq_R_ff_0p77v_0c | shift16 | 32 | 6 | 2544.67 to 2857.45 | -0.0001% | _17_ +0.00023% | _32_: -6.16825, -6.16884 | pass |
+| alder_seq_R_ff_0p77v_0c | latch_bank | 8 | 4 | 776.236 to 784.766 | -0.0001% | _3_ +0.00038% | _1_: +7.32647, +7.32631 | pass |
+| alder_seq_R_ff_0p77v_0c | async_bank | 17 | 8 | 1012.86 to 1225.94 | +0.0001% | _26_ +0.00036% | _26_: -4.7248, -4.72489 | pass |
+| alder_seq_R_ss_0p63v_100c | shift16 | 32 | 6 | 50434.1 to 58246.3 | -0.0001% | _32_ -0.00025% | _32_: +902.934, +902.929 | pass |
+| alder_seq_R_ss_0p63v_100c | latch_bank | 8 | 4 | 15855.1 to 16221.4 | -0.0001% | _4_ -0.00028% | _1_: +150.99, +150.99 | pass |
+| alder_seq_R_ss_0p63v_100c | async_bank | 17 | 8 | 21061.6 to 25030.5 | +0.0001% | _18_ +0.00018% | _26_: -597.362, -597.36 | pass |
+| alder_seq_L_tt_0p60v_25c | shift16 | 32 | 6 | 24225.1 to 28003.2 | -0.0002% | _32_ -0.00039% | _32_: +236.937, +236.941 | pass |
+| alder_seq_L_tt_0p60v_25c | latch_bank | 8 | 4 | 7613.35 to 7795.01 | +0.0000% | _6_ +0.00032% | _1_: +135.131, +135.129 | pass |
+| alder_seq_L_tt_0p60v_25c | async_bank | 17 | 8 | 9541.89 to 11519.7 | +0.0002% | _26_ -0.00034% | _26_: -254.772, -254.77 | pass |
+| alder_seq_L_ff_0p77v_125c | shift16 | 32 | 6 | 1.9117e+06 to 2.21981e+06 | -0.0002% | _34_ -0.00034% | _32_: +29291.5, +29291.6 | pass |
+| alder_seq_L_ff_0p77v_125c | latch_bank | 8 | 4 | 603649 to 616982 | -0.0000% | _1_ -0.00006% | _1_: +7856.96, +7857.01 | pass |
+| alder_seq_L_ff_0p77v_125c | async_bank | 17 | 8 | 781534 to 937820 | +0.0002% | _26_ -0.00036% | _26_: -21844.7, -21844.2 | pass |
+| alder_seq_L_tt_0p70v_25c | shift16 | 32 | 6 | 31461.7 to 36509.2 | +0.0000% | _32_ -0.00026% | _32_: +322.383, +322.387 | pass |
+| alder_seq_L_tt_0p70v_25c | latch_bank | 8 | 4 | 9906.39 to 10149.6 | -0.0001% | _7_ -0.00038% | _1_: +174.453, +174.46 | pass |
+| alder_seq_L_tt_0p70v_25c | async_bank | 17 | 8 | 12425.4 to 15049.8 | -0.0002% | _26_ -0.00027% | _26_: -330.762, -330.753 | pass |
+| alder_seq_L_ff_0p77v_0c | shift16 | 32 | 6 | 16285.3 to 18930.5 | -0.0000% | _35_ +0.00046% | _32_: +96.9649, +96.9607 | pass |
+| alder_seq_L_ff_0p77v_0c | latch_bank | 8 | 4 | 5123.5 to 5245.39 | -0.0000% | _0_ -0.00008% | _1_: +105.829, +105.829 | pass |
+| alder_seq_L_ff_0p77v_0c | async_bank | 17 | 8 | 6267.35 to 7819.21 | +0.0001% | _26_ +0.00035% | _26_: -147.459, -147.454 | pass |
+| alder_seq_L_ss_0p63v_100c | shift16 | 32 | 6 | 340502 to 392756 | -0.0001% | _32_ -0.00034% | _32_: +5577.6, +5577.59 | pass |
+| alder_seq_L_ss_0p63v_100c | latch_bank | 8 | 4 | 107058 to 109480 | -0.0001% | _1_ -0.00036% | _1_: +1199.29, +1199.3 | pass |
+| alder_seq_L_ss_0p63v_100c | async_bank | 17 | 8 | 140462 to 167163 | +0.0001% | _19_ +0.00027% | _26_: -3983.88, -3983.9 | pass |
+| alder_seq_SL_tt_0p60v_25c | shift16 | 32 | 6 | 249427 to 288452 | +0.0002% | _34_ +0.00035% | _32_: +2563.1, +2563.18 | pass |
+| alder_seq_SL_tt_0p60v_25c | latch_bank | 8 | 4 | 78459.5 to 80307.3 | -0.0001% | _6_ +0.00030% | _1_: +1381.13, +1381.13 | pass |
+| alder_seq_SL_tt_0p60v_25c | async_bank | 17 | 8 | 98375 to 118943 | -0.0001% | _28_ -0.00032% | _26_: -2686.83, -2686.82 | pass |
+| alder_seq_SL_ff_0p77v_125c | shift16 | 32 | 6 | 1.06502e+07 to 1.23704e+07 | +0.0000% | _17_ +0.00030% | _32_: +163711, +163712 | pass |
+| alder_seq_SL_ff_0p77v_125c | latch_bank | 8 | 4 | 3.3799e+06 to 3.43039e+06 | -0.0001% | _1_ -0.00011% | _1_: +45983.9, +45984.1 | pass |
+| alder_seq_SL_ff_0p77v_125c | async_bank | 17 | 8 | 4.33228e+06 to 5.18971e+06 | +0.0001% | _14_ +0.00030% | _26_: -121614, -121614 | pass |
+| alder_seq_SL_tt_0p70v_25c | shift16 | 32 | 6 | 321359 to 373147 | +0.0002% | _32_ +0.00028% | _32_: +3499.68, +3499.74 | pass |
+| alder_seq_SL_tt_0p70v_25c | latch_bank | 8 | 4 | 101304 to 103774 | -0.0003% | _4_ +0.00037% | _1_: +1778.12, +1778.11 | pass |
+| alder_seq_SL_tt_0p70v_25c | async_bank | 17 | 8 | 127138 to 154313 | +0.0001% | _18_ +0.00027% | _26_: -3492.84, -3492.74 | pass |
+| alder_seq_SL_ff_0p77v_0c | shift16 | 32 | 6 | 192561 to 224746 | -0.0002% | _34_ -0.00031% | _32_: +1482.9, +1482.94 | pass |
+| alder_seq_SL_ff_0p77v_0c | latch_bank | 8 | 4 | 60821.1 to 62374.1 | -0.0000% | _4_ +0.00007% | _1_: +1320.54, +1320.54 | pass |
+| alder_seq_SL_ff_0p77v_0c | async_bank | 17 | 8 | 74098.6 to 92031.6 | +0.0001% | _26_ +0.00044% | _26_: -1985.93, -1985.95 | pass |
+| alder_seq_SL_ss_0p63v_100c | shift16 | 32 | 6 | 2.18378e+06 to 2.51876e+06 | -0.0002% | _34_ -0.00034% | _32_: +35810.6, +35810.7 | pass |
+| alder_seq_SL_ss_0p63v_100c | latch_bank | 8 | 4 | 687921 to 701375 | +0.0000% | _2_ +0.00006% | _1_: +7793.6, +7793.57 | pass |
+| alder_seq_SL_ss_0p63v_100c | async_bank | 17 | 8 | 898444 to 1.06822e+06 | +0.0001% | _28_ -0.00042% | _26_: -25454.7, -25454.1 | pass |
 
 ## Mapped cells
 
@@ -95,16 +95,13 @@ Written by `make signoff-full` at commit 015d6f3. Each design is mapped by `synt
 | alder_seq_SL_tt_0p70v_25c | shift16 | DFFHQNx2_ASAP7_75t_SL, INVx1_ASAP7_75t_SL |
 | alder_seq_SL_tt_0p70v_25c | latch_bank | DHLx1_ASAP7_75t_SL, DLLx1_ASAP7_75t_SL |
 | alder_seq_SL_tt_0p70v_25c | async_bank | BUFx2_ASAP7_75t_SL, DFFASRHQNx1_ASAP7_75t_SL, INVx1_ASAP7_75t_SL, NAND2xp5_ASAP7_75t_SL |
-| alder_seq_SL_ff_0p77v_0c | shift16 |  |
+| alder_seq_SL_ff_0p77v_0c | shift16 | DFFHQNx2_ASAP7_75t_SL, INVx1_ASAP7_75t_SL |
 | alder_seq_SL_ff_0p77v_0c | latch_bank | DHLx1_ASAP7_75t_SL, DLLx1_ASAP7_75t_SL |
-| alder_seq_SL_ff_0p77v_0c | async_bank |  |
+| alder_seq_SL_ff_0p77v_0c | async_bank | BUFx2_ASAP7_75t_SL, DFFASRHQNx1_ASAP7_75t_SL, INVx1_ASAP7_75t_SL, NAND2xp5_ASAP7_75t_SL |
 | alder_seq_SL_ss_0p63v_100c | shift16 | DFFHQNx2_ASAP7_75t_SL, INVx1_ASAP7_75t_SL |
 | alder_seq_SL_ss_0p63v_100c | latch_bank | DHLx1_ASAP7_75t_SL, DLLx1_ASAP7_75t_SL |
 | alder_seq_SL_ss_0p63v_100c | async_bank | BUFx2_ASAP7_75t_SL, DFFASRHQNx1_ASAP7_75t_SL, INVx1_ASAP7_75t_SL, NAND2xp5_ASAP7_75t_SL |
 
 ## Failures
 
-- alder_seq_SL_ff_0p77v_0c/shift16 (listed in signoff/pending: abc: BUFx2_SL is left out at this corner (runaway initial solution), so only INVx1 and NAND2xp5 remain):
-  - yosys exit 1 in build/full/runs/downstream/alder_seq_SL_ff_0p77v_0c/shift16: Library with only 2 cell classes cannot be used. | ** cmd error: aborting 'source /tmp/yosys-abc-KRl6jV/abc.script' | ERROR: ABC script did not complete successfully
-- alder_seq_SL_ff_0p77v_0c/async_bank (listed in signoff/pending: abc: BUFx2_SL is left out at this corner (runaway initial solution), so only INVx1 and NAND2xp5 remain):
-  - yosys exit 1 in build/full/runs/downstream/alder_seq_SL_ff_0p77v_0c/async_bank: Library with only 2 cell classes cannot be used. | ** cmd error: aborting 'source /tmp/yosys-abc-PG1qc1/abc.script' | ERROR: ABC script did not complete successfully
+None.
