@@ -607,11 +607,7 @@ def command_downstream(args, kit):
     target = Path("reports") / f"downstream_{stem}.md"
     downstream.write_report(records, target, REPORT_RUNS.get(stem, f"make CONFIG={args.config}"),
                             report.commit(), rows)
-    for key in stale:
-        print(f"downstream: signoff/pending row {key} has nothing failing under it")
-    print(f"downstream: wrote {target}; {len(records) - len(failed) - len(listed)} pass, {len(listed)} listed, "
-          f"{len(failed)} fail")
-    return 1 if failed or stale else 0
+    return pending_verdict("downstream", target, len(records), failed, listed, stale)
 
 
 # The mapped shift16 whole in ngspice, against OpenSTA's total for its first pattern
@@ -671,9 +667,14 @@ def command_downstream_spice(args, kit):
     target = Path("reports") / f"downstream_spice_{stem}.md"
     downstream.write_spice_report(rows, target, REPORT_RUNS.get(stem, f"make CONFIG={args.config}"),
                                   report.commit(), pending)
+    return pending_verdict("downstream-spice", target, len(rows), failed, listed, stale)
+
+
+def pending_verdict(command, target, count, failed, listed, stale):
+    """Exit status of a check with rows in signoff/pending: a failure that no row lists, or a stale row, fails."""
     for key in stale:
-        print(f"downstream-spice: signoff/pending row {key} has nothing failing under it")
-    print(f"downstream-spice: wrote {target}; {len(rows) - len(failed) - len(listed)} pass, {len(listed)} listed, "
+        print(f"{command}: signoff/pending row {key} has nothing failing under it")
+    print(f"{command}: wrote {target}; {count - len(failed) - len(listed)} pass, {len(listed)} listed, "
           f"{len(failed)} fail")
     return 1 if failed or stale else 0
 
