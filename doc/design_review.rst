@@ -68,9 +68,10 @@ First round
        ``tests/test_downstream.py::test_shift16_maps_onto_our_flops_and_inverters``
        maps shift16 onto the committed R library. The Yosys mapping run of
        ``make downstream`` in CI maps the three designs onto R at the three
-       CI corners. In the full library, the three libraries that lack BUFx2
-       or NAND2xp5 cannot map shift16 and the register bank, and stand in
-       ``signoff/pending``.
+       CI corners. In the full library, a library that lacks BUFx2 or
+       NAND2xp5 cannot map shift16 and the register bank, and its pairs then
+       stand in ``signoff/pending``. The run of ``make signoff-full`` at
+       c5ba966 left none out.
    * - 4
      - The shipped RVT TT DFFHQNx2 pairs every VDD ``leakage_power`` group
        with a VSS group of 0, and has two groups without ``when``. Read
@@ -306,8 +307,8 @@ leakage. We took rows 19, 23 and 25 with the capacitance measurand, and rows
        (0.4569 fF against a drive of 0.4636 fF), the drive check of
        ``python -m alder second`` at ICGx3_L pin ENA at ff_0p77v_125c, and
        ``reports/capacitance_sweep_alder_full.md`` from
-       ``make signoff-full`` at 015d6f3, where every pin state of the full
-       library passed.
+       ``make signoff-full`` at c5ba966, where every pin state of the full
+       library passed, as at 015d6f3.
    * - 23
      - A doubling test of the window (ramp + X against ramp + 2X within 1%)
        would keep row 19's state out: the late Miller current starts at
