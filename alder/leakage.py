@@ -318,10 +318,6 @@ def op_deck(cell, corner, kind, state, nodes, outputs, kit, subckt, netlist, tem
                                 for pin in kind.inputs))
 
 
-def _numeric_problems(log):
-    return [line.strip() for line in log.splitlines() if any(p.search(line) for p in ngspice.NUMERIC_PATTERNS)]
-
-
 def acceptance(cell, corner, kind, track, kit, subckt, netlist, folder, template_root=None):
     expected = set(kitmod.internal_nodes(subckt))
     if set(track.record["nodes"]) != expected or set(track.record["outputs"]) != set(kind.outputs):
@@ -331,7 +327,7 @@ def acceptance(cell, corner, kind, track, kit, subckt, netlist, folder, template
     run = ngspice.run(folder, "op.sp", deck, kit.osdi())
     track.cpu_s += run.cpu_s
     got = ngspice.values(run.log)
-    problems = _numeric_problems(run.log)
+    problems = ngspice.numeric_problems(run.log)
     current = got.get("op_i")
     level = got.get("op_v")
     if current is None or level is None or problems:
@@ -359,7 +355,7 @@ def closure_run(cell, corner, kind, track, kit, subckt, netlist, folder, templat
     run = ngspice.run(folder, "closure.sp", deck, kit.osdi())
     track.cpu_s += run.cpu_s
     got = ngspice.values(run.log)
-    problems = _numeric_problems(run.log)
+    problems = ngspice.numeric_problems(run.log)
     if problems or got.get("op_closure") is None or got.get("op_v") is None:
         return None, "; ".join(problems) or "closure .op printed no current"
     if not on_rail(got["op_v"], kind.output_level(track.state, kind.observe), corner.vdd):

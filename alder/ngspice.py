@@ -136,6 +136,11 @@ def first_error(log):
     return "no error line"
 
 
+def numeric_problems(log):
+    """Lines of a log that show a failed analysis or measure."""
+    return [line.strip() for line in log.splitlines() if any(p.search(line) for p in NUMERIC_PATTERNS)]
+
+
 def values(text):
     found = {}
     for line in text.splitlines():

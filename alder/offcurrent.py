@@ -152,8 +152,7 @@ def unrecognised_warning(log_text):
 
 def currents(log_text, devices):
     """Drain current of each device in A, as printed."""
-    problems = [line.strip() for line in log_text.splitlines()
-                if any(pattern.search(line) for pattern in ngspice.NUMERIC_PATTERNS)]
+    problems = ngspice.numeric_problems(log_text)
     if problems:
         raise OffCurrentError(f"numerical problem: {' | '.join(problems)}")
     printed = ngspice.values(log_text)
