@@ -351,6 +351,7 @@ CI must end within 60 minutes on two cores: installs, tests, characterisation of
 - The late span is not timed apart in a run. We estimated its share from two sessions at tt_0p70v_25c, each run with the late end at 10 ns and at 1.25 ns, on one core each: SDFHx1_R pin D took 51.5 and 45.6 CPU s (11.5% for the late span) and DFFASRHQNx1_R pin D 37.5 and 31.1 CPU s (17%). A script outside the repository called `measure_pin` of the work tree at 9713a84's capacitance code for this. The row applies those shares to the run's 2805 CPU s.
 - Against the run of 5e7a565 the pin capacitance took 40% more CPU time: each block now runs three unmeasured cycles and three measured ones, each 10 ns long, where it ran one of each with a 1 ns tail. The CI run still ended 6.6 minutes inside the hour while it shared the machine.
 - The run of c5ba966 brought the node test, the second `.op` and 49 more tests. Its leakage took 30% more CPU time than at 9713a84, from the doublings that the node test asks for (section Cost), and its tests 112 s more. It ended at 3599 s, one second inside the hour, while `make signoff-full` ran beside it for 55 of its 60 minutes. Sign-off failed there on the committed Liberty, which still lacked SDFHx1_R at tt_0p70v_25c, and the Liberty of `lib/` comes from that run.
+- Two CI runs in the new layout, of 0321da7 and e0ea169, did the same work alone on the machine and took 3120 s and 3705 s. The second is over the hour, so the budget stands in `signoff/pending` as `spec:budget:ci` until the cheaper hold of the cache issue or the cut of L and SL at the two new corners brings the margin back.
 - pytest runs on one core for most of its length, and the second core waited. `.ci/run` now starts `make test` beside `make all` and prints the tests' output whole when they end, and a failure of either fails the run. The first run in that layout is the CI run of the commit that brings this note, and its times are not in the table.
 
 ## Full library
