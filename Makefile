@@ -1,13 +1,14 @@
 PYTHON ?= python3
 VENV := .venv
 PY := $(VENV)/bin/python
-ALDER := $(PY) -m alder
+# each report names the command that made it
+ALDER := ALDER_RUN="$(strip make $(MAKECMDGOALS))" $(PY) -m alder
 CONFIG ?= signoff/alder.toml
 
 .PHONY: all venv netlists fidelity corners leakage capacitance second lib check report commit-lib signoff test clean \
-	fine-step signoff-full downstream compare
+	fine-step signoff-full downstream compare netlist-choice
 
-all: lib compare check second downstream report
+all: lib compare check netlist-choice second downstream report
 
 # ENVIRONMENT
 # The project runs from its root and is not installed, so a patched copy runs its own code
@@ -49,6 +50,10 @@ lib: fidelity leakage capacitance
 
 check: venv
 	$(ALDER) --config $(CONFIG) check
+
+# ICGx3 with CLK low, .op on the .cdl and the .sp copy, within 1%
+netlist-choice: netlists
+	$(ALDER) --config $(CONFIG) netlist-choice
 
 # KIT COMPARISON
 # Each state against the kit's when group of the same minterm at the shipped
@@ -98,6 +103,7 @@ signoff-full: venv
 	$(ALDER) $(FULL) capacitance
 	$(ALDER) $(FULL) lib
 	$(ALDER) $(FULL) check
+	$(ALDER) $(FULL) netlist-choice
 	$(ALDER) $(FULL) compare
 	$(ALDER) $(FULL) slow-states
 	$(ALDER) $(FULL) capacitance-report

@@ -10,11 +10,13 @@ from alder import cells
 from alder.leakage import read_json
 from alder.liberty import CONVENTIONS, LibraryError, field_of
 
-READBACK_RELATIVE = 0.05
-READBACK_FLOOR_PW = 0.5
 CONVENTION_RELATIVE = 0.001
 # the writer keeps six significant digits
 CAPACITANCE_RELATIVE = 1e-5
+READBACK_DIGITS = 6
+CLOSURE_FRACTION = 0.001      # of the cell's smallest ok state
+# written closure figures against ours, rounding only
+CLOSURE_AGREEMENT = 1e-9
 STATUSES = ("ok", "unsettled", "failed", "rejected")
 
 
@@ -147,19 +149,28 @@ def _library_cells(library):
 
 
 def _vdd_groups(cell_group, failures, cell):
-    """(when text or None, value) of every leakage_power group tied to VDD."""
+    """(when text or None, value) of every leakage_power group tied to VDD.
+
+    A group on VSS must hold 0, the kit's twin of a VDD group. A group on
+    any other pin, or a VSS group with another value, is a failure."""
     groups = []
     for number, group in enumerate(cell_group.get_groups("leakage_power")):
         pins = group.get_attributes("related_pg_pin")
+        values = group.get_attributes("value")
+        whens = group.get_attributes("when")
         if not pins:
             failures.append(f"{cell}: leakage_power group {number} has no related_pg_pin")
             continue
-        if _text(pins[0]) != "VDD":
+        if len(pins) != 1 or _text(pins[0]) not in ("VDD", "VSS"):
+            failures.append(f"{cell}: leakage_power group {number} related_pg_pin "
+                            f"{', '.join(_text(pin) for pin in pins)}, not VDD or VSS")
             continue
-        values = group.get_attributes("value")
-        whens = group.get_attributes("when")
         if len(values) != 1 or not _is_number(values[0]):
             failures.append(f"{cell}: leakage_power group {number} value {values!r}")
+            continue
+        if _text(pins[0]) == "VSS":
+            if float(values[0]) != 0:
+                failures.append(f"{cell}: leakage_power group {number} on VSS holds {values[0]!r}, not 0")
             continue
         groups.append((_text(whens[0]) if whens else None, float(values[0])))
     return groups
@@ -176,6 +187,14 @@ def _unit_failures(library, units, lib_path):
 
 
 # READBACK
+# The written value must be the measured one as the writer prints it, in
+# the library's unit to six significant digits. Two printed strings are
+# compared, so no tolerance stands between them.
+
+def _printed(value):
+    text = f"{value:.{READBACK_DIGITS}g}"
+    return "0" if text == "-0" else text
+
 
 def readback(lib_path, results, units):
     results = _results(results)
@@ -214,12 +233,10 @@ def readback(lib_path, results, units):
                                 f"{entry['status']}")
                 continue
             named[state] = named.get(state, 0) + 1
-            value_pw = value * scale
             expected = float(entry["leakage_pw"])
-            allowed = max(READBACK_RELATIVE * abs(expected), READBACK_FLOOR_PW)
-            if abs(value_pw - expected) > allowed:
-                failures.append(f"{cell}: {state.key} reads {value_pw:.6g} pW, "
-                                f"measured {expected:.6g} pW")
+            if _printed(value) != _printed(expected / scale):
+                failures.append(f"{cell}: {state.key} reads {value * scale:.{READBACK_DIGITS}g} pW, "
+                                f"measured {expected:.{READBACK_DIGITS}g} pW")
         for state, entry in measured.items():
             if entry["status"] == "ok" and state not in named:
                 failures.append(f"{cell}: {state.key} measured ok but no leakage_power group")
@@ -371,27 +388,84 @@ def coverage(lib_path):
 
 # CLOSURE
 # Each ok state has two .op runs, one with ground on each rail: i(vdd) of
-# the first against -(i(vss) + inputs) of the second.
+# the first against -(i(vss) + inputs) of the second. Error and bound are
+# worked out here from op_a and closure_a, apart from the writer's flags.
 
-def closure(results):
-    """(states judged, misses): each miss a dict of cell, corner, key, error and bound in amperes."""
-    judged, misses = 0, []
+def closure(results, disagreements=None):
+    """(states judged, misses): each miss a dict of cell, corner, key, error and bound in amperes.
+
+    Our error and bound decide each state. Where the written closure_ok,
+    closure_error_a or closure_bound_a differ from ours, a line naming the
+    state goes to disagreements, or, where no list is given, ResultError
+    names every such state once all results are judged."""
+    judged, misses, differ = 0, [], []
     for result in _results(results):
-        bound = result.get("closure_bound_a")
-        for entry in result["states"]:
-            if entry["status"] != "ok":
-                continue
-            error, ok, problem = entry.get("closure_error_a"), entry.get("closure_ok"), entry.get("closure_problem")
-            # a closure run that failed has a reason and no error
-            failed_run = ok is False and error is None and isinstance(problem, str) and problem
-            if not _is_number(bound) or not isinstance(ok, bool) or not (_is_number(error) or failed_run):
-                raise ResultError(f"{result['cell']} {result['corner']} {entry['key']}: closure figures missing")
+        ok = [entry for entry in result["states"] if entry["status"] == "ok"]
+        if not ok:
+            continue
+        where = f"{result['cell']} {result['corner']}"
+        figures = [_closure_figures(entry, f"{where} {entry['key']}") for entry in ok]
+        written_bound = result.get("closure_bound_a")
+        if not _is_number(written_bound):
+            raise ResultError(f"{where}: closure_bound_a {written_bound!r}, closure figures missing")
+        bound = CLOSURE_FRACTION * min(abs(op_a) for op_a, _, _ in figures)
+        if not _agrees(written_bound, bound, bound):
+            differ.append(f"{where}: closure_bound_a {written_bound:.6g} A written, {bound:.6g} A "
+                          f"from the smallest state")
+        for entry, (op_a, closure_a, problem) in zip(ok, figures):
             judged += 1
-            if not ok:
+            # a closure run that failed is a miss, never a pass
+            error = None if closure_a is None else op_a - closure_a
+            inside = error is not None and abs(error) <= bound
+            differ += _written_closure(entry, f"{where} {entry['key']}", error, inside, bound)
+            if not inside:
                 misses.append({"cell": result["cell"], "corner": result["corner"], "key": entry["key"],
-                               "error_a": error, "bound_a": bound, "op_a": entry["op_a"],
-                               "problem": problem or ""})
+                               "error_a": error, "bound_a": bound, "op_a": op_a, "problem": problem})
+    if differ and disagreements is None:
+        raise ResultError("closure figures written unlike ours: " + "; ".join(differ))
+    if disagreements is not None:
+        disagreements += differ
     return judged, misses
+
+
+def _closure_figures(entry, where):
+    """(op_a, closure_a or None, problem) of one ok state, or ResultError."""
+    op_a, closure_a, problem = entry.get("op_a"), entry.get("closure_a"), entry.get("closure_problem")
+    if not _is_number(op_a):
+        raise ResultError(f"{where}: op_a {op_a!r}, closure figures missing")
+    if closure_a is None:
+        if not isinstance(problem, str) or not problem:
+            raise ResultError(f"{where}: no closure_a and no closure_problem, closure figures missing")
+        return op_a, None, problem
+    if not _is_number(closure_a) or problem not in (None, ""):
+        raise ResultError(f"{where}: closure_a {closure_a!r} with closure_problem {problem!r}, "
+                          f"closure figures garbled")
+    return op_a, closure_a, ""
+
+
+def _agrees(written, ours, bound):
+    return abs(written - ours) <= CLOSURE_AGREEMENT * max(abs(ours), bound)
+
+
+def _written_closure(entry, where, error, inside, bound):
+    """Lines where the state's written closure_ok or closure_error_a differ from ours."""
+    written_ok, written_error = entry.get("closure_ok"), entry.get("closure_error_a")
+    if not isinstance(written_ok, bool):
+        raise ResultError(f"{where}: closure_ok {written_ok!r}, closure figures missing")
+    if written_error is not None and not _is_number(written_error):
+        raise ResultError(f"{where}: closure_error_a {written_error!r}, closure figures garbled")
+    if written_error is None and error is not None:
+        raise ResultError(f"{where}: closure_error_a missing, closure figures missing")
+    lines = []
+    if written_ok != inside:
+        ours = "inside the bound" if inside else "past the bound" if error is not None else "no closure value"
+        lines.append(f"{where}: closure_ok {written_ok} written, ours {ours}")
+    if error is None and written_error is not None:
+        lines.append(f"{where}: closure_error_a {written_error:.6g} A written for a closure run that failed")
+    elif error is not None and not _agrees(written_error, error, bound):
+        lines.append(f"{where}: closure_error_a {written_error:.6g} A written, {error:.6g} A from "
+                     f"op_a and closure_a")
+    return lines
 
 
 def write_closure_report(judged, misses, path, command, run):

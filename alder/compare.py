@@ -458,7 +458,7 @@ def flavour_lines(rows):
 def write_report(comparisons, not_shipped, target, run, commit, csv_path, plot_folder):
     rows = [row for comparison in comparisons for row in comparison.rows]
     lines = ["# Leakage against the kit's tables", "",
-             f"Written by `{run}` (`alder compare`) at commit {commit}. Each measured state is matched with the "
+             f"Written by `{run}` at commit {commit}. Each measured state is matched with the "
              "kit's VDD `leakage_power` group whose `when` names the same minterm, parsed and matched by pin "
              "name without regard to case, and the error is ours over kit minus one. The gate is the median "
              f"of the error's magnitude per flavour at {GATE_CORNER}, over at least {GATE_MIN_STATES} measured "

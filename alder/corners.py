@@ -105,22 +105,23 @@ def is_shipped(corner, shipped) -> bool:
     )
 
 
-def check_new_corners(corners, shipped, expect_new=NEW_CORNERS) -> None:
-    """Corners named in expect_new must be new, every other corner must be shipped."""
+def check_new_corners(corners, shipped, new=NEW_CORNERS) -> None:
+    """Every corner of a limits file: one named in new must be new, any other shipped.
+
+    Give the limits' whole list, never a selection from it. The CI limits
+    hold one of the two new corners and the full limits both."""
     shipped = list(shipped)
     if not shipped:
         raise CornerError("no shipped corners to compare with")
-    names = {corner.name for corner in corners}
-    absent = sorted(set(expect_new) - names)
-    if absent:
-        raise CornerError(f"expected new corner not in the limits: {', '.join(absent)}")
+    if not any(corner.name in new for corner in corners):
+        raise CornerError(f"no new corner in the limits (new: {', '.join(sorted(new))})")
     for corner in corners:
         if not TEMP_MIN_C <= corner.temp <= TEMP_MAX_C:
             raise CornerError(
                 f"corner {corner.name}: {corner.temp:g} C is outside {TEMP_MIN_C:g} to {TEMP_MAX_C:g} C"
             )
         found = is_shipped(corner, shipped)
-        if corner.name in expect_new and found:
+        if corner.name in new and found:
             raise CornerError(f"corner {corner.name} is declared new but a shipped library has it")
-        if corner.name not in expect_new and not found:
+        if corner.name not in new and not found:
             raise CornerError(f"corner {corner.name} is declared shipped but no shipped library has it")

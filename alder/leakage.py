@@ -225,6 +225,11 @@ def measured(track, block):
 
 def evaluate(track, block, kind, corner, nodes, max_extensions=MAX_EXTENSIONS):
     """Numerical outcome of one state in one session: 'retry', 'extend', 'unsettled', 'settled' or 'failed'."""
+    if block.aborted:
+        # a failed analysis is its own reason: no level, range or measure is read from its vectors
+        track.record = {"t_ns": track.timing.t_end * 1e9, "operating_point": OPERATING_POINT[track.timing.retry],
+                        "reason": "; ".join(block.aborts)}
+        return "retry" if track.timing.retry < MAX_RETRIES else "failed"
     got = measured(track, block)
     sequence = kind.sequence(track.state)
     vdd = corner.vdd

@@ -73,8 +73,13 @@ class Block:
     closed: bool = False
 
     @property
+    def aborts(self):
+        """The lines that show the analysis itself stopped."""
+        return [line for line in self.problems if any(p.search(line) for p in ABORT_PATTERNS)]
+
+    @property
     def aborted(self):
-        return any(p.search(line) for line in self.problems for p in ABORT_PATTERNS)
+        return bool(self.aborts)
 
 
 def executable():

@@ -104,6 +104,10 @@ def evaluate(log, expected, timing, extensions, vdd, max_extensions=WHOLE_EXTENS
     record = {"w1_a": got.get("w1"), "w2_a": got.get("w2"),
               "points": [int(got.get("n1", 0)), int(got.get("n2", 0))],
               "t_ns": timing.t_end * 1e9, "nets": finals, "reason": ""}
+    if block.aborted:
+        # a failed analysis is its own reason
+        record["reason"] = "; ".join(block.aborts)
+        return ("retry" if timing.retry < leakage.MAX_RETRIES else "failed"), record
     problems = list(block.problems)
     missing = [name for name in WINDOW_MEASURES if name not in got]
     missing += [leakage.measure_name(name) for name in sorted(expected) if name not in finals]

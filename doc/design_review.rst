@@ -2,10 +2,10 @@ Design review
 =============
 
 This is our table of the findings of the design review of the leakage plan,
-in its three rounds, and of the cases we found while building. Each row gives
+in its four rounds, and of the cases we found while building. Each row gives
 the case that would have failed, how severe it was, what we changed or why
-nothing changed, and the test or run that covers it. Rows 1 to 25 keep the
-review's own numbers. Our own cases are numbered B1 to B18. Where the part
+nothing changed, and the test or run that covers it. Rows 1 to 28 keep the
+review's own numbers. Our own cases are numbered B1 to B25. Where the part
 that will cover a finding is not built yet, the row names the key of its
 pending row. Sections of the architecture are named where the plan gives the
 detail.
@@ -39,7 +39,7 @@ First round
        ``tests/test_leakage.py::test_clock_gate_low_write_passes_on_levels_alone``
        and ``::test_clock_gate_low_write_fails_on_a_wrong_level`` on the five
        IQ = 0 states. The ``make`` run of CI writes all 12 ICGx3 states in R,
-       L and SL at its three corners, and a write that fails lists its state.
+       L and SL at its two corners, and a write that fails lists its state.
    * - 2
      - shift16 mapped onto DFFHQNx2_R and INVx1_R with duties set on ports
        and QN pins only. Without timing arcs an inverter output is a root of
@@ -53,7 +53,7 @@ First round
        ``::test_a_pin_left_to_opensta_fails`` and
        ``::test_a_duty_against_the_pattern_and_a_pin_without_duty_fail``.
        ``make downstream`` in CI reads every duty back on each instance of
-       shift16, the latch bank and the register bank, on R at the three CI
+       shift16, the latch bank and the register bank, on R at the two CI
        corners (``reports/downstream_alder.md``).
    * - 3
      - ``abc -liberty`` stops on a library whose combinational cells form
@@ -98,8 +98,11 @@ First round
      - ``tests/test_kit.py``: both netlists of DFFHQNx2
        (``test_instance_line_maps_by_name``), the ``RESETn`` spelling of
        DFFASRHQNx1 (``test_instance_line_ignores_case``) and port lists
-       (``test_fidelity_ports``). The ``.op`` run of ``.cdl`` against ``.sp``
-       is not built: pending row ``spec:check:netlist-choice``.
+       (``test_fidelity_ports``). ``make netlist-choice`` runs a ``.op`` of
+       ICGx3 with CLK low on the ``.cdl`` and the ``.sp`` copy of each
+       flavour, each instantiated from its own ``.subckt`` line, within 1%
+       (``reports/netlist_choice_alder.md``), and
+       ``tests/test_netlistchoice.py`` runs it on R with values that differ.
    * - 6
      - A garbled ``meas`` line in the leakage template. ngspice carries on,
        ``w2`` is missing in every state, each state is retried and listed,
@@ -144,10 +147,10 @@ First round
      - ``tests/test_leakage.py::test_settle_just_inside_passes``,
        ``::test_settle_just_past_extends`` and
        ``::test_unsettled_state_extends_then_is_listed_without_value``. Every
-       SDFHx1 and DFFASRHQNx1 state at tt_0p60v_25c and ff_0p77v_125c, with the
-       T at which it settled, in ``reports/slow_states_alder.md`` (R, from CI)
-       and ``reports/slow_states_alder_full.md`` (every flavour, from
-       ``make signoff-full``).
+       SDFHx1 and DFFASRHQNx1 state with the T at which it settled, at
+       ff_0p77v_125c in ``reports/slow_states_alder.md`` (from CI), and at
+       tt_0p60v_25c and ff_0p77v_125c in every flavour in
+       ``reports/slow_states_alder_full.md`` (from ``make signoff-full``).
    * - 10
      - The CI sample is 402 states, and SDFHx1 costs 7 to 11 s a state for
        60 ns at a 5 ps step. With extensions the sample alone overruns 60
@@ -409,6 +412,38 @@ leakage. We took rows 19, 23 and 25 with the capacitance measurand, and rows
        ``::test_output_out_of_range_at_half_time_is_a_numerical_failure``
        and ``::test_range_is_minus_ten_to_one_hundred_ten_percent_of_vdd``.
 
+Fourth round
+------------
+
+The fourth round covered the timing arcs, constraints and internal power.
+Only the budget part of row 28 is built so far. The other rows of that round
+wait for their parts, which stand in ``signoff/pending`` as ``spec:arcs``.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 32 8 30 26
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 28
+     - The CI timing sample of six cells at two corners. The arcs alone, about
+       1300 CPU s, use up the 1360 CPU s that dropping a corner frees, and
+       DFFHQNx2's four 7x7 setup and hold tables by bisection cost about 3000
+       CPU s a corner, against 1150 to 2300 CPU s left under the hour.
+     - high
+     - CI characterises the sample at two corners, tt_0p70v_25c and
+       ff_0p77v_125c, as the locked limits now hold them. tt_0p60v_25c stays
+       in ``make signoff-full``. The timing sample of INVx1, NAND2xp5 and
+       DFFHQNx2 in R, the cost of one table of each sort measured first, and
+       a sample that loses a cell and never a part of one come with the arcs
+       (pending row ``spec:arcs``).
+     - The two clean-clone CI runs on two cores in ``doc/method.md``, section
+       Budgets, and the pending row ``spec:budget:ci`` until both end within
+       50 minutes.
+
 Cases found while building
 --------------------------
 
@@ -444,7 +479,7 @@ simulations, and the values quoted in row B2 come from our own runs.
      - high
      - The hold starts at 2 us and doubles at most four times, to 32 us.
        In ``make`` on this machine every state of the three cells at the
-       three corners settles at 2 us and passes acceptance.
+       CI corners settles at 2 us and passes acceptance.
      - ``tests/test_leakage.py::test_short_start_passes_a_state_that_acceptance_rejects``,
        which runs that state from T = 100 ns and expects a rejection, then
        from the default start and expects it to pass. The ``make`` run.
@@ -453,9 +488,10 @@ simulations, and the values quoted in row B2 come from our own runs.
        the 5 ps breakpoints and not the step limit set the step. The case
        stands for the retry scheme of the plan.
      - medium
-     - Each retry halves both the maximum step and the breakpoint spacing
-       through the writes (5, 2.5, 1.25 ps).
-     - ``tests/test_leakage.py::test_retry_halves_step_and_breakpoint_spacing``.
+     - Each retry halves the breakpoint spacing through the writes (5, 2.5,
+       1.25 ps). It first halved the maximum step too, and since row 26 it
+       keeps the hold step.
+     - ``tests/test_leakage.py::test_retry_halves_the_write_grid_and_never_the_hold_step``.
        ``::test_retry_with_finer_grid_rescues_an_abort`` runs DFFHQNx2_R
        CLK=1 D=1 QN=1 on a 20 ps grid, which aborts at the first clock edge
        and passes on the first retry. ``::test_retry_of_step_limit_alone_repeats_the_abort``
@@ -653,6 +689,101 @@ We found B7 to B12 while building the other six kinds.
      - ``tests/test_checks.py::test_closure_figure_needs_its_row_exactly_when_a_state_misses``,
        ``tests/test_leakage.py::test_closure_run_that_fails_is_a_miss_with_its_reason``
        and the pending rows ``closure:alder`` and ``closure:alder_full``.
+
+We found B19 to B21 by running the command line on cells and corners
+outside the CI sample, as a user would, and B22 to B25 by reading our own
+checks against their inputs, when CI moved to two corners.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 32 8 30 26
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - B19
+     - ``alder lib --corners tt_0p70v_25c`` stopped with "expected new corner
+       not in the limits: ff_0p77v_125c, tt_0p60v_25c" though both stood in
+       the limits file. The new-corner check read the selection, not the
+       limits. ``check`` took no selection at all.
+     - medium
+     - ``check_new_corners`` takes the limits' whole list. A corner named new
+       must be absent from every shipped header, any other must be shipped,
+       and limits without a new corner fail. ``lib`` and ``check`` take
+       ``--cells`` and ``--corners``. With ``--cells``, ``lib`` writes the cell
+       libraries alone and leaves the merged ones as they were, and ``check``
+       reads the cell libraries.
+     - ``tests/test_cli.py::test_lib_takes_one_corner_of_the_ci_limits`` and
+       ``::test_lib_and_check_take_one_cell_at_one_corner``, which runs
+       INVx1_R at tt_0p60v_25c from the netlist to the check.
+       ``tests/test_corners.py::test_limits_without_a_new_corner_fail``.
+   * - B20
+     - After an aborted transient the recorded retry reason also named a
+       range miss read from the aborted run, ``x1.pd2 at T 0.8586 V outside
+       -10% to 110% of VDD``. The vectors of a stopped run end where it
+       stopped, so the miss was not the cell's.
+     - low
+     - A block whose analysis stopped is its own reason. No level, range or
+       missing measure is read from it, and its record keeps none of its
+       values. The whole shift16 run follows the same rule.
+     - ``tests/test_leakage.py::test_aborted_transient_is_its_own_reason``,
+       which also reads the same values from a finished run as a range miss,
+       and ``tests/test_wholesim.py::test_aborted_run_is_its_own_reason``.
+   * - B21
+     - The compare report said "Written by ``make CONFIG=...``" when
+       ``python -m alder compare`` wrote it directly.
+     - low
+     - A report names the command that wrote it: the make goal, which the
+       Makefile passes in ``ALDER_RUN``, or else the command line of
+       ``python -m alder``. A selection writes its closure and netlist-choice
+       reports under ``build/reports/``, so the committed ones stay whole.
+     - ``tests/test_cli.py::test_report_names_the_make_goal_or_the_command_line``
+       and ``::test_lib_and_check_take_one_cell_at_one_corner``.
+   * - B22
+     - ``checks.closure`` took the writer's ``closure_ok`` flag as the
+       verdict, and its test supplied both the flag and the error, so it
+       asserted on its own input.
+     - medium
+     - The check works out each error from ``op_a`` and ``closure_a`` and
+       the bound from the cell's smallest state itself. A written flag or
+       figure unlike ours fails ``make check``, because it shows a writer
+       bug, and no pending row covers it.
+     - ``tests/test_checks.py::test_closure_flag_set_true_past_the_bound_is_a_miss``,
+       ``::test_closure_written_figures_unlike_ours_are_named`` and
+       ``::test_closure_figure_needs_its_row_exactly_when_a_state_misses``.
+   * - B23
+     - The read-back held each written ``leakage_power`` value to its state
+       within 5% or 0.5 pW, the acceptance bound between two runs. A writer
+       that wrote the ``.op`` value in place of the transient, or added the
+       input power, passed.
+     - medium
+     - The read-back holds to the writer's printed precision: the written
+       number and the measured value, scaled to the library's unit, print
+       the same at six significant digits.
+     - ``tests/test_checks.py::test_readback_op_value_written_instead_of_transient_fails``,
+       ``::test_readback_input_power_added_fails`` and
+       ``::test_readback_holds_to_the_sixth_digit``, on a DFFHQNx2_R result
+       of our own run at tt_0p70v_25c in ``tests/cases/checks/``.
+   * - B24
+     - ``_vdd_groups`` in ``alder/checks.py`` dropped a ``leakage_power``
+       group whose ``related_pg_pin`` was not VDD without a word, so a
+       misspelt or wrong pin passed the convention and coverage checks.
+     - medium
+     - A group on any pin other than VDD fails, unless it is a VSS group of
+       value 0.
+     - ``tests/test_checks.py::test_group_off_vdd_fails_every_check`` and
+       ``::test_vss_twins_of_value_zero_pass``.
+   * - B25
+     - ``tests/test_leakage.py::test_writes_give_complement_then_target``
+       accepted ok, rejected or unsettled for every state, and ``zip`` cut a
+       short state list, so a regression that rejected every state passed.
+     - medium
+     - The test names the outcome it expects of each state, ok for all 16
+       states of the three cells at both CI corners in the run that set it,
+       and checks the count and order of the states.
+     - That test, at both CI corners in ``make test``.
 
 Notes
 -----

@@ -5,7 +5,7 @@ from pathlib import Path
 
 import pytest
 
-from alder import checks
+from alder import checks, leakage
 from alder.checks import ResultError, convention, coverage, extremes, readback
 from alder.liberty import LibraryError, merge, write_cell_library
 
@@ -29,10 +29,36 @@ def library(path, measured, cell=DFF, units=UNITS, choice="average"):
     return write_cell_library(path, measured, capacitance, units, choice, CORNER, 0.3)
 
 
-def with_first_state(cell, value):
-    measured = copy.deepcopy(result(cell))
-    measured["states"][0]["leakage_pw"] = value
+# A characterisation run of DFFHQNx2_R at tt_0p70v_25c. The transient and
+# its .op differ past the printed precision in seven of its eight states.
+REAL = CASES / "DFFHQNx2_R_tt_0p70v_25c.json"
+REAL_CAPACITANCE = CASES / "DFFHQNx2_R_tt_0p70v_25c.cap.json"
+REAL_CORNER = {"name": "tt_0p70v_25c", "process": "tt", "vdd": 0.7, "temp": 25}
+
+
+def real_result():
+    return json.loads(REAL.read_text())
+
+
+def real_library(path, measured, units=UNITS):
+    capacitance = json.loads(REAL_CAPACITANCE.read_text())
+    return write_cell_library(path, measured, capacitance, units, "average", REAL_CORNER, 0.3)
+
+
+def written_as(value):
+    """The real result with each state's leakage_pw taken from value(state)."""
+    measured = real_result()
+    for entry in measured["states"]:
+        entry["leakage_pw"] = value(entry)
     return measured
+
+
+def set_state_value(path, when, text):
+    library_text = Path(path).read_text()
+    pattern = rf'(when : "{re.escape(when)}";\n *value : )[^;]+;'
+    library_text, count = re.subn(pattern, rf"\g<1>{text};", library_text)
+    assert count == 1
+    Path(path).write_text(library_text)
 
 
 def set_cell_leakage(path, value):
@@ -49,23 +75,57 @@ def test_readback_passes_on_written_library(tmp_path):
     assert readback(path, [result()], UNITS) == []
 
 
-def test_readback_five_percent(tmp_path):
-    measured = with_first_state(DFF, 100.0)
-    inside = library(tmp_path / "inside.lib", with_first_state(DFF, 104.9))
-    past = library(tmp_path / "past.lib", with_first_state(DFF, 105.1))
-    below = library(tmp_path / "below.lib", with_first_state(DFF, 94.9))
-    assert readback(inside, [measured], UNITS) == []
-    failures = readback(past, [measured], UNITS)
-    assert len(failures) == 1 and "CLK=0 D=0 QN=0" in failures[0]
-    assert len(readback(below, [measured], UNITS)) == 1
+def test_readback_passes_on_real_case(tmp_path):
+    path = real_library(tmp_path / "dff.lib", real_result())
+    assert readback(path, [REAL], UNITS) == []
+    units = dict(UNITS, leakage_power_unit="1nW")
+    path = real_library(tmp_path / "nw.lib", real_result(), units=units)
+    assert readback(path, [REAL], units) == []
 
 
-def test_readback_floor_below_ten_picowatt(tmp_path):
-    measured = with_first_state(DFF, 8.0)
-    inside = library(tmp_path / "inside.lib", with_first_state(DFF, 8.45))
-    past = library(tmp_path / "past.lib", with_first_state(DFF, 8.55))
-    assert readback(inside, [measured], UNITS) == []
-    assert len(readback(past, [measured], UNITS)) == 1
+def _printed_differ(first, second):
+    return f"{first:.6g}" != f"{second:.6g}"
+
+
+def test_readback_op_value_written_instead_of_transient_fails(tmp_path):
+    states = real_result()["states"]
+    # inside the acceptance bound of 5% or 0.5 pW, past the printed precision
+    assert all(abs(s["op_pw"] - s["leakage_pw"]) < 0.05 * s["leakage_pw"] for s in states)
+    differing = [s["key"] for s in states if _printed_differ(s["op_pw"], s["leakage_pw"])]
+    assert len(differing) == 7 and "CLK=0 D=1 QN=1" not in differing
+    path = real_library(tmp_path / "op.lib", written_as(lambda entry: entry["op_pw"]))
+    failures = readback(path, [REAL], UNITS)
+    assert len(failures) == 7
+    assert [key for key in differing if any(key in failure for failure in failures)] == differing
+
+
+def test_readback_input_power_added_fails(tmp_path):
+    states = real_result()["states"]
+    fed = [s["key"] for s in states if _printed_differ(s["leakage_pw"] + s["input_pw"], s["leakage_pw"])]
+    # the two states with CLK and D low draw no input power
+    assert len(fed) == 6
+    path = real_library(tmp_path / "input.lib", written_as(lambda entry: entry["leakage_pw"] + entry["input_pw"]))
+    failures = readback(path, [REAL], UNITS)
+    assert len(failures) == 6
+    assert [key for key in fed if any(key in failure for failure in failures)] == fed
+
+
+@pytest.mark.parametrize("text, failures", [("228.955", 0), ("228.95453", 0), ("228.956", 1), ("228.954", 1)])
+def test_readback_holds_to_the_sixth_digit(tmp_path, text, failures):
+    # CLK=0 D=0 QN=0 measured 228.95453 pW, printed 228.955
+    path = real_library(tmp_path / "dff.lib", real_result())
+    set_state_value(path, "!CLK & !D & !QN", text)
+    found = readback(path, [REAL], UNITS)
+    assert len(found) == failures
+    assert all("CLK=0 D=0 QN=0 reads" in failure for failure in found)
+
+
+def test_readback_sixth_digit_in_nanowatt(tmp_path):
+    units = dict(UNITS, leakage_power_unit="1nW")
+    path = real_library(tmp_path / "nw.lib", real_result(), units=units)
+    set_state_value(path, "!CLK & !D & !QN", "0.228954")
+    (failure,) = readback(path, [REAL], units)
+    assert "CLK=0 D=0 QN=0 reads 228.954 pW, measured 228.955 pW" in failure
 
 
 def test_readback_nanowatt_library_against_picowatt_header(tmp_path):
@@ -112,6 +172,55 @@ def test_readback_garbled_result_raises(tmp_path):
     path = library(tmp_path / "dff.lib", result())
     with pytest.raises(ResultError):
         readback(path, [CASES / "not_json.json"], UNITS)
+
+
+# POWER PINS OF THE LEAKAGE GROUPS
+
+def with_vss_twins(path):
+    """Each VDD group followed by its VSS twin of value 0, as the kit writes them."""
+    text = Path(path).read_text()
+    pattern = r'(  leakage_power \(\) \{\n      when : ("[^"]*");\n[^}]*\}\n)'
+    twin = r'\1    leakage_power () {\n      when : \2;\n      value : 0;\n      related_pg_pin : VSS;\n    }\n'
+    text, count = re.subn(pattern, twin, text)
+    assert count == 8
+    Path(path).write_text(text)
+    return path
+
+
+def every_check(path):
+    return {"readback": readback(path, [result()], UNITS), "convention": convention(path, UNITS, "average"),
+            "coverage": coverage(path)}
+
+
+def test_vss_twins_of_value_zero_pass(tmp_path):
+    path = with_vss_twins(library(tmp_path / "dff.lib", result()))
+    assert Path(path).read_text().count("related_pg_pin : VSS;") == 8
+    assert every_check(path) == {"readback": [], "convention": [], "coverage": []}
+
+
+def test_writer_emits_no_vss_group_and_good_case_passes(tmp_path):
+    path = library(tmp_path / "dff.lib", result())
+    assert "related_pg_pin : VSS" not in path.read_text()
+    assert "related_pg_pin : VSS" not in (CASES / "DFFHQNx2_good.lib").read_text()
+    assert coverage(CASES / "DFFHQNx2_good.lib") == []
+    assert convention(CASES / "DFFHQNx2_good.lib", UNITS, "average") == []
+
+
+@pytest.mark.parametrize("change, named", [
+    (("CLK & D & QN\";\n      value : 226.375;\n      related_pg_pin : VDD;",
+      "CLK & D & QN\";\n      value : 226.375;\n      related_pg_pin : VDDD;"), "related_pg_pin VDDD"),
+    (('when : "CLK & D & QN";\n      value : 0;\n      related_pg_pin : VSS;',
+      'when : "CLK & D & QN";\n      value : 3.5;\n      related_pg_pin : VSS;'), "on VSS holds 3.5"),
+    (('when : "CLK & D & QN";\n      value : 0;\n      related_pg_pin : VSS;',
+      'when : "CLK & D & QN";\n      related_pg_pin : VSS;'), "value []"),
+], ids=["misspelt", "vss_not_zero", "vss_without_value"])
+def test_group_off_vdd_fails_every_check(tmp_path, change, named):
+    path = with_vss_twins(library(tmp_path / "dff.lib", result()))
+    text = path.read_text()
+    assert text.count(change[0]) == 1
+    path.write_text(text.replace(change[0], change[1]))
+    for check, failures in every_check(path).items():
+        assert any(named in failure and DFF in failure for failure in failures), (check, failures)
 
 
 # CONVENTION
@@ -445,50 +554,144 @@ def test_capacitance_cell_without_result_fails(tmp_path):
 
 # CLOSURE
 
-def _closure_result(*entries, bound=0.05e-12):
+def _closure_result(*entries):
+    """An inverter result with the closure figures that alder/leakage.py writes.
+
+    Each entry is (key, op_a, error_a): closure_a is op_a less error_a, and an
+    error of None is a closure run that failed."""
     states = []
-    for key, op_a, error, ok in entries:
-        states.append({"key": key, "levels": {"A": int(key[-1])}, "when": "A" if key[-1] == "1" else "!A",
-                       "status": "ok", "leakage_pw": 35.0, "reason": "", "op_a": op_a,
-                       "closure_error_a": error, "closure_ok": ok})
-    return {"cell": "INVx1_ASAP7_75t_R", "corner": "tt_0p70v_25c", "closure_bound_a": bound, "states": states}
+    for key, op_a, error in entries:
+        state = {"key": key, "levels": {"A": int(key[-1])}, "when": "A" if key[-1] == "1" else "!A",
+                 "status": "ok", "leakage_pw": 35.0, "reason": "", "op_a": op_a,
+                 "closure_a": None if error is None else op_a - error,
+                 "closure_problem": "closure .op printed no current" if error is None else ""}
+        states.append(state)
+    bound = leakage.closure_check(states)
+    return {"cell": INV, "corner": "tt_0p70v_25c", "closure_bound_a": bound, "states": states}
 
 
-def test_closure_lists_each_miss_in_both_orders():
-    hit, miss = ("A=0", -50e-12, 0.01e-12, True), ("A=1", -53e-12, 0.06e-12, False)
-    for entries in ((hit, miss), (miss, hit)):
-        judged, misses = checks.closure([_closure_result(*entries)])
-        assert judged == 2
-        assert [m["key"] for m in misses] == ["A=1"]
-        assert misses[0]["error_a"] == pytest.approx(0.06e-12)
+def _state(result, key):
+    (entry,) = [entry for entry in result["states"] if entry["key"] == key]
+    return entry
 
 
-def test_closure_skips_a_state_that_is_not_ok_and_fails_on_missing_figures():
-    result = _closure_result(("A=0", None, None, None))
-    result["states"][0]["status"] = "failed"
-    assert checks.closure([result]) == (0, [])
-    # a closure run that failed is a miss with its reason
-    result = _closure_result(("A=0", -50e-12, None, False))
-    result["states"][0]["closure_problem"] = "closure .op moved Y to 3.6e-06 V"
+def test_closure_flag_set_true_past_the_bound_is_a_miss():
+    # A=1 lies just past 0.1% of A=0, the smaller state, and its flag says it closed
+    result = _closure_result(("A=0", -50e-12, 0.01e-12), ("A=1", -53e-12, 0.05001e-12))
+    _state(result, "A=1")["closure_ok"] = True
+    disagreements = []
+    judged, misses = checks.closure([result], disagreements)
+    assert judged == 2
+    assert [miss["key"] for miss in misses] == ["A=1"]
+    assert misses[0]["error_a"] == pytest.approx(0.05001e-12, rel=1e-9)
+    assert misses[0]["bound_a"] == pytest.approx(0.05e-12, rel=1e-12)
+    assert len(disagreements) == 1 and "A=1: closure_ok True written, ours past the bound" in disagreements[0]
+    with pytest.raises(ResultError, match="INVx1_ASAP7_75t_R tt_0p70v_25c A=1: closure_ok True"):
+        checks.closure([result])
+
+
+@pytest.mark.parametrize("factor, missed", [(0.9999, False), (1.0001, True), (-0.9999, False), (-1.0001, True)])
+def test_closure_just_inside_and_just_past_the_bound(factor, missed):
+    result = _closure_result(("A=0", -50e-12, 0.0), ("A=1", -53e-12, factor * 0.05e-12))
+    disagreements = []
+    judged, misses = checks.closure([result], disagreements)
+    assert judged == 2 and disagreements == []
+    assert [miss["key"] for miss in misses] == (["A=1"] if missed else [])
+
+
+@pytest.mark.parametrize("smaller", ["A=0", "A=1"])
+@pytest.mark.parametrize("order", ["table", "reversed"])
+def test_closure_bound_is_taken_from_the_smallest_state(smaller, order):
+    # 0.06 pA passes 0.1% of the larger state, 80 pA, and misses that of the smaller, 50 pA
+    larger = "A=1" if smaller == "A=0" else "A=0"
+    result = _closure_result((smaller, -50e-12, 0.0), (larger, -80e-12, 0.06e-12))
+    if order == "reversed":
+        result["states"].reverse()
     judged, misses = checks.closure([result])
-    assert judged == 1 and misses[0]["error_a"] is None and "moved Y" in misses[0]["problem"]
-    result["states"][0]["closure_problem"] = ""
-    with pytest.raises(ResultError, match="closure"):
-        checks.closure([result])
-    for broken in ({"closure_ok": None}, {"closure_error_a": "garbled"}, {"closure_error_a": None}):
-        result = _closure_result(("A=0", -50e-12, 0.0, True))
-        result["states"][0].update(broken)
-        with pytest.raises(ResultError, match="closure"):
+    assert judged == 2 and [miss["key"] for miss in misses] == [larger]
+    assert misses[0]["bound_a"] == pytest.approx(0.05e-12, rel=1e-12)
+
+
+def test_closure_of_the_real_case():
+    disagreements = []
+    assert checks.closure([REAL], disagreements) == (8, [])
+    assert disagreements == []
+
+
+def test_closure_written_figures_unlike_ours_are_named():
+    cases = [("closure_ok", False, "A=1: closure_ok False written, ours inside the bound"),
+             ("closure_error_a", 0.03e-12, "A=1: closure_error_a 3e-14 A written, 1e-14 A from op_a and closure_a")]
+    for field, value, named in cases:
+        result = _closure_result(("A=0", -50e-12, 0.0), ("A=1", -53e-12, 0.01e-12))
+        _state(result, "A=1")[field] = value
+        disagreements = []
+        assert checks.closure([result], disagreements) == (2, [])
+        assert len(disagreements) == 1 and named in disagreements[0], disagreements
+        with pytest.raises(ResultError, match="A=1"):
             checks.closure([result])
-    result = _closure_result(("A=0", -50e-12, 0.0, True))
-    del result["closure_bound_a"]
+    # a bound taken from the larger state lets A=1 pass, ours does not
+    result = _closure_result(("A=0", -50e-12, 0.0), ("A=1", -53e-12, 0.052e-12))
+    result["closure_bound_a"] = 0.053e-12
+    for entry in result["states"]:
+        entry["closure_ok"] = True
+    disagreements = []
+    judged, misses = checks.closure([result], disagreements)
+    assert [miss["key"] for miss in misses] == ["A=1"]
+    assert any("closure_bound_a 5.3e-14 A written, 5e-14 A" in line for line in disagreements)
+    assert any("A=1: closure_ok True" in line for line in disagreements)
+    with pytest.raises(ResultError, match="closure_bound_a"):
+        checks.closure([result])
+
+
+def test_closure_run_that_failed_stays_a_miss():
+    result = _closure_result(("A=0", -50e-12, 0.0), ("A=1", -53e-12, None))
+    judged, misses = checks.closure([result])
+    assert judged == 2 and [miss["key"] for miss in misses] == ["A=1"]
+    assert misses[0]["error_a"] is None and "printed no current" in misses[0]["problem"]
+    _state(result, "A=1")["closure_ok"] = True
+    disagreements = []
+    judged, misses = checks.closure([result], disagreements)
+    assert [miss["key"] for miss in misses] == ["A=1"]
+    assert len(disagreements) == 1 and "A=1: closure_ok True written, ours no closure value" in disagreements[0]
+
+
+def test_closure_skips_a_state_that_is_not_ok():
+    result = _closure_result(("A=0", -50e-12, 0.0), ("A=1", -53e-12, 0.01e-12))
+    _state(result, "A=1").update(status="failed", leakage_pw=None, op_a=None, closure_a=None)
+    assert checks.closure([result]) == (1, [])
+
+
+@pytest.mark.parametrize("change", [
+    {"op_a": None}, {"op_a": "garbled"}, {"closure_a": "garbled"}, {"closure_a": None, "closure_problem": ""},
+    {"closure_a": None, "closure_problem": None}, {"closure_problem": "closure .op printed no current"},
+    {"closure_ok": None}, {"closure_ok": "true"}, {"closure_error_a": "garbled"}, {"closure_error_a": None},
+])
+def test_closure_missing_or_garbled_figures_fail(change):
+    result = _closure_result(("A=0", -50e-12, 0.0), ("A=1", -53e-12, 0.01e-12))
+    _state(result, "A=1").update(change)
     with pytest.raises(ResultError, match="closure"):
         checks.closure([result])
+
+
+def test_closure_missing_or_garbled_bound_fails(tmp_path):
+    for bound in (None, "garbled"):
+        result = _closure_result(("A=0", -50e-12, 0.0))
+        result["closure_bound_a"] = bound
+        with pytest.raises(ResultError, match="closure_bound_a"):
+            checks.closure([result])
+    result = _closure_result(("A=0", -50e-12, 0.0))
+    del result["closure_bound_a"]
+    with pytest.raises(ResultError, match="closure_bound_a"):
+        checks.closure([result])
+    with pytest.raises(ResultError):
+        checks.closure([tmp_path / "absent.json"])
+    with pytest.raises(ResultError):
+        checks.closure([CASES / "not_json.json"])
 
 
 def test_closure_report_names_each_miss(tmp_path):
-    _, misses = checks.closure([_closure_result(("A=1", -53e-12, 0.06e-12, False))])
-    text = checks.write_closure_report(2, misses, tmp_path / "closure.md", "make", "commit test").read_text()
+    judged, misses = checks.closure([_closure_result(("A=0", -50e-12, 0.0), ("A=1", -53e-12, 0.06e-12))])
+    text = checks.write_closure_report(judged, misses, tmp_path / "closure.md", "make", "commit test").read_text()
     assert "| INVx1_ASAP7_75t_R | tt_0p70v_25c | `A=1` | -53 | +0.06 | 0.05 | 0.113% |" in text
     assert "2 states judged, 1 past the bound." in text
 
@@ -502,21 +705,32 @@ def test_closure_figure_needs_its_row_exactly_when_a_state_misses(tmp_path, monk
     monkeypatch.chdir(tmp_path)
     results = tmp_path / "results" / "tt_0p70v_25c"
     results.mkdir(parents=True)
-    args = SimpleNamespace(config="signoff/alder.toml", results=str(tmp_path / "results"))
+    args = SimpleNamespace(config="signoff/alder.toml", results=str(tmp_path / "results"), made_by="make",
+                           reports=str(tmp_path / "build"))
     pending = tmp_path / "pending"
     monkeypatch.setattr(cli, "PENDING", str(pending))
     for ok, row, failing in ((True, False, False), (False, False, True), (False, True, False), (True, True, True)):
-        result = _closure_result(("A=0", -50e-12, 0.01e-12, True), ("A=1", -53e-12, 0.06e-12, ok))
+        result = _closure_result(("A=0", -50e-12, 0.01e-12), ("A=1", -53e-12, 0.01e-12 if ok else 0.06e-12))
         (results / "INVx1_ASAP7_75t_R.json").write_text(json.dumps(result))
         pending.write_text("# rows\n" + ("closure:alder  2 states past the bound\n" if row else ""))
         found = cli.closure_figure(args, ["INVx1_ASAP7_75t_R"], corner)
         assert bool(found) == failing, (ok, row, found)
     assert (tmp_path / "reports" / "closure_alder.md").is_file()
+    # a written flag unlike ours fails though the row stands
+    _state(result, "A=1")["closure_ok"] = False
+    (results / "INVx1_ASAP7_75t_R.json").write_text(json.dumps(result))
+    found = cli.closure_figure(args, ["INVx1_ASAP7_75t_R"], corner)
+    assert any("A=1: closure_ok False written" in line for line in found), found
+    # a selection judges no row stale and keeps its report in the build folder
+    pending.write_text("closure:alder  2 states past the bound\n")
+    result = _closure_result(("A=0", -50e-12, 0.01e-12), ("A=1", -53e-12, 0.01e-12))
+    (results / "INVx1_ASAP7_75t_R.json").write_text(json.dumps(result))
+    assert cli.closure_figure(args, ["INVx1_ASAP7_75t_R"], corner, whole=False) == []
+    assert (tmp_path / "build" / "closure_alder_selection.md").is_file()
 
 
 def test_closure_report_gives_the_reason_of_a_failed_run(tmp_path):
-    result = _closure_result(("A=1", -53e-12, None, False))
-    result["states"][0]["closure_problem"] = "closure .op printed no current"
+    result = _closure_result(("A=0", -50e-12, 0.0), ("A=1", -53e-12, None))
     _, misses = checks.closure([result])
-    text = checks.write_closure_report(1, misses, tmp_path / "closure.md", "make", "commit test").read_text()
+    text = checks.write_closure_report(2, misses, tmp_path / "closure.md", "make", "commit test").read_text()
     assert "| `A=1` | -53 | no value: closure .op printed no current | 0.05 | none |" in text

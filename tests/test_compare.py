@@ -13,6 +13,8 @@ from alder.header import read_header
 ROOT = Path(__file__).resolve().parent.parent
 CASES = ROOT / "tests" / "cases" / "compare"
 CORNERS = {c.name: c for c in load_corners(ROOT / "signoff/alder.limits.toml")}
+# tt_0p60v_25c, which the kit does not ship, is a corner of the full library only
+FULL_CORNERS = {c.name: c for c in load_corners(ROOT / "signoff/alder_full.limits.toml")}
 NLDM = Path("platforms/asap7/lib/NLDM")
 
 
@@ -277,11 +279,11 @@ def test_compare_results_and_gate_on_a_made_up_kit(tmp_path):
 
 def test_corner_the_kit_does_not_ship_is_not_compared(tmp_path):
     results = _results_tree(tmp_path, [_result("INVx1_ASAP7_75t_R", "tt_0p60v_25c", {"A=0": 20.0, "A=1": 25.0})])
-    comparisons, not_shipped = compare.compare_results(["INVx1_ASAP7_75t_R"], [CORNERS["tt_0p60v_25c"]], results,
+    comparisons, not_shipped = compare.compare_results(["INVx1_ASAP7_75t_R"], [FULL_CORNERS["tt_0p60v_25c"]], results,
                                                        compare.KitTables(_kit_tree(tmp_path)))
     assert comparisons == [] and not_shipped == ["tt_0p60v_25c"]
     with pytest.raises(compare.CompareError, match="needs tt_0p70v_25c"):
-        compare.gate_misses(["INVx1_ASAP7_75t_R"], [CORNERS["tt_0p60v_25c"]], results,
+        compare.gate_misses(["INVx1_ASAP7_75t_R"], [FULL_CORNERS["tt_0p60v_25c"]], results,
                             compare.KitTables(_kit_tree(tmp_path / "other")))
 
 
@@ -300,7 +302,7 @@ def test_report_names_command_commit_and_worst_state(tmp_path):
     target = compare.write_report(comparisons, not_shipped, tmp_path / "compare.md", "make", "abc1234",
                                   tmp_path / "compare.csv", tmp_path / "plots")
     text = target.read_text()
-    assert "Written by `make` (`alder compare`) at commit abc1234" in text
+    assert "Written by `make` at commit abc1234" in text
     # A=0 reads 20 for 40 (-50%), A=1 45 for 50 (-10%)
     assert "| INVx1_ASAP7_75t_R | tt_0p70v_25c | 2 | -30.0% | 50.0% | 1.800 | A=0 | -50.0% |" in text
     assert "FAIL: 2 measured states" in text
@@ -339,7 +341,7 @@ def test_one_state_against_a_hand_calculation():
 
 def test_lib_leaves_a_missed_flavour_out_at_every_corner(tmp_path, monkeypatch, capsys):
     from alder import cli, kit as kitmod
-    corner = CORNERS["tt_0p60v_25c"]
+    corner = FULL_CORNERS["tt_0p60v_25c"]
     results = tmp_path / "results" / corner.name
     results.mkdir(parents=True)
     for suffix in (".json", ".cap.json"):

@@ -53,8 +53,9 @@ def test_shipped_header_reads_average(shipped_header):
     assert len(shipped_header.corners) == 12
 
 
-def test_locked_corners_against_shipped(shipped_header):
-    check_new_corners(load_corners(ROOT / "signoff" / "alder.limits.toml"), shipped_header.corners)
+@pytest.mark.parametrize("limits", ["alder.limits.toml", "alder_full.limits.toml"])
+def test_locked_corners_against_shipped(shipped_header, limits):
+    check_new_corners(load_corners(ROOT / "signoff" / limits), shipped_header.corners)
 
 
 def test_missing_flow_folder_fails(tmp_path):

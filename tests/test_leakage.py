@@ -171,6 +171,11 @@ def test_state_counts():
     assert [len(cells.KINDS[k].states()) for k in ("DFFHQNx2", "DHLx1", "INVx1")] == [8, 6, 2]
 
 
+# Every state of CELLS is ok at both CI corners. A state that is not
+# would stand here as (corner, cell, key): status.
+NOT_OK = {}
+
+
 @pytest.mark.parametrize("corner", sorted(CORNERS))
 def test_writes_give_complement_then_target(corner, netlists, tmp_path):
     """Every write of the three kinds, simulated once per corner."""
@@ -180,10 +185,13 @@ def test_writes_give_complement_then_target(corner, netlists, tmp_path):
                                       tmp_path / "results", progress=lambda line: None)
         kind = cells.kind_of(cell)
         vdd = CORNERS[corner].vdd
+        assert len(result["states"]) == len(kind.states()), cell
+        assert [record["key"] for record in result["states"]] == [state.key for state in kind.states()]
         for state, record in zip(kind.states(), result["states"]):
             sequence = kind.sequence(state)
+            expected = NOT_OK.get((corner, cell, state.key), "ok")
+            assert record["status"] == expected, (cell, record["key"], record["reason"])
             levels = record["observed"]
-            assert record["status"] in ("ok", "rejected", "unsettled"), (cell, record["key"], record["reason"])
             if sequence.complement_end is not None:
                 assert leakage.on_rail(levels["q_comp"], sequence.complement_level, vdd)
                 assert leakage.on_rail(levels["q_target"], sequence.target_level, vdd)
@@ -540,6 +548,46 @@ def test_planted_runaway_node_is_a_numerical_failure():
     healthy = ngspice.blocks(RUNAWAY_LOG.replace("2.148566e+16", "2.400000e-01"))
     kind, track = _node_track()
     assert leakage.evaluate(track, healthy[0], kind, corner, ["net1", "net2"]) == "settled"
+
+
+# The vectors of an aborted transient end where the run stopped, so a value
+# printed from them says nothing about the state
+ABORTED_LOG = """alder state 0 begin
+doAnalyses: TRAN:  Timestep too small; time = 1.00055e-09, timestep = 1.25e-22: trouble with node "x1.pd2"
+tran simulation(s) aborted
+Error: measure  s0_w1  (AVG) : out of interval
+s0_n1 = 0.000000e+00
+s0_n2 = 0.000000e+00
+s0_in_a             =  -1.700000e-12 from=  1.750000e-06 to=  2.000000e-06
+s0_q_final = 7.000000e-01
+s0_v_pd2 = 8.586000e-01
+s0_v_net2 = 3.000000e-01
+s0_o_y = 7.000000e-01
+s0_h_pd2            =  8.586000e-01
+s0_h_net2           =  3.000000e-01
+s0_oh_y             =  7.000000e-01
+alder state 0 end
+"""
+
+
+@pytest.mark.parametrize("retry, outcome", [(0, "retry"), (leakage.MAX_RETRIES, "failed")])
+def test_aborted_transient_is_its_own_reason(retry, outcome):
+    corner = CORNERS["tt_0p70v_25c"]
+    block = ngspice.blocks(ABORTED_LOG)[0]
+    kind, track = _node_track(retry=retry)
+    assert leakage.evaluate(track, block, kind, corner, ["pd2", "net2"]) == outcome
+    assert track.record["reason"].startswith("doAnalyses: TRAN:  Timestep too small")
+    assert "tran simulation(s) aborted" in track.record["reason"]
+    # no range, level or missing measure is read from the stopped run
+    for word in ("outside", "pd2 at T", "missing", "not level", "out of interval"):
+        assert word not in track.record["reason"], word
+    assert "nodes" not in track.record and "w2_a" not in track.record
+    # the same values from a finished run fail the range check
+    finished = ngspice.blocks("\n".join(line for line in ABORTED_LOG.splitlines()
+                                        if "Timestep" not in line and "aborted" not in line))[0]
+    kind, track = _node_track(retry=retry)
+    assert leakage.evaluate(track, finished, kind, corner, ["pd2", "net2"]) == outcome
+    assert "x1.pd2 at T 0.8586 V outside" in track.record["reason"]
 
 
 def test_output_out_of_range_at_half_time_is_a_numerical_failure():

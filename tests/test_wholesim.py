@@ -95,6 +95,16 @@ def test_missing_window_measure_fails():
     assert "missing w2" in record["reason"]
 
 
+def test_aborted_run_is_its_own_reason():
+    log = _log(w1=-1e-10, n1=30, n2=30, **_finals(n5=CORNER.vdd)).replace(
+        "alder state 0 begin\n", "alder state 0 begin\ndoAnalyses: TRAN:  Timestep too small; time = 1e-09\n"
+        "tran simulation(s) aborted\n")
+    assert _evaluate(log)[0] == "retry"
+    outcome, record = _evaluate(log, retry=leakage.MAX_RETRIES)
+    assert outcome == "failed"
+    assert record["reason"] == "doAnalyses: TRAN:  Timestep too small; time = 1e-09; tran simulation(s) aborted"
+
+
 def test_log_without_the_block_is_a_job_error():
     with pytest.raises(ngspice.JobError):
         _evaluate("ngspice-45 done\n")

@@ -7,13 +7,25 @@ alder-idle measures the leakage of ASAP7 sequential cells state by state, with t
 On a fresh machine two commands do all the set-up and work:
 
 ```
-make        # characterise the sample cells at the three corners, write the merged Liberty, run our checks and the downstream run
+make        # characterise the CI sample at its two corners, write the merged Liberty, run our checks and the downstream run
 make test   # the tests
 ```
 
 `make` creates `.venv` with the pinned packages of `pyproject.toml`, copies each cell's netlist out of the kit, runs the leakage and pin-capacitance decks, and writes one Liberty file per cell and corner under `build/lib/<corner>/` and one merged library per flavour and corner, `build/lib/alder_seq_<flavour>_<corner>.lib`. At tt_0p70v_25c it compares every state with the kit's own table, and a flavour whose median error misses 40% is left out of the Liberty and fails the run. It then maps three small designs onto the merged R libraries with Yosys and compares OpenSTA's `report_power` with our states. `ALDER_JOBS` sets the number of ngspice jobs at once (default: every core). Each job is one ngspice session on one thread.
 
-The sample of `make` is the CI sample of `signoff/alder.toml`: every kind in R, and DFFASRHQNx1 and ICGx3 in L and SL, at the three corners of its limits. `make signoff-full` builds all 27 cells of `signoff/alder_full.toml` at all five corners in `build/full/` and signs them off.
+The sample of `make` is the CI sample of `signoff/alder.toml`: every kind in R, and DFFASRHQNx1 and ICGx3 in L and SL. CI characterises it at the two corners of its locked limits, tt_0p70v_25c (shipped, for the kit comparison) and ff_0p77v_125c (new, the hottest). `make signoff-full` builds all 27 cells of `signoff/alder_full.toml` at all five corners, tt_0p60v_25c and the other two shipped corners too, in `build/full/` and signs them off. The figures of the full library, tt_0p60v_25c among them, stand in `reports/alder_full_run.md` and the other `reports/*_alder_full.md`, each with the run that wrote it.
+
+`lib`, `check` and the characterisation commands take `--cells` and `--corners`, so one cell can be written at one corner:
+
+```
+.venv/bin/python -m alder --config signoff/alder_full.toml netlists --cells DHLx1_ASAP7_75t_L
+.venv/bin/python -m alder --config signoff/alder_full.toml leakage --cells DHLx1_ASAP7_75t_L --corners tt_0p60v_25c
+.venv/bin/python -m alder --config signoff/alder_full.toml capacitance --cells DHLx1_ASAP7_75t_L --corners tt_0p60v_25c
+.venv/bin/python -m alder --config signoff/alder_full.toml lib --cells DHLx1_ASAP7_75t_L --corners tt_0p60v_25c
+.venv/bin/python -m alder --config signoff/alder_full.toml check --cells DHLx1_ASAP7_75t_L --corners tt_0p60v_25c
+```
+
+With `--cells`, `lib` writes the cell's own library, `build/lib/<corner>/<cell>.lib`, and leaves the merged libraries as they were, and `check` reads the cell libraries. The kit gate still takes the whole flavour at tt_0p70v_25c, so `lib` needs those results in `build/results/`, and stops with the name of the first missing file otherwise. A report of a selection goes to `build/reports/`, and every report names the command that wrote it.
 
 | target | what it does |
 |---|---|
@@ -24,6 +36,7 @@ The sample of `make` is the CI sample of `signoff/alder.toml`: every kind in R, 
 | `make second` | AC and constant-current second simulations against the charge method at DFFHQNx2_R pin D |
 | `make lib` | per-cell and merged Liberty |
 | `make check` | read-back, convention, coverage and pin-capacitance checks, `build/reports/extremes.md`, and the supply-current closure of every state in `reports/closure_alder.md` |
+| `make netlist-choice` | a `.op` of ICGx3 with CLK low on the `.cdl` and the `.sp` copy in each flavour at each corner, within 1%, `reports/netlist_choice_alder.md` |
 | `make compare` | each state against the kit's `when` group of the same minterm at the shipped corners, with the median gate at tt_0p70v_25c, a CSV and histograms in `build/reports/` and `reports/compare_alder.md` (`doc/kit_comparison.md`) |
 | `make downstream` | Yosys maps shift16, a latch bank and a register bank onto each merged R library, OpenSTA's `report_power` with every state fixed is compared with our states, and shift16 runs whole in ngspice at tt_0p70v_25c (`doc/downstream.md`) |
 | `make report` | the committed reports in `reports/`, with the slow-state report and the off current of one fin of each device type, and plots in `build/reports/plots/` |
@@ -50,7 +63,7 @@ A command stops with an error that names the variable when either is unset or na
 | path | contents |
 |---|---|
 | `alder/` | the package: cell table, kit access, decks, ngspice runs, Liberty writer, checks |
-| `templates/` | SPICE deck templates for leakage, the acceptance `.op` and its closure run, pin capacitance and the whole shift16 |
+| `templates/` | SPICE deck templates for leakage, the acceptance `.op` and its closure run, the netlist-choice `.op`, pin capacitance and the whole shift16 |
 | `synth/` | the Yosys mapping script of the downstream check |
 | `sta/` | the OpenSTA power script of the downstream check |
 | `signoff/` | sign-off configuration, the locked limits and the pending list |

@@ -18,7 +18,7 @@ dfflibmap takes DFFHQNx2, DHLx1, DLLx1 and DFFASRHQNx1. It does not use SDFHx1, 
 
 ## Normal operation
 
-`make downstream` runs on R at the three corners of the CI sample, whose L and SL libraries hold no combinational cell. `make signoff-full` runs it on every flavour at all five corners.
+`make downstream` runs on R at the two corners of the CI sample, tt_0p70v_25c and ff_0p77v_125c, whose L and SL libraries hold no combinational cell. `make signoff-full` runs it on every flavour at all five corners, tt_0p60v_25c among them (`reports/downstream_alder_full.md`).
 
 For each design and library we apply several patterns. A pattern is a vector sequence from power-up, with no initial state: shift16 takes three words shifted in at each final clock level, the latch bank four enable settings, the register bank the four levels of its reset and set at both clock levels. Our own gate-level evaluation of the mapped netlist, with each kind's next-state rule from `alder/cells.py`, gives every net and every instance's state.
 
@@ -50,7 +50,7 @@ The CI run of commit c5ba966 wrote `reports/downstream_alder.md` and `reports/do
 
 | figure | CI run of c5ba966 |
 |---|---|
-| library and design pairs passed | 9 of 9, on R at three corners |
+| library and design pairs passed | 9 of 9, on R at the three corners that CI then ran |
 | largest total error over 54 patterns | 0.0002% |
 | worst instance | 0.00039% |
 | flipped bit, moves of 10.9 to 5418.2 pW | OpenSTA within 0.0035% of ours |

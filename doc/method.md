@@ -18,7 +18,7 @@ We measure the leakage of a cell in every state it can hold. A state is a level 
 
 Each kind runs in the three flavours R, L and SL, so a corner holds 27 cells. The full names are `<cell>_ASAP7_75t_<flavour>`.
 
-We run the kit's plain `.cdl` netlist, copied one cell a file with `N` before each device name and `W` dropped, as ngspice needs for the BSIM-CMG OSDI model. The netlist fidelity check compares each copy with the kit's file device by device and port by port. Every deck instantiates the cell from the `.subckt` line of the netlist it includes, mapping ports by name without regard to case.
+We run the kit's plain `.cdl` netlist, copied one cell a file with `N` before each device name and `W` dropped, as ngspice needs for the BSIM-CMG OSDI model. The netlist fidelity check compares each copy with the kit's file device by device and port by port. Every deck instantiates the cell from the `.subckt` line of the netlist it includes, mapping ports by name without regard to case. Leakage runs on the plain netlist because it is about 90 times faster in the long transient than the extracted `.sp`, and section Netlist choice gives the evidence that the two agree.
 
 ## Normal operation
 
@@ -100,8 +100,30 @@ Ground sits on the VDD rail, as in the transient, so that the `.op` reads `i(vdd
 
 - Outputs: with a `.nodeset` on the internal nodes alone, SDFHx1_SL at ff_0p77v_0c lost one state of the old deck and three of a trial deck, where direct Newton failed and gmin stepping flipped QN. With the outputs set as well, all 32 states of that cell converge and pass (probe run on the work tree).
 - Closure: a second `.op` of the same state, `templates/closure.sp`, has ground on the VSS rail, where `i(vss)` and the input sources read finely. It starts from the same node voltages. Its -(i(vss) + the input currents) is compared with the `.op` value of `i(vdd)`, and the bound is 0.1% of the cell's smallest state at that corner. `make check` writes every miss by name to `reports/closure_<configuration>.md`. A miss keeps the state's value, and the row `closure:<configuration>` in `signoff/pending` must stand exactly while a miss does. A closure run that fails to converge, or that moves the observed pin, is a miss with its reason.
+- `make check` works the closure out again from the result files: each error from `op_a` and `closure_a`, and the bound from the cell's smallest state. The writer's `closure_ok`, `closure_error_a` and `closure_bound_a` decide nothing. Where one of them differs from our figure, the check fails and names the state, because that shows a writer bug, which no pending row may cover.
 - The closure runs alone. A trial deck held both copies of the cell in one `.op`, and on DFFASRHQNx1_R at ff_0p77v_0c, state CLK=0 D=0 RESETN=0 SETN=1 QN=1, the joint solve failed every route while each copy alone converged at once.
 - The two runs are separate Newton solutions, and each stops when its last update is below 0.1% of each node's voltage plus 1 uV. The two runs hold a node at different potentials, so they stop at different distances from the solution. On SDFHx1_R at tt_0p70v_25c, state CLK=1 SE=1 D=1 SI=0 QN=1, pd3 and pd4 differ by 0.16 and 0.14 mV between the two solutions, and the currents by 0.043 pA (0.019%), in a trial deck. `reltol` of 1e-4, 3e-5 and 1e-5 did not converge, and `reltol` of 1e-4 with `itl1` of 1000 converged to another state. On INVx1_R, with no floating node, the two readings agree within 1e-20 A.
+
+### Netlist choice
+
+`make netlist-choice` (`alder/netlistchoice.py`, `templates/netlist_choice.sp`) is the evidence for running leakage on the `.cdl`. At each corner of the configuration it runs a `.op` of ICGx3 in state CLK=0 ENA=1 SE=0 GCLK=0 in every flavour, once on the `.cdl` copy and once on the `.sp` copy, each instantiated from its own `.subckt` line. The two port orders differ (`CLK ENA GCLK SE VDD VSS` against `VSS VDD ENA SE CLK GCLK`), and the `.sp` holds 30 devices where the `.cdl` holds 24.
+
+- The state stores nothing: with CLK low the latch is transparent and IQ = ENA | SE, so both runs find the same solution without a `.nodeset`. We chose it by reading the schematic: one stack node lies between two off devices, where ENA=0 SE=0 has three and ENA=1 SE=1 two.
+- Ground sits on the VDD rail as in the leakage decks, and the value is VDD times |i(vdd)|. The two values must agree within 1% of the `.cdl` value, and GCLK must lie on its rail in both runs. A run that fails, or prints no current, is a failed row, never a value.
+- The deck prints twelve digits, because at six the two R values at tt_0p70v_25c differ only in the last digit.
+
+The `make` run of the work tree that became the commit of this section wrote `reports/netlist_choice_alder.md`. All six rows agree, by 0.012% at most, in 1.5 CPU s for the twelve runs.
+
+| flavour | corner | `.cdl` (pW) | `.sp` (pW) | difference |
+|---|---|---|---|---|
+| R | tt_0p70v_25c | 303.603 | 303.610 | +0.0022% |
+| L | tt_0p70v_25c | 2739.90 | 2739.94 | +0.0015% |
+| SL | tt_0p70v_25c | 27978.7 | 27978.9 | +0.0006% |
+| R | ff_0p77v_125c | 27814.2 | 27814.4 | +0.0005% |
+| L | ff_0p77v_125c | 165955 | 165958 | +0.0022% |
+| SL | ff_0p77v_125c | 919844 | 919953 | +0.0118% |
+
+The differences lie below the `.op`'s own relative tolerance of 0.1%, so they show that the two netlists agree to the solver's resolution and no finer. The full library runs the same check at all five corners in `make signoff-full`, which has not run since it was added.
 
 ### Step scheme against a fine step
 
@@ -263,12 +285,30 @@ The figures come from `.ci/run` on a clean clone of commit 9713a84, pinned to tw
 - CI holds every state at every corner, so the reduced CI mode of the plan, with every state at tt_0p70v_25c and only each pin's largest state at the other corners, is not built.
 - Against a 1 ps step and 1 ps breakpoints throughout, on DFFHQNx2_ASAP7_75t_R pin D at tt_0p70v_25c with CLK low and QN high, the step scheme read 0.55316 fF against 0.55300 fF rising and 0.54946 fF against 0.54885 fF falling, in 4.0 CPU s against 96.5 (a run of `tests/test_capacitance.py::test_edge_grid_agrees_with_a_fine_step_throughout` with `pytest -s` on this machine at commit 015d6f3). The test asks for 0.5%.
 
+## Checks of the written Liberty
+
+`make check` reads every merged library back with liberty-parser and compares it with the result files. It computes each figure itself and shares no helper with the writer, so that a writer bug cannot agree with itself.
+
+| check | compares | bound |
+|---|---|---|
+| read-back | each `leakage_power` value with the state its `when` names, scaled to the library's unit | the same print at six significant digits, the writer's precision |
+| power pins | the `related_pg_pin` of every `leakage_power` group | VDD, or VSS with value 0 |
+| convention | `cell_leakage_power` with the mean of the cell's states | 0.1% |
+| coverage | the `when` strings with the cell table's reachable states | each state once |
+| capacitance | each input's three capacitances with its largest measured rise and fall | 1e-5 |
+| closure | the `.op` against its closure run, worked out again (section Acceptance) | 0.1% of the cell's smallest state |
+
+- The read-back held each value within 5% or 0.5 pW until the two-corner CI sample. That is the acceptance bound between two runs, so a writer that wrote the `.op` value in place of the transient, or added the input power, passed. At six digits both fail (`tests/test_checks.py`).
+- With `--cells`, `lib` writes the cell libraries alone and `check` reads them, so one cell can be written and checked at one corner without touching the merged libraries. A selection writes its closure report to `build/reports/`, and there a pending row is not judged stale.
+
 ## Failures
 
 Failures fall into two classes, told apart in `alder/ngspice.py` and `alder/leakage.py`.
 
 - Job errors stop the command with a non-zero exit and leave no result file: a non-zero ngspice exit, a parse or model error in the log, an OSDI file that is missing or does not load, a measure missing from every state of a session, or a state block that never closes.
 - Numerical failures of one state are retried at most twice: "timestep too small", an operating point that does not converge, a measure out of interval in that state alone, a write or level check that fails, and a node or output out of range. The state is then listed.
+
+A run whose analysis stopped is its own reason. Its vectors end where the run stopped, so no level, range or measure is read from them, and the record names the abort lines alone. Before this rule, a recorded retry reason also named a range miss read from an aborted run, `x1.pd2 at T 0.8586 V outside -10% to 110% of VDD`.
 
 Each retry changes how the first operating point is found and halves the breakpoint spacing through the writes. It never halves the hold step, so that a retry at T = 64 us does not cost four times the points.
 
@@ -316,7 +356,7 @@ Every state settled and passed its `.op`, so SDFHx1_R is back in the library at 
 
 ## Slow states
 
-SDFHx1 and DFFASRHQNx1 have the most stack nodes between off devices, and the lowered supply and the hot corner are where those nodes settle slowest. `make` writes `reports/slow_states_alder.md` for the CI sample and `make signoff-full` writes `reports/slow_states_alder_full.md` for every flavour. Each gives the number of states that settled at each T, names every state that needed more than 2 us, and lists any state that never settled or failed its `.op`.
+SDFHx1 and DFFASRHQNx1 have the most stack nodes between off devices, and the lowered supply and the hot corner are where those nodes settle slowest. `make` writes `reports/slow_states_alder.md` for the CI sample, at ff_0p77v_125c alone since CI left tt_0p60v_25c, and `make signoff-full` writes `reports/slow_states_alder_full.md` for every flavour at both corners. Each gives the number of states that settled at each T, names every state that needed more than 2 us, and lists any state that never settled or failed its `.op`.
 
 Each report also names, for every doubling, the test that asked for it: the windows, the node test, or both. In the run of `make signoff-full` at commit c5ba966 every one of the 312 states of the two kinds at those two corners settled and passed its `.op`. The node test alone asked for a doubling of 3 of the 10 states held past 2 us.
 
@@ -330,7 +370,7 @@ Slow states also turn up elsewhere, and most of them at tt_0p70v_25c and ff_0p77
 
 ## Budgets
 
-CI must end within 60 minutes on two cores: installs, tests, characterisation of the sample, the `.op` runs, pin capacitance and sign-off with its faults. We sized the sample from the cost of each kind measured in `make` runs on this machine, and the sample of the specification has fitted without a cut so far. Since commit c5ba966 the margin is gone (see below), and `.ci/run` now runs the tests beside the characterisation.
+CI must end within 60 minutes on two cores: installs, tests, characterisation of the sample, the `.op` runs, pin capacitance and sign-off with its faults. We sized the sample from the cost of each kind measured in `make` runs on this machine. The table below holds the runs of the CI sample at three corners, up to commit c5ba966. Section Two corners gives the runs since the sample moved to two.
 
 | part | size | CI run of 3cc3beb | CI run of 31ce722 | CI run of 0c42d15 | CI run of 5e7a565 | CI run of 9713a84 | CI run of c5ba966 |
 |---|---|---|---|---|---|---|---|
@@ -353,6 +393,22 @@ CI must end within 60 minutes on two cores: installs, tests, characterisation of
 - The run of c5ba966 brought the node test, the second `.op` and 49 more tests. Its leakage took 30% more CPU time than at 9713a84, from the doublings that the node test asks for (section Cost), and its tests 112 s more. It ended at 3599 s, one second inside the hour, while `make signoff-full` ran beside it for 55 of its 60 minutes. Sign-off failed there on the committed Liberty, which still lacked SDFHx1_R at tt_0p70v_25c, and the Liberty of `lib/` comes from that run.
 - Two CI runs in the new layout, of 0321da7 and e0ea169, did the same work alone on the machine and took 3120 s and 3705 s. The second is over the hour, so the budget stands in `signoff/pending` as `spec:budget:ci` until the cheaper hold of the cache issue or the cut of L and SL at the two new corners brings the margin back.
 - pytest runs on one core for most of its length, and the second core waited. `.ci/run` now starts `make test` beside `make all` and prints the tests' output whole when they end, and a failure of either fails the run. The first run in that layout is the CI run of the commit that brings this note, and its times are not in the table.
+
+### Two corners
+
+The locked CI limits now hold tt_0p70v_25c and ff_0p77v_125c, and no longer tt_0p60v_25c. tt_0p60v_25c stays in the full library of `make signoff-full` with the other two shipped corners, and its figures stand in `reports/alder_full_run.md` and the other `reports/*_alder_full.md` of the run at c5ba966 (section Full library). The cells of the CI sample do not change: every kind in R, and DFFASRHQNx1 and ICGx3 in L and SL, 312 states and 912 pin states. The architecture's further cut, L and SL leaving ff_0p77v_125c, is not taken.
+
+| stage | CI run of 0321da7, three corners | CI run of e0ea169, three corners |
+|---|---|---|
+| tests, `make test`, beside the characterisation | 565 tests, ended at 900 s | 565 tests, ended at 1034 s |
+| characterisation, `make` | ended at 2807 s | ended at 3352 s |
+| of which leakage | 1375 CPU s, 468 states | not summed |
+| of which pin capacitance | 2701 CPU s, 1368 pin states | not summed |
+| sign-off | 313 s | 353 s |
+| whole `.ci/run` | 3120 s, 52.0 minutes | 3705 s, 61.75 minutes |
+
+- Both runs were `CI=true bash .ci/run` on a clean clone with an empty HOME, pinned to two cores with `taskset -c 0,1`, alone on the machine. They printed no stage time for leakage, capacitance or downstream apart, so those rows give the CPU seconds of the run's own lines where they were summed.
+- Each `python -m alder` command now ends with a line `alder: <command> ended in N s`, and leakage sums its CPU seconds, so the runs below give every stage.
 
 ## Full library
 
@@ -379,7 +435,7 @@ Its run at commit c5ba966 took 51.4 minutes of wall time on six cores of this ma
 ## What is not covered
 
 - Timing arcs, setup and hold are not written. Sign-off notes their absence.
-- The `.cdl` against `.sp` choice and the cache stand in `signoff/pending`. The comparison with the kit's shipped tables has its own note, `doc/kit_comparison.md`, and so has the downstream OpenSTA and Yosys run, `doc/downstream.md`.
+- The cache stands in `signoff/pending`. The `.cdl` against `.sp` choice is built (section Netlist choice). The comparison with the kit's shipped tables has its own note, `doc/kit_comparison.md`, and so has the downstream OpenSTA and Yosys run, `doc/downstream.md`.
 - A cell that a run leaves out stands in `signoff/pending` by name, corner and error. The runs at c5ba966 left none out.
 - The closure of the supply current misses 0.1% of the cell's smallest state in 2 states of the CI sample and 9 of the full library, by up to 0.27% of a state. The two `.op` runs stop at different distances from the solution on floating nodes (section Acceptance), and a tighter Newton tolerance does not converge. The figure stands in `signoff/pending` as `closure:alder` and `closure:alder_full`.
 - The whole shift16 run keeps ground on VSS, so its supply current reads on the coarse steps.

@@ -1,14 +1,11 @@
 # Downstream: Yosys mapping and OpenSTA report_power
 
-Written by `make` at commit c5ba966. Each design is mapped by `synth/map.tcl` onto one merged library of ours, and `sta/power.tcl` fixes every pin that a `when` string names with `set_power_activity`. We compare OpenSTA's leakage with the sum of our measured states: the total within 5%, each instance within 0.1%, and the move of the total when one stored bit is flipped within 0.1% of the move of our states. `build/reports/downstream_alder.json` holds every pattern and instance.
+Written by `make all` at commit 81a673c+changes. Each design is mapped by `synth/map.tcl` onto one merged library of ours, and `sta/power.tcl` fixes every pin that a `when` string names with `set_power_activity`. We compare OpenSTA's leakage with the sum of our measured states: the total within 5%, each instance within 0.1%, and the move of the total when one stored bit is flipped within 0.1% of the move of our states. `build/reports/downstream_alder.json` holds every pattern and instance.
 
 ## Results
 
 | library | design | instances | patterns | ours (pW) | largest total error | worst instance | flipped bit: ours, OpenSTA (pW) | result |
 |---|---|---|---|---|---|---|---|---|
-| alder_seq_R_tt_0p60v_25c | shift16 | 32 | 6 | 2549.4 to 2924.96 | +0.0001% | _32_ +0.00032% | _32_: +22.133, +22.1332 | pass |
-| alder_seq_R_tt_0p60v_25c | latch_bank | 8 | 4 | 796.075 to 811.828 | -0.0002% | _6_ +0.00039% | _1_: +10.8749, +10.8749 | pass |
-| alder_seq_R_tt_0p60v_25c | async_bank | 17 | 8 | 1025.46 to 1197.56 | -0.0001% | _26_ -0.00034% | _26_: -21.5129, -21.5128 | pass |
 | alder_seq_R_ff_0p77v_125c | shift16 | 32 | 6 | 320199 to 371975 | -0.0001% | _35_ +0.00023% | _32_: +5418.16, +5418.14 | pass |
 | alder_seq_R_ff_0p77v_125c | latch_bank | 8 | 4 | 101050 to 103421 | +0.0002% | _6_ +0.00035% | _1_: +1131.95, +1131.99 | pass |
 | alder_seq_R_ff_0p77v_125c | async_bank | 17 | 8 | 132668 to 158692 | +0.0002% | _28_ +0.00031% | _26_: -3721.61, -3721.64 | pass |
@@ -20,9 +17,6 @@ Written by `make` at commit c5ba966. Each design is mapped by `synth/map.tcl` on
 
 | library | design | cells |
 |---|---|---|
-| alder_seq_R_tt_0p60v_25c | shift16 | DFFHQNx2_ASAP7_75t_R, INVx1_ASAP7_75t_R |
-| alder_seq_R_tt_0p60v_25c | latch_bank | DHLx1_ASAP7_75t_R, DLLx1_ASAP7_75t_R |
-| alder_seq_R_tt_0p60v_25c | async_bank | BUFx2_ASAP7_75t_R, DFFASRHQNx1_ASAP7_75t_R, INVx1_ASAP7_75t_R, NAND2xp5_ASAP7_75t_R |
 | alder_seq_R_ff_0p77v_125c | shift16 | DFFHQNx2_ASAP7_75t_R, INVx1_ASAP7_75t_R |
 | alder_seq_R_ff_0p77v_125c | latch_bank | DHLx1_ASAP7_75t_R, DLLx1_ASAP7_75t_R |
 | alder_seq_R_ff_0p77v_125c | async_bank | BUFx2_ASAP7_75t_R, DFFASRHQNx1_ASAP7_75t_R, INVx1_ASAP7_75t_R, NAND2xp5_ASAP7_75t_R |

@@ -18,19 +18,6 @@ Highest and lowest leakage over the ok states of each cell and corner. Equal val
 | INVx1_ASAP7_75t_R | ff_0p77v_125c | 2 | `A=1` | 4973.9 | `A=0` | 1923.1 | 2.59 |
 | NAND2xp5_ASAP7_75t_R | ff_0p77v_125c | 4 | `A=1 B=1` | 6631.7 | `A=0 B=0` | 739.25 | 8.97 |
 | SDFHx1_ASAP7_75t_R | ff_0p77v_125c | 32 | `CLK=0 SE=1 D=0 SI=1 QN=0` | 24113 | `CLK=1 SE=0 D=0 SI=0 QN=1` | 11566 | 2.08 |
-| BUFx2_ASAP7_75t_R | tt_0p60v_25c | 2 | `A=0` | 74.471 | `A=1` | 68.526 | 1.09 |
-| DFFASRHQNx1_ASAP7_75t_L | tt_0p60v_25c | 20 | `CLK=0 D=1 RESETN=0 SETN=1 QN=1` | 1710.4 | `CLK=1 D=0 RESETN=0 SETN=1 QN=1` | 1131.5 | 1.51 |
-| DFFASRHQNx1_ASAP7_75t_R | tt_0p60v_25c | 20 | `CLK=0 D=1 RESETN=0 SETN=1 QN=1` | 179.39 | `CLK=1 D=0 RESETN=0 SETN=1 QN=1` | 126.95 | 1.41 |
-| DFFASRHQNx1_ASAP7_75t_SL | tt_0p60v_25c | 20 | `CLK=1 D=0 RESETN=1 SETN=1 QN=0` | 17675 | `CLK=1 D=0 RESETN=0 SETN=1 QN=1` | 11574 | 1.53 |
-| DFFHQNx2_ASAP7_75t_R | tt_0p60v_25c | 8 | `CLK=0 D=0 QN=0` | 167.17 | `CLK=1 D=0 QN=1` | 128.62 | 1.3 |
-| DHLx1_ASAP7_75t_R | tt_0p60v_25c | 6 | `CLK=0 D=0 Q=1` | 107.44 | `CLK=0 D=1 Q=1` | 88.115 | 1.22 |
-| DLLx1_ASAP7_75t_R | tt_0p60v_25c | 6 | `CLK=1 D=0 Q=1` | 107.1 | `CLK=1 D=1 Q=1` | 87.772 | 1.22 |
-| ICGx3_ASAP7_75t_L | tt_0p60v_25c | 12 | `CLK=1 ENA=0 SE=0 GCLK=1` | 2450.3 | `CLK=0 ENA=1 SE=1 GCLK=0` | 1971.8 | 1.24 |
-| ICGx3_ASAP7_75t_R | tt_0p60v_25c | 12 | `CLK=1 ENA=0 SE=0 GCLK=1` | 255.03 | `CLK=0 ENA=1 SE=1 GCLK=0` | 206.53 | 1.23 |
-| ICGx3_ASAP7_75t_SL | tt_0p60v_25c | 12 | `CLK=1 ENA=0 SE=0 GCLK=1` | 25181 | `CLK=0 ENA=1 SE=1 GCLK=0` | 20275 | 1.24 |
-| INVx1_ASAP7_75t_R | tt_0p60v_25c | 2 | `A=1` | 28.464 | `A=0` | 24.775 | 1.15 |
-| NAND2xp5_ASAP7_75t_R | tt_0p60v_25c | 4 | `A=1 B=1` | 37.952 | `A=0 B=0` | 14.377 | 2.64 |
-| SDFHx1_ASAP7_75t_R | tt_0p60v_25c | 32 | `CLK=0 SE=1 D=0 SI=1 QN=1` | 172.92 | `CLK=1 SE=0 D=0 SI=0 QN=1` | 115.49 | 1.5 |
 | BUFx2_ASAP7_75t_R | tt_0p70v_25c | 2 | `A=0` | 101.2 | `A=1` | 95.888 | 1.06 |
 | DFFASRHQNx1_ASAP7_75t_L | tt_0p70v_25c | 20 | `CLK=0 D=1 RESETN=0 SETN=1 QN=1` | 2233.1 | `CLK=1 D=0 RESETN=0 SETN=1 QN=1` | 1459.7 | 1.53 |
 | DFFASRHQNx1_ASAP7_75t_R | tt_0p70v_25c | 20 | `CLK=0 D=1 RESETN=0 SETN=1 QN=1` | 247.6 | `CLK=1 D=0 RESETN=0 SETN=1 QN=1` | 177.44 | 1.4 |
