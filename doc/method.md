@@ -18,7 +18,7 @@ We measure the leakage of a cell in every state it can hold. A state is a level 
 
 Each kind runs in the three flavours R, L and SL, so a corner holds 27 cells. The full names are `<cell>_ASAP7_75t_<flavour>`.
 
-We run the kit's plain `.cdl` netlist, copied one cell a file with `N` before each device name and `W` dropped, as ngspice needs for the BSIM-CMG OSDI model. The netlist fidelity check compares each copy with the kit's file device by device and port by port. Every deck instantiates the cell from the `.subckt` line of the netlist it includes, mapping ports by name without regard to case. Leakage runs on the plain netlist because it is about 90 times faster in the long transient than the extracted `.sp`, and section Netlist choice gives the evidence that the two agree.
+We run the kit's plain `.cdl` netlist, copied one cell a file with `N` before each device name and `W` dropped, as ngspice needs for the BSIM-CMG OSDI model. The netlist fidelity check compares each copy with the kit's file device by device and port by port. Every deck instantiates the cell from the `.subckt` line of the netlist it includes, mapping ports by name without regard to case. Leakage runs on the plain netlist because the femtofarad RC nodes of the extracted `.sp` make the long transient about 90 times slower (the architecture's figure, section Netlists and models, not timed here), and section Netlist choice gives the evidence that the two agree.
 
 ## Normal operation
 
@@ -112,7 +112,7 @@ Ground sits on the VDD rail, as in the transient, so that the `.op` reads `i(vdd
 - Ground sits on the VDD rail as in the leakage decks, and the value is VDD times |i(vdd)|. The two values must agree within 1% of the `.cdl` value, and GCLK must lie on its rail in both runs. A run that fails, or prints no current, is a failed row, never a value.
 - The deck prints twelve digits, because at six the two R values at tt_0p70v_25c differ only in the last digit.
 
-The `make` run of the work tree that became the commit of this section wrote `reports/netlist_choice_alder.md`. All six rows agree, by 0.012% at most, in 1.5 CPU s for the twelve runs.
+The CI run of commit 2d7f729 wrote `reports/netlist_choice_alder.md`. All six rows agree, by 0.012% at most, in 1.5 CPU s for the twelve runs.
 
 | flavour | corner | `.cdl` (pW) | `.sp` (pW) | difference |
 |---|---|---|---|---|
@@ -398,17 +398,22 @@ CI must end within 60 minutes on two cores: installs, tests, characterisation of
 
 The locked CI limits now hold tt_0p70v_25c and ff_0p77v_125c, and no longer tt_0p60v_25c. tt_0p60v_25c stays in the full library of `make signoff-full` with the other two shipped corners, and its figures stand in `reports/alder_full_run.md` and the other `reports/*_alder_full.md` of the run at c5ba966 (section Full library). The cells of the CI sample do not change: every kind in R, and DFFASRHQNx1 and ICGx3 in L and SL, 312 states and 912 pin states. The architecture's further cut, L and SL leaving ff_0p77v_125c, is not taken.
 
-| stage | CI run of 0321da7, three corners | CI run of e0ea169, three corners |
-|---|---|---|
-| tests, `make test`, beside the characterisation | 565 tests, ended at 900 s | 565 tests, ended at 1034 s |
-| characterisation, `make` | ended at 2807 s | ended at 3352 s |
-| of which leakage | 1375 CPU s, 468 states | not summed |
-| of which pin capacitance | 2701 CPU s, 1368 pin states | not summed |
-| sign-off | 313 s | 353 s |
-| whole `.ci/run` | 3120 s, 52.0 minutes | 3705 s, 61.75 minutes |
+| stage | CI run of 0321da7, three corners | CI run of e0ea169, three corners | CI run of 2d7f729, two corners |
+|---|---|---|---|
+| installs and `make venv` | not kept | not kept | 60 s |
+| tests, `make test`, beside the characterisation | 565 tests, ended at 900 s | 565 tests, ended at 1034 s | 628 tests in 1108 s, ended at 1171 s |
+| characterisation, `make all` | ended at 2807 s | ended at 3352 s | 2784 s, ended at 2844 s |
+| of which leakage | 1375 CPU s, 468 states | not kept | 952 s, 1197 CPU s, 312 states, 3.84 CPU s a state |
+| of which pin capacitance | 2701 CPU s, 1368 pin states | not kept | 1267 s, 2419 CPU s, 912 pin states, 2.65 CPU s a pin state |
+| of which downstream | not kept | not kept | 255 s: mapping 10 s, whole shift16 245 s |
+| sign-off | 313 s | 353 s | 435 s, of which faults 293 s |
+| whole `.ci/run` | 3120 s, 52.0 minutes | 3705 s, 61.75 minutes | 3279 s, 54.7 minutes |
 
-- Both runs were `CI=true bash .ci/run` on a clean clone with an empty HOME, pinned to two cores with `taskset -c 0,1`, alone on the machine. They printed no stage time for leakage, capacitance or downstream apart, so those rows give the CPU seconds of the run's own lines where they were summed.
-- Each `python -m alder` command now ends with a line `alder: <command> ended in N s`, and leakage sums its CPU seconds, so the runs below give every stage.
+- Each run was `CI=true bash .ci/run` on a clean clone with an empty HOME, pinned to two cores with `taskset -c 0,1`, alone on the machine. The runs of 0321da7 and e0ea169 printed the end of the tests, of the characterisation as a whole and of sign-off, and no wall time for leakage, capacitance or downstream apart. The CPU seconds of 0321da7 were summed from its own lines, and those of e0ea169 were not kept.
+- Each `python -m alder` command now ends with a line `alder: <command> ended in N s`, and leakage sums its CPU seconds, so the two-corner runs give every stage.
+- The run of 2d7f729 ended SIGNOFF PASS, with 628 tests passed, every state ok and the two listed closure misses. It is still over 50 minutes. Dropping a third of the states saved little, because each unit of work cost more. Leakage took 3.84 CPU s a state against 2.94 at 0321da7, and capacitance 2.65 CPU s a pin state against 1.97. The two CI workers share their two cores with pytest, which ran 1108 s against 822 s at 0321da7, with 63 more tests.
+- The machine itself is slower than it was. DFFHQNx2_R at tt_0p70v_25c took 2.55 CPU s a state alone on one core of the idle machine after the run, where the probe of section Cost read 2.34 at c5ba966 with CI on two other cores. The leakage method has not changed since. The `make` run of the work tree before 2d7f729, with six workers on six cores and the tests on the other two, took 2238 CPU s for the same pin capacitance.
+- The row `spec:budget:ci` stays in `signoff/pending` with these figures. The cheaper hold and the cache of the next issue are where time comes back. The architecture's further cut, L and SL leaving ff_0p77v_125c, is not taken here.
 
 ## Full library
 
