@@ -441,8 +441,8 @@ wait for their parts, which stand in ``signoff/pending`` as ``spec:arcs``.
        a sample that loses a cell and never a part of one come with the arcs
        (pending row ``spec:arcs``).
      - The two clean-clone CI runs on two cores in ``doc/method.md``, section
-       Budgets, and the pending row ``spec:budget:ci`` until both end within
-       50 minutes.
+       Budgets, of 2d7f729 and 8a74a33, in 3279 s and 2910 s. The first is
+       over 50 minutes, so the pending row ``spec:budget:ci`` stands.
 
 Cases found while building
 --------------------------

@@ -396,24 +396,25 @@ CI must end within 60 minutes on two cores: installs, tests, characterisation of
 
 ### Two corners
 
-The locked CI limits now hold tt_0p70v_25c and ff_0p77v_125c, and no longer tt_0p60v_25c. tt_0p60v_25c stays in the full library of `make signoff-full` with the other two shipped corners, and its figures stand in `reports/alder_full_run.md` and the other `reports/*_alder_full.md` of the run at c5ba966 (section Full library). The cells of the CI sample do not change: every kind in R, and DFFASRHQNx1 and ICGx3 in L and SL, 312 states and 912 pin states. The architecture's further cut, L and SL leaving ff_0p77v_125c, is not taken.
+The locked CI limits now hold tt_0p70v_25c and ff_0p77v_125c, and no longer tt_0p60v_25c. tt_0p60v_25c stays in the full library of `make signoff-full` with the other two shipped corners, and its figures stand in `reports/alder_full_run.md` and the other `reports/*_alder_full.md` of the run at c5ba966 (section Full library). The cells of the CI sample do not change: every kind in R, and DFFASRHQNx1 and ICGx3 in L and SL, 312 states and 912 pin states.
 
-| stage | CI run of 0321da7, three corners | CI run of e0ea169, three corners | CI run of 2d7f729, two corners |
-|---|---|---|---|
-| installs and `make venv` | not kept | not kept | 60 s |
-| tests, `make test`, beside the characterisation | 565 tests, ended at 900 s | 565 tests, ended at 1034 s | 628 tests in 1108 s, ended at 1171 s |
-| characterisation, `make all` | ended at 2807 s | ended at 3352 s | 2784 s, ended at 2844 s |
-| of which leakage | 1375 CPU s, 468 states | not kept | 952 s, 1197 CPU s, 312 states, 3.84 CPU s a state |
-| of which pin capacitance | 2701 CPU s, 1368 pin states | not kept | 1267 s, 2419 CPU s, 912 pin states, 2.65 CPU s a pin state |
-| of which downstream | not kept | not kept | 255 s: mapping 10 s, whole shift16 245 s |
-| sign-off | 313 s | 353 s | 435 s, of which faults 293 s |
-| whole `.ci/run` | 3120 s, 52.0 minutes | 3705 s, 61.75 minutes | 3279 s, 54.7 minutes |
+| stage | CI run of 0321da7, three corners | CI run of e0ea169, three corners | CI run of 2d7f729, two corners | CI run of 8a74a33, two corners |
+|---|---|---|---|---|
+| installs and `make venv` | not kept | not kept | 60 s | 79 s |
+| tests, `make test`, beside the characterisation | 565 tests, ended at 900 s | 565 tests, ended at 1034 s | 628 tests in 1108 s, ended at 1171 s | 628 tests in 848 s, ended at 931 s |
+| characterisation, `make all` | ended at 2807 s | ended at 3352 s | 2784 s, ended at 2844 s | 2469 s, ended at 2548 s |
+| of which leakage | 1375 CPU s, 468 states | not kept | 952 s, 1197 CPU s, 312 states, 3.84 CPU s a state | 816 s, 990 CPU s, 312 states, 3.17 CPU s a state |
+| of which pin capacitance | 2701 CPU s, 1368 pin states | not kept | 1267 s, 2419 CPU s, 912 pin states, 2.65 CPU s a pin state | 1153 s, 2263 CPU s, 912 pin states, 2.48 CPU s a pin state |
+| of which downstream | not kept | not kept | 255 s: mapping 10 s, whole shift16 245 s | 221 s: mapping 8 s, whole shift16 213 s |
+| sign-off | 313 s | 353 s | 435 s, of which faults 293 s | 362 s, of which faults 261 s |
+| whole `.ci/run` | 3120 s, 52.0 minutes | 3705 s, 61.75 minutes | 3279 s, 54.7 minutes | 2910 s, 48.5 minutes |
 
 - Each run was `CI=true bash .ci/run` on a clean clone with an empty HOME, pinned to two cores with `taskset -c 0,1`, alone on the machine. The runs of 0321da7 and e0ea169 printed the end of the tests, of the characterisation as a whole and of sign-off, and no wall time for leakage, capacitance or downstream apart. The CPU seconds of 0321da7 were summed from its own lines, and those of e0ea169 were not kept.
 - Each `python -m alder` command now ends with a line `alder: <command> ended in N s`, and leakage sums its CPU seconds, so the two-corner runs give every stage.
-- The run of 2d7f729 ended SIGNOFF PASS, with 628 tests passed, every state ok and the two listed closure misses. It is still over 50 minutes. Dropping a third of the states saved little, because each unit of work cost more. Leakage took 3.84 CPU s a state against 2.94 at 0321da7, and capacitance 2.65 CPU s a pin state against 1.97. The two CI workers share their two cores with pytest, which ran 1108 s against 822 s at 0321da7, with 63 more tests.
-- The machine itself is slower than it was. DFFHQNx2_R at tt_0p70v_25c took 2.55 CPU s a state alone on one core of the idle machine after the run, where the probe of section Cost read 2.34 at c5ba966 with CI on two other cores. The leakage method has not changed since. The `make` run of the work tree before 2d7f729, with six workers on six cores and the tests on the other two, took 2238 CPU s for the same pin capacitance.
-- The row `spec:budget:ci` stays in `signoff/pending` with these figures. The cheaper hold and the cache of the next issue are where time comes back. The architecture's further cut, L and SL leaving ff_0p77v_125c, is not taken here.
+- Both two-corner runs ended SIGNOFF PASS, with 628 tests passed, every state ok and the two listed closure misses. The second run differs from the first in reports and this note only. The first took 54.7 minutes and the second 48.5, so one of the two is over the 50 minutes that would clear the row. The same work varied by 12.7% between them, as earlier runs varied by 19%.
+- Dropping a third of the states saved less than a third of the time, because each unit of work cost more. Leakage took 3.84 and 3.17 CPU s a state against 2.94 at 0321da7, and capacitance 2.65 and 2.48 CPU s a pin state against 1.97. The two CI workers share their two cores with pytest, which ran 1108 and 848 s against 822 s at 0321da7, with 63 more tests.
+- The machine itself is slower than it was. DFFHQNx2_R at tt_0p70v_25c took 2.55 CPU s a state alone on one core of the idle machine after the first run, where the probe of section Cost read 2.34 at c5ba966 with CI on two other cores. The leakage method has not changed since. The `make` run of the work tree before 2d7f729, with six workers on six cores and the tests on the other two, took 2238 CPU s for the same pin capacitance.
+- The row `spec:budget:ci` stays in `signoff/pending` with the figures of both runs. The cheaper hold and the cache of the next issue are where time comes back. The architecture's further cut, L and SL leaving ff_0p77v_125c, is not taken here.
 
 ## Full library
 
