@@ -6,7 +6,7 @@ ALDER := ALDER_RUN="$(strip make $(MAKECMDGOALS))" $(PY) -m alder
 CONFIG ?= signoff/alder.toml
 
 .PHONY: all venv netlists fidelity corners leakage capacitance second lib check report commit-lib signoff test clean \
-	fine-step signoff-full downstream compare netlist-choice
+	fine-step signoff-full downstream compare netlist-choice hold-benchmark
 
 all: lib compare check netlist-choice second downstream report
 
@@ -43,6 +43,11 @@ second: capacitance
 # One state of every kind at the scheme in use and at a 5 ps step throughout
 fine-step: netlists
 	$(ALDER) --config $(CONFIG) fine-step
+
+# The first version of the hold beside the scheme in use, every state of
+# DFFHQNx2_R and DHLx1_R at tt_0p70v_25c
+hold-benchmark: netlists
+	$(ALDER) --config $(CONFIG) hold-benchmark
 
 # LIBERTY
 lib: fidelity leakage capacitance

@@ -1,6 +1,8 @@
+import hashlib
+import json
 import os
 import re
-from dataclasses import dataclass
+from dataclasses import asdict, dataclass
 from pathlib import Path
 
 from liberty.parser import parse_liberty
@@ -265,3 +267,52 @@ def read_header(paths) -> Header:
         corners=corners,
         convention=next(iter(decided)),
     )
+
+
+# PARSED HEADER ON DISK
+# The twelve files take about 25 s to parse, and lib, check and each fault's
+# copy read them again. The key holds every file's bytes and this module's
+# source, so a file or a parser change reads them anew.
+
+def header_key(paths) -> str:
+    hasher = hashlib.sha256(Path(__file__).read_bytes())
+    for path in paths:
+        path = Path(path)
+        if not path.is_file():
+            raise HeaderError(f"{path}: Liberty file not found")
+        hasher.update(str(path).encode() + b"\0" + hashlib.sha256(path.read_bytes()).digest())
+    return hasher.hexdigest()
+
+
+def _to_json(header: Header) -> dict:
+    return {"units": asdict(header.units), "leakage_scale_w": header.leakage_scale_w,
+            "convention": header.convention,
+            "corners": [dict(asdict(corner), path=str(corner.path)) for corner in header.corners]}
+
+
+def _from_json(data: dict) -> Header:
+    units = dict(data["units"])
+    value, unit = units["capacitive_load_unit"]
+    units["capacitive_load_unit"] = (float(value), str(unit))
+    corners = [ShippedCorner(**dict(corner, path=Path(corner["path"]))) for corner in data["corners"]]
+    return Header(units=Units(**units), leakage_scale_w=float(data["leakage_scale_w"]), corners=corners,
+                  convention=str(data["convention"]))
+
+
+def read_header_kept(paths, folder, warn=print) -> Header:
+    """read_header, kept in folder under the key of its inputs; a kept copy that cannot be read is parsed anew."""
+    paths = [Path(path) for path in paths]
+    if not paths:
+        raise HeaderError("no Liberty files given")
+    kept = Path(folder) / f"header-{header_key(paths)}.json"
+    if kept.exists():
+        try:
+            return _from_json(json.loads(kept.read_text()))
+        except (OSError, ValueError, KeyError, TypeError) as problem:
+            warn(f"header: {kept} cannot be read ({problem}); parsing the shipped files again")
+    header = read_header(paths)
+    kept.parent.mkdir(parents=True, exist_ok=True)
+    temporary = kept.with_suffix(f".{os.getpid()}.tmp")
+    temporary.write_text(json.dumps(_to_json(header), indent=1, sort_keys=True) + "\n")
+    os.replace(temporary, kept)
+    return header

@@ -186,7 +186,7 @@ def session_deck(cell, corner, pass_name, kind, indexed_states, timing, kit, sub
     return decks.template("leakage.sp", template_root).substitute(
         cell=cell, corner=corner.name, pass_name=pass_name, models=kit.models(corner.process),
         netlist=Path(netlist).resolve(), temp=fmt(corner.temp), vss=fmt(-vdd), sources=sources,
-        dense_ps=fmt(timing.dense * 1e12), grid=grid, operating_point=OPERATING_POINT[timing.retry],
+        grid_span=decks.grid_span(timing), grid=grid, operating_point=OPERATING_POINT[timing.retry],
         instance=kitmod.instance_line(subckt, "x1", nets_for(kind)), states=blocks)
 
 
@@ -396,7 +396,8 @@ def closure_check(records):
 
 def characterise(cell, corner, kit, netlist_dir="build/netlists", run_root="build/runs",
                  results_dir="build/results", template_root=None, progress=print,
-                 t_start=decks.T_START_S, only=None, step=None, max_extensions=MAX_EXTENSIONS):
+                 t_start=decks.T_START_S, only=None, step=None, max_extensions=MAX_EXTENSIONS,
+                 scheme=decks.SCHEME):
     kind = cells.kind_of(cell)
     flavour = cells.flavour_of(cell)
     result_path = Path(results_dir) / corner.name / f"{cell}.json"
@@ -408,7 +409,7 @@ def characterise(cell, corner, kit, netlist_dir="build/netlists", run_root="buil
     subckt = kitmod.read_subckt(netlist, cell)
     nodes = kitmod.internal_nodes(subckt)
     folder = Path(run_root) / corner.name / cell
-    open_tracks = [Track(i, s, Timing(t_start, step=step)) for i, s in enumerate(kind.states())
+    open_tracks = [Track(i, s, Timing(t_start, step=step, scheme=scheme)) for i, s in enumerate(kind.states())
                    if only is None or s.key in only]
     if not open_tracks:
         raise ValueError(f"{cell}: no state selected")
@@ -420,7 +421,7 @@ def characterise(cell, corner, kit, netlist_dir="build/netlists", run_root="buil
             groups.setdefault((track.timing.t_end, track.timing.retry), []).append(track)
         open_tracks = []
         for (t_end, retry), tracks in sorted(groups.items()):
-            timing = Timing(t_end, retry, step)
+            timing = Timing(t_end, retry, step, scheme)
             name = f"pass{session}_t{t_end * 1e9:g}ns_r{retry}"
             session += 1
             deck = session_deck(cell, corner, name, kind, [(t.index, t.state) for t in tracks], timing,
@@ -439,12 +440,12 @@ def characterise(cell, corner, kit, netlist_dir="build/netlists", run_root="buil
                 if outcome in ("retry", "extend"):
                     track.history.append(f"{name}: {track.record['reason']}")
                 if outcome == "retry":
-                    track.timing = Timing(track.timing.t_end, track.timing.retry + 1, step)
+                    track.timing = Timing(track.timing.t_end, track.timing.retry + 1, step, scheme)
                     open_tracks.append(track)
                 elif outcome == "extend":
                     track.extended_by.append(track.record["settle_miss"])
                     track.extensions += 1
-                    track.timing = Timing(track.timing.t_end * 2, track.timing.retry, step)
+                    track.timing = Timing(track.timing.t_end * 2, track.timing.retry, step, scheme)
                     open_tracks.append(track)
                 else:
                     track.record["status"] = outcome
@@ -481,7 +482,7 @@ def characterise(cell, corner, kit, netlist_dir="build/netlists", run_root="buil
         states.append(record)
     bound = closure_check(states)
     result = {"cell": cell, "kind": kind.name, "flavour": flavour, "corner": corner.name,
-              "vdd": corner.vdd, "temp": corner.temp, "closure_bound_a": bound, "states": states}
+              "vdd": corner.vdd, "temp": corner.temp, "scheme": scheme, "closure_bound_a": bound, "states": states}
     write_json(result, result_path)
     failed = [s for s in states if s["status"] != "ok"]
     progress(f"{corner.name} {cell}: {len(states) - len(failed)}/{len(states)} states ok"

@@ -3,8 +3,12 @@ import re
 import resource
 import shutil
 import subprocess
+import sys
+from contextlib import contextmanager
 from dataclasses import dataclass, field
 from pathlib import Path
+
+from alder import cache as cachemod
 
 
 class JobError(RuntimeError):
@@ -59,6 +63,7 @@ class Run:
     log: str
     returncode: int
     cpu_s: float
+    cached: bool = False
 
     @property
     def aborted(self):
@@ -96,15 +101,41 @@ def line_buffer():
     return path
 
 
-def run(folder, deck_name, deck_text, osdi):
-    """One ngspice session in its own folder, single-threaded."""
+# CACHE
+# A command sets the cache for the jobs of one worker; library calls and tests run without one
+_CACHE = None
+
+
+@contextmanager
+def caching(cache):
+    global _CACHE
+    previous, _CACHE = _CACHE, cache
+    try:
+        yield cache
+    finally:
+        _CACHE = previous
+
+
+def run(folder, deck_name, deck_text, osdi, cache=None):
+    """One ngspice session in its own folder, single-threaded, or its cached log."""
     folder = Path(folder)
     folder.mkdir(parents=True, exist_ok=True)
     if not Path(osdi).is_file():
         raise JobError(f"OSDI file missing: {osdi}")
-    (folder / ".spiceinit").write_text(SPICEINIT.format(osdi=osdi))
+    init_text = SPICEINIT.format(osdi=osdi)
+    (folder / ".spiceinit").write_text(init_text)
     (folder / deck_name).write_text(deck_text)
     log_path = folder / (Path(deck_name).stem + ".log")
+    store = cache if cache is not None else _CACHE
+    key = None
+    if store is not None:
+        try:
+            key = cachemod.key(deck_name, deck_text, init_text, folder, executable())
+        except cachemod.CacheError as problem:
+            raise JobError(f"{folder}: {problem}") from None
+        cached = lookup(store, key, folder, deck_name, deck_text, log_path)
+        if cached is not None:
+            return cached
     environment = dict(os.environ, OMP_NUM_THREADS="1", HOME=str(folder))
     before = resource.getrusage(resource.RUSAGE_CHILDREN)
     # ngspice buffers stdout in blocks and not stderr, so a note on stderr could
@@ -115,9 +146,36 @@ def run(folder, deck_name, deck_text, osdi):
                                    env=environment)
     after = resource.getrusage(resource.RUSAGE_CHILDREN)
     cpu = (after.ru_utime - before.ru_utime) + (after.ru_stime - before.ru_stime)
-    text = log_path.read_text(errors="replace")
-    result = Run(folder, text, completed.returncode, cpu)
+    log_bytes = log_path.read_bytes()
+    result = Run(folder, log_bytes.decode(errors="replace"), completed.returncode, cpu)
+    # a job error is never cached
     job_errors(result)
+    if store is not None:
+        store.store(key, deck_name, deck_text, log_bytes, cpu)
+        store.spent_cpu_s += cpu
+    return result
+
+
+def lookup(store, key, folder, deck_name, deck_text, log_path):
+    """The cached run, its log copied into the run folder, or None after noting a miss or an unreadable entry."""
+    try:
+        entry = store.read(key, deck_name, deck_text)
+        if entry is not None:
+            result = Run(folder, entry.log, 0, entry.cpu_s, cached=True)
+            try:
+                job_errors(result)
+            except JobError as problem:
+                # only clean runs are stored, so this entry was changed after it was written
+                raise cachemod.CacheError(f"entry {key[:12]}: {problem}") from None
+    except cachemod.CacheError as problem:
+        store.note("unreadable", key, folder, deck_name, str(problem))
+        print(f"cache: {folder / deck_name}: {problem}; running it again", file=sys.stderr, flush=True)
+        return None
+    if entry is None:
+        store.note("miss", key, folder, deck_name)
+        return None
+    log_path.write_bytes(entry.log_bytes)
+    store.note("hit", key, folder, deck_name)
     return result
 
 

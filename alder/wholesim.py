@@ -12,6 +12,9 @@ WINDOW_MEASURES = ("w1", "w2", "n1", "n2")
 # where the per-cell runs ended and may double once, whatever their limit
 WHOLE_EXTENSIONS = 1
 PENDING_CHECK = "downstream-spice"
+# The edges grid of the per-cell runs was measured on single cells alone, so
+# the whole netlist keeps the dense grid through its shift sequence
+WHOLE_SCHEME = "writes"
 
 
 # NAMES
@@ -180,7 +183,7 @@ def simulate(netlist, vectors, expected_nets, corner, kit, netlist_dir, run_fold
     if unknown:
         raise ValueError(f"{netlist.top}: no logic level for {' '.join(sorted(unknown))}")
     expected = {name: expected_nets[net] for net, name in names.items()}
-    timing = Timing(t_start)
+    timing = Timing(t_start, scheme=WHOLE_SCHEME)
     extensions, cpu_s, history = 0, 0.0, []
     while True:
         folder = Path(run_folder) / f"t{timing.t_end * 1e9:g}ns_r{timing.retry}"
@@ -190,11 +193,11 @@ def simulate(netlist, vectors, expected_nets, corner, kit, netlist_dir, run_fold
         outcome, record = evaluate(run.log, expected, timing, extensions, corner.vdd, max_extensions)
         if outcome == "retry":
             history.append(f"{folder.name}: {record['reason']}")
-            timing = Timing(timing.t_end, timing.retry + 1)
+            timing = Timing(timing.t_end, timing.retry + 1, scheme=WHOLE_SCHEME)
         elif outcome == "extend":
             history.append(f"{folder.name}: {record['reason']}")
             extensions += 1
-            timing = Timing(timing.t_end * 2, timing.retry)
+            timing = Timing(timing.t_end * 2, timing.retry, scheme=WHOLE_SCHEME)
         else:
             break
     status = {"settled": "ok"}.get(outcome, outcome)

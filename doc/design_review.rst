@@ -5,7 +5,7 @@ This is our table of the findings of the design review of the leakage plan,
 in its four rounds, and of the cases we found while building. Each row gives
 the case that would have failed, how severe it was, what we changed or why
 nothing changed, and the test or run that covers it. Rows 1 to 28 keep the
-review's own numbers. Our own cases are numbered B1 to B25. Where the part
+review's own numbers. Our own cases are numbered B1 to B29. Where the part
 that will cover a finding is not built yet, the row names the key of its
 pending row. Sections of the architecture are named where the plan gives the
 detail.
@@ -116,19 +116,20 @@ First round
      - ``tests/test_leakage.py::test_garbled_meas_line_fails_and_writes_no_result``,
        ``::test_missing_osdi_fails_and_writes_no_result``,
        ``::test_osdi_that_does_not_load_is_a_job_error`` and
-       ``::test_measure_missing_from_every_state_is_a_job_error``. That a job
-       error leaves no cache entry waits for the cache: pending row
-       ``spec:job-pool-and-cache``.
+       ``::test_measure_missing_from_every_state_is_a_job_error``, and
+       ``tests/test_cache.py::test_job_error_is_never_cached``, where a
+       deck with an unknown model fails twice and leaves no entry.
    * - 7
      - The first line of ``ngspice -v`` here is only asterisks. A key built
        from it is the same for every ngspice build, so a cached parsed
        record outlives both an ngspice upgrade and a parser fix.
      - medium
-     - None yet, because the cache is not built. The plan keys on the whole
-       ``ngspice -v`` output and the SHA-256 of the executable, and parses
-       the stored log on every read (the architecture, section Job pool and
-       cache).
-     - Pending row ``spec:job-pool-and-cache``.
+     - The key holds the whole ``ngspice -v`` output and the SHA-256 of the
+       executable, and the stored log is parsed on every read
+       (``alder/cache.py``, ``alder/ngspice.py``).
+     - ``tests/test_cache.py::test_changed_version_output_changes_key`` and
+       ``::test_changed_executable_changes_key``, on a stand-in executable
+       whose output and bytes change in turn.
    * - 8
      - The doubled fin length fault was also credited to the acceptance run,
        but the ``.op`` runs on the same patched copy and agrees with the
@@ -157,18 +158,22 @@ First round
        minutes on 2 cores.
      - high
      - The hold runs at a growing step. A flat grid source puts PWL corners,
-       and so breakpoints, every 5 ps through the writes. The step limit
-       after them is min(1 ns, W/25).
+       and so breakpoints, every 5 ps from 10 ps before to 160 ps after each
+       vector boundary. The step limit elsewhere is min(5 ns, W/25). The
+       first version held the grid through the whole write phase and the
+       step at min(1 ns, W/25).
      - The timed two-core CI run in ``doc/method.md``, section Budgets, with
-       CPU seconds a state for each kind.
+       CPU seconds a state for each kind. ``python -m alder hold-benchmark``
+       and the CI-sample run of section Hold scheme for the change of grid.
    * - 11
      - With a netlist copy per flavour in the cache key, one doubled L
        reruns all 258 states of that flavour.
      - medium
      - One netlist file per cell, ``build/netlists/<flavour>/<cell>.cdl``
        and ``.sp``, written by ``write_netlists`` in ``alder/kit.py``.
-     - The invalidation test waits for the cache: pending row
-       ``spec:job-pool-and-cache``.
+     - ``tests/test_cache_acceptance.py::test_cache_invalidates_exactly``:
+       an edit of the INVx1_R ``.cdl`` copy reruns the five leakage runs of
+       that cell at each corner, and every BUFx2_R entry hits.
    * - 12
      - Flipping QN in the (CLK !D) ``when`` string of DFFHQNx2_R moves one
        instance by 2.9% and the shift16 total by under 1%, so a 5% bound on
@@ -273,11 +278,23 @@ waits for the cache.
        ``reports/capacitance_alder_full.md``. The timed two-core CI run in
        ``doc/method.md``, section Budgets.
    * - 18
-     - The cache key covers only the transient deck, so an edit of
-       ``op.sp`` would read old ``.op`` logs again.
+     - The cache key covers only the transient deck, while the entry also
+       holds the acceptance ``.op`` decks. An edit of ``op.sp`` (adding
+       ``.option klu``) or of the ``.nodeset`` code hits every session and
+       parses the old ``.op`` logs again.
      - medium
-     - Every deck gets its own key. Not built yet.
-     - Pending row ``spec:job-pool-and-cache``.
+     - Every ngspice run of the leakage and capacitance commands is looked
+       up by a key of its own in ``alder/ngspice.py``: the session's
+       transient deck, each pin session, and each acceptance and closure
+       ``.op`` deck, rendered from the transient log (cached or fresh). The
+       key is the SHA-256 of the rendered deck, the bytes of every file it
+       includes, the OSDI file, the whole ``ngspice -v`` output and the
+       executable (``alder/cache.py``).
+     - ``tests/test_cache.py::test_edited_op_template_misses_every_op_entry_alone``,
+       where ``op.sp`` gains ``.option klu``: every ``op.sp`` entry of
+       INVx1_R misses and every transient and closure entry hits. The
+       specification's acceptance run,
+       ``tests/test_cache_acceptance.py::test_cache_invalidates_exactly``.
 
 Third round
 -----------
@@ -398,7 +415,7 @@ leakage. We took rows 19, 23 and 25 with the capacitance measurand, and rows
        the hold step costs up to 256k points.
      - medium
      - The default operating point stays. ``noopiter`` and source stepping
-       are the two retries, and a retry halves the write grid only.
+       are the two retries, and a retry halves the breakpoint grid only.
      - ``tests/test_leakage.py::test_failing_operating_point_runs_each_retry_step_once``
        and ``::test_retry_halves_the_write_grid_and_never_the_hold_step``.
    * - 27
@@ -488,14 +505,15 @@ simulations, and the values quoted in row B2 come from our own runs.
        the 5 ps breakpoints and not the step limit set the step. The case
        stands for the retry scheme of the plan.
      - medium
-     - Each retry halves the breakpoint spacing through the writes (5, 2.5,
-       1.25 ps). It first halved the maximum step too, and since row 26 it
-       keeps the hold step.
+     - Each retry halves the breakpoint spacing about each vector boundary
+       (5, 2.5, 1.25 ps). It first halved the maximum step too, and since
+       row 26 it keeps the hold step.
      - ``tests/test_leakage.py::test_retry_halves_the_write_grid_and_never_the_hold_step``.
        ``::test_retry_with_finer_grid_rescues_an_abort`` runs DFFHQNx2_R
        CLK=1 D=1 QN=1 on a 20 ps grid, which aborts at the first clock edge
        and passes on the first retry. ``::test_retry_of_step_limit_alone_repeats_the_abort``
-       runs the plan's retry on the same state, which aborts three times.
+       runs the plan's retry on the same state on the grid of the first
+       version, through the writes, which aborts three times.
 
 We found B4 to B6 ourselves while building.
 
@@ -784,6 +802,46 @@ checks against their inputs, when CI moved to two corners.
        states of the three cells at both CI corners in the run that set it,
        and checks the count and order of the states.
      - That test, at both CI corners in ``make test``.
+   * - B26
+     - A dask cluster with one worker thread ran every job in the calling
+       process, because joblib runs a pool of one job at a time there. The
+       command ended well and nothing had reached the cluster.
+     - medium
+     - ``alder/pool.py`` counts such a cluster as two, so joblib hands the
+       jobs to dask.
+     - ``tests/test_pool.py::test_cluster_of_one_thread_gets_the_jobs``.
+   * - B27
+     - A scheduler that could not import ``alder`` logged a deserialisation
+       error, and joblib waited for the job for ever (stopped after 300 s).
+     - medium
+     - One small job goes to the cluster first and must come back within
+       dask's connect timeout, or the command stops with an error naming
+       the address.
+     - ``tests/test_pool.py::test_cluster_that_cannot_import_alder_fails_and_names_it``.
+   * - B28
+     - The cache keeps a log and its CPU seconds, and both are what a hit
+       reads. A log cut short by a full disk, or changed by hand, would be
+       parsed as a run with states missing or values wrong.
+     - medium
+     - ``entry.json`` holds the size and SHA-256 of the log and of the deck.
+       An entry whose log differs, whose deck is not the rendered one, or
+       whose log lacks a state's end line is reported, run again and
+       replaced.
+     - ``tests/test_cache.py::test_damaged_entry_is_reported_and_rerun``,
+       for a truncated log, a log without its end line (with the stored
+       digest made to match), a garbled ``entry.json``, a missing log and
+       another deck.
+   * - B29
+     - The shipped header took about 25 s to parse in each of ``corners``,
+       ``lib`` and ``check``, and again in each fault of sign-off, on the
+       two CI cores.
+     - low
+     - The parsed header is kept in ``build/kit/`` under the SHA-256 of the
+       twelve files and of ``alder/header.py``. A kept file that cannot be
+       read is parsed again.
+     - ``tests/test_header.py::test_kept_header_equals_parsed_and_is_read_back``,
+       ``::test_changed_file_is_parsed_again`` and
+       ``::test_garbled_kept_header_is_parsed_again``.
 
 Notes
 -----

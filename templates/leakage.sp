@@ -14,8 +14,8 @@ vss vss 0 ${vss}
 ${sources}
 
 * STEP GRID
-* A flat source whose PWL corners are the simulator's breakpoints: every
-* ${dense_ps} ps through the writes, then the window edges. No current flows.
+* A flat source whose PWL corners are the simulator's breakpoints:
+* ${grid_span}, then the window edges. No current flows.
 vgrid alder_grid 0 pwl(${grid})
 
 ${instance}

@@ -354,7 +354,7 @@ def test_lib_leaves_a_missed_flavour_out_at_every_corner(tmp_path, monkeypatch, 
     monkeypatch.setattr(cli, "sample", lambda config: (["INVx1_ASAP7_75t_R", "INVx1_ASAP7_75t_L"], [corner]))
     # one small shipped header stands in for the kit's twelve
     header = read_header([ROOT / "tests" / "cases" / "header" / "seq_TT_average.lib"])
-    monkeypatch.setattr(cli, "shipped_header", lambda: header)
+    monkeypatch.setattr(cli, "shipped_header", lambda args=None: header)
     monkeypatch.setattr(cli.cornermod, "check_new_corners", lambda corners, shipped: None)
     missed = compare.Verdict(False, 0.41, 32, "median magnitude 41.00% over 40%")
     passed = compare.Verdict(True, 0.30, 92, "median magnitude 30.00% within 40%")

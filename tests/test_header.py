@@ -172,3 +172,42 @@ def test_leakage_unit_scale(unit, scale):
 def test_unknown_leakage_unit_fails(unit):
     with pytest.raises(HeaderError, match="unknown leakage_power_unit"):
         leakage_unit_scale(unit)
+
+
+# PARSED HEADER KEPT ON DISK
+
+def test_kept_header_equals_parsed_and_is_read_back(tmp_path, monkeypatch):
+    from alder import header as headermod
+    paths = [CASES / "seq_TT_average.lib"]
+    parsed = read_header(paths)
+    assert headermod.read_header_kept(paths, tmp_path) == parsed
+    # the second read comes from the kept file alone
+    monkeypatch.setattr(headermod, "read_header", lambda paths: pytest.fail("parsed again"))
+    assert headermod.read_header_kept(paths, tmp_path) == parsed
+
+
+def test_changed_file_is_parsed_again(tmp_path):
+    from alder import header as headermod
+    path = tmp_path / "asap7sc7p5t_SEQ_RVT_TT_nldm_1.lib"
+    shutil.copy(CASES / "seq_TT_average.lib", path)
+    assert headermod.read_header_kept([path], tmp_path / "kept").convention == "average"
+    shutil.copy(CASES / "seq_TT_worst.lib", path)
+    assert headermod.read_header_kept([path], tmp_path / "kept").convention == "worst"
+    assert len(list((tmp_path / "kept").glob("header-*.json"))) == 2
+
+
+def test_garbled_kept_header_is_parsed_again(tmp_path):
+    from alder import header as headermod
+    paths = [CASES / "seq_TT_average.lib"]
+    headermod.read_header_kept(paths, tmp_path)
+    (kept,) = tmp_path.glob("header-*.json")
+    kept.write_text('{"units": ')
+    said = []
+    assert headermod.read_header_kept(paths, tmp_path, warn=said.append) == read_header(paths)
+    assert said and "cannot be read" in said[0]
+
+
+def test_kept_header_of_a_missing_file_fails(tmp_path):
+    from alder import header as headermod
+    with pytest.raises(HeaderError, match="not found"):
+        headermod.read_header_kept([tmp_path / "nokit_TT.lib"], tmp_path)

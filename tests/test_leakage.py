@@ -7,7 +7,7 @@ from pathlib import Path
 
 import pytest
 
-from alder import cells, checks, decks, kit as kitmod, leakage, ngspice
+from alder import cells, checks, decks, holdbenchmark, kit as kitmod, leakage, ngspice
 from alder.corners import load_corners
 
 ROOT = Path(__file__).resolve().parent.parent
@@ -120,13 +120,14 @@ def test_runaway_initial_solution_fails_the_level_check():
     assert "is not level 1" in track.record["reason"]
 
 
-def test_retry_halves_the_write_grid_and_never_the_hold_step():
+@pytest.mark.parametrize("scheme", sorted(decks.HOLD_CAP_S))
+def test_retry_halves_the_write_grid_and_never_the_hold_step(scheme):
     for t_end in (2e-6, 64e-6):
-        first, second, third = (decks.Timing(t_end, retry) for retry in range(3))
+        first, second, third = (decks.Timing(t_end, retry, scheme=scheme) for retry in range(3))
         assert second.dense == pytest.approx(first.dense / 2)
         assert third.dense == pytest.approx(first.dense / 4)
         assert first.tmax == second.tmax == third.tmax
-    assert decks.Timing(64e-6, 2).tmax == decks.TMAX_CAP_S
+    assert decks.Timing(64e-6, 2, scheme=scheme).tmax == decks.HOLD_CAP_S[scheme]
 
 
 # ACCEPTANCE
@@ -393,7 +394,7 @@ def test_fine_step_limit_reaches_the_deck(netlists):
         decks_text[label] = leakage.session_deck("DFFHQNx2_ASAP7_75t_R", CORNERS["tt_0p70v_25c"], "p", kind,
                                                  [(0, state)], timing, kitmod.Kit(), subckt,
                                                  netlists / "R" / "DFFHQNx2_ASAP7_75t_R.cdl")
-    assert "tran 5e-12 2e-06 0 1e-09" in decks_text["scheme"]
+    assert "tran 5e-12 2e-06 0 5e-09" in decks_text["scheme"]
     assert "tran 5e-12 2e-06 0 5e-12" in decks_text["fine"]
     # a retry halves the write grid and keeps the step limit, fine or not
     assert decks.Timing(2e-6, 1, 5e-12).tmax == pytest.approx(5e-12)
@@ -408,7 +409,7 @@ def test_final_value_lines_read_the_last_sample():
 
 # RETRIES
 
-def _coarse_grid_run(netlists, folder, monkeypatch, step_only):
+def _coarse_grid_run(netlists, folder, monkeypatch, step_only, scheme=decks.SCHEME):
     """A 20 ps breakpoint grid aborts at the first clock edge of this state."""
     monkeypatch.setattr(decks, "DENSE_S", 20e-12)
     if step_only:
@@ -416,7 +417,7 @@ def _coarse_grid_run(netlists, folder, monkeypatch, step_only):
         monkeypatch.setattr(decks.Timing, "dense", property(lambda self: decks.DENSE_S))
     result = leakage.characterise("DFFHQNx2_ASAP7_75t_R", CORNERS["tt_0p70v_25c"], kitmod.Kit(), netlists,
                                   folder / "runs", folder / "results", progress=lambda line: None,
-                                  only={"CLK=1 D=1 QN=1"})
+                                  only={"CLK=1 D=1 QN=1"}, scheme=scheme)
     return result["states"][0]
 
 
@@ -428,7 +429,9 @@ def test_retry_with_finer_grid_rescues_an_abort(netlists, tmp_path, monkeypatch)
 
 
 def test_retry_of_step_limit_alone_repeats_the_abort(netlists, tmp_path, monkeypatch):
-    record = _coarse_grid_run(netlists, tmp_path, monkeypatch, step_only=True)
+    # On the edges grid the last rung, source stepping alone, got through at
+    # 20 ps on this state, so the repeat is shown on the grid through the writes
+    record = _coarse_grid_run(netlists, tmp_path, monkeypatch, step_only=True, scheme="writes")
     assert record["status"] == "failed"
     assert record["retries"] == leakage.MAX_RETRIES
     assert "Timestep too small" in record["reason"]
@@ -629,7 +632,21 @@ def test_failing_operating_point_runs_each_retry_step_once(netlists, tmp_path, m
     settings = [[line for line in deck.splitlines() if line in leakage.OPERATING_POINT] for deck in decks_run]
     assert settings == [["* default operating point"], ["option noopiter"], ["option noopiter gminsteps=0"]]
     steps = [[line for line in deck.splitlines() if line.startswith("tran ")] for deck in decks_run]
+    assert steps == [["tran 5e-12 2e-06 0 5e-09"], ["tran 2.5e-12 2e-06 0 5e-09"], ["tran 1.25e-12 2e-06 0 5e-09"]]
+
+
+def test_first_version_of_the_hold_reaches_every_deck_of_a_cell(netlists, tmp_path, monkeypatch):
+    def log_for(deck):
+        return "alder state 0 begin\ntran simulation(s) aborted\nalder state 0 end\n"
+
+    decks_run = _failing_runs(monkeypatch, log_for)
+    result = leakage.characterise("INVx1_ASAP7_75t_R", CORNERS["tt_0p70v_25c"], kitmod.Kit(), netlists,
+                                  tmp_path / "runs", tmp_path / "results", progress=lambda line: None,
+                                  only={"A=0"}, scheme="writes")
+    assert result["scheme"] == "writes"
+    steps = [[line for line in deck.splitlines() if line.startswith("tran ")] for deck in decks_run]
     assert steps == [["tran 5e-12 2e-06 0 1e-09"], ["tran 2.5e-12 2e-06 0 1e-09"], ["tran 1.25e-12 2e-06 0 1e-09"]]
+    assert all("ps through the writes, then the window edges" in deck for deck in decks_run)
 
 
 def test_no_setting_past_the_ladder():
@@ -741,3 +758,29 @@ def test_let_after_a_failed_op_is_numerical_and_a_garbled_let_is_a_job_error(tmp
     assert not garbled.aborted
     with pytest.raises(ngspice.JobError, match="RHS"):
         ngspice.job_errors(garbled)
+
+
+# HOLD BENCHMARK
+
+def _scheme_result(scheme, states):
+    return {"cell": "DHLx1_ASAP7_75t_R", "corner": "tt_0p70v_25c", "scheme": scheme, "states": states}
+
+
+def _scheme_state(key, w1, w2, status="ok"):
+    return {"key": key, "status": status, "reason": "", "w1_a": w1, "w2_a": w2, "t_ns": 2000.0, "cpu_s": 1.0,
+            "extensions": 0, "retries": 0, "transient_pw": None if status == "unsettled" else 0.7 * abs(w2) * 1e12}
+
+
+def test_hold_benchmark_takes_window_differences_against_the_first_version():
+    first = _scheme_result("writes", [_scheme_state("a", -100e-12, -100e-12), _scheme_state("b", -200e-12, -200e-12),
+                                      _scheme_state("c", -50e-12, -50e-12, "unsettled")])
+    other = _scheme_result("edges", [_scheme_state("a", -100.1e-12, -99.95e-12),
+                                     _scheme_state("b", -199.6e-12, -200.2e-12), _scheme_state("c", -60e-12, -60e-12)])
+    found, compared = holdbenchmark.largest_differences(first, other)
+    # an unsettled state has no value to compare
+    assert compared == 2
+    assert found["w1"]["key"] == "b" and found["w1"]["difference"] == pytest.approx(-0.002)
+    assert found["w2"]["key"] == "b" and found["w2"]["difference"] == pytest.approx(0.001)
+    row = holdbenchmark.summary(first)
+    assert (row["states"], row["settled"], row["accepted"]) == (3, 2, 2)
+    assert row["failures"] == [("c", "unsettled", "")]

@@ -11,7 +11,7 @@ make        # characterise the CI sample at its two corners, write the merged Li
 make test   # the tests
 ```
 
-`make` creates `.venv` with the pinned packages of `pyproject.toml`, copies each cell's netlist out of the kit, runs the leakage and pin-capacitance decks, and writes one Liberty file per cell and corner under `build/lib/<corner>/` and one merged library per flavour and corner, `build/lib/alder_seq_<flavour>_<corner>.lib`. At tt_0p70v_25c it compares every state with the kit's own table, and a flavour whose median error misses 40% is left out of the Liberty and fails the run. It then maps three small designs onto the merged R libraries with Yosys and compares OpenSTA's `report_power` with our states. `ALDER_JOBS` sets the number of ngspice jobs at once (default: every core). Each job is one ngspice session on one thread.
+`make` creates `.venv` with the pinned packages of `pyproject.toml`, copies each cell's netlist out of the kit, runs the leakage and pin-capacitance decks, and writes one Liberty file per cell and corner under `build/lib/<corner>/` and one merged library per flavour and corner, `build/lib/alder_seq_<flavour>_<corner>.lib`. At tt_0p70v_25c it compares every state with the kit's own table, and a flavour whose median error misses 40% is left out of the Liberty and fails the run. It then maps three small designs onto the merged R libraries with Yosys and compares OpenSTA's `report_power` with our states. `ALDER_JOBS` sets the number of ngspice jobs at once (default: every core). Each job is one ngspice session on one thread. Each ngspice run of `leakage` and `capacitance` is kept in `build/cache`, or in the folder that `ALDER_CACHE` names, under the SHA-256 of its deck, the files it includes, the OSDI file and the ngspice build. A rerun reads the kept log where none of those changed, and prints the hits and misses of each job (doc/method.md, section Job pool and cache).
 
 The sample of `make` is the CI sample of `signoff/alder.toml`: every kind in R, and DFFASRHQNx1 and ICGx3 in L and SL. CI characterises it at the two corners of its locked limits, tt_0p70v_25c (shipped, for the kit comparison) and ff_0p77v_125c (new, the hottest). `make signoff-full` builds all 27 cells of `signoff/alder_full.toml` at all five corners, tt_0p60v_25c and the other two shipped corners too, in `build/full/` and signs them off. The figures of the full library, tt_0p60v_25c among them, stand in `reports/alder_full_run.md` and the other `reports/*_alder_full.md`, each with the run that wrote it.
 
@@ -44,6 +44,32 @@ With `--cells`, `lib` writes the cell's own library, `build/lib/<corner>/<cell>.
 | `make signoff-full` | the full library from nothing at all five corners, our checks, `signoff run signoff/alder_full.toml`, `reports/alder_full_run.md`, and `reports/capacitance_sweep_alder_full.md` with pin capacitance against ramp, window and drive current |
 | `make commit-lib` | copies the merged Liberty to `lib/` for sign-off's rebuilt comparison |
 | `make signoff` | `signoff run signoff/alder.toml` |
+
+## Running on a cluster
+
+The job pool runs on this machine unless `ALDER_SCHEDULER` names the address of a dask.distributed scheduler, such as `tcp://host:8786`. The jobs of `leakage`, `capacitance` and the other pooled commands then go to that cluster through joblib's dask backend, and the pool does not read `ALDER_JOBS`. Each pooled command prints one line that says where its jobs go:
+
+```
+pool: 8 local workers
+pool: scheduler tcp://host:8786, 16 workers, 16 threads
+```
+
+Before the first job we send one small job and wait for it. A scheduler that cannot be reached, that has no worker, or whose first job does not come back stops the command with an error that names the address. We never fall back to the local pool. The wait is dask's connect timeout, 30 s unless `DASK_DISTRIBUTED__COMM__TIMEOUTS__CONNECT` sets another.
+
+Every worker must be able to run any job on its own:
+
+- The build folder and the cache folder (`build/cache/`, or the folder that `ALDER_CACHE` names) must be on storage that every worker sees at the same path. The jobs write their decks, logs and cache entries there, and the command reads them back. We make the folder arguments absolute before the jobs leave, so a worker need not start in the project root. The simplest layout is one checkout on shared storage, used by the machine that runs `make` and by every worker.
+- Each worker process runs one job at a time on one thread, as a job on this machine does: `dask worker ADDRESS --nthreads 1`, with `--nworkers` giving the number of processes on a machine.
+- The scheduler and every worker must import `alder`. The project is not installed, so start them with the project's `.venv` and the project root on `PYTHONPATH`.
+- Every worker needs the same kit and tools as this machine: `PDK_ROOT` and `FLOW_HOME` naming the same kit, ngspice 45 with OSDI on `PATH`, and Yosys and OpenSTA for `downstream`.
+
+From the project root of the shared checkout:
+
+```
+PYTHONPATH=$PWD .venv/bin/dask scheduler --port 8786  # on one machine
+PYTHONPATH=$PWD .venv/bin/dask worker tcp://host:8786 --nthreads 1 --nworkers $(nproc)  # on each worker machine
+ALDER_SCHEDULER=tcp://host:8786 make lib
+```
 
 ## Tools
 

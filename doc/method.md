@@ -74,7 +74,9 @@ The closure check of the acceptance (section Acceptance) compares `i(vdd)` with 
 
 ### Time step
 
-A maximum step of 20 ps or more stops with "timestep too small" at the clock edges, and also at a data edge while the clock is high, even with dense breakpoints for 150 ps after each edge. We found that the step must stay small through the whole write phase. A flat source `vgrid` in the deck has a PWL corner every 5 ps from time 0 to 150 ps after the last input edge, and at the window edges. ngspice takes every PWL corner as a breakpoint, so the writes run at 5 ps or less, and after them the step grows up to min(1 ns, W/25). A session's grid covers its longest write sequence. The input sources themselves carry only their edges, because `alter` refuses a vector of a few thousand values ("alter: too many args").
+A flat source `vgrid` in the deck has a PWL corner every 5 ps from 10 ps before to 160 ps after each vector boundary, and at the window edges. ngspice takes every PWL corner as a breakpoint, so every input edge and the switching after it run at 5 ps or less. Between the edges and through the hold the step grows up to min(5 ns, W/25), so each window keeps at least 25 points where the settle check asks for 20. A session's grid covers every boundary of its longest write sequence, whether or not a state's inputs move there. The input sources themselves carry only their edges, because `alter` refuses a vector of a few thousand values ("alter: too many args").
+
+This is the scheme `edges` of `decks.Timing`. The first version, `writes`, held a corner every 5 ps from time 0 to 150 ps after the last input edge and capped the hold step at min(1 ns, W/25). It was chosen because a maximum step of 20 ps or more stopped with "timestep too small" at the clock edges, and at a data edge while the clock was high, even with dense breakpoints for 150 ps after each edge. Section Hold scheme gives the run that replaced it. `writes` stays for `python -m alder hold-benchmark`, which runs it beside `edges`, and for the whole shift16 run of the downstream check, where `edges` has not been run.
 
 ### Settle check
 
@@ -127,24 +129,24 @@ The differences lie below the `.op`'s own relative tolerance of 0.1%, so they sh
 
 ### Step scheme against a fine step
 
-`make fine-step` runs one state of every kind at tt_0p70v_25c twice: with the scheme in use until its windows settle, and then with a 5 ps step limit through the whole transient at the same T, with no extension. It writes `reports/fine_step.md`. The figures below come from its run at commit c5ba966 on six cores of this machine, with ground on the VDD rail.
+`make fine-step` runs one state of every kind at tt_0p70v_25c twice: with the scheme in use until its windows settle, and then with a 5 ps step limit through the whole transient at the same T, with no extension. It writes `reports/fine_step.md`. The figures below come from its run on the work tree of the change that made `edges` the scheme in use (commit 18998b2 with that change uncommitted), with five workers on this machine. The column "`writes`" gives the run at commit c5ba966 under the first version of the hold, for comparison.
 
-| cell | state | scheme (pW) | 5 ps step (pW) | difference | `.op` (pW) |
-|---|---|---|---|---|---|
-| DFFHQNx2_ASAP7_75t_R | CLK=0 D=1 QN=0 | 213.643 | 213.641 | +0.001% | 213.634 |
-| DHLx1_ASAP7_75t_R | CLK=0 D=1 Q=0 | 147.274 | 147.274 | +0.000% | 147.267 |
-| DLLx1_ASAP7_75t_R | CLK=1 D=1 Q=0 | 146.486 | 146.483 | +0.002% | 146.477 |
-| ICGx3_ASAP7_75t_R | CLK=1 ENA=0 SE=0 GCLK=1 | 353.862 | 353.862 | -0.000% | 353.852 |
-| SDFHx1_ASAP7_75t_R | CLK=1 SE=1 D=1 SI=0 QN=1 | 162.581 | 162.583 | -0.001% | 162.439 |
-| DFFASRHQNx1_ASAP7_75t_R | CLK=0 D=1 RESETN=1 SETN=1 QN=0 | 218.479 | 218.478 | +0.001% | 218.477 |
-| INVx1_ASAP7_75t_R | A=0 | 35.4055 | 35.4055 | +0.000% | 35.4054 |
-| BUFx2_ASAP7_75t_R | A=1 | 95.8885 | 95.8885 | +0.000% | 95.8881 |
-| NAND2xp5_ASAP7_75t_R | A=1 B=0 | 35.2435 | 35.2435 | +0.000% | 35.2435 |
+| cell | state | `edges` (pW) | `writes` at c5ba966 (pW) | 5 ps step (pW) | `edges` against 5 ps | `.op` (pW) |
+|---|---|---|---|---|---|---|
+| DFFHQNx2_ASAP7_75t_R | CLK=0 D=1 QN=0 | 213.635 | 213.643 | 213.641 | -0.003% | 213.634 |
+| DHLx1_ASAP7_75t_R | CLK=0 D=1 Q=0 | 147.269 | 147.274 | 147.274 | -0.003% | 147.267 |
+| DLLx1_ASAP7_75t_R | CLK=1 D=1 Q=0 | 146.479 | 146.486 | 146.483 | -0.003% | 146.476 |
+| ICGx3_ASAP7_75t_R | CLK=1 ENA=0 SE=0 GCLK=1 | 353.858 | 353.862 | 353.862 | -0.001% | 353.856 |
+| SDFHx1_ASAP7_75t_R | CLK=1 SE=1 D=1 SI=0 QN=1 | 162.521 | 162.581 | 162.583 | -0.038% | 162.434 |
+| DFFASRHQNx1_ASAP7_75t_R | CLK=0 D=1 RESETN=1 SETN=1 QN=0 | 218.475 | 218.479 | 218.478 | -0.001% | 218.471 |
+| INVx1_ASAP7_75t_R | A=0 | 35.4055 | 35.4055 | 35.4055 | +0.000% | 35.4054 |
+| BUFx2_ASAP7_75t_R | A=1 | 95.8885 | 95.8885 | 95.8885 | +0.000% | 95.8881 |
+| NAND2xp5_ASAP7_75t_R | A=1 B=0 | 35.2435 | 35.2435 | 35.2435 | +0.000% | 35.2435 |
 
-- Every state settled at T = 2 us, and every kind agrees within 0.002%, against a bound of 1%.
+- Every state settled at T = 2 us, and every kind agrees with the 5 ps run within 0.038%, against a bound of 1%. SDFHx1 moved most, from -0.001% under `writes` to -0.038% under `edges`.
 - The run at commit 4890862, with ground on VSS, had read SDFHx1 1.9% under the 5 ps run and the other kinds 0.1% to 0.8% apart. Those differences came with the coarse steps of `i(vdd)` (section Supply current), and with ground on VDD they are gone. So is the row `fine-step:SDFHx1_ASAP7_75t_R` of `signoff/pending`.
-- Over the nine states the scheme in use ran 0.516 states per CPU second, extension passes and both `.op` runs included, and the 5 ps step 0.00668, 77 times fewer.
-- `tests/test_finestep.py` runs the same nine states at T = 200 ns, where the hold's step limit is already the scheme's 1 ns cap, so that the test fits the CI budget. SDFHx1 now agrees there too.
+- Over the nine states the scheme in use ran 1.828 states per CPU second, extension passes and both `.op` runs included, and the 5 ps step 0.0073. Under `writes` at c5ba966 the scheme ran 0.516.
+- `tests/test_finestep.py` runs the same nine states at T = 200 ns, where the hold's step limit is W/25, 1 ns, under either scheme, so that the test fits the CI budget. With `edges` as the scheme in use, all nine states pass it within the 1% bound.
 
 ## Pin capacitance
 
@@ -310,17 +312,63 @@ Failures fall into two classes, told apart in `alder/ngspice.py` and `alder/leak
 
 A run whose analysis stopped is its own reason. Its vectors end where the run stopped, so no level, range or measure is read from them, and the record names the abort lines alone. Before this rule, a recorded retry reason also named a range miss read from an aborted run, `x1.pd2 at T 0.8586 V outside -10% to 110% of VDD`.
 
-Each retry changes how the first operating point is found and halves the breakpoint spacing through the writes. It never halves the hold step, so that a retry at T = 64 us does not cost four times the points.
+Each retry changes how the first operating point is found and halves the breakpoint spacing about each vector boundary, over the same span. It never halves the hold step, so that a retry at T = 64 us does not cost four times the points.
 
-| run | first operating point | write grid | hold step |
+| run | first operating point | grid about each edge | hold step |
 |---|---|---|---|
-| first | ngspice's default: direct Newton, then gmin and source stepping | 5 ps | min(1 ns, W/25) |
+| first | ngspice's default: direct Newton, then gmin and source stepping | 5 ps | min(5 ns, W/25) |
 | first retry | `option noopiter`, straight to gmin stepping | 2.5 ps | the same |
 | second retry | `option noopiter gminsteps=0`, source stepping alone | 1.25 ps | the same |
 
 BUFx2_SL in state A=1 at ff_0p77v_0c is the case for the ladder. With ground on VSS, the default route put Y at 2.1e16 V, and the old retries, which changed only the step and the grid, repeated it. Both retry settings reach Y = 0.77 V (`tests/test_resolution.py::test_each_rung_of_the_ladder_on_the_old_runaway`). With ground on VDD the default route itself finds the right solution, so the state passes in its first run, at 5527.48 pW against 5527.48 pW from its `.op` (`::test_buffer_high_at_ff_cold_passes_and_matches_its_op`). `tests/test_leakage.py::test_failing_operating_point_runs_each_retry_step_once` shows the three settings and grids, each run once, on a state whose operating point always fails.
 
+A grid of 20 ps aborts DFFHQNx2_R in state CLK=1 D=1 QN=1 at tt_0p70v_25c at a clock edge, and the first retry, at 10 ps, passes under either scheme (`::test_retry_with_finer_grid_rescues_an_abort`). With the 20 ps grid kept through the retries, `writes` aborts in all three runs. `edges` aborted in the first two and passed in the third, with source stepping alone (a probe script on the work tree of this change), so `::test_retry_of_step_limit_alone_repeats_the_abort` runs on the `writes` grid.
+
 No value is ever filled in for a failed run. A cell with a state that is not ok gets no per-cell library, any older one is removed, and the cell stays out of the merged library.
+
+## Job pool and cache
+
+A job is one cell at one corner for leakage, with its sessions, retries, extensions and `.op` runs, and one pin at one corner for capacitance. joblib runs the jobs with `ALDER_JOBS` workers, by default every core that the process may use. Each job prints one line as it ends, with the count of its ngspice runs that hit and missed the cache.
+
+### Cache
+
+Every ngspice run of the `leakage` and `capacitance` commands is looked up in the cache before it runs. That covers the transient session of each pass, each pin session, and each acceptance and closure `.op`. A `.op` deck is rendered from the transient log, cached or fresh, and then looked up by its own key, so an edit of `op.sp` or of the `.nodeset` code reruns the `.op` runs alone (design review row 18).
+
+| part of the key | why |
+|---|---|
+| rendered deck text and its file name | the deck itself, with every path, level and option |
+| `.spiceinit` text | `ngbehavior`, `num_threads` and the OSDI path |
+| bytes of every file the deck includes, followed through nested includes | the model card and the cell's netlist copy |
+| bytes of the OSDI file | the compiled BSIM-CMG model |
+| whole output of `ngspice -v` | the build, its solver and its date |
+| SHA-256 of the ngspice executable | a rebuild with the same banner |
+
+- The key is the SHA-256 of those parts. `ALDER_CACHE` names the folder, by default `build/cache`.
+- An entry holds the deck, the raw log and `entry.json` with the digests and size of both and the CPU seconds of the run. It is written under a temporary name and renamed, so a reader sees a whole entry or none.
+- The record is parsed from the log on every read, so a parser fix takes effect without a rerun. A hit copies the deck and the log into the run folder, so every number still has both beside it.
+- An entry that cannot be read whole is reported on stderr, noted as unreadable, run again and replaced. That covers a garbled `entry.json`, a missing or truncated log, a log whose digest differs, a stored deck unlike the rendered one, and a log that lacks a state's `alder state N end` line. It is never read as a value.
+- Job errors are never stored. A numerical failure is stored like any log, because its retry renders another deck.
+- Each command prints its cache counts, the name of its record and the CPU seconds that ngspice spent in this run. A hit reports the CPU seconds of the run that made the entry, so the result files and reports read the same on a rerun.
+- `$ALDER_CACHE/record/<host>-<pid>.tsv` holds one line a lookup: the command's record name, hit, miss or unreadable, the key, the run folder, the deck and the reason.
+- CI starts from an empty build folder, so every lookup misses there. The cache serves reruns in a work tree.
+- The checks and probes that simulate again (`second`, `netlist-choice`, `fine-step`, `off-current`, `downstream-spice` and `hold-benchmark`) do not use the cache, so each of their runs is fresh.
+- The deck text holds absolute paths, so two clones share no entries. The `ngspice -v` output and the executable digest are read once a process.
+
+### Acceptance run
+
+`tests/test_cache_acceptance.py` copies the kit's model folder, characterises INVx1_R and BUFx2_R at tt_0p70v_25c and ff_0p77v_125c through the `leakage` and `capacitance` commands, and then changes one input at a time. It judges each step from the cache's own record. The counts below are from its run in the work tree before this note was committed.
+
+| step | ff_0p77v_125c | tt_0p70v_25c |
+|---|---|---|
+| first run | 12 miss | 12 miss |
+| nothing changed | 12 hit | 12 hit |
+| `phig` of `nmos_rvt` in the copied `7nm_FF.pm` from 4.372 to 4.373 | 12 miss | 12 hit |
+| `nfin` of one device in the INVx1_R `.cdl` copy | 5 miss, 7 hit | 5 miss, 7 hit |
+| the same in the INVx1_R `.sp` copy | 1 miss, 11 hit | 1 miss, 11 hit |
+| one byte added to the copied OSDI file | 12 miss | 12 miss |
+
+- Leakage reads the `.cdl` copy and capacitance the `.sp` copy, so the `.cdl` edit reruns the INVx1_R transient, `.op` and closure runs, and the `.sp` edit its pin session alone. Every other entry hits.
+- After the unchanged run the cell Liberty written from the results is the same to the byte. The test writes it with the library writer, because `lib` gates a flavour on 20 states against the kit and two small cells hold eight.
 
 ## Leakage figures
 
@@ -416,6 +464,93 @@ The locked CI limits now hold tt_0p70v_25c and ff_0p77v_125c, and no longer tt_0
 - The machine itself is slower than it was. DFFHQNx2_R at tt_0p70v_25c took 2.55 CPU s a state alone on one core of the idle machine after the first run, where the probe of section Cost read 2.34 at c5ba966 with CI on two other cores. The leakage method has not changed since. The `make` run of the work tree before 2d7f729, with six workers on six cores and the tests on the other two, took 2238 CPU s for the same pin capacitance.
 - The row `spec:budget:ci` stays in `signoff/pending` with the figures of both runs. The cheaper hold and the cache of the next issue are where time comes back. The architecture's further cut, L and SL leaving ff_0p77v_125c, is not taken here.
 
+### Hold scheme
+
+The leakage transient now holds its 5 ps grid about each vector boundary alone and lets the hold step grow to 5 ns (`edges`, section Time step). We measured it against the first version (`writes`) before adopting it. `python -m alder hold-benchmark` (`make hold-benchmark`) runs both schemes on the same states in one run, each in its own run folder under `<runs>/hold_benchmark/<scheme>/`, and writes `reports/hold_benchmark.md`. By default it takes every state of DFFHQNx2_ASAP7_75t_R and DHLx1_ASAP7_75t_R at tt_0p70v_25c, and `--cells` and `--corners` choose others. A state that fails or does not settle under either scheme fails the command.
+
+| scheme | 5 ps grid | hold step | retry |
+|---|---|---|---|
+| `writes`, the first version | from time 0 to 150 ps after the last input edge | min(1 ns, W/25) | halves the spacing |
+| `edges`, in use | from 10 ps before to 160 ps after each vector boundary of the longest sequence | min(5 ns, W/25) | halves the spacing over the same spans |
+
+All runs below are of commit 18998b2 with uncommitted changes: this change, and the cache and job pool work that was in progress in the same work tree. Neither benchmark run reads the cache. The machine ran other jobs beside ours throughout.
+
+We ran `ALDER_JOBS=2 .venv/bin/python -m alder --runs build/hold/runs --results build/hold/results hold-benchmark` three times in a row. In every run all 14 states settled at T = 2 us under both schemes, with no extension or retry, and passed their `.op`. The window differences were the same in all three runs.
+
+| cell | states | largest w1 difference | largest w2 difference |
+|---|---|---|---|
+| DFFHQNx2_ASAP7_75t_R | 8 | -0.015%, CLK=1 D=1 QN=0 | +0.018%, CLK=1 D=0 QN=1 |
+| DHLx1_ASAP7_75t_R | 6 | -0.005%, CLK=1 D=0 Q=0 | +0.030%, CLK=0 D=0 Q=0 |
+
+The difference is the `edges` window over the `writes` window, less one. The CPU seconds include extension passes and both `.op` runs.
+
+| cell | scheme | CPU s, runs 1 to 3 | CPU s a proven state | states per CPU second |
+|---|---|---|---|---|
+| DFFHQNx2_ASAP7_75t_R | `writes` | 25.49, 19.66, 14.60 | 3.19, 2.46, 1.83 | 0.314, 0.407, 0.548 |
+| DFFHQNx2_ASAP7_75t_R | `edges` | 4.23, 4.90, 5.68 | 0.53, 0.61, 0.71 | 1.891, 1.634, 1.409 |
+| DHLx1_ASAP7_75t_R | `writes` | 10.24, 11.11, 10.67 | 1.71, 1.85, 1.78 | 0.586, 0.540, 0.563 |
+| DHLx1_ASAP7_75t_R | `edges` | 5.34, 3.31, 4.55 | 0.89, 0.55, 0.76 | 1.124, 1.814, 1.319 |
+
+- `edges` took 2.6 to 6.0 times less CPU time than `writes` on DFFHQNx2_R and 1.9 to 3.4 times less on DHLx1_R. The same decks moved by up to 75% between runs, with the load of the machine, so the ratio of one run is worth more than its absolute figures. `reports/hold_benchmark.md` holds the third run.
+- The probe reported in the issue had found 1.52 against 0.68 and 1.18 against 0.47 CPU s a state, ratios of 2.2 and 2.5. Our ratios exceed the first in every run and bracket the second.
+
+We then ran the same benchmark five times in a row on the idle machine, with one worker pinned to one core: `ALDER_JOBS=1 taskset -c 3 .venv/bin/python -m alder --runs build/hold/idle_runsN --results build/hold/idle_resultsN hold-benchmark`, on the same work tree. Every state settled at 2 us under both schemes and passed its `.op`, and the window differences were those of the table above. `reports/hold_benchmark.md` holds the fifth run.
+
+| cell | scheme | CPU s a proven state, idle runs 1 to 5 |
+|---|---|---|
+| DFFHQNx2_ASAP7_75t_R | `writes` | 2.254, 1.681, 1.607, 1.484, 1.961 |
+| DFFHQNx2_ASAP7_75t_R | `edges` | 1.131, 0.514, 0.464, 0.450, 0.517 |
+| DHLx1_ASAP7_75t_R | `writes` | 2.558, 1.264, 1.125, 1.197, 1.238 |
+| DHLx1_ASAP7_75t_R | `edges` | 0.743, 0.479, 0.383, 0.434, 0.529 |
+
+- The aim of 0.5 CPU s a proven state on DFFHQNx2_R is met in idle runs 3 and 4, missed by 3% in runs 2 and 5 and by a factor of 2.3 in run 1. So it is not met reliably, and the row `spec:budget:hold` of `signoff/pending` says so.
+- The first run cost twice the others under both schemes. We ran the stored `edges` session deck of DFFHQNx2_R alone, pinned to one core, three times between `writes` runs of its twin, and it took 4.62, 4.00 and 4.02 CPU s for its eight states, where the `writes` deck took 12.24, 12.76 and 14.76. The same deck varies by about 15% on this machine from run to run, and more after a pause.
+- The hold dominates the `edges` session: at a 5 ns step, 2 us of hold is about 400 time points against about 35 for each vector edge.
+
+The same command with `--cells` naming all 13 cells of the CI sample and `--corners tt_0p70v_25c ff_0p77v_125c`, at `ALDER_JOBS=4`, ran both schemes on all 312 states in 295 s. Every state of both schemes passed its `.op`, and every state settled at the same T under both.
+
+| figure | `writes` | `edges` |
+|---|---|---|
+| states ok | 312 of 312 | 312 of 312 |
+| extensions | 20, all at tt_0p70v_25c | the same 20 |
+| retries | 11, each after "timestep too small" 18 to 23 ps after a vector boundary | 0 |
+| CPU s | 864.4 | 285.4 |
+| CPU s a state | 2.77 | 0.915 |
+| closure misses | 2, the two of `reports/closure_alder.md` | 0 |
+
+- The largest window difference was on NAND2xp5_R in state A=0 B=0 at tt_0p70v_25c, +0.120% in w1 and +0.126% in w2. Every other state lay within 0.061% (DLLx1_R, CLK=1 D=0 Q=0 at tt_0p70v_25c), and every state at ff_0p77v_125c within 0.001%.
+- That NAND2xp5 state has a floating stack node, and its `.op` moves with the `.nodeset` it is given: 21.8135 pW from the `writes` transient and 21.7772 pW from the `edges` one. The transient lies 0.248% under its own `.op` with `writes` and 0.045% over it with `edges`. This state is one of the two closure misses under `writes`.
+
+Adoption rule: `edges` becomes the default only if every state of the CI sample settles and passes its acceptance at both CI corners. We ran `ALDER_CACHE=build/hold/ci_cache ALDER_JOBS=4 .venv/bin/python -m alder --runs build/hold/ci_runs --results build/hold/ci_results leakage` with `edges` as the default and the default configuration, `signoff/alder.toml`. The cache folder was new, so all 657 runs missed and ran. The result files give status ok for every state: settled, node test passed and acceptance `.op` passed. So `edges` is the default.
+
+| corner | states | ok | extensions | retries | held past 2 us | CPU s | CPU s a state |
+|---|---|---|---|---|---|---|---|
+| tt_0p70v_25c | 156 | 156 | 20 | 0 | 12 | 167.5 | 1.07 |
+| ff_0p77v_125c | 156 | 156 | 0 | 0 | 0 | 130.0 | 0.83 |
+| both | 312 | 312 | 20 | 0 | 12 | 297.5 | 0.954 |
+
+| cell | states at two corners | extensions | CPU s a state, adoption run | `writes` beside `edges`, whole sample |
+|---|---|---|---|---|
+| DFFHQNx2_ASAP7_75t_R | 16 | 0 | 0.750 | 2.125 against 0.573 |
+| DHLx1_ASAP7_75t_R | 12 | 0 | 0.705 | 1.333 against 0.750 |
+| DLLx1_ASAP7_75t_R | 12 | 0 | 0.659 | 1.718 against 0.637 |
+| ICGx3_ASAP7_75t_R | 24 | 1 | 0.801 | 2.126 against 0.657 |
+| SDFHx1_ASAP7_75t_R | 64 | 10 | 1.299 | 4.017 against 1.044 |
+| DFFASRHQNx1_ASAP7_75t_R | 40 | 9 | 1.289 | 3.664 against 1.573 |
+| INVx1_ASAP7_75t_R | 4 | 0 | 0.083 | 0.191 against 0.066 |
+| BUFx2_ASAP7_75t_R | 4 | 0 | 0.105 | 0.265 against 0.104 |
+| NAND2xp5_ASAP7_75t_R | 8 | 0 | 0.103 | 0.245 against 0.074 |
+| DFFASRHQNx1_ASAP7_75t_L | 40 | 0 | 0.881 | 2.581 against 1.107 |
+| ICGx3_ASAP7_75t_L | 24 | 0 | 0.905 | 1.843 against 0.712 |
+| DFFASRHQNx1_ASAP7_75t_SL | 40 | 0 | 0.938 | 3.213 against 0.767 |
+| ICGx3_ASAP7_75t_SL | 24 | 0 | 0.797 | 2.476 against 0.864 |
+
+- No state of the adoption run needed a retry. Its windows are the same as those of the `edges` half of the whole-sample benchmark, state for state.
+- Against the CI runs of section Two corners, leakage took 0.954 CPU s a state where the runs of 2d7f729 and 8a74a33 took 3.84 and 3.17 under `writes`. Those runs shared two cores with pytest, and ours ran on four workers beside other jobs, so the fairer figure is the whole-sample benchmark, where the same machine at the same time gave 2.77 against 0.915, a factor of 3.0.
+- The 20 extensions fall on the same states under both schemes, asked for by the window test, the node test or both. SDFHx1_R and DFFASRHQNx1_R at tt_0p70v_25c reach T = 16 us.
+- Neither closure miss of `reports/closure_alder.md` appears under `edges`, in the adoption run or in the whole-sample benchmark. The `writes` half of the benchmark reproduced both.
+- `make fine-step` has run under `edges` (section Step scheme against a fine step). Not run under `edges`: the full library of `make signoff-full` and its other corners, and the whole shift16 run, which keeps `writes`. The CI runs under `edges` are in section Two corners.
+
 ## Full library
 
 `make signoff-full` characterises the 27 cells of `signoff/alder_full.toml` at the five corners of the full limits in `build/full/`, from an empty folder, and then runs our checks and `signoff run signoff/alder_full.toml`. `reports/alder_full_run.md` gives, per cell and corner, the states ok and listed and the CPU seconds a state.
@@ -441,7 +576,7 @@ Its run at commit c5ba966 took 51.4 minutes of wall time on six cores of this ma
 ## What is not covered
 
 - Timing arcs, setup and hold are not written. Sign-off notes their absence.
-- The cache stands in `signoff/pending`. The `.cdl` against `.sp` choice is built (section Netlist choice). The comparison with the kit's shipped tables has its own note, `doc/kit_comparison.md`, and so has the downstream OpenSTA and Yosys run, `doc/downstream.md`.
+- The `.cdl` against `.sp` choice is built (section Netlist choice). The comparison with the kit's shipped tables has its own note, `doc/kit_comparison.md`, and so has the downstream OpenSTA and Yosys run, `doc/downstream.md`.
 - A cell that a run leaves out stands in `signoff/pending` by name, corner and error. The runs at c5ba966 left none out.
 - The closure of the supply current misses 0.1% of the cell's smallest state in 2 states of the CI sample and 9 of the full library, by up to 0.27% of a state. The two `.op` runs stop at different distances from the solution on floating nodes (section Acceptance), and a tighter Newton tolerance does not converge. The figure stands in `signoff/pending` as `closure:alder` and `closure:alder_full`.
 - The whole shift16 run keeps ground on VSS, so its supply current reads on the coarse steps.

@@ -1,6 +1,6 @@
 # Leakage against the kit's tables
 
-Written by `make all` at commit 2d7f729. Each measured state is matched with the kit's VDD `leakage_power` group whose `when` names the same minterm, parsed and matched by pin name without regard to case, and the error is ours over kit minus one. The gate is the median of the error's magnitude per flavour at tt_0p70v_25c, over at least 20 measured states, within 40%. The medians at the other shipped corners are reported figures.
+Written by `make all` at commit 18998b2+changes. Each measured state is matched with the kit's VDD `leakage_power` group whose `when` names the same minterm, parsed and matched by pin name without regard to case, and the error is ours over kit minus one. The gate is the median of the error's magnitude per flavour at tt_0p70v_25c, over at least 20 measured states, within 40%. The medians at the other shipped corners are reported figures.
 
 The input power is V times I of the input sources held high, measured in the same runs and not added to our Liberty value. The column with input power takes ours plus it over kit.
 
@@ -18,15 +18,15 @@ The input power is V times I of the input sources held high, measured in the sam
 
 | cell | corner | states compared | median error | 90th percentile of abs error | spread ours/kit | worst state | worst error |
 |---|---|---|---|---|---|---|---|
-| DFFHQNx2_ASAP7_75t_R | tt_0p70v_25c | 8 | -27.5% | 31.8% | 1.124 | CLK=1 D=1 QN=1 | -31.8% |
+| DFFHQNx2_ASAP7_75t_R | tt_0p70v_25c | 8 | -27.5% | 31.8% | 1.123 | CLK=1 D=1 QN=1 | -31.8% |
 | DHLx1_ASAP7_75t_R | tt_0p70v_25c | 6 | -27.8% | 29.1% | 1.064 | CLK=0 D=1 Q=1 | -29.1% |
-| DLLx1_ASAP7_75t_R | tt_0p70v_25c | 6 | -28.0% | 29.5% | 1.064 | CLK=1 D=1 Q=1 | -29.5% |
-| ICGx3_ASAP7_75t_R | tt_0p70v_25c | 12 | -27.1% | 28.0% | 1.058 | CLK=1 ENA=0 SE=0 GCLK=1 | -29.3% |
+| DLLx1_ASAP7_75t_R | tt_0p70v_25c | 6 | -28.0% | 29.5% | 1.065 | CLK=1 D=1 Q=1 | -29.5% |
+| ICGx3_ASAP7_75t_R | tt_0p70v_25c | 12 | -27.1% | 28.0% | 1.059 | CLK=1 ENA=0 SE=0 GCLK=1 | -29.3% |
 | SDFHx1_ASAP7_75t_R | tt_0p70v_25c | 32 | -27.3% | 31.1% | 1.119 | CLK=1 SE=0 D=1 SI=1 QN=1 | -31.9% |
-| DFFASRHQNx1_ASAP7_75t_R | tt_0p70v_25c | 20 | -27.1% | 28.9% | 1.123 | CLK=1 D=1 RESETN=1 SETN=1 QN=1 | -30.8% |
+| DFFASRHQNx1_ASAP7_75t_R | tt_0p70v_25c | 20 | -27.1% | 28.8% | 1.123 | CLK=1 D=1 RESETN=1 SETN=1 QN=1 | -30.8% |
 | INVx1_ASAP7_75t_R | tt_0p70v_25c | 2 | -28.4% | 33.6% | 1.156 | A=0 | -33.6% |
 | BUFx2_ASAP7_75t_R | tt_0p70v_25c | 2 | -27.7% | 31.2% | 1.101 | A=1 | -31.2% |
-| NAND2xp5_ASAP7_75t_R | tt_0p70v_25c | 4 | -29.6% | 35.6% | 1.247 | A=1 B=0 | -35.6% |
+| NAND2xp5_ASAP7_75t_R | tt_0p70v_25c | 4 | -29.6% | 35.6% | 1.249 | A=1 B=0 | -35.6% |
 | DFFASRHQNx1_ASAP7_75t_L | tt_0p70v_25c | 20 | -33.0% | 36.3% | 1.189 | CLK=0 D=0 RESETN=0 SETN=0 QN=0 | -36.8% |
 | ICGx3_ASAP7_75t_L | tt_0p70v_25c | 12 | -31.3% | 33.4% | 1.113 | CLK=1 ENA=0 SE=0 GCLK=1 | -34.8% |
 | DFFASRHQNx1_ASAP7_75t_SL | tt_0p70v_25c | 20 | -32.4% | 35.7% | 1.190 | CLK=0 D=0 RESETN=0 SETN=0 QN=0 | -36.5% |

@@ -7,7 +7,7 @@ Highest and lowest leakage over the ok states of each cell and corner. Equal val
 |---|---|---|---|---|---|---|---|
 | BUFx2_ASAP7_75t_R | ff_0p77v_125c | 2 | `A=0` | 11239 | `A=1` | 7163.3 | 1.57 |
 | DFFASRHQNx1_ASAP7_75t_L | ff_0p77v_125c | 20 | `CLK=1 D=0 RESETN=1 SETN=1 QN=0` | 1.4982e+05 | `CLK=1 D=0 RESETN=0 SETN=0 QN=0` | 85091 | 1.76 |
-| DFFASRHQNx1_ASAP7_75t_R | ff_0p77v_125c | 20 | `CLK=1 D=0 RESETN=1 SETN=1 QN=0` | 25912 | `CLK=1 D=0 RESETN=0 SETN=0 QN=0` | 13934 | 1.86 |
+| DFFASRHQNx1_ASAP7_75t_R | ff_0p77v_125c | 20 | `CLK=1 D=0 RESETN=1 SETN=1 QN=0` | 25913 | `CLK=1 D=0 RESETN=0 SETN=0 QN=0` | 13934 | 1.86 |
 | DFFASRHQNx1_ASAP7_75t_SL | ff_0p77v_125c | 20 | `CLK=1 D=0 RESETN=1 SETN=1 QN=0` | 8.3126e+05 | `CLK=1 D=0 RESETN=0 SETN=0 QN=0` | 4.7606e+05 | 1.75 |
 | DFFHQNx2_ASAP7_75t_R | ff_0p77v_125c | 8 | `CLK=1 D=0 QN=0` | 23675 | `CLK=1 D=0 QN=1` | 12657 | 1.87 |
 | DHLx1_ASAP7_75t_R | ff_0p77v_125c | 6 | `CLK=0 D=1 Q=0` | 13796 | `CLK=0 D=1 Q=1` | 10386 | 1.33 |
@@ -16,18 +16,18 @@ Highest and lowest leakage over the ok states of each cell and corner. Equal val
 | ICGx3_ASAP7_75t_R | ff_0p77v_125c | 12 | `CLK=1 ENA=1 SE=0 GCLK=0` | 34200 | `CLK=0 ENA=1 SE=1 GCLK=0` | 25580 | 1.34 |
 | ICGx3_ASAP7_75t_SL | ff_0p77v_125c | 12 | `CLK=1 ENA=1 SE=0 GCLK=0` | 1.0961e+06 | `CLK=0 ENA=1 SE=1 GCLK=0` | 8.5302e+05 | 1.28 |
 | INVx1_ASAP7_75t_R | ff_0p77v_125c | 2 | `A=1` | 4973.9 | `A=0` | 1923.1 | 2.59 |
-| NAND2xp5_ASAP7_75t_R | ff_0p77v_125c | 4 | `A=1 B=1` | 6631.7 | `A=0 B=0` | 739.25 | 8.97 |
+| NAND2xp5_ASAP7_75t_R | ff_0p77v_125c | 4 | `A=1 B=1` | 6631.7 | `A=0 B=0` | 739.26 | 8.97 |
 | SDFHx1_ASAP7_75t_R | ff_0p77v_125c | 32 | `CLK=0 SE=1 D=0 SI=1 QN=0` | 24113 | `CLK=1 SE=0 D=0 SI=0 QN=1` | 11566 | 2.08 |
 | BUFx2_ASAP7_75t_R | tt_0p70v_25c | 2 | `A=0` | 101.2 | `A=1` | 95.888 | 1.06 |
 | DFFASRHQNx1_ASAP7_75t_L | tt_0p70v_25c | 20 | `CLK=0 D=1 RESETN=0 SETN=1 QN=1` | 2233.1 | `CLK=1 D=0 RESETN=0 SETN=1 QN=1` | 1459.7 | 1.53 |
-| DFFASRHQNx1_ASAP7_75t_R | tt_0p70v_25c | 20 | `CLK=0 D=1 RESETN=0 SETN=1 QN=1` | 247.6 | `CLK=1 D=0 RESETN=0 SETN=1 QN=1` | 177.44 | 1.4 |
+| DFFASRHQNx1_ASAP7_75t_R | tt_0p70v_25c | 20 | `CLK=0 D=1 RESETN=0 SETN=1 QN=1` | 247.64 | `CLK=1 D=0 RESETN=0 SETN=1 QN=1` | 177.45 | 1.4 |
 | DFFASRHQNx1_ASAP7_75t_SL | tt_0p70v_25c | 20 | `CLK=1 D=0 RESETN=1 SETN=1 QN=0` | 23113 | `CLK=1 D=0 RESETN=0 SETN=1 QN=1` | 14776 | 1.56 |
-| DFFHQNx2_ASAP7_75t_R | tt_0p70v_25c | 8 | `CLK=0 D=0 QN=0` | 228.95 | `CLK=1 D=0 QN=1` | 181.67 | 1.26 |
+| DFFHQNx2_ASAP7_75t_R | tt_0p70v_25c | 8 | `CLK=0 D=0 QN=0` | 228.93 | `CLK=1 D=0 QN=1` | 181.7 | 1.26 |
 | DHLx1_ASAP7_75t_R | tt_0p70v_25c | 6 | `CLK=0 D=0 Q=1` | 147.67 | `CLK=0 D=1 Q=1` | 121.38 | 1.22 |
 | DLLx1_ASAP7_75t_R | tt_0p70v_25c | 6 | `CLK=1 D=0 Q=1` | 146.88 | `CLK=1 D=1 Q=1` | 120.59 | 1.22 |
 | ICGx3_ASAP7_75t_L | tt_0p70v_25c | 12 | `CLK=1 ENA=0 SE=0 GCLK=1` | 3188.2 | `CLK=0 ENA=1 SE=1 GCLK=0` | 2563.3 | 1.24 |
-| ICGx3_ASAP7_75t_R | tt_0p70v_25c | 12 | `CLK=1 ENA=0 SE=0 GCLK=1` | 353.86 | `CLK=0 ENA=1 SE=1 GCLK=0` | 286.03 | 1.24 |
-| ICGx3_ASAP7_75t_SL | tt_0p70v_25c | 12 | `CLK=1 ENA=0 SE=0 GCLK=1` | 32479 | `CLK=0 ENA=1 SE=1 GCLK=0` | 26129 | 1.24 |
+| ICGx3_ASAP7_75t_R | tt_0p70v_25c | 12 | `CLK=1 ENA=0 SE=0 GCLK=1` | 353.86 | `CLK=0 ENA=1 SE=1 GCLK=0` | 286.06 | 1.24 |
+| ICGx3_ASAP7_75t_SL | tt_0p70v_25c | 12 | `CLK=1 ENA=0 SE=0 GCLK=1` | 32479 | `CLK=0 ENA=1 SE=1 GCLK=0` | 26130 | 1.24 |
 | INVx1_ASAP7_75t_R | tt_0p70v_25c | 2 | `A=1` | 37.616 | `A=0` | 35.405 | 1.06 |
-| NAND2xp5_ASAP7_75t_R | tt_0p70v_25c | 4 | `A=1 B=1` | 50.155 | `A=0 B=0` | 21.76 | 2.3 |
-| SDFHx1_ASAP7_75t_R | tt_0p70v_25c | 32 | `CLK=0 SE=1 D=0 SI=1 QN=1` | 235.88 | `CLK=1 SE=1 D=0 SI=0 QN=1` | 161.89 | 1.46 |
+| NAND2xp5_ASAP7_75t_R | tt_0p70v_25c | 4 | `A=1 B=1` | 50.155 | `A=0 B=0` | 21.787 | 2.3 |
+| SDFHx1_ASAP7_75t_R | tt_0p70v_25c | 32 | `CLK=0 SE=1 D=0 SI=1 QN=1` | 235.89 | `CLK=1 SE=1 D=0 SI=0 QN=1` | 161.96 | 1.46 |
