@@ -457,9 +457,11 @@ wait for their parts, which stand in ``signoff/pending`` as ``spec:arcs``.
        DFFHQNx2 in R, the cost of one table of each sort measured first, and
        a sample that loses a cell and never a part of one come with the arcs
        (pending row ``spec:arcs``).
-     - The two clean-clone CI runs on two cores in ``doc/method.md``, section
-       Budgets, of 2d7f729 and 8a74a33, in 3279 s and 2910 s. The first is
-       over 50 minutes, so the pending row ``spec:budget:ci`` stands.
+     - The clean-clone CI runs on two cores in ``doc/method.md``, section
+       Budgets. Those of 2d7f729 and 8a74a33 took 3279 s and 2910 s. With
+       the ``edges`` hold, those of e6e24b3 and 628b901 took 2177 s and
+       2028 s, both within 50 minutes, so ``spec:budget:ci`` left
+       ``signoff/pending``.
 
 Cases found while building
 --------------------------

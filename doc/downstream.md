@@ -46,19 +46,19 @@ The whole run has its own limit, because its hold costs about 8 CPU s a microsec
 
 ## Figures
 
-The CI run of commit c5ba966 wrote `reports/downstream_alder.md` and `reports/downstream_spice_alder.md`. It was `CI=true bash .ci/run` on a clean clone, pinned to two cores while `make signoff-full` used the other six.
+The CI run of commit e6e24b3 wrote the committed `reports/downstream_alder.md` and `reports/downstream_spice_alder.md`. It was `CI=true bash .ci/run` on a clean clone, pinned to two cores, alone on the machine, under the `edges` hold of `doc/method.md`. The CI run of c5ba966 is kept beside it.
 
-| figure | CI run of c5ba966 |
-|---|---|
-| library and design pairs passed | 9 of 9, on R at the three corners that CI then ran |
-| largest total error over 54 patterns | 0.0002% |
-| worst instance | 0.00039% |
-| flipped bit, moves of 10.9 to 5418.2 pW | OpenSTA within 0.0035% of ours |
-| whole shift16 in ngspice at tt_0p70v_25c | 3967.1 pW against OpenSTA's 4039.46 pW, -1.792%, settled at 2 us from a start of 2 us, 148 CPU s |
+| figure | CI run of c5ba966 | CI run of e6e24b3 |
+|---|---|---|
+| library and design pairs passed | 9 of 9, on R at the three corners that CI then ran | 6 of 6, on R at the two CI corners |
+| largest total error | 0.0002% over 54 patterns | 0.0002% over 36 patterns |
+| worst instance | 0.00039% | 0.00041% |
+| flipped bit | moves of 10.9 to 5418.2 pW, OpenSTA within 0.0035% of ours | moves of 13.7 to 5418.2 pW, OpenSTA within 0.0035% of ours |
+| whole shift16 in ngspice at tt_0p70v_25c | 3967.1 pW against OpenSTA's 4039.46 pW, -1.792%, settled at 2 us from a start of 2 us, 148 CPU s | 3967.1 pW against OpenSTA's 4039.45 pW, -1.791%, settled at 2 us from a start of 2 us, 138.6 CPU s |
 
 The CI run of 0c42d15, before the decks put ground on the VDD rail, read the same whole shift16 against OpenSTA's 4042.66 pW, -1.869%. The whole run's deck did not change, and OpenSTA's total moved with our state values.
 
-`make signoff-full` at commit c5ba966 wrote `reports/downstream_alder_full.md` and `reports/downstream_spice_alder_full.md`. All 45 pairs passed. The whole shift16 read -1.792% in R, -0.054% in L and +0.007% in SL against OpenSTA's total. The leakier the flavour, the smaller the share of input current drawn between cells.
+`make signoff-full` at commit 628b901 wrote the committed `reports/downstream_alder_full.md` and `reports/downstream_spice_alder_full.md`. All 45 pairs passed, as at c5ba966. The whole shift16 read -1.791% in R, -0.054% in L and +0.007% in SL against OpenSTA's total (-1.792%, -0.054% and +0.007% at c5ba966). The leakier the flavour, the smaller the share of input current drawn between cells.
 
 A side run of `alder/wholesim.py` on a mapping of shift16 from an earlier version of the Yosys script, whose instances kept abc's internal names and so stand in another order in the deck, read 4010.2 pW for the same pattern in R. Both runs settled, and they lie 1.1% apart. We have not found which nodes take the other value. Row B14 of `doc/design_review.rst` keeps the case.
 

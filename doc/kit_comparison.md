@@ -31,7 +31,7 @@ The input sources of a state deliver gate current into the cell. We measure each
 
 ## Figures
 
-The CI figures come from `.ci/run` on a clean clone of commit c5ba966 and the full figures from `make signoff-full` at the same commit, which wrote `reports/compare_alder.md` and `reports/compare_alder_full.md`. The CI run of 2d7f729, the first at two corners, wrote the same CI medians into the `reports/compare_alder.md` that we now commit, because the gate corner tt_0p70v_25c stayed in CI. The full run took 51 minutes on six cores while the CI run used the other two for most of it. A state counts when it passed its acceptance `.op`. Since that commit the decks read the supply current with ground on the VDD rail (`doc/method.md`, section Supply current).
+The figures first came from `.ci/run` on a clean clone of commit c5ba966 and from `make signoff-full` at the same commit. The committed `reports/compare_alder.md` is now that of the CI run of e6e24b3, and `reports/compare_alder_full.md` that of `make signoff-full` at 628b901, both under the `edges` hold of `doc/method.md`, section Hold scheme. Every median and every figure of the list below reads the same in those runs as at c5ba966, to the digits given. A state counts when it passed its acceptance `.op`. Since that commit the decks read the supply current with ground on the VDD rail (`doc/method.md`, section Supply current).
 
 | run | flavour | tt_0p70v_25c (gate) | ff_0p77v_0c | ss_0p63v_100c |
 |---|---|---|---|---|

@@ -444,7 +444,7 @@ CI must end within 60 minutes on two cores: installs, tests, characterisation of
 
 ### Two corners
 
-The locked CI limits now hold tt_0p70v_25c and ff_0p77v_125c, and no longer tt_0p60v_25c. tt_0p60v_25c stays in the full library of `make signoff-full` with the other two shipped corners, and its figures stand in `reports/alder_full_run.md` and the other `reports/*_alder_full.md` of the run at c5ba966 (section Full library). The cells of the CI sample do not change: every kind in R, and DFFASRHQNx1 and ICGx3 in L and SL, 312 states and 912 pin states.
+The locked CI limits now hold tt_0p70v_25c and ff_0p77v_125c, and no longer tt_0p60v_25c. tt_0p60v_25c stays in the full library of `make signoff-full` with the other two shipped corners, and its figures stand in `reports/alder_full_run.md` and the other `reports/*_alder_full.md`, now of the run at 628b901 (section Full library). The cells of the CI sample do not change: every kind in R, and DFFASRHQNx1 and ICGx3 in L and SL, 312 states and 912 pin states.
 
 | stage | CI run of 0321da7, three corners | CI run of e0ea169, three corners | CI run of 2d7f729, two corners | CI run of 8a74a33, two corners |
 |---|---|---|---|---|
@@ -462,7 +462,29 @@ The locked CI limits now hold tt_0p70v_25c and ff_0p77v_125c, and no longer tt_0
 - Both two-corner runs ended SIGNOFF PASS, with 628 tests passed, every state ok and the two listed closure misses. The second run differs from the first in reports and this note only. The first took 54.7 minutes and the second 48.5, so one of the two is over the 50 minutes that would clear the row. The same work varied by 12.7% between them, as earlier runs varied by 19%.
 - Dropping a third of the states saved less than a third of the time, because each unit of work cost more. Leakage took 3.84 and 3.17 CPU s a state against 2.94 at 0321da7, and capacitance 2.65 and 2.48 CPU s a pin state against 1.97. The two CI workers share their two cores with pytest, which ran 1108 and 848 s against 822 s at 0321da7, with 63 more tests.
 - The machine itself is slower than it was. DFFHQNx2_R at tt_0p70v_25c took 2.55 CPU s a state alone on one core of the idle machine after the first run, where the probe of section Cost read 2.34 at c5ba966 with CI on two other cores. The leakage method has not changed since. The `make` run of the work tree before 2d7f729, with six workers on six cores and the tests on the other two, took 2238 CPU s for the same pin capacitance.
-- The row `spec:budget:ci` stays in `signoff/pending` with the figures of both runs. The cheaper hold and the cache of the next issue are where time comes back. The architecture's further cut, L and SL leaving ff_0p77v_125c, is not taken here.
+- The row `spec:budget:ci` stayed in `signoff/pending` with the figures of both runs, until the runs of the next section. The architecture's further cut, L and SL leaving ff_0p77v_125c, is not taken.
+
+### Edges hold, cache and kept header in CI
+
+Two more clean-clone CI runs took the same sample with the `edges` hold, the cache and the parsed shipped header kept in `build/kit/`. The cache misses on every run in CI, which starts from an empty build folder (section Job pool and cache), so it saves nothing there. The last run of the two-corner table above is repeated for comparison.
+
+| stage | CI run of 8a74a33, `writes` | CI run of e6e24b3, `edges` | CI run of 628b901, `edges` |
+|---|---|---|---|
+| installs and `make venv` | 79 s | 75 s | 78 s |
+| tests, `make test`, beside the characterisation | 628 tests in 848 s, ended at 931 s | 670 tests in 1161 s, ended at 1240 s | 670 tests in 917 s, ended at 999 s |
+| characterisation, `make all` | 2469 s, ended at 2548 s | 1865 s, ended at 1940 s | 1715 s, ended at 1793 s |
+| of which leakage | 816 s, 990 CPU s, 3.17 CPU s a state | 262 s, 293.5 CPU s, 0.94 CPU s a state | 276 s, 300.5 CPU s, 0.96 CPU s a state |
+| of which pin capacitance | 1153 s, 2263 CPU s, 2.48 CPU s a pin state | 1270 s, 1939.8 CPU s, 2.13 CPU s a pin state | 1073 s, 1720.5 CPU s, 1.89 CPU s a pin state |
+| of which `corners`, reading the shipped header | not kept | 24 s | 21 s |
+| of which downstream | 221 s: mapping 8 s, whole shift16 213 s | 147 s: mapping 6 s, whole shift16 141 s | 179 s: mapping 8 s, whole shift16 171 s |
+| sign-off | 362 s, of which faults 261 s | 237 s, of which faults 125 s | 235 s, of which faults 146 s |
+| whole `.ci/run` | 2910 s, 48.5 minutes | 2177 s, 36.3 minutes | 2028 s, 33.8 minutes |
+
+- Each run was `CI=true bash .ci/run` on a clean clone with shared/ beside it and an empty HOME, pinned to two cores with `taskset -c 0,1`, alone on the machine. Both ended SIGNOFF PASS with 670 tests passed and every state and pin state ok. The second differs from the first in reports only, and the committed CI reports come from the first.
+- Leakage took 0.94 and 0.96 CPU s a state against 3.17 and 3.84 under `writes`. No closure miss remains in the CI sample, so the row `closure:alder` left `signoff/pending` with this change.
+- Each fault of sign-off runs `lib` and `check` on a copy of the build, and each read the shipped header again, about 25 s a read. With the parsed header kept under the key of the twelve files, the faults took 125 and 146 s against 261 and 293 s.
+- The tests took 1161 and 917 s against 848 s at 8a74a33. They now start a dask cluster of two worker processes and run the cache acceptance, about three minutes of CPU time between them, and they share the two cores with the characterisation as before.
+- Both runs ended within 50 minutes, 13.7 and 16.2 minutes inside the mark that clears the budget, so the row `spec:budget:ci` left `signoff/pending`. The margin under the hour is 23.7 and 26.2 minutes, against the arcs of the next issue.
 
 ### Hold scheme
 
@@ -549,29 +571,29 @@ Adoption rule: `edges` becomes the default only if every state of the CI sample 
 - Against the CI runs of section Two corners, leakage took 0.954 CPU s a state where the runs of 2d7f729 and 8a74a33 took 3.84 and 3.17 under `writes`. Those runs shared two cores with pytest, and ours ran on four workers beside other jobs, so the fairer figure is the whole-sample benchmark, where the same machine at the same time gave 2.77 against 0.915, a factor of 3.0.
 - The 20 extensions fall on the same states under both schemes, asked for by the window test, the node test or both. SDFHx1_R and DFFASRHQNx1_R at tt_0p70v_25c reach T = 16 us.
 - Neither closure miss of `reports/closure_alder.md` appears under `edges`, in the adoption run or in the whole-sample benchmark. The `writes` half of the benchmark reproduced both.
-- `make fine-step` has run under `edges` (section Step scheme against a fine step). Not run under `edges`: the full library of `make signoff-full` and its other corners, and the whole shift16 run, which keeps `writes`. The CI runs under `edges` are in section Two corners.
+- `make fine-step` and `make signoff-full` have run under `edges` (sections Step scheme against a fine step and Full library). The whole shift16 run keeps `writes`. The CI runs under `edges` are in section Edges hold, cache and kept header in CI.
 
 ## Full library
 
 `make signoff-full` characterises the 27 cells of `signoff/alder_full.toml` at the five corners of the full limits in `build/full/`, from an empty folder, and then runs our checks and `signoff run signoff/alder_full.toml`. `reports/alder_full_run.md` gives, per cell and corner, the states ok and listed and the CPU seconds a state.
 
-Its run at commit c5ba966 took 51.4 minutes of wall time on six cores of this machine, from characterisation to sign-off, while a CI run used the other two for most of it, and ended SIGNOFF PASS. `make fine-step` then ran in the same clone.
+Its run under the `edges` hold, at commit 628b901 in the work tree with this note's edits uncommitted, took 42.0 minutes of wall time with six workers, from characterisation to sign-off, alone on the machine, and ended SIGNOFF PASS. The run at c5ba966 took 51.4 minutes on six cores under `writes`, while a CI run used the other two for most of it. `make fine-step` ran after it in the same clone.
 
-| figure | run at 015d6f3 | run at c5ba966 |
-|---|---|---|
-| leakage states ok | 1376 of 1380 | 1380 of 1380 |
-| leakage CPU s a state | 2.35 | 3.10 |
-| pin states ok | 3840 of 3840 | 3840 of 3840 |
-| capacitance CPU s a pin state | 1.97 | 2.25 |
-| cell libraries left out | 4 of 135 | 0 of 135 |
-| downstream pairs passed | 43 of 45 | 45 of 45 |
-| closure misses | not built | 9 of 1380 states |
+| figure | run at 015d6f3 | run at c5ba966 | run at 628b901, `edges` |
+|---|---|---|---|
+| leakage states ok | 1376 of 1380 | 1380 of 1380 | 1380 of 1380 |
+| leakage CPU s a state | 2.35 | 3.10 | 1.13 |
+| pin states ok | 3840 of 3840 | 3840 of 3840 | 3840 of 3840 |
+| capacitance CPU s a pin state | 1.97 | 2.25 | 2.23 |
+| cell libraries left out | 4 of 135 | 0 of 135 | 0 of 135 |
+| downstream pairs passed | 43 of 45 | 45 of 45 | 45 of 45 |
+| closure misses | not built | 9 of 1380 states | 9 of 1380 states |
 
 - The four cells that the run at 015d6f3 left out are back. SDFHx1_R at tt_0p70v_25c and ff_0p77v_0c settled under the node test and passed their `.op`. SDFHx1_SL at ff_0p77v_0c passed once the `.op` set the outputs as well (row B17 of `doc/design_review.rst`). BUFx2_SL in state A=1 at ff_0p77v_0c found its first operating point by the default route with ground on VDD, at 5527.48 pW against 5527.48 pW from its `.op`. With BUFx2_SL back, shift16 and the register bank map onto the SL library at ff_0p77v_0c again, and their two rows left `signoff/pending`.
-- The nine closure misses lie between 0.066% and 0.27% of their states: five states of SDFHx1_R, one of DFFASRHQNx1_R, and state A=0 B=0 of NAND2xp5_R at two corners and of NAND2xp5_L at one (`reports/closure_alder_full.md`).
-- The whole shift16 read -1.792% in R, -0.054% in L and +0.007% in SL against OpenSTA's total, each from a start of 2 us with no doubling. L and SL needed one retry each.
+- At c5ba966 the nine closure misses lay between 0.066% and 0.27% of their states: five states of SDFHx1_R, one of DFFASRHQNx1_R, and state A=0 B=0 of NAND2xp5_R at two corners and of NAND2xp5_L at one. Under `edges` nine other states miss, by 0.060% to 0.150% of the state: four of SDFHx1_R, two of DFFASRHQNx1_R, one each of DFFHQNx2_R and ICGx3_R, all at ff_0p77v_0c, and one of DFFASRHQNx1_R at tt_0p60v_25c (`reports/closure_alder_full.md`). No NAND2xp5 state misses now.
+- The whole shift16 read -1.791% in R, -0.054% in L and +0.007% in SL against OpenSTA's total under `edges` in the cells, each from a start of 2 us with no doubling, as at c5ba966 (-1.792% in R). L and SL needed one retry each. The whole netlist itself keeps `writes`.
 - Every pin state passed both convergence checks, as in the run before.
-- Sign-off passed the lock, liberty (425 items), logic (135) and arcs (777). The rows that stay in `signoff/pending` are the specification's open items and the closure figure, and none of them is sign-off's own.
+- Sign-off passed the lock, liberty (425 items), logic (135) and arcs (777) in both runs. The rows that stay in `signoff/pending` are the specification's open items, the hold cost and the closure figure, and none of them is sign-off's own.
 
 ## What is not covered
 

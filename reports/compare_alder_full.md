@@ -1,6 +1,6 @@
 # Leakage against the kit's tables
 
-Written by `make signoff-full` (`alder compare`) at commit c5ba966. Each measured state is matched with the kit's VDD `leakage_power` group whose `when` names the same minterm, parsed and matched by pin name without regard to case, and the error is ours over kit minus one. The gate is the median of the error's magnitude per flavour at tt_0p70v_25c, over at least 20 measured states, within 40%. The medians at the other shipped corners are reported figures.
+Written by `make signoff-full` at commit 628b901+changes. Each measured state is matched with the kit's VDD `leakage_power` group whose `when` names the same minterm, parsed and matched by pin name without regard to case, and the error is ours over kit minus one. The gate is the median of the error's magnitude per flavour at tt_0p70v_25c, over at least 20 measured states, within 40%. The medians at the other shipped corners are reported figures.
 
 The input power is V times I of the input sources held high, measured in the same runs and not added to our Liberty value. The column with input power takes ours plus it over kit.
 
@@ -24,15 +24,15 @@ The input power is V times I of the input sources held high, measured in the sam
 
 | cell | corner | states compared | median error | 90th percentile of abs error | spread ours/kit | worst state | worst error |
 |---|---|---|---|---|---|---|---|
-| DFFHQNx2_ASAP7_75t_R | tt_0p70v_25c | 8 | -27.5% | 31.8% | 1.124 | CLK=1 D=1 QN=1 | -31.8% |
+| DFFHQNx2_ASAP7_75t_R | tt_0p70v_25c | 8 | -27.5% | 31.8% | 1.123 | CLK=1 D=1 QN=1 | -31.8% |
 | DHLx1_ASAP7_75t_R | tt_0p70v_25c | 6 | -27.8% | 29.1% | 1.064 | CLK=0 D=1 Q=1 | -29.1% |
-| DLLx1_ASAP7_75t_R | tt_0p70v_25c | 6 | -28.0% | 29.5% | 1.064 | CLK=1 D=1 Q=1 | -29.5% |
-| ICGx3_ASAP7_75t_R | tt_0p70v_25c | 12 | -27.1% | 28.0% | 1.058 | CLK=1 ENA=0 SE=0 GCLK=1 | -29.3% |
+| DLLx1_ASAP7_75t_R | tt_0p70v_25c | 6 | -28.0% | 29.5% | 1.065 | CLK=1 D=1 Q=1 | -29.5% |
+| ICGx3_ASAP7_75t_R | tt_0p70v_25c | 12 | -27.1% | 28.0% | 1.059 | CLK=1 ENA=0 SE=0 GCLK=1 | -29.3% |
 | SDFHx1_ASAP7_75t_R | tt_0p70v_25c | 32 | -27.3% | 31.1% | 1.119 | CLK=1 SE=0 D=1 SI=1 QN=1 | -31.9% |
-| DFFASRHQNx1_ASAP7_75t_R | tt_0p70v_25c | 20 | -27.1% | 28.9% | 1.123 | CLK=1 D=1 RESETN=1 SETN=1 QN=1 | -30.8% |
+| DFFASRHQNx1_ASAP7_75t_R | tt_0p70v_25c | 20 | -27.1% | 28.8% | 1.123 | CLK=1 D=1 RESETN=1 SETN=1 QN=1 | -30.8% |
 | INVx1_ASAP7_75t_R | tt_0p70v_25c | 2 | -28.4% | 33.6% | 1.156 | A=0 | -33.6% |
 | BUFx2_ASAP7_75t_R | tt_0p70v_25c | 2 | -27.7% | 31.2% | 1.101 | A=1 | -31.2% |
-| NAND2xp5_ASAP7_75t_R | tt_0p70v_25c | 4 | -29.6% | 35.6% | 1.247 | A=1 B=0 | -35.6% |
+| NAND2xp5_ASAP7_75t_R | tt_0p70v_25c | 4 | -29.6% | 35.6% | 1.249 | A=1 B=0 | -35.6% |
 | DFFHQNx2_ASAP7_75t_L | tt_0p70v_25c | 8 | -32.7% | 39.5% | 1.229 | CLK=1 D=1 QN=1 | -39.5% |
 | DHLx1_ASAP7_75t_L | tt_0p70v_25c | 6 | -32.8% | 34.9% | 1.075 | CLK=0 D=1 Q=1 | -34.9% |
 | DLLx1_ASAP7_75t_L | tt_0p70v_25c | 6 | -32.8% | 35.0% | 1.075 | CLK=1 D=1 Q=1 | -35.0% |
@@ -56,7 +56,7 @@ The input power is V times I of the input sources held high, measured in the sam
 | DLLx1_ASAP7_75t_R | ff_0p77v_0c | 6 | -21.5% | 23.1% | 1.060 | CLK=1 D=1 Q=0 | -23.1% |
 | ICGx3_ASAP7_75t_R | ff_0p77v_0c | 12 | -21.7% | 24.7% | 1.102 | CLK=1 ENA=1 SE=1 GCLK=0 | -25.1% |
 | SDFHx1_ASAP7_75t_R | ff_0p77v_0c | 32 | -21.6% | 23.6% | 1.098 | CLK=1 SE=1 D=1 SI=1 QN=0 | -25.5% |
-| DFFASRHQNx1_ASAP7_75t_R | ff_0p77v_0c | 20 | -20.4% | 23.0% | 1.084 | CLK=1 D=1 RESETN=1 SETN=1 QN=0 | -23.6% |
+| DFFASRHQNx1_ASAP7_75t_R | ff_0p77v_0c | 20 | -20.5% | 23.0% | 1.084 | CLK=1 D=1 RESETN=1 SETN=1 QN=0 | -23.7% |
 | INVx1_ASAP7_75t_R | ff_0p77v_0c | 2 | -26.1% | 33.3% | 1.217 | A=1 | -33.3% |
 | BUFx2_ASAP7_75t_R | ff_0p77v_0c | 2 | -21.5% | 22.3% | 1.022 | A=0 | -22.3% |
 | NAND2xp5_ASAP7_75t_R | ff_0p77v_0c | 4 | -24.0% | 39.3% | 1.521 | A=1 B=1 | -39.3% |
@@ -79,7 +79,7 @@ The input power is V times I of the input sources held high, measured in the sam
 | BUFx2_ASAP7_75t_SL | ff_0p77v_0c | 2 | -36.3% | 41.3% | 1.170 | A=1 | -41.3% |
 | NAND2xp5_ASAP7_75t_SL | ff_0p77v_0c | 4 | -43.3% | 45.3% | 1.368 | A=1 B=0 | -45.3% |
 | DFFHQNx2_ASAP7_75t_R | ss_0p63v_100c | 8 | -24.1% | 32.0% | 1.195 | CLK=1 D=1 QN=1 | -32.0% |
-| DHLx1_ASAP7_75t_R | ss_0p63v_100c | 6 | -24.0% | 25.8% | 1.052 | CLK=0 D=1 Q=1 | -25.8% |
+| DHLx1_ASAP7_75t_R | ss_0p63v_100c | 6 | -24.0% | 25.8% | 1.051 | CLK=0 D=1 Q=1 | -25.8% |
 | DLLx1_ASAP7_75t_R | ss_0p63v_100c | 6 | -24.0% | 25.8% | 1.052 | CLK=1 D=1 Q=1 | -25.8% |
 | ICGx3_ASAP7_75t_R | ss_0p63v_100c | 12 | -22.8% | 24.6% | 1.084 | CLK=1 ENA=0 SE=0 GCLK=1 | -26.0% |
 | SDFHx1_ASAP7_75t_R | ss_0p63v_100c | 32 | -23.4% | 30.1% | 1.175 | CLK=1 SE=0 D=1 SI=1 QN=1 | -31.0% |
