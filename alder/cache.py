@@ -27,6 +27,11 @@ END_MARKER = re.compile(r"^\s*echo\s+\"?(alder state \d+ end)\"?\s*$", re.I)
 _RUNS = itertools.count(1)
 
 
+def run_name():
+    """The record name of one command: its start, process and count in that process."""
+    return time.strftime("%Y%m%dT%H%M%S") + f"-{os.getpid()}-{next(_RUNS)}"
+
+
 class CacheError(RuntimeError):
     """An entry that cannot be read as a whole: reported and rerun, never used."""
 
@@ -72,7 +77,10 @@ def included(deck_text, folder, init_text=""):
     for line in init_text.splitlines():
         match = OSDI.match(line)
         if match:
-            found.append(_named(match, folder))
+            path = _named(match, folder)
+            if not path.is_file():
+                raise CacheError(f"included file missing: {path}")
+            found.append(path)
     while pending:
         text, base = pending.pop(0)
         for line in text.splitlines():
@@ -96,8 +104,6 @@ def key(deck_name, deck_text, init_text, folder, executable):
     for part in (FORMAT, deck_name, deck_text, init_text):
         hasher.update(part.encode() + b"\0")
     for path in included(deck_text, folder, init_text):
-        if not path.is_file():
-            raise CacheError(f"included file missing: {path}")
         hasher.update(str(path).encode() + b"\0" + digest(path.read_bytes()).encode() + b"\0")
     hasher.update(version + b"\0" + program.encode())
     return hasher.hexdigest()
@@ -133,7 +139,7 @@ class Cache:
         folder = folder or os.environ.get("ALDER_CACHE") or DEFAULT_FOLDER
         self.folder = Path(folder)
         # one record file a process, so that workers on a shared folder never interleave
-        self.run = run or time.strftime("%Y%m%dT%H%M%S") + f"-{os.getpid()}-{next(_RUNS)}"
+        self.run = run or run_name()
         self.hits = self.misses = self.unreadable = 0
         self.spent_cpu_s = 0.0
 

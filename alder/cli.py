@@ -127,7 +127,7 @@ def command_leakage(args, kit):
     # the longest sessions first, so that no worker starts one at the end
     jobs.sort(key=lambda job: -len(cells.kind_of(job[0]).states()))
     print(f"leakage: {len(jobs)} jobs")
-    listed, states, cpu_total, totals = 0, 0, 0.0, add_counts({}, cachemod.Cache.empty_counts())
+    listed, states, cpu_total, totals = 0, 0, 0.0, cachemod.Cache.empty_counts()
     results = pool.run(_leakage_job, [(name, corner, args) for name, corner in jobs])
     for done, (name, corner, count, failed, seconds, cpu, counts) in enumerate(results, start=1):
         listed += failed
@@ -163,7 +163,7 @@ def command_capacitance(args, kit):
             # a stale result must not stand in for this run
             capacitance.result_path(args.results, corner, name).unlink(missing_ok=True)
     print(f"capacitance: {len(jobs)} pin sessions")
-    collected, totals = {}, add_counts({}, cachemod.Cache.empty_counts())
+    collected, totals = {}, cachemod.Cache.empty_counts()
     failed = 0
     results = pool.run(_capacitance_job, [(name, corner, pin, args) for name, corner, pin in jobs])
     for done, (name, corner, pin, entry, seconds, counts) in enumerate(results, start=1):
@@ -843,7 +843,7 @@ def main(argv=None):
     args.made_by = made_by(argv)
     # the characterisation's sessions are looked up here; CI starts from an empty build folder
     args.cache = os.environ.get("ALDER_CACHE") or cachemod.DEFAULT_FOLDER
-    args.cache_run = cachemod.Cache(args.cache).run
+    args.cache_run = cachemod.run_name()
     pool.share_folders(args)
     started = time.time()
     try:
