@@ -7,7 +7,7 @@ from pathlib import Path
 from liberty.parser import parse_liberty
 
 from alder import cells
-from alder.leakage import read_json
+from alder.measure.leakage import read_json
 from alder.liberty import CONVENTIONS, LibraryError, field_of
 
 CONVENTION_RELATIVE = 0.001

@@ -6,11 +6,10 @@ import time
 import tomllib
 from pathlib import Path
 
-from alder import cache as cachemod
-from alder import capacitance, cells, checks, compare, corners as cornermod, finestep, header as headermod
-from alder import kit as kitmod
-from alder import decks, downstream, leakage, liberty, netlistchoice, ngspice, offcurrent, pool, report, wholesim
-from alder import holdbenchmark
+from alder import cache as cachemod, cells, checks, compare, corners as cornermod, decks, downstream
+from alder import header as headermod, holdbenchmark, kit as kitmod, liberty, netlistchoice, ngspice, pool
+from alder import report, wholesim
+from alder.measure import capacitance, finestep, leakage, offcurrent
 from alder.pool import workers
 
 CONFIG = "signoff/alder.toml"

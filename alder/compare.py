@@ -14,7 +14,7 @@ import matplotlib.pyplot as plt  # noqa: E402
 from liberty.parser import parse_liberty  # noqa: E402
 
 from alder import cells, checks, header as headermod  # noqa: E402
-from alder.leakage import read_json, write_json  # noqa: E402
+from alder.measure.leakage import read_json, write_json  # noqa: E402
 
 # LIMITS
 # The specification's bound at a shipped corner: the median of |ours / kit - 1|

@@ -1,6 +1,7 @@
 from pathlib import Path
 
-from alder import kit as kitmod, leakage
+from alder import kit as kitmod
+from alder.measure import leakage
 
 CELLS = ("DFFHQNx2_ASAP7_75t_R", "DHLx1_ASAP7_75t_R")
 CORNERS = ("tt_0p70v_25c",)

@@ -2,7 +2,8 @@ import math
 from dataclasses import dataclass
 from pathlib import Path
 
-from alder import cells, decks, kit as kitmod, leakage, ngspice
+from alder import cells, decks, kit as kitmod, ngspice
+from alder.measure import leakage
 from alder.decks import fmt
 
 # STATE

@@ -9,7 +9,8 @@ import matplotlib.pyplot as plt  # noqa: E402
 import pandas as pd  # noqa: E402
 from scipy.stats import gmean  # noqa: E402
 
-from alder import capacitance, checks  # noqa: E402
+from alder import checks  # noqa: E402
+from alder.measure import capacitance
 
 
 def commit():

@@ -2,7 +2,8 @@ import math
 import re
 from pathlib import Path
 
-from alder import cells, checks, decks, downstream, kit as kitmod, leakage, ngspice
+from alder import cells, checks, decks, downstream, kit as kitmod, ngspice
+from alder.measure import leakage
 from alder.decks import Timing, fmt
 
 RAILS = {"0": "vss", "1": "vdd"}

@@ -29,7 +29,7 @@ First round
        clock-gate states of each flavour would fail and the cell would never
        ship.
      - high
-     - The state check in ``alder/leakage.py`` reads the observed pin at the
+     - The state check in ``alder/measure/leakage.py`` reads the observed pin at the
        end of each write phase (GCLK with CLK high for the clock gate).
        ``trig``/``targ`` is used only where the target write moves that pin,
        as named by ``Sequence.trigger`` in ``alder/cells.py``. See the
@@ -109,7 +109,7 @@ First round
        every cell drops out of the library, and sign-off ends OPEN with exit
        0. An OSDI file that does not load goes the same way.
      - high
-     - Two failure classes in ``alder/ngspice.py`` and ``alder/leakage.py``.
+     - Two failure classes in ``alder/ngspice.py`` and ``alder/measure/leakage.py``.
        A job error stops the command and is never retried or listed. Only a
        numerical failure of one state is retried and then listed. Pending
        rows are committed by hand and never written by CI.

@@ -4,7 +4,8 @@ from pathlib import Path
 
 import pytest
 
-from alder import cache as cachemod, decks, kit as kitmod, leakage, ngspice
+from alder import cache as cachemod, decks, kit as kitmod, ngspice
+from alder.measure import leakage
 from alder.corners import load_corners
 
 ROOT = Path(__file__).resolve().parent.parent

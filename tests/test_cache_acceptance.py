@@ -4,7 +4,8 @@ from pathlib import Path
 
 import pytest
 
-from alder import cache as cachemod, capacitance, checks, cli, kit as kitmod, liberty
+from alder import cache as cachemod, checks, cli, kit as kitmod, liberty
+from alder.measure import capacitance
 from alder.corners import load_corners
 
 ROOT = Path(__file__).resolve().parent.parent

@@ -7,10 +7,10 @@ from pathlib import Path
 
 import pytest
 
-from alder import capacitance as cap
+from alder.measure import capacitance as cap
 from alder import cells, decks, ngspice
 from alder import kit as kitmod
-from alder.capacitance import CapacitanceError
+from alder.measure.capacitance import CapacitanceError
 
 ROOT = Path(__file__).resolve().parent.parent
 CASES = ROOT / "tests" / "cases" / "capacitance"

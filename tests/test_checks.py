@@ -5,7 +5,8 @@ from pathlib import Path
 
 import pytest
 
-from alder import checks, leakage
+from alder import checks
+from alder.measure import leakage
 from alder.checks import ResultError, convention, coverage, extremes, readback
 from alder.liberty import LibraryError, merge, write_cell_library
 
@@ -555,7 +556,7 @@ def test_capacitance_cell_without_result_fails(tmp_path):
 # CLOSURE
 
 def _closure_result(*entries):
-    """An inverter result with the closure figures that alder/leakage.py writes.
+    """An inverter result with the closure figures that alder/measure/leakage.py writes.
 
     Each entry is (key, op_a, error_a): closure_a is op_a less error_a, and an
     error of None is a closure run that failed."""

@@ -4,7 +4,8 @@ from pathlib import Path
 import pytest
 from joblib import Parallel, delayed
 
-from alder import cells, finestep, kit as kitmod
+from alder import cells, kit as kitmod
+from alder.measure import finestep
 from alder.corners import load_corners
 
 ROOT = Path(__file__).resolve().parent.parent

@@ -7,7 +7,8 @@ from pathlib import Path
 
 import pytest
 
-from alder import cells, checks, decks, holdbenchmark, kit as kitmod, leakage, ngspice
+from alder import cells, checks, decks, holdbenchmark, kit as kitmod, ngspice
+from alder.measure import leakage
 from alder.corners import load_corners
 
 ROOT = Path(__file__).resolve().parent.parent

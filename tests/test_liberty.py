@@ -8,7 +8,7 @@ import pytest
 from liberty.parser import parse_liberty
 
 from alder import cells
-from alder.capacitance import CapacitanceError
+from alder.measure.capacitance import CapacitanceError
 from alder.liberty import (GENERATED, IncompleteCell, LibraryError, library_name, merge,
                            operating_conditions_name, write_cell_library)
 

@@ -2,8 +2,8 @@ from pathlib import Path
 
 import pytest
 
-from alder import offcurrent
-from alder.offcurrent import OffCurrentError
+from alder.measure import offcurrent
+from alder.measure.offcurrent import OffCurrentError
 
 ROOT = Path(__file__).resolve().parent.parent
 CASES = ROOT / "tests" / "cases" / "offcurrent"

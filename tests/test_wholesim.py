@@ -4,7 +4,8 @@ from pathlib import Path
 
 import pytest
 
-from alder import cells, decks, downstream, leakage, ngspice, wholesim
+from alder import cells, decks, downstream, ngspice, wholesim
+from alder.measure import leakage
 from alder.corners import load_corners
 
 ROOT = Path(__file__).resolve().parent.parent

@@ -5,9 +5,9 @@ from pathlib import Path
 
 from alder import cells, corners as cornermod, decks, kit as kitmod, ngspice
 from alder.decks import fmt, pwl_text
-from alder.leakage import read_json, write_json
+from alder.measure.leakage import read_json, write_json
 
-LIMITS = Path(__file__).resolve().parent.parent / "signoff" / "alder.limits.toml"
+LIMITS = Path(__file__).resolve().parents[2] / "signoff" / "alder.limits.toml"
 
 # TIMING
 VECTOR_S = decks.STEP_S  # one write vector

@@ -247,7 +247,7 @@ The extracted netlists join some nets through 1e-5 ohm resistors, three or four 
 
 So the `.sp` copy raises every resistor below 1 mOhm to 1 mOhm (`RESISTANCE_FLOOR_OHM` in `alder/kit.py`), and its first line says so. The fidelity check expects exactly that value for those resistors and the kit's own value for every other element, so any other change still fails it. The plain `.cdl` netlists hold no resistors and are copied as before.
 
-We measured the floor before adopting it, on every holding state of every pin of the R cells at tt_0p70v_25c, with pin CLK alone of SDFHx1 and no INVx1: 158 pin states, each measured once with the kit's values and once with the floor. A short script outside the repository called `measure_pin` of `alder/capacitance.py` for both, on this machine, while this change was being written. The largest difference was 0.18%, on SDFHx1 pin CLK, and below 0.04% on every other pin. The CPU time fell from 553 s to 229 s, and on SDFHx1 pin CLK from 249 s to 28 s.
+We measured the floor before adopting it, on every holding state of every pin of the R cells at tt_0p70v_25c, with pin CLK alone of SDFHx1 and no INVx1: 158 pin states, each measured once with the kit's values and once with the floor. A short script outside the repository called `measure_pin` of `alder/measure/capacitance.py` for both, on this machine, while this change was being written. The largest difference was 0.18%, on SDFHx1 pin CLK, and below 0.04% on every other pin. The CPU time fell from 553 s to 229 s, and on SDFHx1 pin CLK from 249 s to 28 s.
 
 ### Second simulations
 
@@ -305,7 +305,7 @@ The figures come from `.ci/run` on a clean clone of commit 9713a84, pinned to tw
 
 ## Failures
 
-Failures fall into two classes, told apart in `alder/ngspice.py` and `alder/leakage.py`.
+Failures fall into two classes, told apart in `alder/ngspice.py` and `alder/measure/leakage.py`.
 
 - Job errors stop the command with a non-zero exit and leave no result file: a non-zero ngspice exit, a parse or model error in the log, an OSDI file that is missing or does not load, a measure missing from every state of a session, or a state block that never closes.
 - Numerical failures of one state are retried at most twice: "timestep too small", an operating point that does not converge, a measure out of interval in that state alone, a write or level check that fails, and a node or output out of range. The state is then listed.
