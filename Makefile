@@ -6,9 +6,9 @@ ALDER := ALDER_RUN="$(strip make $(MAKECMDGOALS))" $(PY) -m alder
 CONFIG ?= signoff/alder.toml
 
 .PHONY: all venv netlists fidelity corners leakage capacitance second lib check report commit-lib signoff test clean \
-	fine-step signoff-full downstream compare netlist-choice hold-benchmark
+	fine-step signoff-full downstream compare netlist-choice hold-benchmark arcs arc-fine-step dcalc
 
-all: lib compare check netlist-choice second downstream report
+all: lib compare check dcalc arc-fine-step netlist-choice second downstream report
 
 # ENVIRONMENT
 # The project runs from its root and is not installed, so a patched copy runs its own code
@@ -49,12 +49,26 @@ fine-step: netlists
 hold-benchmark: netlists
 	$(ALDER) --config $(CONFIG) hold-benchmark
 
+# TIMING ARCS
+# The cells of signoff/<configuration>.arcs.toml, on the grid of their shipped
+# tables, with the unseen points that the file names
+arcs: netlists
+	$(ALDER) --config $(CONFIG) arcs
+
+# The fastest grid point of every arc of one cell a kind at a 0.2 ps step
+arc-fine-step: netlists
+	$(ALDER) --config $(CONFIG) arc-fine-step
+
 # LIBERTY
-lib: fidelity leakage capacitance
+lib: fidelity leakage capacitance arcs
 	$(ALDER) --config $(CONFIG) lib
 
 check: venv
 	$(ALDER) --config $(CONFIG) check
+
+# OpenSTA's report_dcalc at one point a cell against our interpolation
+dcalc: lib
+	$(ALDER) --config $(CONFIG) dcalc
 
 # ICGx3 with CLK low, .op on the .cdl and the .sp copy, within 1%
 netlist-choice: netlists
@@ -106,8 +120,11 @@ signoff-full: venv
 	$(ALDER) $(FULL) corners
 	$(ALDER) $(FULL) leakage
 	$(ALDER) $(FULL) capacitance
+	$(ALDER) $(FULL) arcs
 	$(ALDER) $(FULL) lib
 	$(ALDER) $(FULL) check
+	$(ALDER) $(FULL) dcalc
+	$(ALDER) $(FULL) arc-fine-step
 	$(ALDER) $(FULL) netlist-choice
 	$(ALDER) $(FULL) compare
 	$(ALDER) $(FULL) slow-states
@@ -117,6 +134,7 @@ signoff-full: venv
 	$(ALDER) $(FULL) downstream-spice; echo $$? >> $(FULL_BUILD)/downstream.status
 	signoff run signoff/alder_full.toml; echo $$? > $(FULL_BUILD)/signoff.status
 	$(ALDER) $(FULL) full-report
+	$(ALDER) $(FULL) timing-report
 	! grep -qv '^0$$' $(FULL_BUILD)/downstream.status
 	exit $$(cat $(FULL_BUILD)/signoff.status)
 

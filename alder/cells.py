@@ -94,6 +94,45 @@ class Holding:
         return "fall" if self.state.as_dict()[self.pin] else "rise"
 
 
+# TIMING ARCS
+# Each arc names its pins and its Liberty type and sense. The side states that
+# sensitise it are found from the kind's own state table: every reachable
+# state from which the related pin's edge moves the output.
+
+TIMING_TYPES = {"combinational": ("rise", "fall"), "rising_edge": ("rise",), "falling_edge": ("fall",)}
+TIMING_SENSES = ("positive_unate", "negative_unate", "non_unate")
+
+
+@dataclass(frozen=True)
+class Arc:
+    output: str
+    related: str
+    timing_type: str
+    timing_sense: str
+
+    def __post_init__(self):
+        if self.timing_type not in TIMING_TYPES:
+            raise ValueError(f"unknown timing_type {self.timing_type!r}")
+        if self.timing_sense not in TIMING_SENSES:
+            raise ValueError(f"unknown timing_sense {self.timing_sense!r}")
+
+    @property
+    def name(self):
+        return f"{self.related}-{self.output}"
+
+
+@dataclass(frozen=True)
+class Edge:
+    arc: Arc
+    before: State             # levels before the related pin moves
+    related_edge: str         # rise or fall of the related pin
+    output_edge: str          # rise or fall of the output
+
+    @property
+    def after(self):
+        return self.before.as_dict() | {self.arc.related: 1 if self.related_edge == "rise" else 0}
+
+
 # KINDS
 
 @dataclass(frozen=True)
@@ -114,6 +153,7 @@ class Kind:
     cell_attributes: tuple = ()     # Liberty lines at cell level
     pin_attributes: dict = field(default_factory=dict)   # extra Liberty lines of a pin
     state_function_outputs: tuple = ()   # outputs written with state_function, not function
+    arcs: tuple = ()                     # timing arcs measured so far
 
     @property
     def sequential(self):
@@ -181,6 +221,48 @@ class Kind:
             if entry.state == state:
                 return entry
         raise ValueError(f"{self.name}: {pin} cannot toggle from {state.key} without writing a new value")
+
+    def arc_edges(self, arc, output_edge):
+        """Every reachable state from which the related pin's edge takes the output to output_edge."""
+        if arc not in self.arcs:
+            raise ValueError(f"{self.name} has no arc {arc.name}")
+        target = 1 if output_edge == "rise" else 0
+        result = []
+        for state in self.states():
+            levels = state.as_dict()
+            related_edge = "fall" if levels[arc.related] else "rise"
+            if related_edge not in TIMING_TYPES[arc.timing_type]:
+                continue
+            after = self.flipped(levels, arc.related)
+            if self.output_rule(levels, arc.output) == 1 - target and self.output_rule(after, arc.output) == target:
+                if arc.timing_sense != "non_unate":
+                    positive = related_edge == output_edge
+                    if positive != (arc.timing_sense == "positive_unate"):
+                        raise ValueError(f"{self.name} {arc.name}: {state.key} moves the output against"
+                                         f" {arc.timing_sense}")
+                result.append(Edge(arc, state, related_edge, output_edge))
+        if not result:
+            raise ValueError(f"{self.name} {arc.name}: no state moves the output to {output_edge}")
+        return result
+
+    def path(self, start, target):
+        """Fewest single-pin moves from one state to another, as a list of levels after each move."""
+        start, target = dict(start), dict(target)
+        seen = {tuple(sorted(start.items()))}
+        frontier = [(start, [])]
+        while frontier:
+            following = []
+            for levels, moves in frontier:
+                if levels == target:
+                    return moves
+                for pin in self.inputs:
+                    after = self.flipped(levels, pin)
+                    key = tuple(sorted(after.items()))
+                    if key not in seen:
+                        seen.add(key)
+                        following.append((after, moves + [after]))
+            frontier = following
+        raise ValueError(f"{self.name}: no path from {start} to {target}")
 
 
 # RISING-EDGE FLIP-FLOP
@@ -417,19 +499,22 @@ KINDS = {
         name="DFFHQNx2", inputs=("CLK", "D"), outputs=("QN",), observe="QN",
         functions={"QN": "IQN"}, clock="CLK", stored="IQN",
         liberty_groups='ff (IQN,IQNN) {\n  clocked_on : "CLK";\n  next_state : "!D";\n}\n',
-        writer=_dff_write, output_rule=_shown, next_stored=_dff_next),
+        writer=_dff_write, output_rule=_shown, next_stored=_dff_next,
+        arcs=(Arc("QN", "CLK", "rising_edge", "non_unate"),)),
     "DHLx1": Kind(
         name="DHLx1", inputs=("CLK", "D"), outputs=("Q",), observe="Q",
         functions={"Q": "IQ"}, clock="CLK", stored="IQ",
         liberty_groups='latch (IQ,IQN) {\n  enable : "CLK";\n  data_in : "D";\n}\n',
         reachable=partial(_latch_reachable, open_level=1), writer=partial(_latch_write, open_level=1),
-        output_rule=_shown, next_stored=partial(_latch_next, open_level=1)),
+        output_rule=_shown, next_stored=partial(_latch_next, open_level=1),
+        arcs=(Arc("Q", "CLK", "rising_edge", "non_unate"), Arc("Q", "D", "combinational", "positive_unate"))),
     "DLLx1": Kind(
         name="DLLx1", inputs=("CLK", "D"), outputs=("Q",), observe="Q",
         functions={"Q": "IQ"}, clock="CLK", stored="IQ",
         liberty_groups='latch (IQ,IQN) {\n  enable : "!CLK";\n  data_in : "D";\n}\n',
         reachable=partial(_latch_reachable, open_level=0), writer=partial(_latch_write, open_level=0),
-        output_rule=_shown, next_stored=partial(_latch_next, open_level=0)),
+        output_rule=_shown, next_stored=partial(_latch_next, open_level=0),
+        arcs=(Arc("Q", "CLK", "falling_edge", "non_unate"), Arc("Q", "D", "combinational", "positive_unate"))),
     "ICGx3": Kind(
         name="ICGx3", inputs=("CLK", "ENA", "SE"), outputs=("GCLK",), observe="GCLK",
         functions={"GCLK": "CLK & IQ"}, clock="CLK", stored="IQ",
@@ -454,13 +539,16 @@ KINDS = {
         reachable=_asr_reachable, writer=_asr_write, output_rule=_shown, next_stored=_asr_next),
     "INVx1": Kind(
         name="INVx1", inputs=("A",), outputs=("Y",), observe="Y",
-        functions={"Y": "!A"}, writer=partial(_held_inputs, output=_inv_output), output_rule=_inv_output),
+        functions={"Y": "!A"}, writer=partial(_held_inputs, output=_inv_output), output_rule=_inv_output,
+        arcs=(Arc("Y", "A", "combinational", "negative_unate"),)),
     "BUFx2": Kind(
         name="BUFx2", inputs=("A",), outputs=("Y",), observe="Y",
-        functions={"Y": "A"}, writer=partial(_held_inputs, output=_buf_output), output_rule=_buf_output),
+        functions={"Y": "A"}, writer=partial(_held_inputs, output=_buf_output), output_rule=_buf_output,
+        arcs=(Arc("Y", "A", "combinational", "positive_unate"),)),
     "NAND2xp5": Kind(
         name="NAND2xp5", inputs=("A", "B"), outputs=("Y",), observe="Y",
-        functions={"Y": "!(A&B)"}, writer=partial(_held_inputs, output=_nand_output), output_rule=_nand_output),
+        functions={"Y": "!(A&B)"}, writer=partial(_held_inputs, output=_nand_output), output_rule=_nand_output,
+        arcs=(Arc("Y", "A", "combinational", "negative_unate"), Arc("Y", "B", "combinational", "negative_unate"))),
 }
 
 

@@ -6,7 +6,7 @@ from pathlib import Path
 
 from liberty.parser import parse_liberty
 
-from alder import cells
+from alder import cells, timing
 from alder.measure.leakage import read_json
 from alder.liberty import CONVENTIONS, LibraryError, field_of
 
@@ -111,13 +111,13 @@ def _state(kind, levels):
 
 
 def result_paths(arguments):
-    """Leakage result files named directly or found in folders; .cap.json files are left out."""
+    """Leakage result files named directly or found in folders; .cap.json and .arcs.json files are left out."""
     paths = []
     for argument in arguments:
         argument = Path(argument)
         if argument.is_dir():
             paths += sorted(path for path in argument.glob("*.json")
-                            if not path.name.endswith(".cap.json"))
+                            if not path.name.endswith((".cap.json", ".arcs.json")))
         else:
             paths.append(argument)
     return paths
@@ -383,6 +383,214 @@ def coverage(lib_path):
         for (when, _), count in zip(terms, reachable_matches):
             if count == 0:
                 failures.append(f"{cell}: when {when!r} matches no reachable state")
+    return failures
+
+
+# UNSEEN POINTS
+# Each written delay and transition table is interpolated, as OpenSTA reads
+# it, at the unseen points stored in the arcs result, and held to the direct
+# ngspice value there. The library's own units and templates are read here,
+# apart from the writer.
+
+ARC_STATUSES = ("ok", "missed", "failed")
+PICOSECONDS = {"fs": 1e-3, "ps": 1.0, "ns": 1e3, "us": 1e6, "ms": 1e9, "s": 1e12}
+DELAY_VARIABLES = ("input_net_transition", "total_output_net_capacitance")
+
+
+def time_unit_ps(library, lib_path):
+    written = library.get_attributes("time_unit")
+    text = _text(written[0]).strip().strip('"') if len(written) == 1 else ""
+    number = text.rstrip("fpnumsS")
+    try:
+        return float(number) * PICOSECONDS[text[len(number):]]
+    except (ValueError, KeyError):
+        raise ValueError(f"{lib_path}: time_unit not understood: {written!r}") from None
+
+
+def validate_arcs(arcs, source="arcs result"):
+    """The arcs result itself, or ResultError naming what is missing or garbled."""
+    if not isinstance(arcs, dict):
+        raise ResultError(f"{source}: not a JSON object")
+    for key in ("cell", "corner", "arcs"):
+        if key not in arcs:
+            raise ResultError(f"{source}: missing {key}")
+    try:
+        kind = cells.kind_of(arcs["cell"])
+    except (ValueError, TypeError, AttributeError):
+        raise ResultError(f"{source}: cell {arcs['cell']!r} is not in the cell table") from None
+    if not isinstance(arcs["arcs"], list):
+        raise ResultError(f"{source}: arcs is not a list")
+    seen = set()
+    for number, entry in enumerate(arcs["arcs"]):
+        where = f"{source}: arc {number}"
+        if not isinstance(entry, dict):
+            raise ResultError(f"{where}: not an object")
+        try:
+            arc = cells.Arc(entry["output"], entry["related"], entry["timing_type"], entry["timing_sense"])
+        except (KeyError, TypeError, ValueError) as error:
+            raise ResultError(f"{where}: garbled: {error}") from None
+        if arc not in kind.arcs:
+            raise ResultError(f"{where}: {arc.name} {arc.timing_type} is not an arc of {kind.name}")
+        if arc in seen:
+            raise ResultError(f"{where}: {arc.name} listed twice")
+        seen.add(arc)
+        if entry.get("status") not in ARC_STATUSES:
+            raise ResultError(f"{where}: status {entry.get('status')!r}")
+        if entry["status"] != "ok":
+            continue
+        rows = entry.get("unseen")
+        if not isinstance(rows, list):
+            raise ResultError(f"{where}: {arc.name} is ok but holds no list of unseen points")
+        for row in rows:
+            if not isinstance(row, dict) or row.get("table") not in timing.TABLES \
+                    or not all(_is_number(row.get(key)) for key in ("slew_ps", "load_ff", "direct_ps")):
+                raise ResultError(f"{where}: {arc.name} unseen point {row!r:.120} is garbled")
+    return arcs
+
+
+def load_arcs(path):
+    return validate_arcs(read_json(path, ResultError), str(path))
+
+
+def _written_index(table, templates, key):
+    written = table.get_attributes(key)
+    if not written:
+        template = templates.get(_text(table.args[0])) if table.args else None
+        written = template.get_attributes(key) if template is not None else []
+    if len(written) != 1:
+        raise ValueError(f"{key} missing")
+    try:
+        (text,), = written
+        return [float(value) for value in _text(text).split(",")]
+    except (TypeError, ValueError):
+        raise ValueError(f"{key} {written!r:.80} is not one list of numbers") from None
+
+
+def _written_variables(table, templates):
+    template = templates.get(_text(table.args[0])) if table.args else None
+    if template is None:
+        raise ValueError(f"template {table.args!r} is not in the library")
+    variables = []
+    for key in ("variable_1", "variable_2"):
+        written = table.get_attributes(key) or template.get_attributes(key)
+        variables.append(_text(written[0]) if len(written) == 1 else None)
+    return tuple(variables)
+
+
+def _read_table(table, templates, time_scale, load_scale):
+    """(index_1 ps, index_2 fF, values ps) of one written table; ValueError where it cannot be read."""
+    variables = _written_variables(table, templates)
+    if variables != DELAY_VARIABLES:
+        raise ValueError(f"variables {variables}, not {DELAY_VARIABLES}")
+    index_1 = [value * time_scale for value in _written_index(table, templates, "index_1")]
+    index_2 = [value * load_scale for value in _written_index(table, templates, "index_2")]
+    try:
+        values = table.get_array("values") * time_scale
+    except Exception as error:
+        raise ValueError(f"values cannot be read: {error}") from None
+    index_1, index_2, values = timing.check_table(index_1, index_2, values)
+    return index_1, index_2, values
+
+
+def _timing_groups(cell_group):
+    """{(output, related): [timing groups]} of one written cell."""
+    found = {}
+    for pin in cell_group.get_groups("pin"):
+        for group in pin.get_groups("timing"):
+            related = " ".join(_text(value) for value in group.get_attributes("related_pin"))
+            found.setdefault((_text(pin.args[0]), related), []).append(group)
+    return found
+
+
+def unseen(lib_path, results):
+    """Failures of every written timing table at the stored unseen points of its arcs result.
+
+    An ok arc must be written and an arc that is not ok must not be. A cell
+    of the library without an arcs result must hold no timing group."""
+    results = [load_arcs(item) if isinstance(item, (str, Path)) else validate_arcs(item) for item in results]
+    library = read_library(lib_path)
+    time_scale = time_unit_ps(library, lib_path)
+    load_scale = capacitance_unit_ff(library, lib_path)
+    templates = {_text(group.args[0]): group for group in library.get_groups("lu_table_template") if group.args}
+    failures = []
+    derate = library.get_attributes("slew_derate_from_library")
+    if derate and (len(derate) != 1 or not _is_number(derate[0]) or float(derate[0]) != 1):
+        failures.append(f"{lib_path}: slew_derate_from_library {derate!r}, the tables are read for 1 only")
+    library_cells = _library_cells(library)
+    given = set()
+    for arcs in results:
+        cell, corner = arcs["cell"], arcs["corner"]
+        given.add(cell)
+        cell_group = library_cells.get(cell)
+        if cell_group is None:
+            failures.append(f"{cell}: not in {lib_path}")
+            continue
+        written = _timing_groups(cell_group)
+        for entry in arcs["arcs"]:
+            name = f"{entry['related']}-{entry['output']}"
+            groups = written.pop((entry["output"], entry["related"]), [])
+            if entry["status"] != "ok":
+                if groups:
+                    failures.append(f"{cell} {name}: written, but {entry['status']} at {corner}")
+                continue
+            if not groups:
+                failures.append(f"{cell} {name}: ok at {corner}, but not written")
+                continue
+            if len(groups) > 1:
+                failures.append(f"{cell} {name}: ok at {corner}, written {len(groups)} times")
+                continue
+            failures += _arc_failures(cell, name, corner, entry, groups[0], templates, time_scale, load_scale)
+        for output, related in sorted(written):
+            failures.append(f"{cell} {related}-{output}: written, but no such arc in the result at {corner}")
+    for cell in sorted(set(library_cells) - given):
+        if _timing_groups(library_cells[cell]):
+            failures.append(f"{cell}: timing written, but no arcs result given")
+    return failures
+
+
+def unseen_failures(lib_path, results):
+    """unseen, with a library or result that cannot be read as one failure a cell."""
+    try:
+        return unseen(lib_path, results)
+    except (LibraryError, ResultError, ValueError) as error:
+        cells_given = [f"{result.get('cell')} at {result.get('corner')}" if isinstance(result, dict) else str(result)
+                       for result in results]
+        return [f"{given}: cannot be read back: {error}" for given in cells_given] or [f"cannot be read back: {error}"]
+
+
+def _arc_failures(cell, name, corner, entry, group, templates, time_scale, load_scale):
+    failures = []
+    for attribute in ("timing_type", "timing_sense"):
+        written = [_text(value) for value in group.get_attributes(attribute)]
+        if written != [entry[attribute]]:
+            failures.append(f"{cell} {name} at {corner}: {attribute} {', '.join(written) or 'missing'}, "
+                            f"measured {entry[attribute]}")
+    for table_name in timing.TABLES:
+        where = f"{cell} {name} {table_name} at {corner}"
+        tables = group.get_groups(table_name)
+        if len(tables) != 1:
+            failures.append(f"{where}: written {len(tables)} times")
+            continue
+        try:
+            index_1, index_2, values = _read_table(tables[0], templates, time_scale, load_scale)
+        except ValueError as error:
+            failures.append(f"{where}: {error}")
+            continue
+        rows = [row for row in entry["unseen"] if row["table"] == table_name]
+        if not rows:
+            failures.append(f"{where}: no unseen point stored")
+        for row in rows:
+            point = f"({row['slew_ps']:g} ps, {row['load_ff']:g} fF)"
+            try:
+                (interpolated,) = timing.interpolate(index_1, index_2, values, [(row["slew_ps"], row["load_ff"])],
+                                                     where)
+            except timing.TimingError as error:
+                failures.append(f"{where} {point}: {error}")
+                continue
+            verdict = timing.compare(float(row["direct_ps"]), interpolated)
+            if not verdict["passes"]:
+                failures.append(f"{where} {point}: Liberty {interpolated:.4g} ps, direct {row['direct_ps']:.4g} ps, "
+                                f"{verdict['error_ps']:+.3g} ps past {verdict['bound_ps']:.3g} ps")
     return failures
 
 

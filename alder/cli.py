@@ -7,9 +7,11 @@ import tomllib
 from pathlib import Path
 
 from alder import cache as cachemod, cells, checks, compare, corners as cornermod, decks, downstream
-from alder import header as headermod, holdbenchmark, kit as kitmod, liberty, netlistchoice, ngspice, pool
+from alder import header as headermod, holdbenchmark, kit as kitmod, kitgrid, liberty, netlistchoice, ngspice
+from alder import pool
 from alder import report, wholesim
-from alder.measure import capacitance, finestep, leakage, offcurrent
+from alder import dcalc, timingreport
+from alder.measure import arcs, capacitance, finestep, leakage, offcurrent
 from alder.pool import workers
 
 CONFIG = "signoff/alder.toml"
@@ -323,6 +325,121 @@ def command_fine_step(args, kit):
     return 0 if all(row["pass"] for row in rows) else 1
 
 
+# TIMING ARCS
+# One job a cell, corner and arc, longest first. Every cell takes the index of
+# its own shipped table at tt_0p70v_25c and the thresholds of the shipped header.
+
+def _arc_job(name, corner, arc, grid, thresholds, unseen, args):
+    kit = kitmod.Kit()
+    started = time.time()
+    store = job_cache(args)
+    with ngspice.caching(store):
+        record = arcs.characterise_arc(name, corner, arc, kit, grid[0], grid[1], thresholds, unseen, args.netlists,
+                                       args.runs, args.templates)
+    return name, corner, record, time.time() - started, store.counts()
+
+
+def arc_jobs(args, kit):
+    names, corner_list = sample(args.config)
+    timed = arc_cells(args.config)
+    _, unseen = arcs.settings(args.config)
+    # a selection may name cells without arcs, which this command leaves alone
+    pick(names, args.cells, "cell")
+    chosen = [name for name in timed if not args.cells or name in args.cells]
+    chosen_corners = pick(corner_list, args.corners, "corner")
+    args.whole_arcs = set(chosen) == set(timed) and len(chosen_corners) == len(corner_list)
+    timed, corner_list = chosen, chosen_corners
+    tables = kit_tables(args, kit)
+    grids = {(name, arc): kitgrid.shipped_grid(tables, name, arc.output, arc.related)
+             for name in timed for arc in cells.kind_of(name).arcs}
+    return timed, corner_list, unseen, grids
+
+
+def command_arcs(args, kit):
+    timed, corner_list, unseen, grids = arc_jobs(args, kit)
+    thresholds = shipped_header(args).thresholds
+    jobs = [(name, corner, arc) for corner in corner_list for name in timed for arc in cells.kind_of(name).arcs]
+    # sequential kinds first, the slowest
+    jobs.sort(key=lambda job: -len(cells.kind_of(job[0]).states()) * grids[(job[0], job[2])][1][-1])
+    if not jobs:
+        print("arcs: no cell of the selection carries arcs")
+        return 0
+    for corner in corner_list:
+        for name in timed:
+            # a stale result must not stand in for this run
+            arcs.result_path(args.results, corner, name).unlink(missing_ok=True)
+    print(f"arcs: {len(jobs)} arc sessions, {unseen} unseen points")
+    collected, totals, results = {}, cachemod.Cache.empty_counts(), []
+    runs = pool.run(_arc_job, [(name, corner, arc, grids[(name, arc)], thresholds, unseen, args)
+                               for name, corner, arc in jobs])
+    for done, (name, corner, record, seconds, counts) in enumerate(runs, start=1):
+        add_counts(totals, counts)
+        worst = record["worst_unseen"]
+        summary = (f"worst unseen {worst['table']} {worst['error_pct']:+.2f}% ({worst['error_ps']:+.2f} ps)"
+                   if worst else "no unseen point")
+        splits = record["splits"] or {}
+        print(f"[{done}/{len(jobs)}] {corner.name} {name} {record['related']}-{record['output']}: {record['status']},"
+              f" {summary}, {splits.get('slew', 0)} slew and {splits.get('load', 0)} load splits"
+              f" ({sum(record['cpu_s'].values()):.1f} CPU s, {seconds:.1f} s, {cache_text(counts)})", flush=True)
+        if record["status"] != "ok":
+            print(f"arcs:   {record['reason']}")
+        members = collected.setdefault((name, corner.name), [])
+        members.append(record)
+        if len(members) == len(cells.kind_of(name).arcs):
+            result = arcs.assemble(name, corner, thresholds, members)
+            arcs.write_result(result, arcs.result_path(args.results, corner, name))
+            results.append(result)
+    stem = Path(args.config).stem
+    rows = downstream.pending_rows(PENDING, stem, "arcs")
+    failed, listed, stale = arcs.verdict(results, rows)
+    for key in failed:
+        print(f"arcs: {key} is left out of the library and no signoff/pending row lists it")
+    target = report_target(args, "arcs", args.whole_arcs)
+    arcs.write_report(results, target, args.made_by, report.commit(), rows)
+    cpu = sum(result["cpu_s"] for result in results)
+    print(f"arcs: {len(results)} cell results, {cpu:.1f} CPU s")
+    cache_summary("arcs", totals, args)
+    return pending_verdict("arcs", target, sum(len(result["arcs"]) for result in results), failed, listed, stale)
+
+
+# The fastest grid point of every arc of the timing sample, at 0.2 ps
+ARC_FINE_CORNER = "tt_0p70v_25c"
+
+
+def _arc_fine_job(name, corner, arc, grid, thresholds, args):
+    return arcs.fine_step(name, corner, arc, kitmod.Kit(), grid[0], grid[1], thresholds, args.netlists,
+                          Path(args.runs) / "arc_fine_step", args.templates)
+
+
+def command_arc_fine_step(args, kit):
+    timed, corner_list, _, grids = arc_jobs(args, kit)
+    corner = pick(corner_list, [ARC_FINE_CORNER], "corner")[0]
+    thresholds = shipped_header(args).thresholds
+    # one cell a kind, R first
+    chosen = {}
+    for name in sorted(timed, key=lambda name: cells.FLAVOURS.index(cells.flavour_of(name))):
+        chosen.setdefault(cells.kind_of(name).name, name)
+    jobs = [(name, arc) for name in chosen.values() for arc in cells.kind_of(name).arcs]
+    if not jobs:
+        print("arc-fine-step: no cell of the selection carries arcs")
+        return 0
+    print(f"arc-fine-step: {len(jobs)} arcs")
+    rows, spent = [], []
+    results = pool.run(_arc_fine_job, [(name, corner, arc, grids[(name, arc)], thresholds, args)
+                                       for name, arc in jobs], ordered=True)
+    for (name, arc), (found, cpu) in zip(jobs, results):
+        rows += found
+        spent.append((name, arc.name, cpu))
+        for row in found:
+            print(f"arc-fine-step: {name} {arc.name} {row['table']}: {row['scheme_ps']:.4f} ps at 1 ps,"
+                  f" {row['fine_ps']:.4f} ps at 0.2 ps, {row['difference_ps']:+.4f} ps"
+                  f" {'ok' if row['passes'] else 'FAIL'}")
+    target = report_target(args, "arc_fine_step", args.whole_arcs)
+    arcs.write_fine_report(rows, spent, target, args.made_by, report.commit())
+    print(f"arc-fine-step: wrote {target}")
+    return 0 if all(row["passes"] for row in rows) else 1
+
+
 # HOLD BENCHMARK
 # The first version of the hold and the scheme in use on the same states in
 # one run, each scheme in a run folder of its own
@@ -442,6 +559,23 @@ def kit_tables(args, kit):
     return compare.KitTables(kit.flow_home, Path(args.results).parent / "kit")
 
 
+def arc_cells(config_path):
+    """Cells whose Liberty carries timing arcs: cells of signoff/<configuration>.arcs.toml beside the configuration."""
+    path = Path(config_path).with_name(f"{Path(config_path).stem}.arcs.toml")
+    try:
+        listed, _ = arcs.settings(config_path)
+    except arcs.ArcError as error:
+        raise SystemExit(f"alder: {error}") from None
+    repeated = sorted({name for name in listed if listed.count(name) > 1})
+    if repeated:
+        raise SystemExit(f"alder: {path} lists {' '.join(repeated)} twice")
+    names, _ = sample(config_path)
+    strangers = [name for name in listed if name not in names]
+    if strangers:
+        raise SystemExit(f"alder: {path} lists cells outside {config_path}: {' '.join(strangers)}")
+    return listed
+
+
 def command_lib(args, kit):
     names, chosen, all_corners, corner_list, _ = selection(args)
     header = shipped_header(args)
@@ -449,6 +583,7 @@ def command_lib(args, kit):
     cornermod.check_new_corners(all_corners, header.corners)
     whole = set(chosen) == set(names)
     units = units_of(header)
+    timed = set(arc_cells(args.config))
     out = Path(args.lib)
     left_out = 0
     # a flavour whose median against the kit misses is written at no corner
@@ -471,10 +606,22 @@ def command_lib(args, kit):
             cap = capacitance.load_result(capacitance.result_path(args.results, corner, name))
             area = kitmod.cell_area(kit, flavour, name)
             path = out / corner.name / f"{name}.lib"
+            measured_arcs = None
+            if name in timed:
+                arcs_path = arcs.result_path(args.results, corner, name)
+                try:
+                    measured_arcs = leakage.read_json(arcs_path, checks.ResultError)
+                except checks.ResultError as error:
+                    raise checks.ResultError(f"{name} carries timing arcs ({Path(args.config).stem}.arcs.toml) "
+                                             f"and its arcs result cannot be read: {error}") from None
             try:
                 written.append(liberty.write_cell_library(path, result, cap, units, header.convention, corner,
-                                                          area))
+                                                          area, thresholds=header.thresholds, arcs=measured_arcs))
                 print(f"lib: wrote {path}")
+                for arc in (measured_arcs or {}).get("arcs", []):
+                    if arc["status"] != "ok":
+                        print(f"lib:   arc {arc['related']}-{arc['output']} left out: {arc['status']}: "
+                              f"{arc['reason']}")
             except liberty.IncompleteCell as error:
                 left_out += 1
                 print(f"lib: {corner.name} {name} left out: {error}")
@@ -554,9 +701,22 @@ def command_check(args, kit):
     names, chosen, _, corner_list, whole = selection(args)
     header = shipped_header(args)
     units = units_of(header)
+    timed = [name for name in arc_cells(args.config) if name in chosen]
     failures = []
     rows = []
     for corner in corner_list:
+        measured_arcs, read = {}, set()
+        for name in timed:
+            try:
+                measured = checks.load_arcs(arcs.result_path(args.results, corner, name))
+            except checks.ResultError as error:
+                failures.append(f"unseen: {name} at {corner.name}: no arcs result: {error}")
+                continue
+            if (measured["cell"], measured["corner"]) != (name, corner.name):
+                failures.append(f"unseen: {name} at {corner.name}: arcs result holds {measured['cell']} at "
+                                f"{measured['corner']}")
+                continue
+            measured_arcs[name] = measured
         for library, members in checked_libraries(args, names, chosen, corner):
             present = set(checks._library_cells(checks.read_library(library)))
             results = [Path(args.results) / corner.name / f"{name}.json" for name in members if name in present]
@@ -566,9 +726,17 @@ def command_check(args, kit):
             measured = [capacitance.load_result(capacitance.result_path(args.results, corner, name))
                         for name in members if name in present]
             found += [f"capacitance: {line}" for line in checks.capacitance(library, measured)]
+            given = [measured_arcs[name] for name in members if name in present and name in measured_arcs]
+            found += [f"unseen: {line}" for line in checks.unseen_failures(library, given)]
+            read |= {(library, name) for name in members if name in present and name in measured_arcs}
             failures += [f"{library.name}: {line}" for line in found]
             print(f"check: {library}: {len(present)} cells, {len(found)} failures")
             rows += checks.extremes([Path(args.results) / corner.name / f"{name}.json" for name in members])
+        # each cell with arcs in its own written Liberty too, unless that is the library just read
+        for name, result in measured_arcs.items():
+            library = Path(args.lib) / corner.name / f"{name}.lib"
+            if (library, name) not in read:
+                failures += [f"{library.name}: unseen: {line}" for line in checks.unseen_failures(library, [result])]
     report_path = Path(args.reports) / "extremes.md"
     checks.write_extremes_report(rows, report_path)
     print(f"check: wrote {report_path}")
@@ -788,6 +956,88 @@ def command_downstream_spice(args, kit):
     return pending_verdict("downstream-spice", target, len(rows), failed, listed, stale)
 
 
+# OPENSTA SECOND ROUTE
+# report_dcalc on each cell's own Liberty file, against our interpolation of
+# the same tables
+
+def _timed_cells(args, chosen):
+    names, _ = sample(args.config)
+    timed, _ = arcs.settings(args.config)
+    strangers = [name for name in timed if name not in names]
+    if strangers:
+        raise ValueError(f"cells with arcs outside {args.config}: {' '.join(strangers)}")
+    return [name for name in chosen if name in timed]
+
+
+def command_dcalc(args, kit):
+    _, chosen, _, corner_list, whole = selection(args)
+    stem = Path(args.config).stem
+    timed = _timed_cells(args, chosen)
+    if not timed:
+        print(f"dcalc: FAIL: no cell with arcs among the {len(chosen)} chosen")
+        return 1
+    rows, problems, notes = [], [], []
+    for corner in corner_list:
+        for name in timed:
+            liberty_path = Path(args.lib) / corner.name / f"{name}.lib"
+            folder = Path(args.runs) / corner.name / name / "dcalc"
+            try:
+                # an arc that missed or failed is not in the library
+                measured = timingreport.read_arcs(arcs.result_path(args.results, corner, name), name, corner.name)
+                left_out = {f"{arc['related']}-{arc['output']}": arc["status"] for arc in measured
+                            if arc["status"] != "ok"}
+                found = dcalc.check_cell(name, corner.name, liberty_path, folder, left_out=left_out)
+            except (dcalc.DcalcError, timingreport.TimingReportError) as error:
+                problems.append(f"{corner.name} {name}: {error}")
+                print(f"dcalc: {corner.name} {name}: FAIL: {error}", flush=True)
+                continue
+            for arc_name, status in left_out.items():
+                notes.append(f"{corner.name} {name}: arc {arc_name} is {status} in the arcs results")
+                print(f"dcalc: {corner.name} {name}: arc {arc_name} is {status}, not compared")
+            if not found:
+                continue
+            rows += found
+            misses = sum(1 for row in found if not row["passes"])
+            largest = max(abs(row["difference_ps"]) for row in found)
+            verdict = f"FAIL, {misses} past {dcalc.BOUND_PS:g} ps" if misses else "pass"
+            print(f"dcalc: {corner.name} {name}: {len(found)} values, largest difference {largest:.6f} ps, {verdict}",
+                  flush=True)
+    leakage.write_json(rows, Path(args.reports) / f"dcalc_{stem}.json")
+    target = report_target(args, "dcalc", whole)
+    dcalc.write_report(rows, problems, target, args.made_by, report.commit(), notes)
+    misses = [row for row in rows if not row["passes"]]
+    print(f"dcalc: wrote {target}; {len(rows)} values, {len(misses)} past the bound, {len(problems)} not compared")
+    if not rows:
+        print("dcalc: FAIL: no value was compared")
+    return 1 if misses or problems or not rows else 0
+
+
+# TIMING REPORT
+# Unseen points from the arcs results, and sign-off's figures against the
+# kit's tables at the shipped corners
+
+def command_timing_report(args, kit):
+    _, chosen, _, corner_list, whole = selection(args)
+    stem = Path(args.config).stem
+    timed = _timed_cells(args, chosen)
+    if not timed:
+        raise ValueError(f"timing-report: no cell with arcs among the {len(chosen)} chosen")
+    header = shipped_header(args)
+    shipped = [corner.name for corner in corner_list if cornermod.is_shipped(corner, header.corners)]
+    signoff_folder = Path("build/signoff") / stem
+    unseen = timingreport.unseen_rows(args.results, timed, [corner.name for corner in corner_list])
+    kit_rows, references = timingreport.kit_rows(signoff_folder, unseen, shipped)
+    grouped = timingreport.flavour_errors(references, timed)
+    plots = timingreport.plot_histograms(grouped, Path(args.reports) / "plots", stem)
+    target = report_target(args, "timing", whole)
+    timingreport.write_report(unseen, kit_rows, grouped, target, args.made_by, report.commit(), args.results,
+                              signoff_folder, shipped, plots)
+    for path in plots:
+        print(f"timing-report: wrote {path}")
+    print(f"timing-report: wrote {target}; {len(unseen)} arcs at {len(corner_list)} corners")
+    return 0
+
+
 def pending_verdict(command, target, count, failed, listed, stale):
     """Exit status of a check with rows in signoff/pending: a failure that no row lists, or a stale row, fails."""
     for key in stale:
@@ -805,7 +1055,9 @@ COMMANDS = {"netlists": command_netlists, "fidelity": command_fidelity, "leakage
             "downstream": command_downstream, "downstream-spice": command_downstream_spice,
             "compare": command_compare, "off-current": command_off_current,
             "capacitance-sweep": command_capacitance_sweep, "netlist-choice": command_netlist_choice,
-            "hold-benchmark": command_hold_benchmark}
+            "hold-benchmark": command_hold_benchmark, "arcs": command_arcs,
+            "arc-fine-step": command_arc_fine_step,
+            "dcalc": command_dcalc, "timing-report": command_timing_report}
 
 
 def build_parser():

@@ -25,6 +25,20 @@ POWER_PREFIX = {"m": 1e-3, "u": 1e-6, "n": 1e-9, "p": 1e-12, "f": 1e-15}
 # Share of the reference value within which the no-when value agrees with it
 CONVENTION_TOLERANCE = 1e-3
 
+# Delay and slew thresholds in percent of VDD, and the slew derate, as the
+# timing arcs are measured and written
+THRESHOLD_KEYS = {
+    "input_rise": "input_threshold_pct_rise",
+    "input_fall": "input_threshold_pct_fall",
+    "output_rise": "output_threshold_pct_rise",
+    "output_fall": "output_threshold_pct_fall",
+    "slew_lower_rise": "slew_lower_threshold_pct_rise",
+    "slew_upper_rise": "slew_upper_threshold_pct_rise",
+    "slew_lower_fall": "slew_lower_threshold_pct_fall",
+    "slew_upper_fall": "slew_upper_threshold_pct_fall",
+    "slew_derate": "slew_derate_from_library",
+}
+
 
 class HeaderError(Exception):
     pass
@@ -56,6 +70,7 @@ class Header:
     leakage_scale_w: float
     corners: list
     convention: str
+    thresholds: dict
 
 
 # KIT FILES
@@ -200,6 +215,25 @@ def _units(library) -> Units:
     return Units(**found)
 
 
+def _thresholds(library) -> dict:
+    found = {}
+    for name, key in THRESHOLD_KEYS.items():
+        values = library.get_attributes(key)
+        if len(values) != 1:
+            raise HeaderError(f"{key} appears {len(values)} times, expected once")
+        found[name] = _number(values[0], key)
+    for name, value in found.items():
+        if name != "slew_derate" and not 0 < value < 100:
+            raise HeaderError(f"{THRESHOLD_KEYS[name]} {value:g} lies outside 0 to 100 percent")
+    for edge in ("rise", "fall"):
+        if found[f"slew_lower_{edge}"] >= found[f"slew_upper_{edge}"]:
+            raise HeaderError(f"slew_lower_threshold_pct_{edge} {found[f'slew_lower_{edge}']:g} is not below "
+                              f"slew_upper_threshold_pct_{edge} {found[f'slew_upper_{edge}']:g}")
+    if found["slew_derate"] <= 0:
+        raise HeaderError(f"slew_derate_from_library {found['slew_derate']:g} is not positive")
+    return found
+
+
 def _process_of(path: Path) -> str:
     tokens = [token for token in path.stem.split("_") if token in SEQ_PROCESSES]
     if len(tokens) != 1:
@@ -239,6 +273,7 @@ def read_header(paths) -> Header:
         library = _parse(path)
         try:
             file_units = _units(library)
+            file_thresholds = _thresholds(library)
             scale = leakage_unit_scale(file_units.leakage_power_unit)
             corners.append(_shipped_corner(library, path))
             cells = library.get_groups("cell")
@@ -249,10 +284,15 @@ def read_header(paths) -> Header:
         except HeaderError as error:
             raise HeaderError(f"{path}: {error}") from error
         if units is None:
-            units = file_units
+            units, thresholds = file_units, file_thresholds
             first = path
         elif file_units != units:
             raise HeaderError(f"{path}: units {file_units} differ from {first}: {units}")
+        elif file_thresholds != thresholds:
+            differing = ", ".join(f"{THRESHOLD_KEYS[name]} {file_thresholds[name]:g}"
+                                  f" against {thresholds[name]:g}"
+                                  for name in THRESHOLD_KEYS if file_thresholds[name] != thresholds[name])
+            raise HeaderError(f"{path}: thresholds differ from {first}: {differing}")
     if len(decided) > 1:
         raise HeaderError(
             f"leakage convention differs between cells: average in {decided['average']}, worst in {decided['worst']}"
@@ -266,6 +306,7 @@ def read_header(paths) -> Header:
         leakage_scale_w=scale,
         corners=corners,
         convention=next(iter(decided)),
+        thresholds=thresholds,
     )
 
 
@@ -286,7 +327,7 @@ def header_key(paths) -> str:
 
 def _to_json(header: Header) -> dict:
     return {"units": asdict(header.units), "leakage_scale_w": header.leakage_scale_w,
-            "convention": header.convention,
+            "convention": header.convention, "thresholds": dict(header.thresholds),
             "corners": [dict(asdict(corner), path=str(corner.path)) for corner in header.corners]}
 
 
@@ -295,8 +336,12 @@ def _from_json(data: dict) -> Header:
     value, unit = units["capacitive_load_unit"]
     units["capacitive_load_unit"] = (float(value), str(unit))
     corners = [ShippedCorner(**dict(corner, path=Path(corner["path"]))) for corner in data["corners"]]
+    thresholds = data["thresholds"]
+    if set(thresholds) != set(THRESHOLD_KEYS):
+        raise KeyError(f"thresholds hold {sorted(thresholds)}")
     return Header(units=Units(**units), leakage_scale_w=float(data["leakage_scale_w"]), corners=corners,
-                  convention=str(data["convention"]))
+                  convention=str(data["convention"]),
+                  thresholds={name: float(thresholds[name]) for name in THRESHOLD_KEYS})
 
 
 def read_header_kept(paths, folder, warn=print) -> Header:

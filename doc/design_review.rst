@@ -4,8 +4,8 @@ Design review
 This is our table of the findings of the design review of the leakage plan,
 in its four rounds, and of the cases we found while building. Each row gives
 the case that would have failed, how severe it was, what we changed or why
-nothing changed, and the test or run that covers it. Rows 1 to 28 keep the
-review's own numbers. Our own cases are numbered B1 to B29. Where the part
+nothing changed, and the test or run that covers it. Rows 1 to 31 keep the
+review's own numbers. Our own cases are numbered B1 to B32. Where the part
 that will cover a finding is not built yet, the row names the key of its
 pending row. Sections of the architecture are named where the plan gives the
 detail.
@@ -453,15 +453,46 @@ wait for their parts, which stand in ``signoff/pending`` as ``spec:arcs``.
      - high
      - CI characterises the sample at two corners, tt_0p70v_25c and
        ff_0p77v_125c, as the locked limits now hold them. tt_0p60v_25c stays
-       in ``make signoff-full``. The timing sample of INVx1, NAND2xp5 and
-       DFFHQNx2 in R, the cost of one table of each sort measured first, and
-       a sample that loses a cell and never a part of one come with the arcs
-       (pending row ``spec:arcs``).
+       in ``make signoff-full``. The timing sample is listed in
+       ``signoff/alder.arcs.toml``: INVx1, NAND2xp5 and DFFHQNx2 in R, and
+       DHLx1_R after its cost was measured. Each arc's CPU seconds a table
+       are reported by ``alder arcs``. A cell in the sample carries every
+       part that is built, and the sample loses a cell, never a part of one.
+       Constraints and internal power are not built yet, so their cost per
+       table is still to be measured (pending rows ``spec:constraints`` and
+       ``spec:internal-power``).
      - The clean-clone CI runs on two cores in ``doc/method.md``, section
-       Budgets. Those of 2d7f729 and 8a74a33 took 3279 s and 2910 s. With
-       the ``edges`` hold, those of e6e24b3 and 628b901 took 2177 s and
-       2028 s, both within 50 minutes, so ``spec:budget:ci`` left
-       ``signoff/pending``.
+       Budgets, and ``doc/timing.md``, sections Cost and Budgets, with the
+       cost per table from ``reports/arcs_alder.md``.
+   * - 29
+     - DHLx1_R setup_falling of D: pushing out a clock-to-output delay, when
+       data that arrives while the latch is open reaches Q 975 ps before the
+       clock edge at t = 1 ns, returns about 903 ps everywhere.
+     - high
+     - Not built yet. The constraints are pending under
+       ``spec:constraints``.
+     - None yet.
+   * - 30
+     - shift16 toggling every cycle: CLK's hidden power written only for D
+       equal to the stored value leaves the falling clock edge with D
+       differing unpowered, so OpenSTA would read about 16% low (the review's
+       estimate from the kit's DFFHQNx2_R values).
+     - high
+     - Not built yet. Internal power is pending under
+       ``spec:internal-power``.
+     - None yet.
+   * - 31
+     - NAND2xp5_R with loads to 46.08 fF and BUFx2_R to 46.08 fF. The kit sets
+       the load index and ``max_capacitance`` by drive strength (23.04 and
+       92.16 fF), so our Liberty would let NAND2xp5 drive twice the kit's
+       limit.
+     - medium
+     - Each cell takes the index of its own shipped table at tt_0p70v_25c,
+       the index alone and never a value (``alder/kitgrid.py``), and
+       ``max_capacitance`` of the output is its largest load index.
+     - ``tests/test_kitgrid.py``, which gets 23.04 fF for NAND2xp5_R,
+       46.08 fF for DHLx1_R and 92.16 fF for DFFHQNx2_R from the kit's
+       files, and the written libraries of ``make all``.
 
 Cases found while building
 --------------------------
@@ -844,6 +875,53 @@ checks against their inputs, when CI moved to two corners.
      - ``tests/test_header.py::test_kept_header_equals_parsed_and_is_read_back``,
        ``::test_changed_file_is_parsed_again`` and
        ``::test_garbled_kept_header_is_parsed_again``.
+
+We found B30 to B32 while building the timing arcs.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 32 8 30 26
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - B30
+     - The fault of the architecture's Faults table: the writer emits
+       DFFHQNx2_R's ``cell_rise`` values with index_1 and index_2 swapped.
+       The measurement passes, so only a check of the written file can see
+       it. On the kit's grids, whose index values double in both axes, a
+       point at the centre of a diagonal interval gives both axes the same
+       weight and reads a transposed table as the right one.
+     - high
+     - ``alder check`` reads the written Liberty back, interpolates every
+       written table at every unseen point of the result, and fails on a
+       miss. Four of the five CI points lie off the diagonal. ``alder
+       dcalc`` reads OpenSTA's ``report_dcalc`` at the middle interval and
+       at the last transition interval with the first load interval.
+     - The ``transposed_delay_table`` fault of ``signoff/alder.toml``,
+       ``tests/test_checks.py`` (the patch applied to a copy of the writer)
+       and ``tests/test_dcalc.py::test_transposed_table_fed_to_opensta_is_caught``.
+   * - B31
+     - The leakage read-back listed every ``*.json`` of a results folder as
+       a leakage result, so an ``.arcs.json`` beside it stopped the check.
+     - low
+     - ``checks.result_paths`` leaves out the arcs and capacitance files.
+     - ``tests/test_checks.py``.
+   * - B32
+     - A packed transient with a wait of 600 ps after a CLK edge at 92.16 fF
+       left QN of DFFHQNx2_R at 0.664 V, short of its rail, and the next
+       edge started from 0.691 V. Its delay moved by 3 ps against a run that
+       waited 1.3 ns (probe outside the repository).
+     - medium
+     - The wait grows with the load to 1.45 ns at the largest load index,
+       and the output must lie within 1% of VDD of its rail at both ends of
+       each measured edge, or the point is run again with the wait doubled,
+       at most twice.
+     - ``tests/test_arcs.py::test_output_short_of_the_other_rail_fails_the_point``,
+       ``::test_output_off_its_rail_before_the_edge_fails_the_point`` and
+       ``::test_packed_edges_match_separate_runs``.
 
 Notes
 -----

@@ -735,3 +735,385 @@ def test_closure_report_gives_the_reason_of_a_failed_run(tmp_path):
     _, misses = checks.closure([result])
     text = checks.write_closure_report(2, misses, tmp_path / "closure.md", "make", "commit test").read_text()
     assert "| `A=1` | -53 | no value: closure .op printed no current | 0.05 | none |" in text
+
+
+# UNSEEN POINTS
+# The made-up arcs results of the Liberty cases: 7x7 tables whose corners all
+# differ, five unseen points a table, DHLx1's D to Q arc missed
+
+THRESHOLDS = {"input_rise": 50.0, "input_fall": 50.0, "output_rise": 50.0, "output_fall": 50.0,
+              "slew_lower_rise": 10.0, "slew_upper_rise": 90.0, "slew_lower_fall": 10.0, "slew_upper_fall": 90.0,
+              "slew_derate": 1.0}
+
+
+def arcs_result(cell=DFF):
+    return json.loads((RESULTS / f"{cell}.arcs.json").read_text())
+
+
+def timed_library(path, cell=DFF, arcs=None, units=UNITS, writer=write_cell_library):
+    capacitance = json.loads((RESULTS / f"{cell}.cap.json").read_text())
+    return writer(path, result(cell), capacitance, units, "average", CORNER, 0.3, thresholds=THRESHOLDS,
+                  arcs=arcs or arcs_result(cell))
+
+
+def arc_of(arcs, related="CLK"):
+    (entry,) = [entry for entry in arcs["arcs"] if entry["related"] == related]
+    return entry
+
+
+def test_unseen_passes_on_written_libraries(tmp_path):
+    paths = [timed_library(tmp_path / f"{cell}.lib", cell) for cell in (DFF, LATCH, INV)]
+    for path, cell in zip(paths, (DFF, LATCH, INV)):
+        assert checks.unseen(path, [arcs_result(cell)]) == []
+    merged = merge(paths, tmp_path / "merged.lib", "alder_seq_R_tt_0p60v_25c")
+    assert checks.unseen(merged, [arcs_result(cell) for cell in (DFF, LATCH, INV)]) == []
+    assert checks.unseen(merged, [RESULTS / f"{cell}.arcs.json" for cell in (DFF, LATCH, INV)]) == []
+
+
+def test_unseen_reads_the_library_units(tmp_path):
+    units = dict(UNITS, time_unit="1ns", capacitive_load_unit=(1, "pf"))
+    path = timed_library(tmp_path / "inv.lib", INV, units=units)
+    assert "0.32" in path.read_text()
+    assert checks.unseen(path, [arcs_result(INV)]) == []
+
+
+def scaled_row(arcs, table, position, factor, related="CLK"):
+    """The unseen row's direct value set to the written interpolation divided by factor."""
+    from alder import timing
+    entry = arc_of(arcs, related)
+    row = [row for row in entry["unseen"] if row["table"] == table][position]
+    (value,) = timing.interpolate(entry["index_1"], entry["index_2"], entry["tables"][table],
+                                  [(row["slew_ps"], row["load_ff"])])
+    row["direct_ps"] = value / factor
+    return row
+
+
+@pytest.mark.parametrize("factor, passes", [(1.0495, True), (1.0505, False), (0.9505, True), (0.9495, False)])
+def test_unseen_just_inside_and_past_five_percent(tmp_path, factor, passes):
+    # the last interval in both axes, far above the 2 ps floor
+    path = timed_library(tmp_path / "dff.lib")
+    arcs = arcs_result()
+    row = scaled_row(arcs, "cell_fall", 1, factor)
+    assert row["direct_ps"] > 100
+    failures = checks.unseen(path, [arcs])
+    if passes:
+        assert failures == []
+    else:
+        (line,) = failures
+        assert line.startswith(f"{DFF} CLK-QN cell_fall at tt_0p60v_25c ({row['slew_ps']:g} ps, "
+                               f"{row['load_ff']:g} fF): Liberty"), line
+
+
+@pytest.mark.parametrize("offset, passes", [(1.99, True), (2.01, False), (-1.99, True), (-2.01, False)])
+def test_unseen_just_inside_and_past_the_two_picosecond_floor(tmp_path, offset, passes):
+    # INVx1's first interval reads about 7 ps, where 5% is far below 2 ps
+    path = timed_library(tmp_path / "inv.lib", INV)
+    arcs = arcs_result(INV)
+    row = scaled_row(arcs, "cell_rise", 0, 1.0, related="A")
+    assert row["direct_ps"] < 20
+    row["direct_ps"] -= offset
+    failures = checks.unseen(path, [arcs])
+    assert (failures == []) == passes, failures
+    if not passes:
+        assert failures[0].startswith(f"{INV} A-Y cell_rise at tt_0p60v_25c")
+
+
+def test_unseen_edited_table_value_fails(tmp_path):
+    path = timed_library(tmp_path / "inv.lib", INV)
+    arc = arc_of(arcs_result(INV), "A")
+    text = path.read_text()
+    # the last row of rise_transition, read at the last and the reverse intervals
+    last = ", ".join(liberty_number(value) for value in arc["tables"]["rise_transition"][-1])
+    assert text.count(last) == 1
+    path.write_text(text.replace(last, ", ".join(liberty_number(value * 1.2)
+                                                 for value in arc["tables"]["rise_transition"][-1])))
+    failures = checks.unseen(path, [arcs_result(INV)])
+    assert failures and all(line.startswith(f"{INV} A-Y rise_transition at tt_0p60v_25c (") for line in failures)
+
+
+def liberty_number(value):
+    from alder.liberty import number
+    return number(value)
+
+
+def test_unseen_ok_arc_not_written_fails(tmp_path):
+    path = timed_library(tmp_path / "dhl.lib", LATCH)
+    arcs = arcs_result(LATCH)
+    arc_of(arcs, "D")["status"] = "ok"
+    assert checks.unseen(path, [arcs]) == [f"{LATCH} D-Q: ok at tt_0p60v_25c, but not written"]
+
+
+def test_unseen_arc_not_ok_but_written_fails(tmp_path):
+    path = timed_library(tmp_path / "dff.lib")
+    arcs = arcs_result()
+    arc_of(arcs).update(status="missed", reason="made up")
+    assert checks.unseen(path, [arcs]) == [f"{DFF} CLK-QN: written, but missed at tt_0p60v_25c"]
+
+
+def test_unseen_written_arc_absent_from_the_result_fails(tmp_path):
+    path = timed_library(tmp_path / "inv.lib", INV)
+    arcs = arcs_result(INV)
+    arcs["arcs"].clear()
+    assert checks.unseen(path, [arcs]) == [f"{INV} A-Y: written, but no such arc in the result at tt_0p60v_25c"]
+
+
+def test_unseen_timing_without_a_result_fails(tmp_path):
+    path = timed_library(tmp_path / "inv.lib", INV)
+    assert checks.unseen(path, []) == [f"{INV}: timing written, but no arcs result given"]
+    plain = library(tmp_path / "dff.lib", result())
+    assert checks.unseen(plain, []) == []
+    assert checks.unseen(plain, [arcs_result()]) == [f"{DFF} CLK-QN: ok at tt_0p60v_25c, but not written"]
+
+
+def test_unseen_cell_missing_from_the_library_fails(tmp_path):
+    path = timed_library(tmp_path / "inv.lib", INV)
+    assert f"{DFF}: not in {path}" in checks.unseen(path, [arcs_result(INV), arcs_result()])
+
+
+def test_unseen_ok_arc_without_points_fails(tmp_path):
+    path = timed_library(tmp_path / "dff.lib")
+    arcs = arcs_result()
+    arc_of(arcs)["unseen"] = [row for row in arc_of(arcs)["unseen"] if row["table"] != "fall_transition"]
+    assert checks.unseen(path, [arcs]) == [f"{DFF} CLK-QN fall_transition at tt_0p60v_25c: no unseen point stored"]
+
+
+def test_unseen_point_outside_the_table_fails(tmp_path):
+    path = timed_library(tmp_path / "dff.lib")
+    arcs = arcs_result()
+    arc_of(arcs)["unseen"][0]["load_ff"] = 100.0
+    (line,) = checks.unseen(path, [arcs])
+    assert line.startswith(f"{DFF} CLK-QN cell_rise at tt_0p60v_25c (") and "outside the table" in line
+
+
+def test_unseen_template_with_swapped_variables_fails(tmp_path):
+    path = timed_library(tmp_path / "dff.lib")
+    text = path.read_text()
+    old = "    variable_1 : input_net_transition;\n    variable_2 : total_output_net_capacitance;\n"
+    assert text.count(old) == 1
+    path.write_text(text.replace(old, "    variable_1 : total_output_net_capacitance;\n"
+                                      "    variable_2 : input_net_transition;\n"))
+    failures = checks.unseen(path, [arcs_result()])
+    assert len(failures) == 4 and all("variables ('total_output_net_capacitance'" in line for line in failures)
+
+
+def test_unseen_timing_type_or_sense_unlike_the_result_fails(tmp_path):
+    path = timed_library(tmp_path / "dff.lib")
+    path.write_text(path.read_text().replace("timing_type : rising_edge;", "timing_type : falling_edge;"))
+    assert checks.unseen(path, [arcs_result()]) == [
+        f"{DFF} CLK-QN at tt_0p60v_25c: timing_type falling_edge, measured rising_edge"]
+
+
+def test_unseen_missing_or_garbled_library_fails(tmp_path):
+    with pytest.raises(LibraryError):
+        checks.unseen(tmp_path / "nokit.lib", [arcs_result()])
+    (line,) = checks.unseen_failures(tmp_path / "nokit.lib", [arcs_result()])
+    assert line.startswith(f"{DFF} at tt_0p60v_25c: cannot be read back: ")
+    path = timed_library(tmp_path / "dff.lib")
+    path.write_text(path.read_text().replace("cell_rise (", "cell_rise ((", 1))
+    (line,) = checks.unseen_failures(path, [arcs_result()])
+    assert "does not parse" in line
+    path = timed_library(tmp_path / "dff.lib")
+    path.write_text(path.read_text().replace('time_unit : "1ps";', 'time_unit : "1 tick";'))
+    (line,) = checks.unseen_failures(path, [arcs_result()])
+    assert "time_unit not understood" in line
+
+
+@pytest.mark.parametrize("change, message", [
+    (lambda arcs: arcs.pop("arcs"), "missing arcs"),
+    (lambda arcs: arcs.update(cell="nokit"), "not in the cell table"),
+    (lambda arcs: arc_of(arcs).update(status="fine"), "status 'fine'"),
+    (lambda arcs: arc_of(arcs).update(related="D"), "D-QN rising_edge is not an arc"),
+    (lambda arcs: arcs["arcs"].append(copy.deepcopy(arc_of(arcs))), "listed twice"),
+    (lambda arcs: arc_of(arcs).pop("unseen"), "no list of unseen points"),
+    (lambda arcs: arc_of(arcs)["unseen"][3].pop("direct_ps"), "unseen point .* is garbled"),
+    (lambda arcs: arc_of(arcs)["unseen"][3].update(direct_ps=float("nan")), "is garbled"),
+    (lambda arcs: arc_of(arcs)["unseen"][3].update(table="cell_power"), "is garbled"),
+])
+def test_unseen_garbled_result_fails(tmp_path, change, message):
+    path = timed_library(tmp_path / "dff.lib")
+    arcs = arcs_result()
+    change(arcs)
+    with pytest.raises(ResultError, match=message):
+        checks.unseen(path, [arcs])
+    (line,) = checks.unseen_failures(path, [arcs])
+    assert "cannot be read back" in line
+
+
+def test_unseen_missing_or_unreadable_result_file_fails(tmp_path):
+    path = timed_library(tmp_path / "dff.lib")
+    with pytest.raises(ResultError, match="nokit.arcs.json"):
+        checks.load_arcs(tmp_path / "nokit.arcs.json")
+    (tmp_path / "bad.arcs.json").write_text('{"cell": ')
+    with pytest.raises(ResultError, match="not JSON"):
+        checks.unseen(path, [tmp_path / "bad.arcs.json"])
+
+
+# TRANSPOSED DELAY TABLE FAULT
+
+FAULT = Path(__file__).parent / "faults" / "transposed_delay_table.patch"
+
+
+def patched_writer(tmp_path):
+    import importlib.util
+    import shutil
+    import subprocess
+    copy_root = tmp_path / "copy"
+    (copy_root / "alder").mkdir(parents=True)
+    shutil.copy(Path(__file__).parent.parent / "alder" / "liberty.py", copy_root / "alder" / "liberty.py")
+    run = subprocess.run(["patch", "-p1", "-i", str(FAULT)], cwd=copy_root, capture_output=True, text=True)
+    assert run.returncode == 0, run.stdout + run.stderr
+    spec = importlib.util.spec_from_file_location("patched_liberty", copy_root / "alder" / "liberty.py")
+    module = importlib.util.module_from_spec(spec)
+    spec.loader.exec_module(module)
+    return module
+
+
+def test_fault_patch_says_it_is_a_test_bug():
+    first = FAULT.read_text().splitlines()[0]
+    assert first.startswith("Deliberate test bug")
+
+
+def test_transposed_delay_table_is_caught_by_unseen(tmp_path):
+    patched = patched_writer(tmp_path)
+    good = timed_library(tmp_path / "good.lib")
+    bad = timed_library(tmp_path / "bad.lib", writer=patched.write_cell_library)
+    assert checks.unseen(good, [arcs_result()]) == []
+    failures = checks.unseen(bad, [arcs_result()])
+    assert failures and all(line.startswith(f"{DFF} CLK-QN cell_rise at tt_0p60v_25c (") for line in failures)
+    # index lines unchanged, values transposed
+    library_bad = parse_liberty_file(bad)
+    library_good = parse_liberty_file(good)
+    table_bad, table_good = (cell_rise_of(library) for library in (library_bad, library_good))
+    assert table_bad.get_attributes("index_1") == table_good.get_attributes("index_1")
+    assert table_bad.get_array("values").tolist() == table_good.get_array("values").T.tolist()
+    # other cells are written as before
+    inverter = timed_library(tmp_path / "inv.lib", INV, writer=patched.write_cell_library)
+    assert checks.unseen(inverter, [arcs_result(INV)]) == []
+
+
+def parse_liberty_file(path):
+    from liberty.parser import parse_liberty
+    return parse_liberty(Path(path).read_text())
+
+
+def cell_rise_of(library):
+    (cell,) = library.get_groups("cell")
+    (pin,) = [pin for pin in cell.get_groups("pin") if pin.args[0] == "QN"]
+    (group,) = pin.get_groups("timing")
+    (table,) = group.get_groups("cell_rise")
+    return table
+
+
+def test_fault_is_listed_in_the_ci_configuration():
+    import tomllib
+    config = tomllib.loads((Path(__file__).parent.parent / "signoff" / "alder.toml").read_text())
+    (fault,) = [fault for fault in config["fault"] if fault["name"] == "transposed_delay_table"]
+    assert fault == {"name": "transposed_delay_table", "patch": "tests/faults/transposed_delay_table.patch",
+                     "build": ".venv/bin/python -m alder lib", "command": ".venv/bin/python -m alder check",
+                     "says": "unseen: DFFHQNx2_ASAP7_75t_R"}
+
+
+# LIBRARY AND CHECK COMMANDS WITH ARCS
+
+def configuration(folder, cells_text, arcs_text):
+    """signoff/<name>.toml, its limits and its arcs list under folder."""
+    import shutil
+    signoff = folder / "signoff"
+    signoff.mkdir(parents=True, exist_ok=True)
+    shutil.copy(Path(__file__).parent.parent / "signoff" / "alder.limits.toml", signoff / "case.limits.toml")
+    (signoff / "case.toml").write_text(f'include = "signoff/case.limits.toml"\n[library]\ncells = {cells_text}\n')
+    if arcs_text is not None:
+        (signoff / "case.arcs.toml").write_text(arcs_text)
+    return signoff / "case.toml"
+
+
+def test_arc_cells_reads_the_list_beside_the_configuration(tmp_path):
+    from alder import cli
+    config = configuration(tmp_path, f'["{INV}", "{DFF}", "{LATCH}"]', f'cells = ["{INV}", "{DFF}"]\nunseen = "ci"\n')
+    assert cli.arc_cells(config) == [INV, DFF]
+
+
+@pytest.mark.parametrize("arcs_text, message", [
+    (None, "case.arcs.toml"),
+    ("cells = [\n", "case.arcs.toml"),
+    (f'cells = "{INV}"\nunseen = "ci"\n', "cells must be a list"),
+    (f'cell = ["{INV}"]\nunseen = "ci"\n', "unknown keys cell"),
+    ('cells = ["nokit_ASAP7_75t_R"]\nunseen = "ci"\n', "nokit"),
+    ('cells = ["SDFHx1_ASAP7_75t_R"]\nunseen = "ci"\n', "no arcs in the cell table"),
+    (f'cells = ["{INV}", "{INV}"]\nunseen = "ci"\n', f"lists {INV} twice"),
+    ('cells = ["NAND2xp5_ASAP7_75t_R"]\nunseen = "ci"\n', "cells outside .*case.toml: NAND2xp5_ASAP7_75t_R"),
+])
+def test_arc_cells_missing_or_garbled_list_fails(tmp_path, arcs_text, message):
+    from alder import cli
+    config = configuration(tmp_path, f'["{INV}", "{DFF}", "SDFHx1_ASAP7_75t_R"]', arcs_text)
+    with pytest.raises(SystemExit, match=message):
+        cli.arc_cells(config)
+
+
+@pytest.fixture
+def inverter_build(tmp_path, monkeypatch):
+    """A build of INVx1_R alone at tt_0p60v_25c with its arcs, through the lib command."""
+    from alder import cli, compare
+    from alder.corners import load_corners
+    from alder.header import read_header
+    corner = [c for c in load_corners(Path(__file__).parent.parent / "signoff/alder_full.limits.toml")
+              if c.name == "tt_0p60v_25c"]
+    results = tmp_path / "results" / "tt_0p60v_25c"
+    results.mkdir(parents=True)
+    for suffix in (".json", ".cap.json", ".arcs.json"):
+        (results / f"{INV}{suffix}").write_text((RESULTS / f"{INV}{suffix}").read_text())
+    header = read_header([ROOT / "header" / "seq_TT_average.lib"])
+    monkeypatch.setattr(cli, "sample", lambda config: ([INV], corner))
+    monkeypatch.setattr(cli, "arc_cells", lambda config: [INV])
+    monkeypatch.setattr(cli, "shipped_header", lambda args=None: header)
+    monkeypatch.setattr(cli.cornermod, "check_new_corners", lambda corners, shipped: None)
+    passed = compare.Verdict(True, 0.30, 92, "median magnitude 30.00% within 40%")
+    monkeypatch.setattr(compare, "gate_misses", lambda *args: ({}, {"R": passed}))
+    # closure figures are not part of these cases
+    monkeypatch.setattr(cli, "closure_figure", lambda *args, **kw: [])
+    args = cli.build_parser().parse_args(["--results", str(tmp_path / "results"), "--lib", str(tmp_path / "lib"),
+                                          "--reports", str(tmp_path / "reports"), "lib"])
+    return args, results, tmp_path / "lib"
+
+
+def test_lib_writes_arcs_of_listed_cells_and_check_reads_them_back(inverter_build, capsys):
+    from alder import cli, kit as kitmod
+    args, results, lib = inverter_build
+    assert cli.command_lib(args, kitmod.Kit()) == 0
+    for path in (lib / "tt_0p60v_25c" / f"{INV}.lib", lib / "alder_seq_R_tt_0p60v_25c.lib"):
+        text = path.read_text()
+        assert "timing () {" in text and "default_max_transition : 320;" in text
+    assert cli.command_check(args, kitmod.Kit()) == 0, capsys.readouterr().out
+    # a table edited after the write fails in both the merged and the cell library
+    for path in (lib / "tt_0p60v_25c" / f"{INV}.lib", lib / "alder_seq_R_tt_0p60v_25c.lib"):
+        path.write_text(path.read_text().replace("cell_fall (", "cell_rise (").replace(
+            "  cell_rise (", "  cell_fall (", 1))
+    capsys.readouterr()
+    assert cli.command_check(args, kitmod.Kit()) == 1
+    lines = [line for line in capsys.readouterr().out.splitlines() if "unseen:" in line]
+    for library in ("alder_seq_R_tt_0p60v_25c.lib", f"{INV}.lib"):
+        assert any(line.startswith(f"check: {library}: unseen: {INV} A-Y cell_") for line in lines), lines
+    assert all(f": unseen: {INV} A-Y cell_" in line for line in lines)
+
+
+def test_lib_and_check_fail_on_a_missing_arcs_result(inverter_build, capsys):
+    from alder import cli, kit as kitmod
+    args, results, lib = inverter_build
+    assert cli.command_lib(args, kitmod.Kit()) == 0
+    (results / f"{INV}.arcs.json").unlink()
+    capsys.readouterr()
+    assert cli.command_check(args, kitmod.Kit()) == 1
+    assert f"check: unseen: {INV} at tt_0p60v_25c: no arcs result: " in capsys.readouterr().out
+    with pytest.raises(ResultError, match=f"{INV} carries timing arcs .* cannot be read"):
+        cli.command_lib(args, kitmod.Kit())
+
+
+def test_check_fails_on_an_arcs_result_of_another_corner(inverter_build, capsys):
+    from alder import cli, kit as kitmod
+    args, results, lib = inverter_build
+    assert cli.command_lib(args, kitmod.Kit()) == 0
+    path = results / f"{INV}.arcs.json"
+    path.write_text(path.read_text().replace('"corner": "tt_0p60v_25c"', '"corner": "tt_0p70v_25c"'))
+    capsys.readouterr()
+    assert cli.command_check(args, kitmod.Kit()) == 1
+    assert f"check: unseen: {INV} at tt_0p60v_25c: arcs result holds {INV} at tt_0p70v_25c" in capsys.readouterr().out

@@ -352,6 +352,8 @@ def test_lib_leaves_a_missed_flavour_out_at_every_corner(tmp_path, monkeypatch, 
     stale = lib / "alder_seq_L_tt_0p60v_25c.lib"
     stale.write_text("stale\n")
     monkeypatch.setattr(cli, "sample", lambda config: (["INVx1_ASAP7_75t_R", "INVx1_ASAP7_75t_L"], [corner]))
+    # the gate alone is under test here, so no cell carries arcs
+    monkeypatch.setattr(cli, "arc_cells", lambda config: [])
     # one small shipped header stands in for the kit's twelve
     header = read_header([ROOT / "tests" / "cases" / "header" / "seq_TT_average.lib"])
     monkeypatch.setattr(cli, "shipped_header", lambda args=None: header)

@@ -1,3 +1,4 @@
+import json
 import re
 import shutil
 from pathlib import Path
@@ -8,6 +9,7 @@ from liberty.parser import parse_liberty
 from alder.corners import check_new_corners, load_corners
 from alder.header import (
     SEQ_LIBS,
+    THRESHOLD_KEYS,
     HeaderError,
     Units,
     cell_convention,
@@ -19,6 +21,9 @@ from alder.header import (
 
 ROOT = Path(__file__).resolve().parents[1]
 CASES = ROOT / "tests" / "cases" / "header"
+KIT_THRESHOLDS = {"input_rise": 50.0, "input_fall": 50.0, "output_rise": 50.0, "output_fall": 50.0,
+                  "slew_lower_rise": 10.0, "slew_upper_rise": 90.0, "slew_lower_fall": 10.0,
+                  "slew_upper_fall": 90.0, "slew_derate": 1.0}
 
 
 @pytest.fixture(scope="module")
@@ -51,6 +56,10 @@ def test_shipped_header_reads_average(shipped_header):
     names = {corner.name for corner in shipped_header.corners}
     assert names == {"tt_0p70v_25c", "ff_0p77v_0c", "ss_0p63v_100c"}
     assert len(shipped_header.corners) == 12
+
+
+def test_shipped_thresholds(shipped_header):
+    assert shipped_header.thresholds == KIT_THRESHOLDS
 
 
 @pytest.mark.parametrize("limits", ["alder.limits.toml", "alder_full.limits.toml"])
@@ -100,11 +109,60 @@ def test_undecided_cells_follow_deciding_ones():
         (["seq_TT_missing.lib"], "seq_TT_missing.lib: Liberty file not found"),
         (["seq_TT_average.lib", "seq_FF_nanowatt.lib"], "seq_FF_nanowatt.lib: units .* differ"),
         (["seq_TT_joule.lib"], "unknown leakage_power_unit '1pJ'"),
+        (["seq_TT_no_threshold.lib"], "seq_TT_no_threshold.lib: slew_upper_threshold_pct_fall appears 0 times"),
+        (["seq_TT_average.lib", "seq_FF_threshold.lib"],
+         "seq_FF_threshold.lib: thresholds differ from .*seq_TT_average.lib: output_threshold_pct_rise 40 against 50"),
+        (["seq_FF_threshold.lib", "seq_TT_average.lib"],
+         "seq_TT_average.lib: thresholds differ from .*seq_FF_threshold.lib: output_threshold_pct_rise 50 against 40"),
+        (["seq_TT_derate_text.lib"], "seq_TT_derate_text.lib: slew_derate_from_library is not a number"),
+        (["seq_TT_slew_order.lib"], "slew_lower_threshold_pct_rise 90 is not below slew_upper_threshold_pct_rise 10"),
     ],
 )
 def test_bad_cases_fail(cases, message):
     with pytest.raises(HeaderError, match=message):
         read_header([CASES / case for case in cases])
+
+
+# THRESHOLDS
+
+def test_case_thresholds():
+    assert read_header([CASES / "seq_TT_average.lib"]).thresholds == KIT_THRESHOLDS
+    assert set(THRESHOLD_KEYS) == set(KIT_THRESHOLDS)
+
+
+def changed_case(tmp_path, old, new):
+    path = tmp_path / "seq_TT_changed.lib"
+    text = (CASES / "seq_TT_average.lib").read_text()
+    assert old in text
+    path.write_text(text.replace(old, new))
+    return path
+
+
+@pytest.mark.parametrize("value, passes", [("99.9", True), ("100", False), ("0.1", True), ("0", False)])
+def test_threshold_just_inside_and_past_the_range(tmp_path, value, passes):
+    path = changed_case(tmp_path, "input_threshold_pct_rise : 50;", f"input_threshold_pct_rise : {value};")
+    if passes:
+        assert read_header([path]).thresholds["input_rise"] == float(value)
+    else:
+        with pytest.raises(HeaderError, match=f"seq_TT_changed.lib: input_threshold_pct_rise {value} lies outside"):
+            read_header([path])
+
+
+@pytest.mark.parametrize("value, passes", [("0.01", True), ("0", False), ("-1", False)])
+def test_slew_derate_must_be_positive(tmp_path, value, passes):
+    path = changed_case(tmp_path, "slew_derate_from_library : 1;", f"slew_derate_from_library : {value};")
+    if passes:
+        assert read_header([path]).thresholds["slew_derate"] == float(value)
+    else:
+        with pytest.raises(HeaderError, match="slew_derate_from_library .* is not positive"):
+            read_header([path])
+
+
+def test_threshold_given_twice_fails(tmp_path):
+    path = changed_case(tmp_path, "input_threshold_pct_fall : 50;",
+                        "input_threshold_pct_fall : 50;\n  input_threshold_pct_fall : 50;")
+    with pytest.raises(HeaderError, match="input_threshold_pct_fall appears 2 times"):
+        read_header([path])
 
 
 def test_no_files_fails():
@@ -184,6 +242,32 @@ def test_kept_header_equals_parsed_and_is_read_back(tmp_path, monkeypatch):
     # the second read comes from the kept file alone
     monkeypatch.setattr(headermod, "read_header", lambda paths: pytest.fail("parsed again"))
     assert headermod.read_header_kept(paths, tmp_path) == parsed
+
+
+def test_kept_header_holds_thresholds(tmp_path):
+    from alder import header as headermod
+    paths = [CASES / "seq_TT_average.lib"]
+    headermod.read_header_kept(paths, tmp_path)
+    (kept,) = tmp_path.glob("header-*.json")
+    assert json.loads(kept.read_text())["thresholds"] == KIT_THRESHOLDS
+    assert headermod.read_header_kept(paths, tmp_path).thresholds == KIT_THRESHOLDS
+
+
+@pytest.mark.parametrize("change", ["drop", "short"])
+def test_kept_header_without_thresholds_is_parsed_again(tmp_path, change):
+    from alder import header as headermod
+    paths = [CASES / "seq_TT_average.lib"]
+    headermod.read_header_kept(paths, tmp_path)
+    (kept,) = tmp_path.glob("header-*.json")
+    data = json.loads(kept.read_text())
+    if change == "drop":
+        del data["thresholds"]
+    else:
+        del data["thresholds"]["slew_derate"]
+    kept.write_text(json.dumps(data))
+    said = []
+    assert headermod.read_header_kept(paths, tmp_path, warn=said.append).thresholds == KIT_THRESHOLDS
+    assert said and "cannot be read" in said[0]
 
 
 def test_changed_file_is_parsed_again(tmp_path):

@@ -4,6 +4,7 @@ import shutil
 import subprocess
 from pathlib import Path
 
+import numpy
 import pytest
 from liberty.parser import parse_liberty
 
@@ -414,3 +415,266 @@ def test_tools_read_every_kind(tmp_path):
     assert run.returncode == 0, output
     assert "ERROR" not in output and "Warning" not in output, output
     assert f"Imported {len(NEW_KINDS)} cell types" in output, output
+
+
+# TIMING ARCS
+# Made-up arcs results in the case folder: 7x7 tables whose corners all
+# differ, DHLx1's D to Q arc missed
+
+THRESHOLDS = {"input_rise": 50.0, "input_fall": 50.0, "output_rise": 50.0, "output_fall": 50.0,
+              "slew_lower_rise": 10.0, "slew_upper_rise": 90.0, "slew_lower_fall": 10.0, "slew_upper_fall": 90.0,
+              "slew_derate": 1.0}
+ARC_CELLS = ("DFFHQNx2_ASAP7_75t_R", "DHLx1_ASAP7_75t_R", "INVx1_ASAP7_75t_R")
+
+
+def arcs_case(cell):
+    return json.loads((CASES / f"{cell}.arcs.json").read_text())
+
+
+def write_arcs(path, cell=DFF, arcs=None, units=UNITS, thresholds=THRESHOLDS):
+    measured, capacitance = case(cell)
+    return write_cell_library(path, measured, capacitance, units, "average", CORNER, AREAS[cell],
+                              thresholds=thresholds, arcs=arcs or arcs_case(cell))
+
+
+def timing_groups(cell_group):
+    return [(pin.args[0], group) for pin in cell_group.get_groups("pin") for group in pin.get_groups("timing")]
+
+
+def test_arcs_cases_have_distinct_corners():
+    for cell in ARC_CELLS:
+        for arc in arcs_case(cell)["arcs"]:
+            for table in arc["tables"].values():
+                corners = [table[0][0], table[0][-1], table[-1][0], table[-1][-1]]
+                assert len(table) == 7 and all(len(row) == 7 for row in table)
+                assert len(set(corners)) == 4
+
+
+def test_flop_arc_is_written_on_its_own_template(tmp_path):
+    library, cell = parsed_cell(write_arcs(tmp_path / "dff.lib"))
+    arc = arcs_case(DFF)["arcs"][0]
+    (pin, group), = timing_groups(cell)
+    assert pin == "QN"
+    assert group["related_pin"].value == "CLK"
+    assert group["timing_type"] == "rising_edge" and group["timing_sense"] == "non_unate"
+    (template,) = library.get_groups("lu_table_template")
+    assert template["variable_1"] == "input_net_transition"
+    assert template["variable_2"] == "total_output_net_capacitance"
+    assert template.get_array("index_1")[0].tolist() == arc["index_1"]
+    assert template.get_array("index_2")[0].tolist() == arc["index_2"]
+    for name in ("cell_rise", "cell_fall", "rise_transition", "fall_transition"):
+        (table,) = group.get_groups(name)
+        assert table.args == template.args
+        assert table.get_array("index_1")[0].tolist() == arc["index_1"]
+        assert table.get_array("index_2")[0].tolist() == arc["index_2"]
+        # rows follow index_1, the input transition
+        assert table.get_array("values") == pytest.approx(numpy.array(arc["tables"][name]), rel=1e-5)
+    pins = {pin.args[0]: pin for pin in cell.get_groups("pin")}
+    assert pins["QN"]["max_capacitance"] == 92.16
+    assert pins["D"]["max_capacitance"] is None
+    assert library["default_max_transition"] == 320
+    assert library["slew_derate_from_library"] == 1
+    for attribute, value in (("input_threshold_pct_rise", 50), ("output_threshold_pct_fall", 50),
+                             ("slew_lower_threshold_pct_rise", 10), ("slew_upper_threshold_pct_fall", 90)):
+        assert library[attribute] == value
+
+
+def test_thresholds_come_from_the_header(tmp_path):
+    thresholds = dict(THRESHOLDS, input_rise=45.0, slew_lower_fall=20.0, slew_upper_fall=80.0)
+    arcs = dict(arcs_case(DFF), thresholds=thresholds)
+    library, _ = parsed_cell(write_arcs(tmp_path / "dff.lib", arcs=arcs, thresholds=thresholds))
+    assert library["input_threshold_pct_rise"] == 45
+    assert library["slew_lower_threshold_pct_fall"] == 20
+    assert library["slew_upper_threshold_pct_fall"] == 80
+    assert library["input_threshold_pct_fall"] == 50
+
+
+def test_arcs_not_ok_are_left_out(tmp_path):
+    _, cell = parsed_cell(write_arcs(tmp_path / "dhl.lib", cell="DHLx1_ASAP7_75t_R"))
+    groups = timing_groups(cell)
+    assert [(pin, group["related_pin"].value, group["timing_type"]) for pin, group in groups] == \
+        [("Q", "CLK", "rising_edge")]
+    arcs = arcs_case("DHLx1_ASAP7_75t_R")
+    for arc in arcs["arcs"]:
+        arc["status"] = "failed"
+    library, cell = parsed_cell(write_arcs(tmp_path / "dhl.lib", cell="DHLx1_ASAP7_75t_R", arcs=arcs))
+    assert not timing_groups(cell)
+    assert library["default_max_transition"] is None and not library.get_groups("lu_table_template")
+
+
+def test_nanosecond_and_picofarad_units_scale_tables(tmp_path):
+    units = dict(UNITS, time_unit="1ns", capacitive_load_unit=(1, "pf"))
+    library, cell = parsed_cell(write_arcs(tmp_path / "inv.lib", cell="INVx1_ASAP7_75t_R", units=units))
+    arc = arcs_case("INVx1_ASAP7_75t_R")["arcs"][0]
+    (_, group), = timing_groups(cell)
+    (table,) = group.get_groups("cell_fall")
+    assert table.get_array("index_1")[0].tolist() == pytest.approx([value / 1000 for value in arc["index_1"]])
+    assert table.get_array("index_2")[0].tolist() == pytest.approx([value / 1000 for value in arc["index_2"]])
+    assert table.get_array("values") == pytest.approx(numpy.array(arc["tables"]["cell_fall"]) / 1000, rel=1e-5)
+    assert library["default_max_transition"] == pytest.approx(0.32)
+    pins = {pin.args[0]: pin for pin in cell.get_groups("pin")}
+    assert pins["Y"]["max_capacitance"] == pytest.approx(0.04608)
+
+
+def test_cell_without_arcs_is_written_as_before(tmp_path):
+    before = write(tmp_path / "before.lib").read_bytes()
+    measured, capacitance = case(DFF)
+    after = write_cell_library(tmp_path / "after.lib", measured, capacitance, UNITS, "average", CORNER,
+                               AREAS[DFF], thresholds=THRESHOLDS).read_bytes()
+    assert after == before
+    assert b"slew_derate_from_library" not in after and b"default_max_transition" not in after
+
+
+def garbled(change):
+    arcs = arcs_case(DFF)
+    change(arcs, arcs["arcs"][0])
+    return arcs
+
+
+@pytest.mark.parametrize("change, message", [
+    (lambda arcs, arc: arcs.update(cell="DHLx1_ASAP7_75t_R"), "arcs result is for DHLx1"),
+    (lambda arcs, arc: arcs.update(corner="tt_0p70v_25c"), "arcs result is for .* at tt_0p70v_25c"),
+    (lambda arcs, arc: arcs["thresholds"].update(output_rise=40.0), "other thresholds .* output_rise"),
+    (lambda arcs, arc: arcs["thresholds"].pop("slew_derate"), "thresholds must hold"),
+    (lambda arcs, arc: arcs["arcs"].clear(), "lacks CLK-QN"),
+    (lambda arcs, arc: arcs["arcs"].append(copy.deepcopy(arc)), "CLK-QN listed twice"),
+    (lambda arcs, arc: arc.update(related="D"), "arc D-QN rising_edge non_unate is not an arc of DFFHQNx2"),
+    (lambda arcs, arc: arc.update(timing_type="falling_edge"), "is not an arc of DFFHQNx2"),
+    (lambda arcs, arc: arc.update(timing_type="clear"), "garbled"),
+    (lambda arcs, arc: arc.pop("timing_sense"), "garbled"),
+    (lambda arcs, arc: arc.update(status="fine"), "status 'fine'"),
+    (lambda arcs, arc: arc["tables"].pop("fall_transition"), "does not hold the tables"),
+    (lambda arcs, arc: arc["tables"]["cell_rise"].pop(), "cell_rise: 6 rows for 7 index_1 values"),
+    (lambda arcs, arc: arc["tables"]["cell_fall"][3].pop(), "cell_fall"),
+    (lambda arcs, arc: arc["tables"]["cell_fall"][3].__setitem__(2, float("nan")), "not finite"),
+    (lambda arcs, arc: arc["tables"]["rise_transition"][0].__setitem__(0, 0.0), "not positive"),
+    (lambda arcs, arc: arc["index_1"].reverse(), "does not rise"),
+    (lambda arcs, arc: arc.pop("index_2"), "index_2"),
+    (lambda arcs, arc: arcs.update(arcs=None), "list of arcs"),
+])
+def test_garbled_arcs_result_raises_and_removes_old_file(tmp_path, change, message):
+    path = write_arcs(tmp_path / "dff.lib")
+    with pytest.raises(ValueError, match=message):
+        write_arcs(path, arcs=garbled(change))
+    assert not path.exists()
+
+
+def test_arcs_need_thresholds_and_a_derate_of_one(tmp_path):
+    with pytest.raises(ValueError, match="needs the header's thresholds"):
+        write_arcs(tmp_path / "dff.lib", thresholds=None)
+    thresholds = dict(THRESHOLDS, slew_derate=0.5)
+    arcs = dict(arcs_case(DFF), thresholds=thresholds)
+    with pytest.raises(ValueError, match="slew_derate_from_library 0.5"):
+        write_arcs(tmp_path / "dff.lib", arcs=arcs, thresholds=thresholds)
+    with pytest.raises(ValueError, match="threshold input_rise is '50'"):
+        write_arcs(tmp_path / "dff.lib", thresholds=dict(THRESHOLDS, input_rise="50"))
+
+
+# MERGE WITH TIMING
+
+def arc_libraries(folder):
+    return [write_arcs(folder / f"{cell}.lib", cell=cell) for cell in ARC_CELLS]
+
+
+def test_merge_holds_each_template_once(tmp_path):
+    paths = arc_libraries(tmp_path)
+    # INVx1 and DHLx1 share one grid, DFFHQNx2 has its own
+    merged = merge(paths, tmp_path / "merged.lib", "alder_seq_R_tt_0p60v_25c")
+    text = merged.read_text()
+    library = parse_liberty(text)
+    names = [template.args[0] for template in library.get_groups("lu_table_template")]
+    assert len(names) == 2 and len(set(names)) == 2 and names == sorted(names)
+    assert text.count("default_max_transition") == 1 and text.count("slew_derate_from_library") == 1
+    used = {table.args[0] for cell in library.get_groups("cell") for _, group in timing_groups(cell)
+            for name in ("cell_rise", "cell_fall", "rise_transition", "fall_transition")
+            for table in group.get_groups(name)}
+    assert used == set(names)
+    again = merge(list(reversed(paths)), tmp_path / "again.lib", "alder_seq_R_tt_0p60v_25c")
+    assert again.read_text() == text
+
+
+def test_merge_of_cells_with_and_without_timing(tmp_path):
+    paths = arc_libraries(tmp_path)
+    plain = tmp_path / "plain"
+    plain.mkdir()
+    others = [write_made_up(plain, name) for name in ("BUFx2", "NAND2xp5")]
+    # written without thresholds: the fixed header lines equal the kit's
+    merged = merge(others + paths, tmp_path / "merged.lib", "alder_seq_R_tt_0p60v_25c")
+    library = parse_liberty(merged.read_text())
+    assert len(library.get_groups("cell")) == 5
+    assert library["default_max_transition"] == 320
+    merged_plain = merge(others, tmp_path / "plain.lib", "alder_seq_R_tt_0p60v_25c")
+    assert "lu_table_template" not in merged_plain.read_text()
+
+
+def test_merge_refuses_a_same_named_template_that_differs(tmp_path):
+    paths = arc_libraries(tmp_path)
+    inverter = paths[2]
+    text = inverter.read_text()
+    # the template line only, the tables keep their own index
+    line = '    index_2 ("0.72, 1.44, 2.88, 5.76, 11.52, 23.04, 46.08");\n  }'
+    assert text.count(line) == 1
+    inverter.write_text(text.replace(line, '    index_2 ("0.72, 1.44, 2.88, 5.76, 11.52, 23.04, 46.1");\n  }'))
+    with pytest.raises(LibraryError, match=r"INVx1_ASAP7_75t_R.lib: lu_table_template alder_delay_7x7_\w+ "
+                                           r"differs from .*DHLx1_ASAP7_75t_R.lib"):
+        merge(paths, tmp_path / "merged.lib", "alder_seq_R_tt_0p60v_25c")
+    assert not (tmp_path / "merged.lib").exists()
+
+
+@pytest.mark.parametrize("statement", ["default_max_transition : 320;", "slew_derate_from_library : 1;"])
+def test_merge_refuses_header_timing_that_differs(tmp_path, statement):
+    paths = arc_libraries(tmp_path)
+    text = paths[0].read_text()
+    assert text.count(statement) == 1
+    paths[0].write_text(text.replace(statement, statement.replace(" : ", " : 0.")))
+    name = statement.split()[0]
+    with pytest.raises(LibraryError, match=f"DHLx1_ASAP7_75t_R.lib: {name} differs from .*DFFHQNx2"):
+        merge(paths, tmp_path / "merged.lib", "alder_seq_R_tt_0p60v_25c")
+
+
+# TOOLS WITH TIMING
+
+def run_sta(script):
+    run = subprocess.run([tool("sta"), "-no_init", "-exit", str(script)], capture_output=True, text=True,
+                         timeout=120)
+    output = run.stdout + run.stderr
+    assert run.returncode == 0, output
+    assert "Warning" not in output and "Error" not in output, output
+    return output
+
+
+def test_opensta_reads_libraries_with_timing_without_warning(tmp_path):
+    paths = arc_libraries(tmp_path)
+    merged = merge(paths, tmp_path / "merged.lib", "alder_seq_R_tt_0p60v_25c")
+    for path in paths + [merged]:
+        script = tmp_path / "read.tcl"
+        script.write_text(f"read_liberty {path}\nputs \"cells [llength [get_lib_cells */*]]\"\n")
+        assert f"cells {3 if path == merged else 1}" in run_sta(script)
+        run = subprocess.run([tool("yosys"), "-p", f"read_liberty -lib {path}"], capture_output=True,
+                             text=True, timeout=120)
+        output = run.stdout + run.stderr
+        assert run.returncode == 0 and "ERROR" not in output and "Warning" not in output, output
+
+
+def test_opensta_reads_the_tables_as_we_interpolate_them(tmp_path):
+    # slew on index_1 and load on index_2, off the grid in both
+    from alder import timing
+    cell = "INVx1_ASAP7_75t_R"
+    path = write_arcs(tmp_path / "inv.lib", cell=cell)
+    (tmp_path / "top.v").write_text(f"module top (a, y);\n  input a;\n  output y;\n"
+                                    f"  {cell} u0 (.A(a), .Y(y));\nendmodule\n")
+    script = tmp_path / "dcalc.tcl"
+    script.write_text(f"read_liberty {path}\nread_verilog {tmp_path / 'top.v'}\nlink_design top\n"
+                      "set_input_transition 30 [get_ports a]\nset_load 8 [get_ports y]\n"
+                      "report_dcalc -from u0/A -to u0/Y -digits 4\n")
+    output = run_sta(script)
+    arc = arcs_case(cell)["arcs"][0]
+    values = [float(line.split("=")[1]) for line in output.splitlines() if line.startswith("Table value")]
+    # falling output first (A rises), then rising; delay then slew of each
+    expected = [timing.interpolate(arc["index_1"], arc["index_2"], arc["tables"][name], [(30.0, 8.0)])[0]
+                for name in ("cell_fall", "fall_transition", "cell_rise", "rise_transition")]
+    assert len(values) == 4, output
+    assert values == pytest.approx(expected, rel=1e-4)
+    # the transposed reading would be far off
+    transposed = timing.interpolate(arc["index_1"], arc["index_2"], arc["tables"]["cell_fall"], [(8.0, 30.0)])
+    assert abs(transposed[0] - values[0]) > 0.05 * values[0]

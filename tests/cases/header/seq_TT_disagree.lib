@@ -5,6 +5,15 @@ library (seq_TT_disagree) {
   pulling_resistance_unit : "1kohm";
   time_unit : "1ps";
   voltage_unit : "1V";
+  input_threshold_pct_fall : 50;
+  input_threshold_pct_rise : 50;
+  output_threshold_pct_fall : 50;
+  output_threshold_pct_rise : 50;
+  slew_derate_from_library : 1;
+  slew_lower_threshold_pct_fall : 10;
+  slew_lower_threshold_pct_rise : 10;
+  slew_upper_threshold_pct_fall : 90;
+  slew_upper_threshold_pct_rise : 90;
   operating_conditions (PVT_0P7V_25C) {
     process : 1;
     temperature : 25;

@@ -1,0 +1,250 @@
+import math
+import shutil
+from pathlib import Path
+
+import pytest
+
+from alder import cells, kit as kitmod, ngspice
+from alder.measure import arcs
+
+THRESHOLDS = {"input_rise": 50.0, "input_fall": 50.0, "output_rise": 50.0, "output_fall": 50.0,
+              "slew_lower_rise": 10.0, "slew_upper_rise": 90.0, "slew_lower_fall": 10.0, "slew_upper_fall": 90.0,
+              "slew_derate": 1.0}
+NETLISTS = Path("build/netlists")
+
+
+def arc_of(kind_name, name):
+    return next(arc for arc in cells.KINDS[kind_name].arcs if arc.name == name)
+
+
+# SIDE STATES
+# The cell table's side states, as the architecture's table of arcs gives them
+
+def sides(kind_name, arc_name, output_edge):
+    kind = cells.KINDS[kind_name]
+    return [edge.before.as_dict() for edge in kind.arc_edges(arc_of(kind_name, arc_name), output_edge)]
+
+
+def test_flip_flop_data_sets_the_edge():
+    assert sides("DFFHQNx2", "CLK-QN", "rise") == [{"CLK": 0, "D": 0, "QN": 0}]
+    assert sides("DFFHQNx2", "CLK-QN", "fall") == [{"CLK": 0, "D": 1, "QN": 1}]
+
+
+def test_latch_opening_edge_needs_data_unlike_q():
+    for output_edge in ("rise", "fall"):
+        for levels in sides("DHLx1", "CLK-Q", output_edge) + sides("DLLx1", "CLK-Q", output_edge):
+            assert levels["D"] != levels["Q"]
+    assert all(levels["CLK"] == 0 for levels in sides("DHLx1", "CLK-Q", "rise"))
+    assert all(levels["CLK"] == 1 for levels in sides("DLLx1", "CLK-Q", "fall"))
+
+
+def test_latch_data_arc_while_open():
+    assert all(levels["CLK"] == 1 for edge in ("rise", "fall") for levels in sides("DHLx1", "D-Q", edge))
+    assert all(levels["CLK"] == 0 for edge in ("rise", "fall") for levels in sides("DLLx1", "D-Q", edge))
+
+
+def test_nand_other_input_high():
+    assert sides("NAND2xp5", "A-Y", "fall") == [{"A": 0, "B": 1}]
+    assert sides("NAND2xp5", "B-Y", "rise") == [{"A": 1, "B": 1}]
+
+
+def test_wrong_sense_fails():
+    kind = cells.KINDS["INVx1"]
+    wrong = cells.Arc("Y", "A", "combinational", "positive_unate")
+    bad = cells.Kind(**{**kind.__dict__, "arcs": (wrong,)})
+    with pytest.raises(ValueError, match="against positive_unate"):
+        bad.arc_edges(wrong, "rise")
+
+
+# SEQUENCE
+# Walking the moves through the cell table gives each edge its own state before
+
+@pytest.mark.parametrize("kind_name", ["DFFHQNx2", "DHLx1", "DLLx1", "NAND2xp5", "INVx1"])
+def test_every_edge_starts_from_its_state(kind_name):
+    kind = cells.KINDS[kind_name]
+    for arc in kind.arcs:
+        measured = [entry for slew in (5.0, 320.0) for entry in arcs.edges_at(kind, arc, arcs.Point(slew, 1.0))]
+        moves, t_end = arcs.moves_for(kind, arc, measured, THRESHOLDS, 2.0, 0)
+        # the write ends in the first edge's state; after it, replay the moves
+        write_moves = len(kind.sequence(measured[0].edge.before).vectors)
+        state = measured[0].edge.before.as_dict()
+        for move in moves[write_moves:]:
+            changed = [pin for pin in kind.inputs if move.levels[pin] != state[pin]]
+            assert len(changed) == 1
+            if move.measured is not None:
+                assert state == move.measured.edge.before.as_dict()
+                assert changed == [arc.related]
+            state = kind.flipped(state, changed[0])
+        assert [move.measured for move in moves if move.measured] == measured
+        assert all(b.start >= a.start + a.ramp for a, b in zip(moves, moves[1:]))
+        assert t_end > moves[-1].start + moves[-1].wait
+
+
+def test_ramp_is_the_index_over_the_threshold_span():
+    assert arcs.ramp_time(20.0, "rise", THRESHOLDS) == pytest.approx(25e-12)
+    narrow = dict(THRESHOLDS, slew_lower_fall=20.0, slew_upper_fall=80.0)
+    assert arcs.ramp_time(30.0, "fall", narrow) == pytest.approx(50e-12)
+    with pytest.raises(arcs.ArcError):
+        arcs.ramp_time(20.0, "rise", dict(THRESHOLDS, slew_lower_rise=90.0, slew_upper_rise=10.0))
+
+
+def test_settle_grows_with_load_and_retry():
+    assert arcs.settle_time(46.08, 46.08, 0) == pytest.approx(arcs.SETTLE_BASE_S + arcs.SETTLE_LOAD_S)
+    assert arcs.settle_time(0.72, 46.08, 1) == pytest.approx(2 * arcs.settle_time(0.72, 46.08, 0))
+
+
+def test_block_holds_one_load():
+    kind = cells.KINDS["INVx1"]
+    arc = kind.arcs[0]
+    mixed = arcs.edges_at(kind, arc, arcs.Point(5.0, 1.0)) + arcs.edges_at(kind, arc, arcs.Point(5.0, 2.0))
+    with pytest.raises(arcs.ArcError, match="one load"):
+        arcs.moves_for(kind, arc, mixed, THRESHOLDS, 2.0, 0)
+
+
+# EDGE CHECKS
+
+RISE = cells.KINDS["INVx1"].arc_edges(cells.KINDS["INVx1"].arcs[0], "rise")[0]
+
+
+def values(v=0.0, w=0.7, d=10e-12, t=12e-12):
+    return {"b0e0d": d, "b0e0t": t, "b0e0v": v, "b0e0w": w}
+
+
+def test_edge_within_rails_passes():
+    got = arcs.edge_values(values(), "b0e0", RISE, 0.7, "here")
+    assert got == {"delay_ps": pytest.approx(10.0), "transition_ps": pytest.approx(12.0)}
+
+
+def test_output_short_of_the_other_rail_fails_the_point():
+    assert "short of the other rail" in arcs.edge_values(values(w=0.7 * 0.985), "b0e0", RISE, 0.7, "here")
+    assert isinstance(arcs.edge_values(values(w=0.7 * 0.995), "b0e0", RISE, 0.7, "here"), dict)
+
+
+def test_output_off_its_rail_before_the_edge_fails_the_point():
+    assert "before the edge" in arcs.edge_values(values(v=0.7 * 0.015), "b0e0", RISE, 0.7, "here")
+    assert isinstance(arcs.edge_values(values(v=0.7 * 0.005), "b0e0", RISE, 0.7, "here"), dict)
+
+
+def test_missing_measure_fails():
+    found = values()
+    del found["b0e0t"]
+    assert "missing" in arcs.edge_values(found, "b0e0", RISE, 0.7, "here")
+
+
+def test_garbled_measure_fails():
+    assert "not a number" in arcs.edge_values(values(d=math.nan), "b0e0", RISE, 0.7, "here")
+    assert "not positive" in arcs.edge_values(values(t=-1e-12), "b0e0", RISE, 0.7, "here")
+
+
+def test_incomplete_block_fails_every_edge():
+    kind = cells.KINDS["INVx1"]
+    measured = arcs.edges_at(kind, kind.arcs[0], arcs.Point(5.0, 1.0))
+    moves, _ = arcs.moves_for(kind, kind.arcs[0], measured, THRESHOLDS, 2.0, 0)
+    found = {0: ngspice.Block(0, values(), [], closed=False)}
+    outcome = arcs.block_values(found, moves, 0, 0.7, THRESHOLDS, "here")
+    assert all("incomplete" in reason for reason in outcome.values())
+
+
+# SLOWEST SIDE STATE
+# Two side states of one point: the slower is written whichever comes first
+
+def two_sides():
+    arc = cells.Arc("Y", "A", "combinational", "negative_unate")
+    before_1 = cells.State((("A", 0), ("B", 1)))
+    before_2 = cells.State((("A", 0), ("B", 0)))
+    point = arcs.Point(5.0, 1.0)
+    first = arcs.Measured(point, cells.Edge(arc, before_1, "rise", "fall"))
+    second = arcs.Measured(point, cells.Edge(arc, before_2, "rise", "fall"))
+    return arc, first, second
+
+
+@pytest.mark.parametrize("order", [0, 1])
+def test_slower_side_state_is_written(order):
+    arc, first, second = two_sides()
+    slow = {"delay_ps": 30.0, "transition_ps": 20.0}
+    fast = {"delay_ps": 20.0, "transition_ps": 25.0}
+    found = {first: slow, second: fast} if order == 0 else {second: fast, first: slow}
+    tables = arcs.point_tables(cells.KINDS["NAND2xp5"], arc, found)[(5.0, 1.0)]
+    assert tables == {"cell_fall": 30.0, "fall_transition": 25.0}
+
+
+# SETTINGS AND PENDING
+
+def write_settings(folder, text):
+    (folder / "alder.arcs.toml").write_text(text)
+    return folder / "alder.toml"
+
+
+def test_settings_read(tmp_path):
+    config = write_settings(tmp_path, 'cells = ["INVx1_ASAP7_75t_R"]\nunseen = "ci"\n')
+    assert arcs.settings(config) == (["INVx1_ASAP7_75t_R"], "ci")
+
+
+@pytest.mark.parametrize("text, message", [
+    (None, "missing"),
+    ('cells = ["INVx1_ASAP7_75t_R"\n', "alder.arcs.toml"),
+    ('cells = ["INVx1_ASAP7_75t_R"]\nunseen = "ci"\nspare = 1\n', "unknown keys"),
+    ('cells = ["INVx1_ASAP7_75t_R"]\nunseen = "some"\n', "unseen must be"),
+    ('cells = ["SDFHx1_ASAP7_75t_R"]\nunseen = "ci"\n', "no arcs"),
+    ('cells = ["INVx1_nokit_R"]\nunseen = "ci"\n', "not a cell"),
+])
+def test_bad_settings_fail(tmp_path, text, message):
+    config = tmp_path / "alder.toml" if text is None else write_settings(tmp_path, text)
+    with pytest.raises(arcs.ArcError, match=message):
+        arcs.settings(config)
+
+
+def result_with(status):
+    record = {"related": "A", "output": "Y", "status": status}
+    return {"cell": "INVx1_ASAP7_75t_R", "corner": "tt_0p70v_25c", "arcs": [record]}
+
+
+def test_verdict_lists_stale_and_unlisted():
+    key = "INVx1_ASAP7_75t_R/A-Y/tt_0p70v_25c"
+    assert arcs.verdict([result_with("missed")], {}) == ([key], [], [])
+    assert arcs.verdict([result_with("missed")], {key: "reason"}) == ([], [key], [])
+    assert arcs.verdict([result_with("ok")], {key: "reason"}) == ([], [], [key])
+
+
+# NGSPICE
+# Several measured edges share one transient. At one point of DFFHQNx2_R the
+# packed value must equal that of a run that writes the state afresh, within
+# the fine-step bound.
+
+def osdi_ready():
+    try:
+        return kitmod.Kit().osdi().is_file() and (NETLISTS / "R" / "DFFHQNx2_ASAP7_75t_R.sp").is_file()
+    except kitmod.KitError:
+        return False
+
+
+needs_kit = pytest.mark.skipif(shutil.which("ngspice") is None or not osdi_ready(),
+                               reason="needs ngspice, the kit and build/netlists")
+
+
+@needs_kit
+def test_packed_edges_match_separate_runs(tmp_path):
+    cell, corner = "DFFHQNx2_ASAP7_75t_R", "tt_0p70v_25c"
+    kind = cells.kind_of(cell)
+    arc = kind.arcs[0]
+    kit = kitmod.Kit()
+    netlist, subckt = arcs.capacitance.netlist_copy(cell, NETLISTS)
+    spent = arcs.Spent()
+    points = [arcs.Point(slew, 2.88) for slew in (5.0, 10.0, 20.0, 40.0)]
+    packed = arcs.run_points(cell, arcs.capacitance.corner_of(corner), kind, arc, points, "packed", kit, subckt,
+                             netlist, tmp_path, THRESHOLDS, 92.16, spent)
+    target = [entry for entry in packed if entry.point.slew_ps == 20.0]
+    # each edge alone after its own write
+    blocks, plans = [], []
+    for block, entry in enumerate(target):
+        moves, t_end = arcs.moves_for(kind, arc, [entry], THRESHOLDS, 92.16, 0)
+        plans.append((block, moves))
+        blocks.append(arcs.block_text(block, moves, t_end, kind, arc, THRESHOLDS, 0.7, arcs.STEP_S))
+    deck = arcs.session_deck(cell, arcs.capacitance.corner_of(corner), kind, arc, "alone", blocks, kit, subckt,
+                             netlist)
+    run = arcs.session(tmp_path / "alone", deck, kit)
+    found = ngspice.blocks(run.log)
+    for block, moves in plans:
+        for entry, alone in arcs.block_values(found, moves, block, 0.7, THRESHOLDS, "alone").items():
+            for key in ("delay_ps", "transition_ps"):
+                assert abs(alone[key] - packed[entry][key]) <= arcs.fine_bound_ps(alone[key]), (entry, key)
