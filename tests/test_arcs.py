@@ -1,5 +1,4 @@
 import math
-import shutil
 from pathlib import Path
 
 import pytest
@@ -10,7 +9,7 @@ from alder.measure import arcs
 THRESHOLDS = {"input_rise": 50.0, "input_fall": 50.0, "output_rise": 50.0, "output_fall": 50.0,
               "slew_lower_rise": 10.0, "slew_upper_rise": 90.0, "slew_lower_fall": 10.0, "slew_upper_fall": 90.0,
               "slew_derate": 1.0}
-NETLISTS = Path("build/netlists")
+CELLS = ["DFFHQNx2_ASAP7_75t_R"]
 
 
 def arc_of(kind_name, name):
@@ -211,24 +210,12 @@ def test_verdict_lists_stale_and_unlisted():
 # packed value must equal that of a run that writes the state afresh, within
 # the fine-step bound.
 
-def osdi_ready():
-    try:
-        return kitmod.Kit().osdi().is_file() and (NETLISTS / "R" / "DFFHQNx2_ASAP7_75t_R.sp").is_file()
-    except kitmod.KitError:
-        return False
-
-
-needs_kit = pytest.mark.skipif(shutil.which("ngspice") is None or not osdi_ready(),
-                               reason="needs ngspice, the kit and build/netlists")
-
-
-@needs_kit
-def test_packed_edges_match_separate_runs(tmp_path):
+def test_packed_edges_match_separate_runs(netlists, tmp_path):
     cell, corner = "DFFHQNx2_ASAP7_75t_R", "tt_0p70v_25c"
     kind = cells.kind_of(cell)
     arc = kind.arcs[0]
     kit = kitmod.Kit()
-    netlist, subckt = arcs.capacitance.netlist_copy(cell, NETLISTS)
+    netlist, subckt = arcs.capacitance.netlist_copy(cell, netlists)
     spent = arcs.Spent()
     points = [arcs.Point(slew, 2.88) for slew in (5.0, 10.0, 20.0, 40.0)]
     packed = arcs.run_points(cell, arcs.capacitance.corner_of(corner), kind, arc, points, "packed", kit, subckt,
@@ -248,3 +235,43 @@ def test_packed_edges_match_separate_runs(tmp_path):
         for entry, alone in arcs.block_values(found, moves, block, 0.7, THRESHOLDS, "alone").items():
             for key in ("delay_ps", "transition_ps"):
                 assert abs(alone[key] - packed[entry][key]) <= arcs.fine_bound_ps(alone[key]), (entry, key)
+
+
+# LIMITS
+
+def test_fine_bound_is_the_larger_of_share_and_floor():
+    assert arcs.fine_bound_ps(10.0) == pytest.approx(0.1)
+    assert arcs.fine_bound_ps(40.0) == pytest.approx(0.2)
+    assert arcs.fine_bound_ps(-40.0) == pytest.approx(0.2)
+
+
+def test_point_that_keeps_failing_stops_after_the_retries(tmp_path, monkeypatch):
+    kind = cells.KINDS["INVx1"]
+    arc = kind.arcs[0]
+    logs = []
+
+    def short_of_the_rail(folder, deck, kit):
+        # every block closes with the output short of its rail at the slot end
+        blocks = deck.count("alder state") // 2
+        lines = []
+        for block in range(blocks):
+            lines += [f"alder state {block} begin"]
+            for edge in range(2):
+                prefix = f"b{block}e{edge}"
+                lines += [f"{prefix}d = 1.0e-11", f"{prefix}t = 1.2e-11", f"{prefix}v = 0.35", f"{prefix}w = 0.35"]
+            lines += [f"alder state {block} end"]
+        logs.append(deck)
+        return ngspice.Run(Path(folder), "\n".join(lines) + "\n", 0, 0.5)
+
+    monkeypatch.setattr(arcs, "session", short_of_the_rail)
+    monkeypatch.setattr(arcs.capacitance, "models_path", lambda kit, corner: "models.pm")
+    netlist = tmp_path / "INVx1_ASAP7_75t_R.sp"
+    subckt = kitmod.Subckt("INVx1_ASAP7_75t_R", ["VSS", "VDD", "A", "Y"], [], [], [])
+    spent = arcs.Spent()
+    with pytest.raises(arcs.ArcError, match=f"after {arcs.MAX_RETRIES} retries"):
+        arcs.run_points("INVx1_ASAP7_75t_R", arcs.capacitance.corner_of("tt_0p70v_25c"), kind, arc,
+                        [arcs.Point(5.0, 1.0)], "grid", None, subckt, netlist, tmp_path, THRESHOLDS, 2.0, spent)
+    assert spent.sessions == arcs.MAX_RETRIES + 1
+    # each retry doubles the wait
+    ends = [float(deck.split("tran ")[1].split()[1]) for deck in logs]
+    assert ends[0] < ends[1] < ends[2]
