@@ -113,9 +113,9 @@ def unseen_rows(results_dir, names, corners):
                     rows.append(row | {"status": None, "reason": f"no entry in {path}", "points": 0, "worst": None,
                                        "splits": None})
                     continue
-                rows.append(row | {"status": entry["status"], "reason": entry["reason"],
-                                   "points": len(entry["unseen"]), "worst": timing.worst(entry["unseen"]),
-                                   "splits": entry["splits"]})
+                points = {(point["slew_ps"], point["load_ff"]) for point in entry["unseen"]}
+                rows.append(row | {"status": entry["status"], "reason": entry["reason"], "points": len(points),
+                                   "worst": timing.worst(entry["unseen"]), "splits": entry["splits"]})
     return rows
 
 

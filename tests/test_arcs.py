@@ -275,3 +275,73 @@ def test_point_that_keeps_failing_stops_after_the_retries(tmp_path, monkeypatch)
     # each retry doubles the wait
     ends = [float(deck.split("tran ")[1].split()[1]) for deck in logs]
     assert ends[0] < ends[1] < ends[2]
+
+
+# SPLITS
+# A made-up cell whose delay bends in the transition: an interval that misses
+# is split at its centre, and an arc that still misses after two splits an
+# axis is left out with its worst point
+
+SLEWS = [5.0, 10.0, 20.0, 40.0, 80.0, 160.0, 320.0]
+LOADS = [0.72, 1.44, 2.88, 5.76, 11.52, 23.04, 46.08]
+
+
+def fake_runs(monkeypatch, delay):
+    calls = []
+
+    def run_points(cell, corner, kind, arc, points, pass_name, *rest, **options):
+        calls.append((pass_name, list(points)))
+        return {entry: {"delay_ps": delay(entry.point.slew_ps, entry.point.load_ff),
+                        "transition_ps": 5.0 + entry.point.slew_ps + entry.point.load_ff}
+                for point in points for entry in arcs.edges_at(kind, arc, point)}
+
+    monkeypatch.setattr(arcs, "run_points", run_points)
+    monkeypatch.setattr(arcs.capacitance, "netlist_copy", lambda cell, folder: (Path("x.sp"), None))
+    return calls
+
+
+def characterise(unseen="ci"):
+    kind = cells.KINDS["INVx1"]
+    return arcs.characterise_arc("INVx1_ASAP7_75t_R", "tt_0p70v_25c", kind.arcs[0], None, SLEWS, LOADS,
+                                 THRESHOLDS, unseen)
+
+
+def test_smooth_table_needs_no_split(monkeypatch):
+    fake_runs(monkeypatch, lambda slew, load: 10.0 + 0.5 * slew + 3.0 * load)
+    record = characterise()
+    assert record["status"] == "ok" and record["splits"] == {"slew": 0, "load": 0}
+    assert len({(row["slew_ps"], row["load_ff"]) for row in record["unseen"]}) == 5
+
+
+def test_bend_is_split_and_passes(monkeypatch):
+    # three of the five intervals miss: the last slew interval at both ends of
+    # the load and the middle one. The first two share one transition split,
+    # and the middle one takes the second.
+    calls = fake_runs(monkeypatch, lambda slew, load: 1000.0 * (slew / 320.0) ** 2 + load)
+    record = characterise()
+    assert record["status"] == "ok"
+    assert record["splits"] == {"slew": 2, "load": 2}
+    for middle in (math.sqrt(160.0 * 320.0), math.sqrt(40.0 * 80.0)):
+        assert any(abs(value - middle) < 1e-9 for value in record["index_1"])
+    assert len(record["index_1"]) == 9 and len(record["index_2"]) == 9
+    assert all(len(row) == 9 for row in record["tables"]["cell_rise"])
+    assert sum(1 for name, _ in calls if name.startswith("split")) == 4
+    # the parts of each split interval are checked at their own centres
+    points = {(round(row["slew_ps"], 1), round(row["load_ff"], 2)) for row in record["unseen"]}
+    assert (190.3, 38.75) in points and (67.3, 8.15) in points
+    assert all(row["passes"] for row in record["unseen"])
+
+
+def test_sharp_bend_is_left_out_after_two_splits_an_axis(monkeypatch):
+    fake_runs(monkeypatch, lambda slew, load: 1000.0 * (slew / 320.0) ** 8 + load)
+    record = characterise()
+    assert record["status"] == "missed"
+    assert record["splits"] == {"slew": 2, "load": 2}
+    assert "unseen points miss" in record["reason"]
+    assert not record["worst_unseen"]["passes"]
+
+
+def test_full_run_checks_every_interval(monkeypatch):
+    fake_runs(monkeypatch, lambda slew, load: 10.0 + 0.5 * slew + 3.0 * load)
+    record = characterise("full")
+    assert len({(row["slew_ps"], row["load_ff"]) for row in record["unseen"]}) == 36

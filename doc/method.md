@@ -486,6 +486,10 @@ Two more clean-clone CI runs took the same sample with the `edges` hold, the cac
 - The tests took 1161 and 917 s against 848 s at 8a74a33. They now start a dask cluster of two worker processes and run the cache acceptance, about three minutes of CPU time between them, and they share the two cores with the characterisation as before.
 - Both runs ended within 50 minutes, 13.7 and 16.2 minutes inside the mark that clears the budget, so the row `spec:budget:ci` left `signoff/pending`. The margin under the hour is 23.7 and 26.2 minutes, against the arcs of the next issue.
 
+### With the timing arcs
+
+From de33a97 on, CI also measures the arcs of the timing sample. Its stage times are in `doc/timing.md`, section Budgets.
+
 ### Hold scheme
 
 The leakage transient now holds its 5 ps grid about each vector boundary alone and lets the hold step grow to 5 ns (`edges`, section Time step). We measured it against the first version (`writes`) before adopting it. `python -m alder hold-benchmark` (`make hold-benchmark`) runs both schemes on the same states in one run, each in its own run folder under `<runs>/hold_benchmark/<scheme>/`, and writes `reports/hold_benchmark.md`. By default it takes every state of DFFHQNx2_ASAP7_75t_R and DHLx1_ASAP7_75t_R at tt_0p70v_25c, and `--cells` and `--corners` choose others. A state that fails or does not settle under either scheme fails the command.
@@ -579,25 +583,26 @@ Adoption rule: `edges` becomes the default only if every state of the CI sample 
 
 Its run under the `edges` hold, at commit 628b901 in the work tree with this note's edits uncommitted, took 42.0 minutes of wall time with six workers, from characterisation to sign-off, alone on the machine, and ended SIGNOFF PASS. The run at c5ba966 took 51.4 minutes on six cores under `writes`, while a CI run used the other two for most of it. `make fine-step` ran after it in the same clone.
 
-| figure | run at 015d6f3 | run at c5ba966 | run at 628b901, `edges` |
-|---|---|---|---|
-| leakage states ok | 1376 of 1380 | 1380 of 1380 | 1380 of 1380 |
-| leakage CPU s a state | 2.35 | 3.10 | 1.13 |
-| pin states ok | 3840 of 3840 | 3840 of 3840 | 3840 of 3840 |
-| capacitance CPU s a pin state | 1.97 | 2.25 | 2.23 |
-| cell libraries left out | 4 of 135 | 0 of 135 | 0 of 135 |
-| downstream pairs passed | 43 of 45 | 45 of 45 | 45 of 45 |
-| closure misses | not built | 9 of 1380 states | 9 of 1380 states |
+| figure | run at 015d6f3 | run at c5ba966 | run at 628b901, `edges` | run at de33a97, with arcs |
+|---|---|---|---|---|
+| leakage states ok | 1376 of 1380 | 1380 of 1380 | 1380 of 1380 | 1380 of 1380, from the cache |
+| leakage CPU s a state | 2.35 | 3.10 | 1.13 | 1.13, the cached runs' |
+| pin states ok | 3840 of 3840 | 3840 of 3840 | 3840 of 3840 | 3840 of 3840, from the cache |
+| capacitance CPU s a pin state | 1.97 | 2.25 | 2.23 | 2.23, the cached runs' |
+| cell libraries left out | 4 of 135 | 0 of 135 | 0 of 135 | 0 of 135 |
+| downstream pairs passed | 43 of 45 | 45 of 45 | 45 of 45 | 45 of 45 |
+| closure misses | not built | 9 of 1380 states | 9 of 1380 states | the same 9 states |
 
 - The four cells that the run at 015d6f3 left out are back. SDFHx1_R at tt_0p70v_25c and ff_0p77v_0c settled under the node test and passed their `.op`. SDFHx1_SL at ff_0p77v_0c passed once the `.op` set the outputs as well (row B17 of `doc/design_review.rst`). BUFx2_SL in state A=1 at ff_0p77v_0c found its first operating point by the default route with ground on VDD, at 5527.48 pW against 5527.48 pW from its `.op`. With BUFx2_SL back, shift16 and the register bank map onto the SL library at ff_0p77v_0c again, and their two rows left `signoff/pending`.
 - At c5ba966 the nine closure misses lay between 0.066% and 0.27% of their states: five states of SDFHx1_R, one of DFFASRHQNx1_R, and state A=0 B=0 of NAND2xp5_R at two corners and of NAND2xp5_L at one. Under `edges` nine other states miss, by 0.060% to 0.150% of the state: four of SDFHx1_R, two of DFFASRHQNx1_R, one each of DFFHQNx2_R and ICGx3_R, all at ff_0p77v_0c, and one of DFFASRHQNx1_R at tt_0p60v_25c (`reports/closure_alder_full.md`). No NAND2xp5 state misses now.
 - The whole shift16 read -1.791% in R, -0.054% in L and +0.007% in SL against OpenSTA's total under `edges` in the cells, each from a start of 2 us with no doubling, as at c5ba966 (-1.792% in R). L and SL needed one retry each. The whole netlist itself keeps `writes`.
 - Every pin state passed both convergence checks, as in the run before.
-- Sign-off passed the lock, liberty (425 items), logic (135) and arcs (777) in both runs. The rows that stay in `signoff/pending` are the specification's open items, the hold cost and the closure figure, and none of them is sign-off's own.
+- The run at de33a97 added the timing arcs of six kinds (`doc/timing.md`, section Figures). It emptied `build/full/` but not the cache, so every leakage and capacitance session was read from the entries of the run at 628b901, with the same figures, and every arc session ran. It took 37.9 minutes on eight workers, of which 24.8 minutes were the arcs, and ended SIGNOFF PASS with arcs at 1857 items.
+- Sign-off passed the lock, liberty (425 items), logic (135) and arcs (777) in the two runs before it. The rows that stay in `signoff/pending` are the specification's open items, the hold cost and the closure figure, and none of them is sign-off's own.
 
 ## What is not covered
 
-- Timing arcs, setup and hold are not written. Sign-off notes their absence.
+- Timing arcs have their own note, `doc/timing.md`. Setup, hold and the arcs of ICGx3, SDFHx1 and DFFASRHQNx1 are not written, and sign-off notes their absence.
 - The `.cdl` against `.sp` choice is built (section Netlist choice). The comparison with the kit's shipped tables has its own note, `doc/kit_comparison.md`, and so has the downstream OpenSTA and Yosys run, `doc/downstream.md`.
 - A cell that a run leaves out stands in `signoff/pending` by name, corner and error. The runs at c5ba966 left none out.
 - The closure of the supply current misses 0.1% of the cell's smallest state in 2 states of the CI sample and 9 of the full library, by up to 0.27% of a state. The two `.op` runs stop at different distances from the solution on floating nodes (section Acceptance), and a tighter Newton tolerance does not converge. The figure stands in `signoff/pending` as `closure:alder` and `closure:alder_full`.

@@ -35,8 +35,8 @@ One ngspice session serves one cell, corner and arc. Each block of the session i
 
 No `.ic` is used. The first edge of a transient starts after the kind's own write sequence for its state, the one the leakage method uses, at 200 ps a vector. Every later edge starts from the state that the edge before it left, and the session takes the fewest single-pin moves of the state table to the next edge's state before (a breadth-first search over `Kind.flipped`). A DFFHQNx2 edge thus needs two setting moves, CLK falling and D moving, and a DHLx1 D to Q edge needs none.
 
-- A setting move that moves no output waits 150 ps after its 20 ps ramp.
-- A setting move that moves the output, and every measured edge, waits 250 ps plus 1.2 ns times the load over the arc's largest load index, after the end of its ramp.
+- A setting move that moves no output takes 150 ps, its 20 ps ramp included.
+- A setting move that moves the output takes 250 ps plus 1.2 ns times the load over the arc's largest load index, and a measured edge takes as long after the end of its ramp.
 - The output must lie within 1% of VDD of its rail at the start of the measured ramp and within 1% of the other rail at the end of its wait. A point that misses is run again with the wait doubled, at most twice, and an arc with a point that still misses is left out with the reason.
 
 `tests/test_arcs.py::test_packed_edges_match_separate_runs` shows at DFFHQNx2_R CLK to QN, 20 ps and 2.88 fF, that the packed edges give the values of a run that writes each edge's state afresh, within the fine-step bound.
@@ -68,10 +68,10 @@ We chose the step with a probe deck outside the repository, on DFFHQNx2_R CLK to
 | 0.2 ps | 39.9 | reference | reference |
 | 1 ps | 14.6 | 0.02 ps | 0.04 ps |
 | 2 ps | 4.5 | 0.08 ps | 0.14 ps |
-| 20 ps with a 10 ps breakpoint grid | aborted | "timestep too small" at a clock edge | |
+| 20 ps with a 10 ps breakpoint grid | aborted | "timestep too small" at the first D edge | |
 
 - A 2 ps step misses the 0.1 ps floor of the fine-step bound on the transition, and 1 ps stays under it.
-- A breakpoint grid does not buy a coarse step here. After each breakpoint ngspice cuts the next step to a tenth of the spacing, so a 1 ps grid costs more points than a uniform 1 ps step.
+- A breakpoint grid does not buy a coarse step here. The architecture's probe found a PWL grid of 1 ps about each edge with a 20 to 50 ps step elsewhere dearer than a uniform 1 ps step, and our deck with a 10 ps grid and a 20 ps limit aborted. So the scheme keeps one limit throughout.
 
 ### Fine-step check
 
@@ -99,15 +99,67 @@ The Faults table of the architecture has one timing row, a transposed delay tabl
 
 ## Figures
 
-RESULTS
+The full library ran with `make signoff-full` at commit de33a97 on 8 workers: 135 arcs, the 27 arcs of INVx1, BUFx2, NAND2xp5, DFFHQNx2, DHLx1 and DLLx1 in three flavours at five corners. Every arc ran afresh (270 sessions, no cache hit), while the leakage and capacitance sessions were read from the cache of the run at 628b901. It ended SIGNOFF PASS. Its reports are `reports/arcs_alder_full.md`, `reports/timing_alder_full.md`, `reports/arc_fine_step_alder_full.md` and `reports/dcalc_alder_full.md`. `reports/timing_alder_full.md` was written again afterwards by `python -m alder ... timing-report` from the same results, after a fix of its column of point counts.
+
+| figure | full library, de33a97 |
+|---|---|
+| arcs ok | 135 of 135 |
+| unseen points | 36 a table, 19,440 comparisons |
+| splits | none |
+| worst unseen point | NAND2xp5_SL A to Y at ff_0p77v_125c, `cell_fall` at (226.3 ps, 8.15 fF): 36.98 ps interpolated against 38.33 ps direct, -1.35 ps against a bound of 2 ps |
+| fine step, 9 arcs, 36 tables | largest difference +0.073 ps, BUFx2_R `fall_transition`, against 0.1 ps |
+| `report_dcalc` against our interpolation | 1080 values, largest difference 0.000016 ps against 0.001 ps |
+| sign-off, arcs | 1857 of 1857 items passed |
+| sign-off, median against the kit | 2.43% at tt_0p70v_25c, 1.63% at ff_0p77v_0c, 3.76% at ss_0p63v_100c, over 5292 entries each |
+
+- Every arc's worst unseen point lies at the centre of the last transition interval, 226 ps, and the interpolation reads low there by 1% to 3.5%. The delay is convex in the input transition over 160 to 320 ps, so a chord lies above it. The bound holds with a third of it to spare at the worst.
+- Sign-off names its median figure `kit_median_error_<corner>_plain_pct` and holds it to 25%. Our tables come from the extracted `.sp`, for which its help gives 10%, and each median lies under that too.
+- Against the kit, per arc and shipped corner, the median magnitude runs from 1.1% to 6.8% on delay and from 0.8% to 5.8% on slew (`reports/timing_alder_full.md`, section Against the kit). DFFHQNx2 CLK to QN reads highest in every flavour, 5.1%, 4.9% and 4.1% at tt_0p70v_25c. The histograms of that report pool the shipped corners per flavour: the median magnitude is 3.8%, 3.1% and 2.7% on delay and 2.6%, 2.0% and 1.6% on slew in R, L and SL.
+
+The CI sample's figures are in `reports/arcs_alder.md`, `reports/arc_fine_step_alder.md` and `reports/dcalc_alder.md`, written by the CI run named in their first lines.
 
 ## Cost
 
-COST
+CPU seconds a session in the full run above, over the 15 flavour and corner pairs of each arc. The grid session measures all 49 points of an arc's four tables, and the unseen session its 36 interval centres.
+
+| arc | grid, median (range) | unseen, 36 points, median (range) |
+|---|---|---|
+| INVx1 A to Y | 4.4 (3.8 to 7.3) | 2.9 (up to 4.9) |
+| BUFx2 A to Y | 11.7 (9.1 to 17.0) | 7.7 (up to 12.1) |
+| NAND2xp5 A to Y | 9.3 (6.6 to 13.2) | 4.9 (up to 8.9) |
+| NAND2xp5 B to Y | 7.7 (6.2 to 12.8) | 5.3 (up to 8.3) |
+| DFFHQNx2 CLK to QN | 141.2 (117.7 to 165.8) | 108.4 (up to 122.8) |
+| DHLx1 CLK to Q | 83.5 (56.6 to 93.1) | 62.1 (up to 67.3) |
+| DHLx1 D to Q | 62.0 (42.6 to 71.5) | 43.0 (up to 46.0) |
+| DLLx1 CLK to Q | 76.7 (55.4 to 97.4) | 53.9 (up to 65.4) |
+| DLLx1 D to Q | 61.9 (44.2 to 73.6) | 39.8 (up to 49.0) |
+
+- The arcs of the full library took 11,598 CPU s and 1489 s on 8 workers.
+- DFFHQNx2 CLK to QN costs 141 CPU s for 49 points, against the 211 CPU s of the review's probe at a uniform 1 ps step with one transient a point. Packing the edges of a load into one transient is the saving.
+- The five unseen points of CI cost about a sixth of a grid, 20 CPU s on DFFHQNx2_R.
+- We measured DHLx1_R before it joined the CI sample. A script outside the repository called `characterise_arc` on both its arcs at tt_0p70v_25c with the CI's five unseen points: 76.7 CPU s for CLK to Q and 55.3 CPU s for D to Q, so about 265 CPU s at the two CI corners. `make arcs` on the other three cells at both corners took 362.5 CPU s in the same work tree. The CI runs of section Budgets decide whether it stays.
 
 ## Budgets
 
-BUDGETS
+CI characterises the timing sample of `signoff/alder.arcs.toml` at both CI corners beside the leakage and capacitance sample. We ran `CI=true bash .ci/run` on clean clones of de33a97, with shared/ beside them and an empty HOME, pinned to two cores with `taskset -c 0,1`, one after the other. Each ended SIGNOFF PASS with 951 tests passed. The machine was otherwise idle during both, but for the light edits and single test runs of this change on other cores.
+
+| stage | CI run 1 of de33a97 | CI run 2 of de33a97 | CI run of 628b901, before the arcs |
+|---|---|---|---|
+| installs and `make venv` | 54 s | 50 s | 78 s |
+| tests, `make test`, beside the characterisation | 951 tests in 1231 s, ended at 1287 s | 951 tests in 1251 s, ended at 1304 s | 670 tests in 917 s, ended at 999 s |
+| characterisation, `make all` | 1842 s, ended at 1896 s | 1912 s, ended at 1962 s | 1715 s, ended at 1793 s |
+| of which leakage | 167 s, 201.5 CPU s | 170 s, 208.4 CPU s | 276 s, 300.5 CPU s |
+| of which pin capacitance | 1143 s, 1530.4 CPU s | 1182 s, 1558.7 CPU s | 1073 s, 1720.5 CPU s |
+| of which arcs | 217 s, 411.1 CPU s | 236 s, 431.7 CPU s | none |
+| of which the arc fine step and `report_dcalc` | 16 s and 1 s | 19 s and 1 s | none |
+| of which downstream | 130 s | 124 s | 179 s |
+| sign-off | 184 s, of which faults 103 s | 170 s, of which faults 97 s | 235 s, of which faults 146 s |
+| whole `.ci/run` | 2080 s, 34.7 minutes | 2132 s, 35.5 minutes | 2028 s, 33.8 minutes |
+
+- The arcs of the CI sample cost 411.1 CPU s in run 1: 225.8 CPU s for INVx1_R, NAND2xp5_R and DFFHQNx2_R, and 185.3 CPU s for DHLx1_R. In run 2 they cost 431.7 CPU s, of which DHLx1_R took 207.5. DFFHQNx2_R took 92 CPU s a corner here, where the same decks took 153 to 156 CPU s in a work-tree run with four jobs at once. We have not measured why the same deck moved by two thirds between those runs.
+- The tests grew from 670 to 951 and took 1231 s against 917 s. They now also run arcs of INVx1_R in the command-line tests and of INVx1_R and DHLx1_R through both pools, start OpenSTA for the second route, and run the packed-edge deck of DFFHQNx2_R.
+- Both runs ended within 50 minutes, 15.3 and 14.5 minutes inside the mark, with DHLx1_R in the timing sample. So DHLx1_R stays, and no budget row returns to `signoff/pending`. The margin under the hour is 25.3 and 24.5 minutes. The whole run grew by 52 and 104 s against the run of 628b901: the arcs added 217 and 236 s, and the leakage stage ran about 100 s faster on the same decks.
+- The constraints and the internal power of the next issues must fit in that margin. A cell in the timing sample must carry all of its parts, so a cell leaves the sample where they do not fit.
 
 ## What is not covered
 

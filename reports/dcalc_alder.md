@@ -1,6 +1,6 @@
 # OpenSTA's report_dcalc against our interpolation
 
-Written by `make lib check dcalc arc-fine-step` at commit 875eaf6+changes. For every arc of a cell with arcs, OpenSTA reads the cell's own Liberty file and a netlist of one instance a point, with `set_input_transition` on the related input and `set_load` on the output, and `report_dcalc` gives the delay and the output slew of each output edge. We interpolate the same tables of the same file linearly in both index values and compare.
+Written by `make all` at commit de33a97. For every arc of a cell with arcs, OpenSTA reads the cell's own Liberty file and a netlist of one instance a point, with `set_input_transition` on the related input and `set_load` on the output, and `report_dcalc` gives the delay and the output slew of each output edge. We interpolate the same tables of the same file linearly in both index values and compare.
 
 Each arc is read at two points: the geometric centre of the middle interval in both axes, and of the last slew interval with the first load interval. The second is there because the kit's grids double in both axes, so at the centre of a diagonal interval both axes weigh the same and a transposed table reads the same as the right one.
 
