@@ -6,11 +6,9 @@ import time
 import tomllib
 from pathlib import Path
 
-from alder import cache as cachemod, cells, checks, compare, corners as cornermod, decks, downstream
+from alder import cache as cachemod, cells, checks, compare, corners as cornermod, dcalc, decks, downstream
 from alder import header as headermod, holdbenchmark, kit as kitmod, kitgrid, liberty, netlistchoice, ngspice
-from alder import pool
-from alder import report, wholesim
-from alder import dcalc, timingreport
+from alder import pool, report, timingreport, wholesim
 from alder.measure import arcs, capacitance, finestep, leakage, offcurrent
 from alder.pool import workers
 
@@ -960,19 +958,11 @@ def command_downstream_spice(args, kit):
 # report_dcalc on each cell's own Liberty file, against our interpolation of
 # the same tables
 
-def _timed_cells(args, chosen):
-    names, _ = sample(args.config)
-    timed, _ = arcs.settings(args.config)
-    strangers = [name for name in timed if name not in names]
-    if strangers:
-        raise ValueError(f"cells with arcs outside {args.config}: {' '.join(strangers)}")
-    return [name for name in chosen if name in timed]
-
-
 def command_dcalc(args, kit):
     _, chosen, _, corner_list, whole = selection(args)
     stem = Path(args.config).stem
-    timed = _timed_cells(args, chosen)
+    listed = arc_cells(args.config)
+    timed = [name for name in chosen if name in listed]
     if not timed:
         print(f"dcalc: FAIL: no cell with arcs among the {len(chosen)} chosen")
         return 1
@@ -1019,7 +1009,8 @@ def command_dcalc(args, kit):
 def command_timing_report(args, kit):
     _, chosen, _, corner_list, whole = selection(args)
     stem = Path(args.config).stem
-    timed = _timed_cells(args, chosen)
+    listed = arc_cells(args.config)
+    timed = [name for name in chosen if name in listed]
     if not timed:
         raise ValueError(f"timing-report: no cell with arcs among the {len(chosen)} chosen")
     header = shipped_header(args)

@@ -1,12 +1,12 @@
 import math
 import tomllib
-from dataclasses import dataclass, field
+from dataclasses import dataclass
 from pathlib import Path
 
 from alder import cells, kit as kitmod, ngspice, timing
 from alder.decks import fmt, pwl_text
 from alder.measure import capacitance
-from alder.measure.leakage import read_json, write_json
+from alder.measure.leakage import write_json
 
 # TIMING
 # Every move of an input is a straight ramp. A setting move that moves no
@@ -245,7 +245,6 @@ def block_values(found, moves, block, vdd, thresholds, where):
 class Spent:
     cpu_s: float = 0.0
     sessions: int = 0
-    runs: list = field(default_factory=list)
 
 
 def run_points(cell, corner, kind, arc, points, pass_name, kit, subckt, netlist, folder, thresholds, largest_ff,
@@ -267,7 +266,6 @@ def run_points(cell, corner, kind, arc, points, pass_name, kit, subckt, netlist,
         run = session(Path(folder) / name, deck, kit)
         spent.cpu_s += run.cpu_s
         spent.sessions += 1
-        spent.runs.append(str(Path(folder) / name))
         found = ngspice.blocks(run.log)
         failures = []
         for block, moves in plans:
@@ -472,10 +470,6 @@ def validate(result, source="arcs result"):
 def write_result(result, path):
     validate(result, str(path))
     write_json(result, path)
-
-
-def load_result(path):
-    return validate(read_json(path, ArcError), str(path))
 
 
 # FINE STEP
