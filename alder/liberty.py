@@ -258,14 +258,9 @@ def ok_arcs(arcs, kind, cell, corner_name, thresholds):
         checked = {}
         for name in timing.TABLES:
             where = f"{cell} {arc.name} {name}"
-            try:
-                index_1, index_2, values = timing.check_table(entry.get("index_1"), entry.get("index_2"),
-                                                              tables[name], where)
-            except timing.TimingError:
-                raise
-            except (TypeError, ValueError) as error:
-                # a ragged or missing list reaches numpy before the table check
-                raise ValueError(f"{where}: table garbled: {error}") from None
+            # TimingError is a ValueError, naming the table
+            index_1, index_2, values = timing.check_table(entry.get("index_1"), entry.get("index_2"),
+                                                          tables[name], where)
             if name.endswith("_transition") and not (values > 0).all():
                 raise ValueError(f"{cell}: arc {arc.name} {name} holds a transition that is not positive")
             checked[name] = values.tolist()
