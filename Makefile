@@ -6,9 +6,10 @@ ALDER := ALDER_RUN="$(strip make $(MAKECMDGOALS))" $(PY) -m alder
 CONFIG ?= signoff/alder.toml
 
 .PHONY: all venv netlists fidelity corners leakage capacitance second lib check report commit-lib signoff test clean \
-	fine-step signoff-full downstream compare netlist-choice hold-benchmark arcs arc-fine-step dcalc
+	fine-step signoff-full downstream compare netlist-choice hold-benchmark arcs arc-fine-step dcalc pin-power \
+	energy-closure
 
-all: lib compare check dcalc arc-fine-step netlist-choice second downstream report
+all: lib compare check dcalc arc-fine-step energy-closure netlist-choice second downstream report
 
 # ENVIRONMENT
 # The project runs from its root and is not installed, so a patched copy runs its own code
@@ -55,12 +56,17 @@ hold-benchmark: netlists
 arcs: netlists
 	$(ALDER) --config $(CONFIG) arcs
 
+# Every input edge that moves no output, from each holding state, at the
+# transitions of the shipped table
+pin-power: netlists
+	$(ALDER) --config $(CONFIG) pin-power
+
 # The fastest grid point of every arc of one cell a kind at a 0.2 ps step
 arc-fine-step: netlists
 	$(ALDER) --config $(CONFIG) arc-fine-step
 
 # LIBERTY
-lib: fidelity leakage capacitance arcs
+lib: fidelity leakage capacitance arcs pin-power
 	$(ALDER) --config $(CONFIG) lib
 
 check: venv
@@ -69,6 +75,11 @@ check: venv
 # OpenSTA's report_dcalc at one point a cell against our interpolation
 dcalc: lib
 	$(ALDER) --config $(CONFIG) dcalc
+
+# Each edge of INVx1_R at 320 ps and its lightest load in a deck of its
+# own, against the written internal_power (10%) and its VSS side (1%)
+energy-closure: venv
+	$(ALDER) --config $(CONFIG) energy-closure
 
 # ICGx3 with CLK low, .op on the .cdl and the .sp copy, within 1%
 netlist-choice: netlists
@@ -121,6 +132,7 @@ signoff-full: venv
 	$(ALDER) $(FULL) leakage
 	$(ALDER) $(FULL) capacitance
 	$(ALDER) $(FULL) arcs
+	$(ALDER) $(FULL) pin-power
 	$(ALDER) $(FULL) lib
 	$(ALDER) $(FULL) check
 	$(ALDER) $(FULL) dcalc

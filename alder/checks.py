@@ -820,3 +820,178 @@ def main(argv=None):
 
 if __name__ == "__main__":
     sys.exit(main())
+
+
+# POWER
+# Input pin groups must cover every holding state for each edge of the pin,
+# one group a state, and every written energy must be the measured one as
+# the writer prints it. Energies are read in the library's own unit,
+# capacitive_load_unit times voltage_unit squared.
+
+POWER_TABLES = ("rise_power", "fall_power")
+POWER_RELATIVE = 1e-5        # six printed digits
+POWER_FLOOR_FJ = 1e-9
+VOLTS = {"mV": 1e-3, "V": 1.0, "kV": 1e3}
+
+
+def energy_unit_fj(library, lib_path):
+    written = library.get_attributes("voltage_unit")
+    if len(written) != 1:
+        raise LibraryError(f"{lib_path}: voltage_unit missing")
+    text = _text(written[0]).strip().strip('"')
+    unit = text[1:].strip() if text.startswith("1") else None
+    if unit not in VOLTS:
+        raise LibraryError(f"{lib_path}: voltage_unit {text!r} is not 1mV, 1V or 1kV")
+    return capacitance_unit_ff(library, lib_path) * VOLTS[unit] ** 2
+
+
+def _input_power_groups(kind, cell_group, pin, failures, cell):
+    """[(when levels, group)] of one input pin; a group without a readable when is a failure."""
+    found = []
+    for pin_group in cell_group.get_groups("pin"):
+        if _text(pin_group.args[0]) != pin:
+            continue
+        others = [name for name in kind.when_pins if name != pin]
+        for number, group in enumerate(pin_group.get_groups("internal_power")):
+            whens = group.get_attributes("when")
+            if not whens and not others:
+                # the cell's only when pin: one group for every state
+                found.append(({}, group))
+                continue
+            if len(whens) != 1:
+                failures.append(f"{cell} pin {pin}: internal_power group {number} has no when")
+                continue
+            try:
+                levels = cells.parse_when(_text(whens[0]))
+            except ValueError as error:
+                failures.append(f"{cell} pin {pin}: internal_power group {number}: {error}")
+                continue
+            if not set(levels) <= set(others):
+                failures.append(f"{cell} pin {pin}: when {_text(whens[0])!r} names pins outside"
+                                f" {', '.join(others)}")
+                continue
+            found.append((levels, group))
+    return found
+
+
+def pin_power_coverage(lib_path):
+    """Failures where an edge of an input of a timed cell has a holding state with no group, or with two."""
+    library = read_library(lib_path)
+    failures = []
+    for cell, cell_group in sorted(_library_cells(library).items()):
+        try:
+            kind = cells.kind_of(cell)
+        except ValueError:
+            failures.append(f"{cell}: not in the cell table")
+            continue
+        timed = any(pin.get_groups("timing") for pin in cell_group.get_groups("pin"))
+        powered = any(pin.get_groups("internal_power") for pin in cell_group.get_groups("pin")
+                      if _text(pin.args[0]) in kind.inputs)
+        if not timed and not powered:
+            continue
+        for pin in kind.inputs:
+            groups = _input_power_groups(kind, cell_group, pin, failures, cell)
+            for edge, level, table in (("rise", 0, "rise_power"), ("fall", 1, "fall_power")):
+                for state in kind.states():
+                    levels = state.as_dict()
+                    if levels[pin] != level:
+                        continue
+                    matching = [group for when, group in groups
+                                if all(levels[name] == value for name, value in when.items())]
+                    if not matching:
+                        failures.append(f"{cell} pin {pin} {edge}: holding state {state.key} has no group")
+                    elif len(matching) > 1:
+                        failures.append(f"{cell} pin {pin} {edge}: holding state {state.key} is matched by"
+                                        f" {len(matching)} groups")
+                    elif len(matching[0].get_groups(table)) != 1:
+                        failures.append(f"{cell} pin {pin} {edge}: the group of {state.key} holds"
+                                        f" {len(matching[0].get_groups(table))} {table} tables")
+    return failures
+
+
+def _energies(table, scale):
+    try:
+        return table.get_array("values") * scale
+    except Exception as error:
+        raise ValueError(f"values cannot be read: {error}") from None
+
+
+def _same_energies(written, measured):
+    written = [float(value) for value in written.ravel()]
+    measured = [float(value) for row in measured for value in (row if isinstance(row, list) else [row])]
+    if len(written) != len(measured):
+        return False
+    return all(math.isclose(a, b, rel_tol=POWER_RELATIVE, abs_tol=POWER_FLOOR_FJ) for a, b in zip(written, measured))
+
+
+def power_readback(lib_path, arcs_results, pin_results):
+    """Failures where a written rise_power or fall_power differs from the measured energy.
+
+    arcs_results and pin_results are validated result objects of the cells of
+    this library that carry arcs."""
+    library = read_library(lib_path)
+    scale = energy_unit_fj(library, lib_path)
+    library_cells = _library_cells(library)
+    failures = []
+    for arcs in arcs_results:
+        cell = arcs["cell"]
+        cell_group = library_cells.get(cell)
+        if cell_group is None:
+            failures.append(f"{cell}: not in {lib_path}")
+            continue
+        pins = {_text(pin.args[0]): pin for pin in cell_group.get_groups("pin")}
+        for entry in arcs["arcs"]:
+            if entry["status"] != "ok":
+                continue
+            name = f"{entry['related']}-{entry['output']}"
+            pin = pins.get(entry["output"])
+            groups = [] if pin is None else [
+                group for group in pin.get_groups("internal_power")
+                if " ".join(_text(value) for value in group.get_attributes("related_pin")) == entry["related"]]
+            if len(groups) != 1:
+                failures.append(f"{cell} {name}: {len(groups)} internal_power groups written, not 1")
+                continue
+            for table in POWER_TABLES:
+                tables = groups[0].get_groups(table)
+                try:
+                    if len(tables) != 1:
+                        raise ValueError(f"written {len(tables)} times")
+                    same = _same_energies(_energies(tables[0], scale), entry["power"][table])
+                except ValueError as error:
+                    failures.append(f"{cell} {name} {table}: {error}")
+                    continue
+                if not same:
+                    failures.append(f"{cell} {name} {table}: written energies differ from the measured ones")
+    for result in pin_results:
+        cell = result["cell"]
+        cell_group = library_cells.get(cell)
+        if cell_group is None:
+            failures.append(f"{cell}: not in {lib_path}")
+            continue
+        kind = cells.kind_of(cell)
+        for entry in result["pins"]:
+            if entry["status"] != "ok":
+                continue
+            groups = _input_power_groups(kind, cell_group, entry["pin"], failures, cell)
+            for row in entry["groups"]:
+                matching = [group for when, group in groups if when == row["levels"]]
+                if len(matching) != 1:
+                    failures.append(f"{cell} pin {entry['pin']} {row['when']}: {len(matching)} groups written,"
+                                    f" not 1")
+                    continue
+                for edge in ("rise", "fall"):
+                    table = f"{edge}_power"
+                    found = row[edge]
+                    measured = found["energy_fj"] if found["status"] == "measured" else [0.0] * len(entry["index_1"])
+                    tables = matching[0].get_groups(table)
+                    try:
+                        if len(tables) != 1:
+                            raise ValueError(f"written {len(tables)} times")
+                        same = _same_energies(_energies(tables[0], scale), measured)
+                    except ValueError as error:
+                        failures.append(f"{cell} pin {entry['pin']} {row['when']} {table}: {error}")
+                        continue
+                    if not same:
+                        failures.append(f"{cell} pin {entry['pin']} {row['when']} {table}: written energies"
+                                        f" differ from the measured ones")
+    return failures

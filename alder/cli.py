@@ -9,7 +9,7 @@ from pathlib import Path
 from alder import cache as cachemod, cells, checks, compare, corners as cornermod, dcalc, decks, downstream
 from alder import header as headermod, holdbenchmark, kit as kitmod, kitgrid, liberty, netlistchoice, ngspice
 from alder import pool, report, timingreport, wholesim
-from alder.measure import arcs, capacitance, finestep, leakage, offcurrent
+from alder.measure import arcs, capacitance, finestep, leakage, offcurrent, pinpower
 from alder.pool import workers
 
 CONFIG = "signoff/alder.toml"
@@ -400,6 +400,72 @@ def command_arcs(args, kit):
     return pending_verdict("arcs", target, sum(len(result["arcs"]) for result in results), failed, listed, stale)
 
 
+# PIN POWER
+# One job a cell, corner and input. Each edge that moves no output is measured
+# at the transitions of the shipped table of the pin's own arc (of the cell's
+# first arc for a pin with none), at the output's lightest load.
+
+def pin_grid(kind, name, pin, grids):
+    own = [arc for arc in kind.arcs if arc.related == pin]
+    index_1, index_2 = grids[(name, (own or list(kind.arcs))[0])]
+    return index_1, index_2[0], index_2[-1]
+
+
+def _pin_power_job(name, corner, pin, grid, thresholds, args):
+    kit = kitmod.Kit()
+    started = time.time()
+    store = job_cache(args)
+    with ngspice.caching(store):
+        record = pinpower.measure_pin(name, corner, pin, kit, grid[0], grid[1], grid[2], thresholds, args.netlists,
+                                      args.runs, args.templates)
+    return name, corner, record, time.time() - started, store.counts()
+
+
+def command_pin_power(args, kit):
+    timed, corner_list, _, grids = arc_jobs(args, kit)
+    thresholds = shipped_header(args).thresholds
+    jobs = [(name, corner, pin) for corner in corner_list for name in timed for pin in cells.kind_of(name).inputs]
+    jobs.sort(key=lambda job: -len(cells.kind_of(job[0]).states()))
+    if not jobs:
+        print("pin-power: no cell of the selection carries arcs")
+        return 0
+    for corner in corner_list:
+        for name in timed:
+            pinpower.result_path(args.results, corner, name).unlink(missing_ok=True)
+    print(f"pin-power: {len(jobs)} pin sessions")
+    grid_of = {(name, pin): pin_grid(cells.kind_of(name), name, pin, grids) for name, _, pin in jobs}
+    collected, totals, results = {}, cachemod.Cache.empty_counts(), []
+    runs = pool.run(_pin_power_job, [(name, corner, pin, grid_of[(name, pin)], thresholds, args)
+                                     for name, corner, pin in jobs])
+    for done, (name, corner, record, seconds, counts) in enumerate(runs, start=1):
+        add_counts(totals, counts)
+        measured = sum(1 for row in record["groups"] or [] for edge in pinpower.EDGES
+                       if row[edge]["status"] == "measured")
+        print(f"[{done}/{len(jobs)}] {corner.name} {name} {record['pin']}: {record['status']}, {measured} measured"
+              f" edges of {len(record['groups'] or [])} groups ({record['cpu_s']:.1f} CPU s, {seconds:.1f} s,"
+              f" {cache_text(counts)})", flush=True)
+        if record["status"] != "ok":
+            print(f"pin-power:   {record['reason']}")
+        members = collected.setdefault((name, corner.name), [])
+        members.append(record)
+        if len(members) == len(cells.kind_of(name).inputs):
+            load = grid_of[(name, members[0]["pin"])][1]
+            result = pinpower.assemble(name, corner, load, members)
+            pinpower.write_result(result, pinpower.result_path(args.results, corner, name))
+            results.append(result)
+    stem = Path(args.config).stem
+    rows = downstream.pending_rows(PENDING, stem, "pin-power")
+    failed, listed, stale = pinpower.verdict(results, rows)
+    for key in failed:
+        print(f"pin-power: {key} failed and no signoff/pending row lists it")
+    target = report_target(args, "pin_power", args.whole_arcs)
+    pinpower.write_report(results, target, args.made_by, report.commit(), rows)
+    print(f"pin-power: {len(results)} cell results, {sum(result['cpu_s'] for result in results):.1f} CPU s")
+    cache_summary("pin-power", totals, args)
+    return pending_verdict("pin-power", target, sum(len(result["pins"]) for result in results), failed, listed,
+                           stale)
+
+
 # The fastest grid point of every arc of the timing sample, at 0.2 ps
 ARC_FINE_CORNER = "tt_0p70v_25c"
 
@@ -429,8 +495,9 @@ def command_arc_fine_step(args, kit):
         rows += found
         spent.append((name, arc.name, cpu))
         for row in found:
-            print(f"arc-fine-step: {name} {arc.name} {row['table']}: {row['scheme_ps']:.4f} ps at 1 ps,"
-                  f" {row['fine_ps']:.4f} ps at 0.2 ps, {row['difference_ps']:+.4f} ps"
+            unit = row["unit"]
+            print(f"arc-fine-step: {name} {arc.name} {row['table']}: {row['scheme']:.4f} {unit} in the scheme,"
+                  f" {row['fine']:.4f} {unit} at 0.2 ps, {row['difference']:+.4f} {unit}"
                   f" {'ok' if row['passes'] else 'FAIL'}")
     target = report_target(args, "arc_fine_step", args.whole_arcs)
     arcs.write_fine_report(rows, spent, target, args.made_by, report.commit())
@@ -604,17 +671,20 @@ def command_lib(args, kit):
             cap = capacitance.load_result(capacitance.result_path(args.results, corner, name))
             area = kitmod.cell_area(kit, flavour, name)
             path = out / corner.name / f"{name}.lib"
-            measured_arcs = None
+            measured_arcs = pin_power = None
             if name in timed:
                 arcs_path = arcs.result_path(args.results, corner, name)
+                power_path = pinpower.result_path(args.results, corner, name)
                 try:
                     measured_arcs = leakage.read_json(arcs_path, checks.ResultError)
+                    pin_power = leakage.read_json(power_path, checks.ResultError)
                 except checks.ResultError as error:
                     raise checks.ResultError(f"{name} carries timing arcs ({Path(args.config).stem}.arcs.toml) "
-                                             f"and its arcs result cannot be read: {error}") from None
+                                             f"and its arcs or pin power result cannot be read: {error}") from None
             try:
                 written.append(liberty.write_cell_library(path, result, cap, units, header.convention, corner,
-                                                          area, thresholds=header.thresholds, arcs=measured_arcs))
+                                                          area, thresholds=header.thresholds, arcs=measured_arcs,
+                                                          pin_power=pin_power))
                 print(f"lib: wrote {path}")
                 for arc in (measured_arcs or {}).get("arcs", []):
                     if arc["status"] != "ok":
@@ -703,8 +773,12 @@ def command_check(args, kit):
     failures = []
     rows = []
     for corner in corner_list:
-        measured_arcs, read = {}, set()
+        measured_arcs, measured_pins, read = {}, {}, set()
         for name in timed:
+            try:
+                measured_pins[name] = pinpower.load_result(pinpower.result_path(args.results, corner, name))
+            except pinpower.PinPowerError as error:
+                failures.append(f"power: {name} at {corner.name}: no pin power result: {error}")
             try:
                 measured = checks.load_arcs(arcs.result_path(args.results, corner, name))
             except checks.ResultError as error:
@@ -726,6 +800,12 @@ def command_check(args, kit):
             found += [f"capacitance: {line}" for line in checks.capacitance(library, measured)]
             given = [measured_arcs[name] for name in members if name in present and name in measured_arcs]
             found += [f"unseen: {line}" for line in checks.unseen_failures(library, given)]
+            found += [f"coverage: {line}" for line in checks.pin_power_coverage(library)]
+            pins_given = [measured_pins[name] for name in members if name in present and name in measured_pins]
+            try:
+                found += [f"power: {line}" for line in checks.power_readback(library, given, pins_given)]
+            except (liberty.LibraryError, checks.ResultError, ValueError, KeyError) as error:
+                found.append(f"power: cannot be read back: {error}")
             read |= {(library, name) for name in members if name in present and name in measured_arcs}
             failures += [f"{library.name}: {line}" for line in found]
             print(f"check: {library}: {len(present)} cells, {len(found)} failures")
@@ -1020,13 +1100,28 @@ def command_timing_report(args, kit):
     kit_rows, references = timingreport.kit_rows(signoff_folder, unseen, shipped)
     grouped = timingreport.flavour_errors(references, timed)
     plots = timingreport.plot_histograms(grouped, Path(args.reports) / "plots", stem)
+    energy = timingreport.energy_rows(signoff_folder, timed)
     target = report_target(args, "timing", whole)
     timingreport.write_report(unseen, kit_rows, grouped, target, args.made_by, report.commit(), args.results,
-                              signoff_folder, shipped, plots)
+                              signoff_folder, shipped, plots, energy)
     for path in plots:
         print(f"timing-report: wrote {path}")
     print(f"timing-report: wrote {target}; {len(unseen)} arcs at {len(corner_list)} corners")
     return 0
+
+
+# ENERGY CLOSURE
+# INVx1_R at 320 ps and its lightest load in a deck of its own, against the
+# written internal_power and its own VSS side
+
+def command_energy_closure(args, kit):
+    from alder import energyclosure
+    names, corner_list = sample(args.config)
+    pick(names, [energyclosure.CELL], "cell")
+    corner = pick(corner_list, [energyclosure.CORNER], "corner")[0]
+    target = Path("reports") / f"energy_closure_{Path(args.config).stem}.md"
+    return energyclosure.run_check(corner, kit, args.lib, lambda: shipped_header(args).thresholds, args.netlists,
+                                   args.runs, target, args.made_by, report.commit(), args.templates)
 
 
 def pending_verdict(command, target, count, failed, listed, stale):
@@ -1046,9 +1141,10 @@ COMMANDS = {"netlists": command_netlists, "fidelity": command_fidelity, "leakage
             "downstream": command_downstream, "downstream-spice": command_downstream_spice,
             "compare": command_compare, "off-current": command_off_current,
             "capacitance-sweep": command_capacitance_sweep, "netlist-choice": command_netlist_choice,
-            "hold-benchmark": command_hold_benchmark, "arcs": command_arcs,
+            "hold-benchmark": command_hold_benchmark, "arcs": command_arcs, "pin-power": command_pin_power,
             "arc-fine-step": command_arc_fine_step,
-            "dcalc": command_dcalc, "timing-report": command_timing_report}
+            "dcalc": command_dcalc, "timing-report": command_timing_report,
+            "energy-closure": command_energy_closure}
 
 
 def build_parser():

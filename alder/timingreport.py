@@ -1,5 +1,7 @@
 import csv
+import json
 import math
+import re
 import statistics
 from pathlib import Path
 
@@ -264,6 +266,53 @@ def plot_histograms(grouped, folder, stem):
     return written
 
 
+# ENERGY
+# Sign-off's energy items simulate each pin's rise plus fall energy at one
+# point of our tables and print both figures. We read them, as we read its
+# reference files, and judge nothing here.
+
+ENERGY_TEXT = re.compile(r"^rise_power plus fall_power from (\S+), when (.+), is ([-+\d.eE]+) fJ at slew "
+                         r"([-+\d.eE]+) ps, load ([-+\d.eE]+) fF; in ngspice the supplies give ([-+\d.eE]+) fJ")
+
+
+def energy_rows(signoff_folder, names):
+    """Sign-off's energy items of the named cells; TimingReportError where report.json or an item cannot be read."""
+    path = Path(signoff_folder) / "report.json"
+    try:
+        report = json.loads(path.read_text())
+        items = report["checks"]["arcs"]["items"]
+    except (OSError, ValueError, KeyError, TypeError) as error:
+        raise TimingReportError(f"{path}: no arcs items of sign-off to read ({error})") from None
+    rows = []
+    for item in items:
+        name = item.get("name", "") if isinstance(item, dict) else ""
+        parts = name.split("/")
+        if len(parts) != 4 or parts[2] != "energy" or parts[0] not in names:
+            continue
+        match = ENERGY_TEXT.match(item.get("text", ""))
+        if not match:
+            raise TimingReportError(f"{path}: energy item {name} reads {item.get('text', '')[:120]!r}")
+        ours, simulated = float(match.group(3)), float(match.group(6))
+        rows.append({"cell": parts[0], "corner": parts[1], "pin": parts[3], "related": match.group(1),
+                     "when": match.group(2), "ours_fj": ours, "signoff_fj": simulated,
+                     "slew_ps": float(match.group(4)), "load_ff": float(match.group(5)),
+                     "ratio": ours / simulated if simulated else None, "status": item.get("status")})
+    return sorted(rows, key=lambda row: (row["cell"], row["corner"], row["pin"]))
+
+
+def energy_lines(rows):
+    if not rows:
+        return ["Sign-off printed no energy item for these cells."]
+    lines = ["| cell | corner | pin | from | when | at (ps, fF) | rise plus fall, ours (fJ) | sign-off's ngspice (fJ) |"
+             " ours / sign-off | sign-off |", "|---|---|---|---|---|---|---|---|---|---|"]
+    for row in rows:
+        ratio = "none" if row["ratio"] is None else f"{row['ratio']:.3f}"
+        lines.append(f"| {row['cell']} | {row['corner']} | {row['pin']} | {row['related']} | {row['when']} |"
+                     f" {row['slew_ps']:g}, {row['load_ff']:g} | {row['ours_fj']:.4g} | {row['signoff_fj']:.4g} |"
+                     f" {ratio} | {row['status']} |")
+    return lines
+
+
 # REPORT
 
 def _ps(value, digits=2):
@@ -338,7 +387,8 @@ def absent_lines(unseen, kit):
     return notes or ["Every figure is present."]
 
 
-def write_report(unseen, kit, grouped, target, command, commit, results_dir, signoff_folder, shipped, plots):
+def write_report(unseen, kit, grouped, target, command, commit, results_dir, signoff_folder, shipped, plots,
+                 energy=None):
     lines = ["# Timing of the library", "",
              f"Written by `{command}` at commit {commit}.", "",
              f"The unseen points come from the arcs results in `{results_dir}`. For each cell, arc and corner we "
@@ -358,6 +408,12 @@ def write_report(unseen, kit, grouped, target, command, commit, results_dir, sig
               + (f"The plots are `{plots[0].parent}/timing_*.png` and are not committed." if plots else
                  "No plot was written."), ""]
     lines += histogram_lines(grouped)
+    if energy is not None:
+        lines += ["", "## Energy against sign-off", "",
+                  "Each row is one of sign-off's energy items: the rise plus fall energy of one pin at the first"
+                  " point of our table, read from our Liberty, beside the same figure from sign-off's own ngspice"
+                  " run (from the supplies, less leakage and the load's C V squared). Sign-off passes a pin within a"
+                  " factor of 1.35.", ""] + energy_lines(energy)
     lines += ["", "## Absent figures", ""] + absent_lines(unseen, kit)
     target = Path(target)
     target.parent.mkdir(parents=True, exist_ok=True)

@@ -11,6 +11,10 @@ vss vss 0 0
 * Straight ramps, each block's sequence set by alter
 ${sources}
 
+* STEP GRID
+* Flat breakpoints over each move's dense span. No current flows.
+vgrid alder_grid 0 pwl(${grid})
+
 * LOAD
 * An ideal capacitor on the measured output, set by each block
 cload ${load_net} 0 1f

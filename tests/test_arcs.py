@@ -105,34 +105,75 @@ def test_block_holds_one_load():
 RISE = cells.KINDS["INVx1"].arc_edges(cells.KINDS["INVx1"].arcs[0], "rise")[0]
 
 
-def values(v=0.0, w=0.7, d=10e-12, t=12e-12):
-    return {"b0e0d": d, "b0e0t": t, "b0e0v": v, "b0e0w": w}
+# 2 fC from VDD over the window, 1.5 fC over ramp + 1 ns, 10 nA in the last nanosecond
+def values(v=0.0, w=0.7, x=0.7, d=10e-12, t=12e-12, q=-2e-15, r=-1.5e-15, l=-1e-17):
+    return {"b0e0d": d, "b0e0t": t, "b0e0v": v, "b0e0w": w, "b0e0x": x, "b0e0q": q, "b0e0r": r, "b0e0l": l}
+
+
+def edge(found, edge_=RISE, ramp=25e-12, load_ff=1.0):
+    return arcs.edge_values(found, "b0e0", edge_, 0.7, "here", ramp, load_ff)
 
 
 def test_edge_within_rails_passes():
-    got = arcs.edge_values(values(), "b0e0", RISE, 0.7, "here")
-    assert got == {"delay_ps": pytest.approx(10.0), "transition_ps": pytest.approx(12.0)}
+    got = edge(values())
+    assert got["delay_ps"] == pytest.approx(10.0) and got["transition_ps"] == pytest.approx(12.0)
+
+
+def test_energy_by_hand():
+    # 0.7 V (2 fC - 10 nA 10 ns) - 1 fF 0.49 V^2 on a rise
+    got = edge(values())
+    assert got["leakage_pa"] == pytest.approx(10000.0)
+    assert got["energy_fj"] == pytest.approx(0.7 * (2.0 - 0.1) - 0.49)
+    assert got["energy_1ns_fj"] == pytest.approx(0.7 * (1.5 - 0.01 * 1.025) - 0.49)
+
+
+def test_fall_energy_keeps_the_load():
+    fall = cells.KINDS["INVx1"].arc_edges(cells.KINDS["INVx1"].arcs[0], "fall")[0]
+    got = edge(values(v=0.7, w=0.0, x=0.0), fall)
+    assert got["energy_fj"] == pytest.approx(0.7 * (2.0 - 0.1))
 
 
 def test_output_short_of_the_other_rail_fails_the_point():
-    assert "short of the other rail" in arcs.edge_values(values(w=0.7 * 0.985), "b0e0", RISE, 0.7, "here")
-    assert isinstance(arcs.edge_values(values(w=0.7 * 0.995), "b0e0", RISE, 0.7, "here"), dict)
+    assert "end of the dense span" in edge(values(w=0.7 * 0.985))
+    assert isinstance(edge(values(w=0.7 * 0.995)), dict)
+
+
+def test_output_off_its_rail_at_the_window_end_fails_the_point():
+    assert "window end" in edge(values(x=0.7 * 0.985))
+    assert isinstance(edge(values(x=0.7 * 0.995)), dict)
 
 
 def test_output_off_its_rail_before_the_edge_fails_the_point():
-    assert "before the edge" in arcs.edge_values(values(v=0.7 * 0.015), "b0e0", RISE, 0.7, "here")
-    assert isinstance(arcs.edge_values(values(v=0.7 * 0.005), "b0e0", RISE, 0.7, "here"), dict)
+    assert "before the edge" in edge(values(v=0.7 * 0.015))
+    assert isinstance(edge(values(v=0.7 * 0.005)), dict)
 
 
 def test_missing_measure_fails():
-    found = values()
-    del found["b0e0t"]
-    assert "missing" in arcs.edge_values(found, "b0e0", RISE, 0.7, "here")
+    for key in ("b0e0t", "b0e0q", "b0e0l"):
+        found = values()
+        del found[key]
+        assert "missing" in edge(found)
 
 
 def test_garbled_measure_fails():
-    assert "not a number" in arcs.edge_values(values(d=math.nan), "b0e0", RISE, 0.7, "here")
-    assert "not positive" in arcs.edge_values(values(t=-1e-12), "b0e0", RISE, 0.7, "here")
+    assert "not a number" in edge(values(d=math.nan))
+    assert "not a number" in edge(values(q=math.inf))
+    assert "not positive" in edge(values(t=-1e-12))
+
+
+QUIET = arcs.QuietEdge(cells.Arc("QN", "D", "combinational", "non_unate"),
+                       cells.KINDS["DFFHQNx2"].state(CLK=0, D=0, QN=1), "rise", 1)
+
+
+def test_quiet_edge_has_energy_alone():
+    got = edge(values(v=0.7, w=0.7, x=0.7, d=math.nan, t=math.nan), QUIET)
+    assert set(got) == {"energy_fj", "energy_1ns_fj", "leakage_pa"}
+    assert got["energy_fj"] == pytest.approx(0.7 * (2.0 - 0.1))
+
+
+def test_quiet_edge_whose_output_moves_fails():
+    assert "dense span" in edge(values(v=0.7, w=0.0, x=0.0), QUIET)
+    assert "before the edge" in edge(values(v=0.0, w=0.7, x=0.7), QUIET)
 
 
 def test_incomplete_block_fails_every_edge():
@@ -160,11 +201,19 @@ def two_sides():
 @pytest.mark.parametrize("order", [0, 1])
 def test_slower_side_state_is_written(order):
     arc, first, second = two_sides()
-    slow = {"delay_ps": 30.0, "transition_ps": 20.0}
-    fast = {"delay_ps": 20.0, "transition_ps": 25.0}
+    slow = {"delay_ps": 30.0, "transition_ps": 20.0, "energy_fj": 0.5, "energy_1ns_fj": 0.4}
+    fast = {"delay_ps": 20.0, "transition_ps": 25.0, "energy_fj": 0.7, "energy_1ns_fj": 0.3}
     found = {first: slow, second: fast} if order == 0 else {second: fast, first: slow}
     tables = arcs.point_tables(cells.KINDS["NAND2xp5"], arc, found)[(5.0, 1.0)]
-    assert tables == {"cell_fall": 30.0, "fall_transition": 25.0}
+    # the greatest energy of the side states
+    assert tables == {"cell_fall": 30.0, "fall_transition": 25.0, "fall_power": 0.7, "fall_power_1ns": 0.4}
+
+
+def test_energy_that_is_not_a_number_fails():
+    with pytest.raises(arcs.ArcError, match="no finite value"):
+        arcs.greatest([0.5, math.nan])
+    with pytest.raises(arcs.ArcError, match="no finite value"):
+        arcs.greatest([])
 
 
 # SETTINGS AND PENDING
@@ -222,19 +271,19 @@ def test_packed_edges_match_separate_runs(netlists, tmp_path):
                              netlist, tmp_path, THRESHOLDS, 92.16, spent)
     target = [entry for entry in packed if entry.point.slew_ps == 20.0]
     # each edge alone after its own write
-    blocks, plans = [], []
-    for block, entry in enumerate(target):
+    for index, entry in enumerate(target):
         moves, t_end = arcs.moves_for(kind, arc, [entry], THRESHOLDS, 92.16, 0)
-        plans.append((block, moves))
-        blocks.append(arcs.block_text(block, moves, t_end, kind, arc, THRESHOLDS, 0.7, arcs.STEP_S))
-    deck = arcs.session_deck(cell, arcs.capacitance.corner_of(corner), kind, arc, "alone", blocks, kit, subckt,
-                             netlist)
-    run = arcs.session(tmp_path / "alone", deck, kit)
-    found = ngspice.blocks(run.log)
-    for block, moves in plans:
-        for entry, alone in arcs.block_values(found, moves, block, 0.7, THRESHOLDS, "alone").items():
+        block = arcs.block_text(0, moves, t_end, kind, arc, THRESHOLDS, 0.7, arcs.SCHEME)
+        deck = arcs.session_deck(cell, arcs.capacitance.corner_of(corner), kind, arc, "alone", [block], kit, subckt,
+                                 netlist, arcs.grid_times(moves, arcs.SCHEME, t_end))
+        run = arcs.session(tmp_path / f"alone{index}", deck, kit)
+        found = ngspice.blocks(run.log)
+        for entry_, alone in arcs.block_values(found, moves, 0, 0.7, THRESHOLDS, "alone").items():
             for key in ("delay_ps", "transition_ps"):
-                assert abs(alone[key] - packed[entry][key]) <= arcs.fine_bound_ps(alone[key]), (entry, key)
+                assert abs(alone[key] - packed[entry_][key]) <= arcs.fine_bound_ps(alone[key]), (entry_, key)
+            for key in ("energy_fj", "energy_1ns_fj"):
+                assert abs(alone[key] - packed[entry_][key]) <= arcs.fine_bound("rise_power", alone[key]), \
+                    (entry_, key)
 
 
 # LIMITS
@@ -243,6 +292,9 @@ def test_fine_bound_is_the_larger_of_share_and_floor():
     assert arcs.fine_bound_ps(10.0) == pytest.approx(0.1)
     assert arcs.fine_bound_ps(40.0) == pytest.approx(0.2)
     assert arcs.fine_bound_ps(-40.0) == pytest.approx(0.2)
+    assert arcs.fine_bound("fall_power", 0.1) == pytest.approx(0.001)
+    assert arcs.fine_bound("fall_power", -0.4) == pytest.approx(0.002)
+    assert arcs.fine_bound("cell_rise", 40.0) == pytest.approx(0.2)
 
 
 def test_point_that_keeps_failing_stops_after_the_retries(tmp_path, monkeypatch):
@@ -256,9 +308,10 @@ def test_point_that_keeps_failing_stops_after_the_retries(tmp_path, monkeypatch)
         lines = []
         for block in range(blocks):
             lines += [f"alder state {block} begin"]
-            for edge in range(2):
-                prefix = f"b{block}e{edge}"
-                lines += [f"{prefix}d = 1.0e-11", f"{prefix}t = 1.2e-11", f"{prefix}v = 0.35", f"{prefix}w = 0.35"]
+            for edge_ in range(2):
+                prefix = f"b{block}e{edge_}"
+                lines += [f"{prefix}d = 1.0e-11", f"{prefix}t = 1.2e-11", f"{prefix}v = 0.35", f"{prefix}w = 0.35",
+                          f"{prefix}x = 0.35", f"{prefix}q = -1e-15", f"{prefix}r = -1e-15", f"{prefix}l = -1e-19"]
             lines += [f"alder state {block} end"]
         logs.append(deck)
         return ngspice.Run(Path(folder), "\n".join(lines) + "\n", 0, 0.5)
@@ -272,9 +325,9 @@ def test_point_that_keeps_failing_stops_after_the_retries(tmp_path, monkeypatch)
         arcs.run_points("INVx1_ASAP7_75t_R", arcs.capacitance.corner_of("tt_0p70v_25c"), kind, arc,
                         [arcs.Point(5.0, 1.0)], "grid", None, subckt, netlist, tmp_path, THRESHOLDS, 2.0, spent)
     assert spent.sessions == arcs.MAX_RETRIES + 1
-    # each retry doubles the wait
-    ends = [float(deck.split("tran ")[1].split()[1]) for deck in logs]
-    assert ends[0] < ends[1] < ends[2]
+    # each retry doubles the settle time, so the dense span of the edge grows
+    spans = [len(deck.split("vgrid alder_grid 0 pwl(")[1].split(")")[0].split()) for deck in logs]
+    assert spans[0] < spans[1] < spans[2]
 
 
 # SPLITS
@@ -292,7 +345,8 @@ def fake_runs(monkeypatch, delay):
     def run_points(cell, corner, kind, arc, points, pass_name, *rest, **options):
         calls.append((pass_name, list(points)))
         return {entry: {"delay_ps": delay(entry.point.slew_ps, entry.point.load_ff),
-                        "transition_ps": 5.0 + entry.point.slew_ps + entry.point.load_ff}
+                        "transition_ps": 5.0 + entry.point.slew_ps + entry.point.load_ff,
+                        "energy_fj": 0.1 + 0.001 * entry.point.slew_ps, "energy_1ns_fj": 0.1}
                 for point in points for entry in arcs.edges_at(kind, arc, point)}
 
     monkeypatch.setattr(arcs, "run_points", run_points)

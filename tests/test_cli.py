@@ -22,7 +22,7 @@ def measured(netlists, tmp_path_factory):
     folder = tmp_path_factory.mktemp("cli")
     common = ["--config", FULL, "--netlists", str(netlists), "--runs", str(folder / "runs"),
               "--results", str(folder / "results"), "--lib", str(folder / "lib"), "--reports", str(folder / "reports")]
-    for command in ("leakage", "capacitance", "arcs"):
+    for command in ("leakage", "capacitance", "arcs", "pin-power"):
         assert cli.main(common + [command, "--cells", CELL, "--corners", CORNER]) == 0
     return folder, common
 

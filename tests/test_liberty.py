@@ -431,10 +431,15 @@ def arcs_case(cell):
     return json.loads((CASES / f"{cell}.arcs.json").read_text())
 
 
-def write_arcs(path, cell=DFF, arcs=None, units=UNITS, thresholds=THRESHOLDS):
+def power_case(cell):
+    return json.loads((CASES / f"{cell}.power.json").read_text())
+
+
+def write_arcs(path, cell=DFF, arcs=None, units=UNITS, thresholds=THRESHOLDS, pin_power=None):
     measured, capacitance = case(cell)
     return write_cell_library(path, measured, capacitance, units, "average", CORNER, AREAS[cell],
-                              thresholds=thresholds, arcs=arcs or arcs_case(cell))
+                              thresholds=thresholds, arcs=arcs or arcs_case(cell),
+                              pin_power=pin_power or power_case(cell))
 
 
 def timing_groups(cell_group):
@@ -516,6 +521,123 @@ def test_nanosecond_and_picofarad_units_scale_tables(tmp_path):
     assert pins["Y"]["max_capacitance"] == pytest.approx(0.04608)
 
 
+# INTERNAL POWER
+# rise_power and fall_power of each written arc on a power template of its
+# own grid, and the input pins' groups, one a when
+
+def power_groups(cell_group, pin_name):
+    return [group for pin in cell_group.get_groups("pin") if pin.args[0] == pin_name
+            for group in pin.get_groups("internal_power")]
+
+
+def test_arc_energies_are_written_on_a_power_template(tmp_path):
+    library, cell = parsed_cell(write_arcs(tmp_path / "dff.lib"))
+    arc = arcs_case(DFF)["arcs"][0]
+    (group,) = power_groups(cell, "QN")
+    assert group["related_pin"].value == "CLK" and group["related_pg_pin"] == "VDD"
+    (template,) = [template for template in library.get_groups("power_lut_template") if "7x7" in template.args[0]]
+    assert template["variable_1"] == "input_transition_time"
+    assert template["variable_2"] == "total_output_net_capacitance"
+    for name in ("rise_power", "fall_power"):
+        (table,) = group.get_groups(name)
+        assert table.args == template.args
+        assert table.get_array("index_1")[0].tolist() == arc["index_1"]
+        assert table.get_array("index_2")[0].tolist() == arc["index_2"]
+        assert table.get_array("values") == pytest.approx(numpy.array(arc["power"][name]), rel=1e-5)
+    # rise and fall differ in the case, so a swap would show
+    assert arc["power"]["rise_power"][0][0] != arc["power"]["fall_power"][0][0]
+
+
+def test_input_groups_one_a_when_with_zero_where_an_arc_carries_the_edge(tmp_path):
+    _, cell = parsed_cell(write_arcs(tmp_path / "dff.lib"))
+    result = power_case(DFF)
+    (clock,) = [entry for entry in result["pins"] if entry["pin"] == "CLK"]
+    groups = power_groups(cell, "CLK")
+    assert [group["when"].value for group in groups] == [row["when"] for row in clock["groups"]]
+    for group, row in zip(groups, clock["groups"]):
+        assert group["related_pg_pin"] == "VDD"
+        for edge in ("rise", "fall"):
+            (table,) = group.get_groups(f"{edge}_power")
+            values = table.get_array("values")[0].tolist()
+            if row[edge]["status"] == "measured":
+                assert values == pytest.approx(row[edge]["energy_fj"], rel=1e-5)
+            else:
+                assert values == [0.0] * 7
+    # the clock's rise moves QN where D differs from the stored value
+    carried = [row["when"] for row in clock["groups"] if row["rise"]["status"] == "carried"]
+    assert carried == ["!D & !QN", "D & QN"]
+    assert all(row["fall"]["status"] == "measured" for row in clock["groups"])
+
+
+def test_latch_data_edge_has_an_unreachable_side(tmp_path):
+    result = power_case("DHLx1_ASAP7_75t_R")
+    (data,) = [entry for entry in result["pins"] if entry["pin"] == "D"]
+    statuses = {row["when"]: (row["rise"]["status"], row["fall"]["status"]) for row in data["groups"]}
+    # open, the edge moves Q; with CLK high and Q unlike D there is no holding state
+    assert statuses["CLK & !Q"] == ("carried", "unreachable")
+    assert statuses["CLK & Q"] == ("unreachable", "carried")
+    assert statuses["!CLK & Q"] == ("measured", "measured")
+    _, cell = parsed_cell(write_arcs(tmp_path / "dhl.lib", cell="DHLx1_ASAP7_75t_R"))
+    assert len(power_groups(cell, "D")) == 4
+
+
+def test_millivolt_unit_scales_energies(tmp_path):
+    units = dict(UNITS, voltage_unit="1mV")
+    _, cell = parsed_cell(write_arcs(tmp_path / "inv.lib", cell="INVx1_ASAP7_75t_R", units=units))
+    arc = arcs_case("INVx1_ASAP7_75t_R")["arcs"][0]
+    (group,) = power_groups(cell, "Y")
+    (table,) = group.get_groups("rise_power")
+    # one unit is 1 ff times 1 mV squared, 1e-6 fJ
+    assert table.get_array("values") == pytest.approx(numpy.array(arc["power"]["rise_power"]) * 1e6, rel=1e-5)
+    with pytest.raises(ValueError, match="voltage unit"):
+        write_arcs(tmp_path / "inv.lib", cell="INVx1_ASAP7_75t_R", units=dict(UNITS, voltage_unit="1uV"))
+
+
+def test_failed_pin_power_leaves_the_cell_out(tmp_path):
+    result = power_case(DFF)
+    result["pins"][1].update(status="failed", reason="made up", groups=None)
+    with pytest.raises(IncompleteCell, match="pin D power failed"):
+        write_arcs(tmp_path / "dff.lib", pin_power=result)
+    assert not (tmp_path / "dff.lib").exists()
+
+
+def garbled_power(change):
+    result = power_case(DFF)
+    change(result, result["pins"][0])
+    return result
+
+
+@pytest.mark.parametrize("change, message", [
+    (lambda result, pin: result.update(cell="DHLx1_ASAP7_75t_R"), "pin CLK group .* is not D=0 Q=0"),
+    (lambda result, pin: result.update(corner="tt_0p70v_25c"), "pin power result is for .* at tt_0p70v_25c"),
+    (lambda result, pin: result.update(energy_unit="pJ"), "energy unit 'pJ'"),
+    (lambda result, pin: result["pins"].pop(), "pins are not the inputs"),
+    (lambda result, pin: pin["groups"].pop(), "holds 3 groups"),
+    (lambda result, pin: pin["groups"][0]["fall"].update(status="carried"), "not measured"),
+    (lambda result, pin: pin["groups"][0]["fall"]["energy_fj"].pop(), "is not 7 numbers"),
+    (lambda result, pin: pin["groups"][0]["fall"]["energy_fj"].__setitem__(0, "0.5"), "is not 7 numbers"),
+    (lambda result, pin: pin["groups"][0]["fall"]["energy_1ns_fj"].__setitem__(0, float("nan")),
+     "is not 7 numbers"),
+    (lambda result, pin: pin.update(index_1=[]), "no index_1"),
+    (lambda result, pin: pin.update(status="fine"), "status 'fine'"),
+])
+def test_garbled_pin_power_raises_and_removes_old_file(tmp_path, change, message):
+    path = write_arcs(tmp_path / "dff.lib")
+    with pytest.raises(ValueError, match=message):
+        write_arcs(path, pin_power=garbled_power(change))
+    assert not path.exists()
+
+
+def test_arc_without_power_tables_raises(tmp_path):
+    arcs = arcs_case(DFF)
+    arcs["arcs"][0]["power"].pop("fall_power")
+    with pytest.raises(ValueError, match="does not hold the tables rise_power, fall_power"):
+        write_arcs(tmp_path / "dff.lib", arcs=arcs)
+    arcs["arcs"][0]["power"]["fall_power"] = [[0.1] * 7] * 6
+    with pytest.raises(ValueError, match="fall_power: 6 rows"):
+        write_arcs(tmp_path / "dff.lib", arcs=arcs)
+
+
 def test_cell_without_arcs_is_written_as_before(tmp_path):
     before = write(tmp_path / "before.lib").read_bytes()
     measured, capacitance = case(DFF)
@@ -584,6 +706,9 @@ def test_merge_holds_each_template_once(tmp_path):
     library = parse_liberty(text)
     names = [template.args[0] for template in library.get_groups("lu_table_template")]
     assert len(names) == 2 and len(set(names)) == 2 and names == sorted(names)
+    # the two 7x7 power grids and the one transition index of the input pins
+    power = [template.args[0] for template in library.get_groups("power_lut_template")]
+    assert len(power) == 3 and len(set(power)) == 3 and power == sorted(power)
     assert text.count("default_max_transition") == 1 and text.count("slew_derate_from_library") == 1
     used = {table.args[0] for cell in library.get_groups("cell") for _, group in timing_groups(cell)
             for name in ("cell_rise", "cell_fall", "rise_transition", "fall_transition")
@@ -611,10 +736,13 @@ def test_merge_refuses_a_same_named_template_that_differs(tmp_path):
     paths = arc_libraries(tmp_path)
     inverter = paths[2]
     text = inverter.read_text()
-    # the template line only, the tables keep their own index
-    line = '    index_2 ("0.72, 1.44, 2.88, 5.76, 11.52, 23.04, 46.08");\n  }'
-    assert text.count(line) == 1
-    inverter.write_text(text.replace(line, '    index_2 ("0.72, 1.44, 2.88, 5.76, 11.52, 23.04, 46.1");\n  }'))
+    # the delay template's line only, the tables keep their own index
+    start = text.index("lu_table_template")
+    end = text.index("}", start)
+    line = '    index_2 ("0.72, 1.44, 2.88, 5.76, 11.52, 23.04, 46.08");'
+    assert text[start:end].count(line) == 1
+    block = text[start:end].replace(line, '    index_2 ("0.72, 1.44, 2.88, 5.76, 11.52, 23.04, 46.1");')
+    inverter.write_text(text[:start] + block + text[end:])
     with pytest.raises(LibraryError, match=r"INVx1_ASAP7_75t_R.lib: lu_table_template alder_delay_7x7_\w+ "
                                            r"differs from .*DHLx1_ASAP7_75t_R.lib"):
         merge(paths, tmp_path / "merged.lib", "alder_seq_R_tt_0p60v_25c")

@@ -197,3 +197,25 @@ def test_command_reads_the_shipped_corners_from_the_header(tmp_path, monkeypatch
     (tmp_path / "build" / "signoff" / "case" / "models" / "reference.tt_0p70v_25c.csv").unlink()
     with pytest.raises(timingreport.TimingReportError, match="No such file"):
         cli.command_timing_report(args, None)
+
+
+# ENERGY AGAINST SIGN-OFF
+
+def test_energy_items_are_read_beside_their_ratio():
+    rows = timingreport.energy_rows(SIGNOFF, NAMES)
+    assert [(row["cell"], row["pin"]) for row in rows] == [("DFFHQNx2_ASAP7_75t_R", "CLK"), ("INVx1_ASAP7_75t_R", "Y")]
+    clock, inverter = rows
+    assert clock["when"] == "!D & QN" and clock["ours_fj"] == 1.21 and clock["signoff_fj"] == 1.1
+    assert clock["ratio"] == pytest.approx(1.1) and inverter["ratio"] == pytest.approx(0.8)
+    lines = timingreport.energy_lines(rows)
+    assert "| INVx1_ASAP7_75t_R | tt_0p70v_25c | Y | A | 1 | 5, 0.72 | 0.2 | 0.25 | 0.800 | pass |" in lines
+
+
+def test_missing_or_garbled_energy_items_fail(tmp_path):
+    with pytest.raises(timingreport.TimingReportError, match="no arcs items"):
+        timingreport.energy_rows(tmp_path, NAMES)
+    report = json.loads((SIGNOFF / "report.json").read_text())
+    report["checks"]["arcs"]["items"][0]["text"] = "rise_power plus fall_power from A is 0.2 fJ"
+    (tmp_path / "report.json").write_text(json.dumps(report))
+    with pytest.raises(timingreport.TimingReportError, match="energy item INVx1_ASAP7_75t_R/tt_0p70v_25c/energy/Y"):
+        timingreport.energy_rows(tmp_path, NAMES)

@@ -18,15 +18,49 @@ SET_S = 150e-12
 WRITE_S = 200e-12         # one vector of the first write, whose outputs need not settle
 SETTLE_BASE_S = 250e-12
 SETTLE_LOAD_S = 1.2e-9    # added at the arc's largest load index
-STEP_S = 1e-12            # maximum step over every edge, chosen in doc/timing.md
-FINE_STEP_S = 0.2e-12
 TAIL_S = 10e-12
 MAX_RETRIES = 2           # each retry doubles the settle time
+
+# STEP CONTROL
+# ngspice cuts its step to a tenth of the breakpoint spacing after each
+# breakpoint and lets it grow again, so flat breakpoints hold the step where
+# a pin moves: the largest step read from the time points of a probe deck is
+# 0.533 of the spacing (1.333 ps at 2.5 ps, 0.2 ps at 0.375 ps). Between the
+# dense spans the step may grow to the coarse limit, which the quiet tail of
+# each energy window needs. doc/timing.md gives the measurements.
+
+
+@dataclass(frozen=True)
+class Scheme:
+    name: str
+    grid_s: float             # breakpoint spacing over each dense span
+    largest_s: float          # the largest step that spacing gives
+    coarse_s: float           # maximum step elsewhere
+
+
+SCHEME = Scheme("scheme", 2.5e-12, 1.333e-12, 50e-12)
+FINE = Scheme("fine", 0.375e-12, 0.2e-12, 10e-12)
+GRID_BEFORE_S = 10e-12    # dense span starts before each ramp
+# The energy of a fast edge needs more: at INVx1_R, 5 ps and 0.72 fF, the fall
+# energy read -0.0458 fJ at the scheme's spacing and -0.0475 fJ at 0.375 ps.
+# Breakpoints a sixteenth of the ramp apart over each measured ramp read
+# -0.0475 fJ at a fifth of the cost of the finer spacing.
+RAMP_DIVISIONS = 16
+RAMP_BEFORE_S = 2e-12
+RAMP_AFTER_S = 10e-12
+TSTEP_S = 1e-12           # tran's print step
+
+# ENERGY
+WINDOW_S = 10e-9          # from the ramp's start, before the next move
+EARLY_S = 1e-9            # the energy at ramp + 1 ns, kept beside it
+LEAKAGE_SPAN_S = 1e-9     # the window's last nanosecond gives its leakage
 
 # LIMITS
 RAIL_FRACTION = 0.01      # of VDD, the output before the edge and at the slot end
 FINE_FRACTION = 0.005     # fine step, whichever is larger
 FINE_FLOOR_PS = 0.1
+# about the leakage over one window of DFFHQNx2_R, which the energy subtracts
+FINE_FLOOR_FJ = 0.001
 
 UNSEEN_MODES = ("ci", "full")
 
@@ -49,6 +83,16 @@ class Measured:
     edge: cells.Edge
 
 
+@dataclass(frozen=True)
+class QuietEdge:
+    """An input edge that moves no output: energy alone."""
+    arc: cells.Arc
+    before: cells.State
+    related_edge: str
+    output_level: int
+    output_edge = None
+
+
 @dataclass
 class Move:
     start: float
@@ -56,6 +100,11 @@ class Move:
     ramp: float
     wait: float
     measured: Measured = None
+    dense: float = None       # span of the breakpoint grid from the start, the whole wait when unset
+
+    @property
+    def dense_span(self):
+        return self.wait if self.dense is None else self.dense
 
 
 def edges_at(kind, arc, point):
@@ -107,8 +156,9 @@ def moves_for(kind, arc, measured, thresholds, largest_ff, retry):
             state = after
         ramp = ramp_time(entry.point.slew_ps, entry.edge.related_edge, thresholds)
         after = kind.flipped(state, arc.related)
-        wait = ramp + settle
-        moves.append(Move(time, _inputs(kind, after), ramp, wait, entry))
+        # the next move waits for the whole energy window
+        wait = max(ramp + settle, WINDOW_S)
+        moves.append(Move(time, _inputs(kind, after), ramp, wait, entry, dense=ramp + settle))
         time += wait
         state = after
     return moves, time + TAIL_S
@@ -116,6 +166,25 @@ def moves_for(kind, arc, measured, thresholds, largest_ff, retry):
 
 def _inputs(kind, levels):
     return {pin: levels[pin] for pin in kind.inputs}
+
+
+def grid_times(moves, scheme, t_end):
+    """Flat breakpoints over each move's dense span, closer over a measured ramp."""
+    spacing = scheme.grid_s
+    times = [0.0]
+    for move in moves[1:]:
+        begin = max(move.start - GRID_BEFORE_S, times[-1] + spacing)
+        count = int(math.ceil((move.start + move.dense_span - begin) / spacing))
+        times += [begin + k * spacing for k in range(count + 1)]
+    extra = []
+    for move in moves:
+        if move.measured is None or move.ramp <= 0:
+            continue
+        close = min(spacing, move.ramp / RAMP_DIVISIONS)
+        begin = move.start - RAMP_BEFORE_S
+        count = int(math.ceil((move.ramp + RAMP_BEFORE_S + RAMP_AFTER_S) / close))
+        extra += [begin + k * close for k in range(count + 1)]
+    return sorted({round(time, 16) for time in times + extra if 0 <= time < t_end})
 
 
 def waveform(moves, pin, vdd):
@@ -144,20 +213,29 @@ def measure_lines(block, moves, arc, thresholds, vdd):
             continue
         edge = entry.edge
         prefix = f"b{block}e{index}"
-        start, end = fmt(move.start), fmt(move.start + move.wait)
-        trigger = thresholds[f"input_{edge.related_edge}"] / 100.0 * vdd
-        target = thresholds[f"output_{edge.output_edge}"] / 100.0 * vdd
-        lower = thresholds[f"slew_lower_{edge.output_edge}"] / 100.0 * vdd
-        upper = thresholds[f"slew_upper_{edge.output_edge}"] / 100.0 * vdd
-        first, second = (lower, upper) if edge.output_edge == "rise" else (upper, lower)
-        related, output, way = net(arc.related), net(arc.output), edge.output_edge
+        start, end = fmt(move.start), fmt(move.start + move.dense_span)
+        related, output = net(arc.related), net(arc.output)
+        if edge.output_edge is not None:
+            trigger = thresholds[f"input_{edge.related_edge}"] / 100.0 * vdd
+            target = thresholds[f"output_{edge.output_edge}"] / 100.0 * vdd
+            lower = thresholds[f"slew_lower_{edge.output_edge}"] / 100.0 * vdd
+            upper = thresholds[f"slew_upper_{edge.output_edge}"] / 100.0 * vdd
+            first, second = (lower, upper) if edge.output_edge == "rise" else (upper, lower)
+            way = edge.output_edge
+            lines += [
+                f"meas tran {prefix}d trig v({related}) val={fmt(trigger)} td={start} {edge.related_edge}=1"
+                f" targ v({output}) val={fmt(target)} td={start} {way}=1",
+                f"meas tran {prefix}t trig v({output}) val={fmt(first)} td={start} {way}=1"
+                f" targ v({output}) val={fmt(second)} td={start} {way}=1",
+            ]
+        window_end = move.start + WINDOW_S
         lines += [
-            f"meas tran {prefix}d trig v({related}) val={fmt(trigger)} td={start} {edge.related_edge}=1"
-            f" targ v({output}) val={fmt(target)} td={start} {way}=1",
-            f"meas tran {prefix}t trig v({output}) val={fmt(first)} td={start} {way}=1"
-            f" targ v({output}) val={fmt(second)} td={start} {way}=1",
             f"meas tran {prefix}v find v({output}) at={start}",
             f"meas tran {prefix}w find v({output}) at={end}",
+            f"meas tran {prefix}x find v({output}) at={fmt(window_end)}",
+            f"meas tran {prefix}q integ i(vdd) from={start} to={fmt(window_end)}",
+            f"meas tran {prefix}r integ i(vdd) from={start} to={fmt(move.start + move.ramp + EARLY_S)}",
+            f"meas tran {prefix}l integ i(vdd) from={fmt(window_end - LEAKAGE_SPAN_S)} to={fmt(window_end)}",
         ]
         index += 1
     return lines
@@ -169,11 +247,23 @@ def measured_in(moves):
 
 # DECKS
 
-def block_text(block, moves, t_end, kind, arc, thresholds, vdd, step, template_root=None):
-    alters = "\n".join(f"alter @v{net(pin)}[pwl] = [ {pwl_text(waveform(moves, pin, vdd))} ]" for pin in kind.inputs)
+# ngspice 45 drops an alter of a PWL of 1000 numbers or more without a word
+# (seen here at 500 points, while 490 took), so a longer one is an error
+ALTER_NUMBERS = 900
+
+
+def block_text(block, moves, t_end, kind, arc, thresholds, vdd, scheme, template_root=None):
+    alters = []
+    for pin in kind.inputs:
+        points = waveform(moves, pin, vdd)
+        if 2 * len(points) > ALTER_NUMBERS:
+            raise ArcError(f"{kind.name} {arc.name}: the PWL of {pin} holds {len(points)} points, more than an"
+                           f" alter takes")
+        alters.append(f"alter @v{net(pin)}[pwl] = [ {pwl_text(points)} ]")
     load = moves_load(moves)
-    return capacitance.render(template_root, "arc_block.sp", index=block, load=fmt(load * 1e-15), alters=alters,
-                              tstep=fmt(step), t_end=fmt(t_end), tmax=fmt(step),
+    return capacitance.render(template_root, "arc_block.sp", index=block, load=fmt(load * 1e-15),
+                              alters="\n".join(alters), tstep=fmt(TSTEP_S), t_end=fmt(t_end),
+                              tmax=fmt(scheme.coarse_s),
                               measures="\n".join(measure_lines(block, moves, arc, thresholds, vdd)))
 
 
@@ -181,7 +271,7 @@ def moves_load(moves):
     return measured_in(moves)[0].point.load_ff
 
 
-def session_deck(cell, corner, kind, arc, pass_name, blocks, kit, subckt, netlist, template_root=None):
+def session_deck(cell, corner, kind, arc, pass_name, blocks, kit, subckt, netlist, grid, template_root=None):
     sources = "\n".join(f"v{net(pin)} {net(pin)} 0 pwl(0 0 1n 0)" for pin in kind.inputs)
     nets = {pin: net(pin) for pin in kind.inputs + kind.outputs}
     nets.update(VDD="vdd", VSS="vss")
@@ -193,7 +283,7 @@ def session_deck(cell, corner, kind, arc, pass_name, blocks, kit, subckt, netlis
                               pass_name=pass_name, models=capacitance.models_path(kit, corner),
                               netlist=Path(netlist).resolve(), temp=fmt(corner.temp), vdd=fmt(corner.vdd),
                               sources=sources, load_net=net(arc.output), instance=instance,
-                              blocks="\n".join(blocks))
+                              grid=" ".join(f"{fmt(time)} 0" for time in grid), blocks="\n".join(blocks))
 
 
 # CHECKS
@@ -202,9 +292,12 @@ def on_rail(voltage, level, vdd):
     return abs(voltage - level * vdd) <= RAIL_FRACTION * vdd
 
 
-def edge_values(values, prefix, edge, vdd, where):
-    """Delay and transition of one edge in ps, or the reason that the point fails."""
-    names = {key: f"{prefix}{key}" for key in "dtvw"}
+def edge_values(values, prefix, edge, vdd, where, ramp, load_ff):
+    """Delay, transition (ps) and energy (fJ) of one edge, or the reason that the point fails.
+
+    An edge that moves no output has energies alone."""
+    keys = "vwxqrl" + ("dt" if edge.output_edge is not None else "")
+    names = {key: f"{prefix}{key}" for key in keys}
     missing = [name for name in names.values() if name not in values]
     if missing:
         return f"{where}: measures missing from the log: {' '.join(missing)}"
@@ -212,14 +305,35 @@ def edge_values(values, prefix, edge, vdd, where):
     bad = [names[key] for key, value in got.items() if not math.isfinite(value)]
     if bad:
         return f"{where}: measure {' '.join(bad)} is not a number"
-    target = 1 if edge.output_edge == "rise" else 0
-    if not on_rail(got["v"], 1 - target, vdd):
+    if edge.output_edge is None:
+        before = target = edge.output_level
+    else:
+        target = 1 if edge.output_edge == "rise" else 0
+        before = 1 - target
+    if not on_rail(got["v"], before, vdd):
         return f"{where}: output at {got['v']:.4g} V before the edge, not within 1% of VDD of its rail"
     if not on_rail(got["w"], target, vdd):
-        return f"{where}: output at {got['w']:.4g} V at the slot end, short of the other rail"
-    if got["t"] <= 0:
-        return f"{where}: transition {got['t']:.4g} s is not positive"
-    return {"delay_ps": got["d"] * 1e12, "transition_ps": got["t"] * 1e12}
+        return f"{where}: output at {got['w']:.4g} V at the end of the dense span, not on its rail"
+    if not on_rail(got["x"], target, vdd):
+        return f"{where}: output at {got['x']:.4g} V at the window end, not on its rail"
+    result = energies(got["q"], got["r"], got["l"], vdd, ramp, load_ff, edge.output_edge == "rise")
+    if edge.output_edge is not None:
+        if got["t"] <= 0:
+            return f"{where}: transition {got['t']:.4g} s is not positive"
+        result.update(delay_ps=got["d"] * 1e12, transition_ps=got["t"] * 1e12)
+    return result
+
+
+def energies(window_integral, early_integral, leakage_integral, vdd, ramp, load_ff, output_rises):
+    """Internal energy in fJ over the window and over ramp + 1 ns, from integrals of i(vdd).
+
+    ngspice counts a source's current into its positive node, so the charge
+    that VDD delivers is the integral's negative."""
+    leakage_a = -leakage_integral / LEAKAGE_SPAN_S
+    load_j = load_ff * 1e-15 * vdd ** 2 if output_rises else 0.0
+    window_j = vdd * (-window_integral - leakage_a * WINDOW_S) - load_j
+    early_j = vdd * (-early_integral - leakage_a * (ramp + EARLY_S)) - load_j
+    return {"energy_fj": window_j * 1e15, "energy_1ns_fj": early_j * 1e15, "leakage_pa": leakage_a * 1e12}
 
 
 def block_values(found, moves, block, vdd, thresholds, where):
@@ -229,11 +343,14 @@ def block_values(found, moves, block, vdd, thresholds, where):
         return {entry: f"{where}: block {block} incomplete" for entry in measured_in(moves)}
     values = found[block].values
     result = {}
-    for index, entry in enumerate(measured_in(moves)):
+    measured_moves = [move for move in moves if move.measured is not None]
+    for index, move in enumerate(measured_moves):
+        entry = move.measured
+        way = entry.edge.output_edge or f"{entry.edge.related_edge} of {entry.edge.arc.related}"
         outcome = edge_values(values, f"b{block}e{index}", entry.edge, vdd,
                               f"{where} {entry.point.slew_ps:g} ps {entry.point.load_ff:g} fF"
-                              f" {entry.edge.output_edge} from {entry.edge.before.key}")
-        if isinstance(outcome, dict):
+                              f" {way} from {entry.edge.before.key}", move.ramp, entry.point.load_ff)
+        if isinstance(outcome, dict) and "transition_ps" in outcome:
             outcome["transition_ps"] /= derate
         result[entry] = outcome
     return result
@@ -248,28 +365,37 @@ class Spent:
 
 
 def run_points(cell, corner, kind, arc, points, pass_name, kit, subckt, netlist, folder, thresholds, largest_ff,
-               spent, step=STEP_S, template_root=None):
+               spent, scheme=SCHEME, template_root=None):
     """{Measured: values} of every edge at every point; a point that fails after the retries raises."""
-    pending = [entry for point in points for entry in edges_at(kind, arc, point)]
+    entries = [entry for point in points for entry in edges_at(kind, arc, point)]
+    return run_entries(cell, corner, kind, arc, entries, pass_name, kit, subckt, netlist, folder, thresholds,
+                       largest_ff, spent, scheme, template_root)
+
+
+def run_entries(cell, corner, kind, arc, entries, pass_name, kit, subckt, netlist, folder, thresholds, largest_ff,
+                spent, scheme=SCHEME, template_root=None):
+    """One session a load and retry, each with its own breakpoint grid in the netlist.
+
+    The grid cannot reach a later block by alter (see ALTER_NUMBERS), so a
+    session holds one block."""
+    pending = list(entries)
     found_values, retry = {}, 0
     while pending:
         by_load = {}
         for entry in pending:
             by_load.setdefault(entry.point.load_ff, []).append(entry)
-        blocks, plans = [], []
-        for block, load in enumerate(sorted(by_load)):
-            moves, t_end = moves_for(kind, arc, by_load[load], thresholds, largest_ff, retry)
-            plans.append((block, moves))
-            blocks.append(block_text(block, moves, t_end, kind, arc, thresholds, corner.vdd, step, template_root))
-        name = f"{pass_name}_r{retry}"
-        deck = session_deck(cell, corner, kind, arc, pass_name, blocks, kit, subckt, netlist, template_root)
-        run = session(Path(folder) / name, deck, kit)
-        spent.cpu_s += run.cpu_s
-        spent.sessions += 1
-        found = ngspice.blocks(run.log)
         failures = []
-        for block, moves in plans:
-            for entry, outcome in block_values(found, moves, block, corner.vdd, thresholds,
+        for load in sorted(by_load):
+            moves, t_end = moves_for(kind, arc, by_load[load], thresholds, largest_ff, retry)
+            block = block_text(0, moves, t_end, kind, arc, thresholds, corner.vdd, scheme, template_root)
+            name = f"{pass_name}_l{fmt(load)}_r{retry}"
+            deck = session_deck(cell, corner, kind, arc, pass_name, [block], kit, subckt, netlist,
+                                grid_times(moves, scheme, t_end), template_root)
+            run = session(Path(folder) / name, deck, kit)
+            spent.cpu_s += run.cpu_s
+            spent.sessions += 1
+            found = ngspice.blocks(run.log)
+            for entry, outcome in block_values(found, moves, 0, corner.vdd, thresholds,
                                                f"{Path(folder) / name}").items():
                 if isinstance(outcome, dict):
                     found_values[entry] = outcome
@@ -293,22 +419,42 @@ def session(folder, deck, kit):
 
 # TABLES
 
+POWER_TABLES = {"rise": "rise_power", "fall": "fall_power"}
+
+
 def point_tables(kind, arc, values):
-    """{(slew, load): {table: ps}}, each the slowest of the side states."""
+    """{(slew, load): {table: value}}: delays and transitions in ps, each the slowest of the side states,
+    and rise_power and fall_power in fJ over the window, with the ramp + 1 ns energy under the same names
+    with an _1ns suffix, each the greatest of the side states."""
     by_point = {}
     for entry, outcome in values.items():
         delay_table, transition_table = timing.EDGE_TABLES[entry.edge.output_edge]
+        power_table = POWER_TABLES[entry.edge.output_edge]
         slot = by_point.setdefault((entry.point.slew_ps, entry.point.load_ff), {})
         slot.setdefault(delay_table, []).append(outcome["delay_ps"])
         slot.setdefault(transition_table, []).append(outcome["transition_ps"])
-    return {point: {table: float(timing.slowest([[[value]] for value in found], table)[0][0])
-                    for table, found in slot.items()}
-            for point, slot in by_point.items()}
+        slot.setdefault(power_table, []).append(outcome["energy_fj"])
+        slot.setdefault(f"{power_table}_1ns", []).append(outcome["energy_1ns_fj"])
+    result = {}
+    for point, slot in by_point.items():
+        result[point] = {}
+        for table, found in slot.items():
+            if table in timing.TABLES:
+                result[point][table] = float(timing.slowest([[[value]] for value in found], table)[0][0])
+            else:
+                result[point][table] = greatest(found)
+    return result
 
 
-def tables_of(index_1, index_2, by_point):
+def greatest(values):
+    if not values or not all(math.isfinite(value) for value in values):
+        raise ArcError(f"energies {values} hold no finite value")
+    return float(max(values))
+
+
+def tables_of(index_1, index_2, by_point, names=timing.TABLES):
     tables = {}
-    for table in timing.TABLES:
+    for table in names:
         rows = []
         for slew in index_1:
             row = []
@@ -408,11 +554,14 @@ def characterise_arc(cell, corner, arc, kit, index_1, index_2, thresholds, unsee
                 by_point.update(measure(gaps, f"fill{rounds}", "splits"))
             rounds += 1
         tables = tables_of(index_1, index_2, by_point)
+        power = tables_of(index_1, index_2, by_point, tuple(POWER_TABLES.values()))
+        early = tables_of(index_1, index_2, by_point, tuple(f"{name}_1ns" for name in POWER_TABLES.values()))
         rows = unseen_rows(index_1, index_2, tables, direct)
         worst = timing.worst(rows)
         misses = [row for row in rows if not row["passes"]]
         record.update(index_1=index_1, index_2=index_2, tables=tables, unseen=rows, worst_unseen=worst,
-                      splits=splits)
+                      splits=splits, power=power,
+                      power_1ns={name.removesuffix("_1ns"): values for name, values in early.items()})
         if misses:
             record.update(status="missed", reason=f"{len(misses)} unseen points miss after {splits['slew']} slew"
                           f" and {splits['load']} load splits, worst {worst['table']} at {worst['slew_ps']:.4g} ps"
@@ -421,7 +570,7 @@ def characterise_arc(cell, corner, arc, kit, index_1, index_2, thresholds, unsee
             record.update(status="ok", reason=None)
     except (ArcError, timing.TimingError, ValueError) as error:
         record.update(status="failed", reason=str(error), index_1=index_1, index_2=index_2, tables=None,
-                      unseen=[], worst_unseen=None, splits=None)
+                      unseen=[], worst_unseen=None, splits=None, power=None, power_1ns=None)
     record["cpu_s"] = {part: round(value.cpu_s, 3) for part, value in spent.items()}
     record["sessions"] = sum(value.sessions for value in spent.values())
     return record
@@ -439,7 +588,8 @@ def assemble(cell, corner, thresholds, records):
     by_name = {(record["related"], record["output"]): record for record in records}
     ordered = [by_name[(arc.related, arc.output)] for arc in kind.arcs]
     return {"cell": cell, "corner": corner.name, "vdd": corner.vdd, "netlist": "sp", "thresholds": thresholds,
-            "step_s": STEP_S, "arcs": ordered,
+            "grid_s": SCHEME.grid_s, "largest_step_s": SCHEME.largest_s, "coarse_step_s": SCHEME.coarse_s,
+            "window_s": WINDOW_S, "early_s": EARLY_S, "energy_unit": "fJ", "arcs": ordered,
             "cpu_s": round(sum(sum(record["cpu_s"].values()) for record in ordered), 3)}
 
 
@@ -461,6 +611,13 @@ def validate(result, source="arcs result"):
             for table in timing.TABLES:
                 timing.check_table(record["index_1"], record["index_2"], record["tables"][table],
                                    f"{source} {record['related']}-{record['output']} {table}")
+            for group in ("power", "power_1ns"):
+                found = record.get(group)
+                if not isinstance(found, dict) or set(found) != set(POWER_TABLES.values()):
+                    raise ArcError(f"{source}: arc {record['related']}-{record['output']} has no {group} tables")
+                for table, values in found.items():
+                    timing.check_table(record["index_1"], record["index_2"], values,
+                                       f"{source} {record['related']}-{record['output']} {group} {table}")
             if not record["unseen"] or not all(row["passes"] for row in record["unseen"]):
                 raise ArcError(f"{source}: arc {record['related']}-{record['output']} is ok without passing"
                                f" unseen points")
@@ -479,6 +636,16 @@ def fine_bound_ps(value_ps):
     return max(FINE_FRACTION * abs(value_ps), FINE_FLOOR_PS)
 
 
+def fine_bound(table, value):
+    """Bound of one fine-step row in the table's unit, ps or fJ."""
+    if table in timing.TABLES:
+        return fine_bound_ps(value)
+    return max(FINE_FRACTION * abs(value), FINE_FLOOR_FJ)
+
+
+FINE_TABLES = timing.TABLES + tuple(POWER_TABLES.values())
+
+
 def fine_step(cell, corner, arc, kit, index_1, index_2, thresholds, netlist_dir="build/netlists",
               run_root="build/runs", template_root=None):
     corner = capacitance.corner_of(corner)
@@ -488,17 +655,18 @@ def fine_step(cell, corner, arc, kit, index_1, index_2, thresholds, netlist_dir=
     point = Point(index_1[0], index_2[0])
     rows, spent = [], {}
     found = {}
-    for label, step in (("scheme", STEP_S), ("fine", FINE_STEP_S)):
+    for label, scheme in (("scheme", SCHEME), ("fine", FINE)):
         spent[label] = Spent()
         values = run_points(cell, corner, kind, arc, [point], label, kit, subckt, netlist, folder, thresholds,
-                            index_2[-1], spent[label], step=step, template_root=template_root)
+                            index_2[-1], spent[label], scheme=scheme, template_root=template_root)
         found[label] = point_tables(kind, arc, values)[(point.slew_ps, point.load_ff)]
-    for table in timing.TABLES:
+    for table in FINE_TABLES:
         scheme, fine = found["scheme"][table], found["fine"][table]
-        bound = fine_bound_ps(fine)
+        bound = fine_bound(table, fine)
         rows.append({"cell": cell, "corner": corner.name, "arc": arc.name, "table": table,
-                     "slew_ps": point.slew_ps, "load_ff": point.load_ff, "scheme_ps": scheme, "fine_ps": fine,
-                     "difference_ps": scheme - fine, "bound_ps": bound, "passes": abs(scheme - fine) <= bound})
+                     "unit": "ps" if table in timing.TABLES else "fJ",
+                     "slew_ps": point.slew_ps, "load_ff": point.load_ff, "scheme": scheme, "fine": fine,
+                     "difference": scheme - fine, "bound": bound, "passes": abs(scheme - fine) <= bound})
     return rows, {label: round(value.cpu_s, 3) for label, value in spent.items()}
 
 
@@ -565,7 +733,8 @@ def write_report(results, path, command, commit, rows):
         raise ArcError("no arcs result to report")
     lines = [f"<!-- generated by {command} (alder/measure/arcs.py) -->", "# Timing arcs", "",
              f"Run: `{command}` at commit {commit}. Each arc's delay and transition tables were measured on the"
-             f" extracted netlist at a {fmt(STEP_S * 1e12)} ps step on the grid of the cell's shipped table, and each"
+             f" extracted netlist with steps of {fmt(SCHEME.largest_s * 1e12)} ps at most where a pin moves, on the"
+             f" grid of the cell's shipped table, and each"
              f" table was compared at its unseen points with a direct ngspice run (bound {timing.BOUND_FRACTION:.0%}"
              f" or {timing.BOUND_FLOOR_PS:g} ps, whichever is larger). The worst point is the one nearest its"
              " bound over the four tables. An arc that misses is left out of the library and stands in"
@@ -603,16 +772,20 @@ def write_fine_report(rows, spent, path, command, commit):
         raise ArcError("no fine-step comparison to report")
     lines = [f"<!-- generated by {command} (alder/measure/arcs.py) -->", "# Arc step against a 0.2 ps step", "",
              f"Run: `{command}` at commit {commit}. The fastest grid point of every arc (the least transition and"
-             f" load of its index), measured at the scheme's {fmt(STEP_S * 1e12)} ps step and again at"
-             f" {fmt(FINE_STEP_S * 1e12)} ps in the same deck. The bound is {FINE_FRACTION:.1%} or"
-             f" {FINE_FLOOR_PS:g} ps, whichever is larger.", "",
-             "| Cell | Corner | Arc | Table | Point (ps, fF) | Scheme (ps) | 0.2 ps (ps) | Difference (ps) |"
-             " Bound (ps) | Verdict |",
-             "|---|---|---|---|---|---|---|---|---|---|"]
+             f" load of its index), measured in the scheme's deck and again with the step held at"
+             f" {fmt(FINE.largest_s * 1e12)} ps. Flat breakpoints {fmt(SCHEME.grid_s * 1e12)} ps apart hold the"
+             f" scheme's step at {fmt(SCHEME.largest_s * 1e12)} ps or less where a pin moves, and"
+             f" {fmt(FINE.grid_s * 1e12)} ps apart at {fmt(FINE.largest_s * 1e12)} ps. Elsewhere the step may"
+             f" grow to {fmt(SCHEME.coarse_s * 1e12)} and {fmt(FINE.coarse_s * 1e12)} ps. The bound is {FINE_FRACTION:.1%} or {FINE_FLOOR_PS:g} ps for delays and transitions,"
+             f" and {FINE_FRACTION:.1%} or {FINE_FLOOR_FJ:g} fJ for the energies over the"
+             f" {WINDOW_S * 1e9:g} ns window, whichever is larger.", "",
+             "| Cell | Corner | Arc | Table | Unit | Point (ps, fF) | Scheme | 0.2 ps | Difference |"
+             " Bound | Verdict |",
+             "|---|---|---|---|---|---|---|---|---|---|---|"]
     for row in rows:
-        lines.append(f"| {row['cell']} | {row['corner']} | {row['arc']} | {row['table']} |"
-                     f" {row['slew_ps']:g}, {row['load_ff']:g} | {row['scheme_ps']:.4f} | {row['fine_ps']:.4f} |"
-                     f" {row['difference_ps']:+.4f} | {row['bound_ps']:.3f} | {'pass' if row['passes'] else 'FAIL'} |")
+        lines.append(f"| {row['cell']} | {row['corner']} | {row['arc']} | {row['table']} | {row['unit']} |"
+                     f" {row['slew_ps']:g}, {row['load_ff']:g} | {row['scheme']:.4f} | {row['fine']:.4f} |"
+                     f" {row['difference']:+.4f} | {row['bound']:.3f} | {'pass' if row['passes'] else 'FAIL'} |")
     lines += ["", "| Cell | Arc | Scheme CPU s | 0.2 ps CPU s |", "|---|---|---|---|"]
     for cell, arc_name, cpu in spent:
         lines.append(f"| {cell} | {arc_name} | {cpu['scheme']:.2f} | {cpu['fine']:.2f} |")

@@ -1,8 +1,8 @@
-# Timing arcs
+# Timing arcs and internal power
 
 ## Design
 
-We measure the delay and output transition tables (NLDM) of each timing arc on the kit's extracted `.sp` netlist, which the kit's own timing tables and sign-off's re-simulation both follow. `alder/measure/arcs.py` renders the decks from `templates/arc.sp` and `templates/arc_block.sp`, runs them through the job pool and the cache, and writes `build/results/<corner>/<cell>.arcs.json`. `alder lib` writes the tables into each cell's Liberty.
+We measure the delay and output transition tables (NLDM) of each timing arc on the kit's extracted `.sp` netlist, which the kit's own timing tables and sign-off's re-simulation both follow. The same transients give each arc's `rise_power` and `fall_power`, and runs of input edges that move no output give the input pins' internal power. `alder/measure/arcs.py` renders the decks from `templates/arc.sp` and `templates/arc_block.sp`, runs them through the job pool and the cache, and writes `build/results/<corner>/<cell>.arcs.json`. `alder/measure/pinpower.py` writes `build/results/<corner>/<cell>.power.json` from decks of the same kind. `alder lib` writes the tables into each cell's Liberty.
 
 The cell table in `alder/cells.py` lists each kind's arcs with their Liberty timing type and sense. The side states are not typed in by hand. They are every reachable state of the kind's own state table from which the related pin's edge moves the output, so a new kind gets its side states from the same rules that give its leakage states.
 
@@ -23,7 +23,9 @@ The cells that carry arcs are listed in `signoff/<configuration>.arcs.toml`, bes
 
 ## Normal operation
 
-One ngspice session serves one cell, corner and arc. Each block of the session is one load: it sets the load capacitor and the input PWL sources with `alter`, runs `tran` and measures every edge of that load. The grid session therefore walks the load index, and each of its transients carries every transition of the index for both output edges and every side state.
+One ngspice session serves one cell, corner, arc and load. It sets the load capacitor and the input PWL sources with `alter`, runs `tran` and measures every edge of that load, so each transient carries every transition of the index for both output edges and every side state. The grid of one arc thus takes as many sessions as its load index has values.
+
+The session holds one load because its breakpoint grid (section Time step) has to be in the netlist. ngspice 45 drops an `alter` of a PWL with 1000 numbers or more without a word: in a probe a grid of 490 points took and one of 500 points left the transient at the coarse step. The writer refuses an input PWL of more than 900 numbers (`arcs.ALTER_NUMBERS`), so that the limit can never pass unseen.
 
 ### Driver and thresholds
 
@@ -36,14 +38,16 @@ One ngspice session serves one cell, corner and arc. Each block of the session i
 No `.ic` is used. The first edge of a transient starts after the kind's own write sequence for its state, the one the leakage method uses, at 200 ps a vector. Every later edge starts from the state that the edge before it left, and the session takes the fewest single-pin moves of the state table to the next edge's state before (a breadth-first search over `Kind.flipped`). A DFFHQNx2 edge thus needs two setting moves, CLK falling and D moving, and a DHLx1 D to Q edge needs none.
 
 - A setting move that moves no output takes 150 ps, its 20 ps ramp included.
-- A setting move that moves the output takes 250 ps plus 1.2 ns times the load over the arc's largest load index, and a measured edge takes as long after the end of its ramp.
-- The output must lie within 1% of VDD of its rail at the start of the measured ramp and within 1% of the other rail at the end of its wait. A point that misses is run again with the wait doubled, at most twice, and an arc with a point that still misses is left out with the reason.
+- A setting move that moves the output takes 250 ps plus 1.2 ns times the load over the arc's largest load index. A measured edge is followed by as long a dense span after the end of its ramp, and the next move waits for the end of its energy window, 10 ns after the start of its ramp.
+- The output must lie within 1% of VDD of its rail at the start of the measured ramp, within 1% of the other rail at the end of the dense span and again at the end of the window. A point that misses is run again with the settle time doubled, at most twice, and an arc with a point that still misses is left out with the reason.
 
 `tests/test_arcs.py::test_packed_edges_match_separate_runs` shows at DFFHQNx2_R CLK to QN, 20 ps and 2.88 fF, that the packed edges give the values of a run that writes each edge's state afresh, within the fine-step bound.
 
 ### Measures
 
-Each measured edge gives four figures: the delay from the related pin's threshold crossing to the output's, the transition between the slew thresholds divided by `slew_derate_from_library`, and the output level at both ends of the edge's slot. A missing or non-numeric measure or a transition that is not positive fails the point. Each table entry is the slowest of the side states, delay and transition each on its own, so that a delay holds for every side state that its arc allows.
+Each measured edge gives the delay from the related pin's threshold crossing to the output's, the transition between the slew thresholds divided by `slew_derate_from_library`, and the output level at the start, at the end of the dense span and at the end of the window. A missing or non-numeric measure or a transition that is not positive fails the point. Each delay and transition entry is the slowest of the side states, each on its own, so that a delay holds for every side state that its arc allows.
+
+The same edge gives its energy from three integrals of the VDD source's current (section Internal power). Each energy entry is the greatest of the side states. Every arc of the cell table has one side state an output edge, so this choice has not yet been made on a real table.
 
 ### Grid
 
@@ -59,9 +63,13 @@ Each cell takes the index values of its own table in the shipped Liberty at tt_0
 
 ### Time step
 
-The maximum step is 1 ps throughout the arc transient. The transient holds nothing but edges and their waits, so this is a 1 ps step around every edge.
+The energy window of 10 ns after every measured edge rules out one maximum step for the whole transient. We hold the step small with flat PWL breakpoints on a source of its own, `vgrid`, which drives no element, and let it grow between them.
 
-We chose the step with a probe deck outside the repository, on DFFHQNx2_R CLK to QN at tt_0p70v_25c, 2.88 fF, one write and then seven transitions with both output edges in one transient.
+- ngspice cuts its step to a tenth of the breakpoint spacing after each breakpoint and then lets it grow. Read from the time points of a probe deck, the largest step is 0.533 of the spacing: 1.333 ps at 2.5 ps, 0.995 ps at 1.875 ps and 0.200 ps at 0.375 ps, with 1.78, 2.36 and 11.8 time points a picosecond.
+- The scheme puts breakpoints every 2.5 ps over the dense span of every move, from 10 ps before its ramp to the end of its wait (for a measured edge, to the end of its settle time). The step there is 1.333 ps at most. Elsewhere it may grow to 50 ps.
+- Over each measured ramp, from 2 ps before it to 10 ps after it, the breakpoints are a sixteenth of the ramp apart where that is closer. A fast edge's energy needs it (below).
+
+We first chose a uniform 1 ps step with a probe on DFFHQNx2_R CLK to QN at tt_0p70v_25c, 2.88 fF, one write and then seven transitions with both output edges in one transient.
 
 | maximum step | CPU s | largest delay change from 0.2 ps | largest transition change from 0.2 ps |
 |---|---|---|---|
@@ -70,12 +78,29 @@ We chose the step with a probe deck outside the repository, on DFFHQNx2_R CLK to
 | 2 ps | 4.5 | 0.08 ps | 0.14 ps |
 | 20 ps with a 10 ps breakpoint grid | aborted | "timestep too small" at the first D edge | |
 
-- A 2 ps step misses the 0.1 ps floor of the fine-step bound on the transition, and 1 ps stays under it.
-- A breakpoint grid does not buy a coarse step here. The architecture's probe found a PWL grid of 1 ps about each edge with a 20 to 50 ps step elsewhere dearer than a uniform 1 ps step, and our deck with a 10 ps grid and a 20 ps limit aborted. So the scheme keeps one limit throughout.
+With the energy windows a uniform step no longer pays. A probe script outside the repository ran DFFHQNx2_R CLK to QN at 20 ps and 1.44 fF, both output edges, each followed by its 10 ns window:
+
+| scheme | CPU s | delay against uniform 1 ps | energy over the window against uniform 1 ps |
+|---|---|---|---|
+| uniform 1 ps step | 13.09 | reference | reference |
+| 2.5 ps breakpoints, 50 ps elsewhere | 2.25 | -0.007 and -0.011 ps | +0.0002 fC of 2.62 fC and 1.70 fC |
+
+On a whole DFFHQNx2_R load row (seven transitions at 1.44 fF) the new scheme read the committed tables of the uniform 1 ps scheme within 0.006 ps. The arcs of the CI sample cost about twice what they did (section Cost), mostly because each dense span takes 1.78 time points a picosecond, where a uniform 1 ps step took one.
+
+The fine-step check caught the fast edge. At INVx1_R, 5 ps and 0.72 fF, the fall energy is a small negative figure, charge that the input pushes back into VDD, and it read -0.0458 fJ in the scheme against -0.0474 fJ with the step held at 0.2 ps, past the bound of 0.001 fJ. The delays and transitions were inside their bounds. A probe script outside the repository varied the spacing over the ramp alone:
+
+| breakpoints over the 6.25 ps ramp | fall energy (fJ) | CPU s |
+|---|---|---|
+| 2.5 ps (the scheme then) | -0.04582 | 0.10 |
+| 1 ps throughout | -0.04696 | 0.18 |
+| a sixteenth of the ramp, from 2 ps before to 10 ps after it | -0.04748 | 0.13 |
+| 0.375 ps throughout | -0.04745 | 0.42 |
+
+So the scheme gained the closer breakpoints over each measured ramp, and the check then passed on every arc.
 
 ### Fine-step check
 
-`alder arc-fine-step` (`make arc-fine-step`, part of `make all`) measures the fastest grid point of every arc of one cell a kind (the least transition and load of its index) at the scheme's step and at 0.2 ps, in decks that differ in the step alone. Each of the four tables must agree within 0.5% or 0.1 ps, whichever is larger, and a miss fails the command. `reports/arc_fine_step_alder.md` holds the last run.
+`alder arc-fine-step` (`make arc-fine-step`, part of `make all`) measures the fastest grid point of every arc of one cell a kind (the least transition and load of its index) in the scheme and again with breakpoints 0.375 ps apart and a 10 ps step elsewhere, so that the step is 0.2 ps at most where a pin moves. The decks differ in the breakpoints and the coarse step alone. Each of the four timing tables must agree within 0.5% or 0.1 ps, whichever is larger, and both energies within 0.5% or 0.001 fJ. The energy floor is about the leakage of DFFHQNx2_R over one window, the term that the energy subtracts. A miss fails the command. `reports/arc_fine_step_alder.md` holds the last run.
 
 ### Unseen points
 
@@ -92,6 +117,62 @@ The check is an accuracy gate twice over. `alder arcs` keeps the direct values i
 ### Second route
 
 `alder dcalc` (`make dcalc`) reads each cell's written Liberty into OpenSTA with a netlist of one instance a point, sets `set_input_transition` and `set_load`, and compares `report_dcalc`'s delay and slew of both output edges with our interpolation of the same file, within 0.001 ps. Each arc is read at two points, the centre of the middle interval and of the last transition interval with the first load interval. The second is needed because the kit's index values double in both axes: at the centre of a diagonal interval both axes weigh the same, and a transposed table reads as the right one there. `reports/dcalc_alder.md` holds the last run.
+
+## Internal power
+
+### Output arcs
+
+Each measured edge of an arc gives its energy from the transient that gives its delay. The energy is VDD times the charge that the VDD source delivers from the start of the input ramp to 10 ns after it, less the leakage over that window, less C_load times VDD squared on an output rise, where the supply charges the load.
+
+- The leakage is the mean VDD current over the window's last nanosecond, times the window. At DFFHQNx2_R, tt_0p70v_25c, it reads 380 to 470 pA, about 0.003 fJ over the window against about 1.1 fJ an edge.
+- The energy from the start of the ramp to 1 ns after its end, less the same leakage over that span, is kept beside it as `power_1ns` in the arcs result. It is not written.
+- `rise_power` holds the output rise and `fall_power` the output fall, on the arc's delay grid with its splits. Each entry is the greatest energy of the side states.
+- Energies are in fJ, `capacitive_load_unit` times `voltage_unit` squared in the shipped header (1 ff and 1 V). The writer converts to the library's units and refuses a voltage unit other than 1mV, 1V or 1kV.
+
+### Input pins
+
+`alder pin-power` (`make pin-power`, a prerequisite of `make lib`) measures every input edge that moves no output. One session serves one cell, corner and input: every holding state from which the pin's edge moves no output, at the seven transitions of the shipped table of the pin's own arc (of the cell's first arc for a pin without one), at the output's lightest load. The states are set as for the arcs, and each edge has its 10 ns window and its energy as above, without a C V squared term. The output must stay within 1% of VDD of its rail at the start, at the end of the dense span and at the end of the window.
+
+The groups follow the leakage groups: one `internal_power` group a `when` over the pin's other `when` pins, with `rise_power` and `fall_power` on the seven transitions. Each edge of a group has one of three sources.
+
+| source | where | written |
+|---|---|---|
+| measured | a holding state from which the edge moves no output | the energy |
+| carried | the edge moves an output, and that output's arc holds its energy | 0 |
+| unreachable | no holding state has the pin at the level the edge leaves | 0 |
+
+- DFFHQNx2 CLK: the falling edge moves QN in no state, so it is measured in all four groups, also where D differs from the stored value and the master latch opens onto a new value. The rising edge is carried by CLK to QN where D = QN (D unlike the stored Q) and measured elsewhere.
+- DFFHQNx2 D: measured in every group.
+- DHLx1 D: with CLK high the edge moves Q and is carried by D to Q. With CLK high and Q unlike D there is no holding state, so one edge of each of those groups is unreachable.
+- INVx1 A: both edges are carried. The pin is the cell's only `when` pin, so its one group has no `when`.
+- An edge that moves an output that no arc of the cell table carries stops the measurement.
+
+`tests/test_pinpower.py` holds these sources against the architecture's section Internal power, and measures NAND2xp5_R pin A with B low in ngspice.
+
+### Liberty
+
+Each written arc adds to its output pin an `internal_power` group with `related_pin`, `related_pg_pin : VDD`, `rise_power` and `fall_power` on a `power_lut_template` of its own grid (`input_transition_time`, `total_output_net_capacitance`, named `alder_power_7x7_<hash>` after its index). Each input pin of a cell with arcs gets its groups on a one-dimensional template of its transitions. A cell whose pin power failed is left out of the library, as a cell with a failed state is. `alder pin-power` fails where a failed pin has no row `pin-power:<configuration>:<cell>/<pin>/<corner>` in `signoff/pending`.
+
+### Checks
+
+- Coverage (`alder check`): for each input edge of each cell with timing, every holding state with the pin at the level the edge leaves must be matched by exactly one group, and that group must hold the edge's table. With groups for D equal to the stored value alone, the clock's falling edge from the states where D differs has no group, and `tests/test_pinpower.py::test_dropping_the_groups_where_data_differs_fails_coverage` shows that the check fails.
+- Read-back (`alder check`): every written `rise_power` and `fall_power`, output and input, must equal the measured energy as printed, 0 where the edge is carried or unreachable. A swapped pair or a doubled table fails (`tests/test_pinpower.py`).
+- Fine step: both energies of every arc type (section Fine-step check).
+- Sign-off's energy item re-simulates each pin's rise plus fall energy at one point and passes within a factor of 1.35.
+- Second route, `alder energy-closure` (`make energy-closure`, part of `make all`): each edge of INVx1_R at 320 ps and its lightest load, 0.72 fF, runs again in a deck of its own with a 20 ns window. The value read back from the written Liberty must agree with the VDD side within 10%, and the VSS side, VDD times the charge into VSS and into the load less the charge that the input source delivers, within 1% of the VDD side. There the internal energy is near half of C_load VDD squared and the two edges differ sevenfold, so a factor of 2 or a swapped pair shows, which a charge balance over a cycle and sign-off's factor of 1.35 cannot see. `tests/test_energyclosure.py` fails a swapped and a doubled copy of a Liberty.
+- Dynamic power, `alder dynamic-power`: section Dynamic power below.
+
+### Against the kit
+
+Our energies read about twice the kit's where the load dominates, and nearer at slow inputs. Sign-off's own ngspice run of the same points agrees with ours within 3% (section Figures), so the difference lies between the kit's characterisation and both simulations here. We have not found its cause.
+
+| point at tt_0p70v_25c | ours (fJ) | kit (fJ) |
+|---|---|---|
+| INVx1_R A to Y, 5 ps, 0.72 fF, rise, fall | 0.243, -0.047 | 0.122, -0.023 |
+| INVx1_R A to Y, 320 ps, 0.72 fF, rise, fall | 0.358, 0.051 | 0.199, 0.046 |
+| DFFHQNx2_R CLK to QN, 5 ps, 1.44 fF, rise, fall | 1.142, 1.202 | 0.580, 0.614 |
+
+The figures of ours come from the arcs run of this change in the work tree and from `reports/energy_closure_alder.md`. The kit's are its `related_pg_pin : VDD` groups. The kit also writes a second group on VSS, which we do not write.
 
 ## Faults
 
