@@ -111,13 +111,13 @@ def _state(kind, levels):
 
 
 def result_paths(arguments):
-    """Leakage result files named directly or found in folders; .cap.json and .arcs.json files are left out."""
+    """Leakage result files named directly or found in folders; capacitance, arcs and pin power files are left out."""
     paths = []
     for argument in arguments:
         argument = Path(argument)
         if argument.is_dir():
             paths += sorted(path for path in argument.glob("*.json")
-                            if not path.name.endswith((".cap.json", ".arcs.json")))
+                            if not path.name.endswith((".cap.json", ".arcs.json", ".power.json")))
         else:
             paths.append(argument)
     return paths

@@ -4,8 +4,8 @@ Design review
 This is our table of the findings of the design review of the leakage plan,
 in its four rounds, and of the cases we found while building. Each row gives
 the case that would have failed, how severe it was, what we changed or why
-nothing changed, and the test or run that covers it. Rows 1 to 31 keep the
-review's own numbers. Our own cases are numbered B1 to B32. Where the part
+nothing changed, and the test or run that covers it. Rows 1 to 32 keep the
+review's own numbers. Our own cases are numbered B1 to B36. Where the part
 that will cover a finding is not built yet, the row names the key of its
 pending row. Sections of the architecture are named where the plan gives the
 detail.
@@ -478,9 +478,15 @@ wait for their parts, which stand in ``signoff/pending`` as ``spec:arcs``.
        differing unpowered, so OpenSTA would read about 16% low (the review's
        estimate from the kit's DFFHQNx2_R values).
      - high
-     - Not built yet. Internal power is pending under
-       ``spec:internal-power``.
-     - None yet.
+     - ``alder pin-power`` writes one group a ``when`` over every holding
+       state, rise and fall, with 0 where the output arc carries the edge.
+       The clock's falling edge is measured in all four groups of
+       DFFHQNx2, also where D differs from the stored value. ``alder check``
+       requires the groups of each input edge to cover every holding state.
+     - ``tests/test_pinpower.py::test_flop_clock_falls_measured_in_every_state``
+       and ``::test_dropping_the_groups_where_data_differs_fails_coverage``,
+       ``alder check`` in ``make all``, and the dynamic power of shift16
+       (``alder dynamic-power``, ``doc/timing.md``, section Dynamic power).
    * - 31
      - NAND2xp5_R with loads to 46.08 fF and BUFx2_R to 46.08 fF. The kit sets
        the load index and ``max_capacitance`` by drive strength (23.04 and
@@ -493,6 +499,21 @@ wait for their parts, which stand in ``signoff/pending`` as ``spec:arcs``.
      - ``tests/test_kitgrid.py``, which gets 23.04 fF for NAND2xp5_R,
        46.08 fF for DHLx1_R and 92.16 fF for DFFHQNx2_R from the kit's
        files, and the written libraries of ``make all``.
+   * - 32
+     - A writer bug that doubles ``rise_power`` or swaps rise and fall passes
+       a window of 0 to 20% of C_load VDD squared at INVx1, 5 ps, 46.08 fF
+       (4.5 fJ wide against an internal 0.13 fJ), and a charge balance over
+       a full cycle is Kirchhoff's law and cannot see the split.
+     - medium
+     - ``alder energy-closure`` runs each edge of INVx1_R at 320 ps and
+       0.72 fF again in a deck of its own with a 20 ns window and compares
+       it with the value read back from the written Liberty within 10%, and
+       its VSS side with its VDD side within 1%. ``alder check`` also reads
+       every written energy back against the measured one.
+     - ``reports/energy_closure_alder.md`` from ``make all``,
+       ``tests/test_energyclosure.py`` (a swapped and a doubled copy of a
+       Liberty fail) and
+       ``tests/test_pinpower.py::test_swapped_or_scaled_energies_fail_read_back``.
 
 Cases found while building
 --------------------------
@@ -922,6 +943,58 @@ We found B30 to B32 while building the timing arcs.
      - ``tests/test_arcs.py::test_output_short_of_the_other_rail_fails_the_point``,
        ``::test_output_off_its_rail_before_the_edge_fails_the_point`` and
        ``::test_packed_edges_match_separate_runs``.
+
+We found B33 to B36 while building the internal power.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 32 8 30 26
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - B33
+     - The breakpoint grid of an arc session set per load by ``alter``. In
+       ngspice 45 an ``alter`` of a PWL with 1000 numbers or more is dropped
+       without a word: a probe took 490 points and left 500 points at the
+       coarse step, and the transient then runs at 50 ps.
+     - high
+     - The grid is written into the netlist, and a session holds one load.
+       The writer refuses an input PWL of more than 900 numbers.
+     - The probe in ``doc/timing.md``, section Normal operation,
+       ``tests/test_arcs.py::test_input_pwl_past_the_alter_limit_is_refused``
+       and ``::test_grid_is_dense_over_each_move_and_closer_over_a_measured_ramp``.
+   * - B34
+     - Flat breakpoints 2.5 ps apart were meant to hold the step at 1 ps. The
+       step after a breakpoint grows past the tenth that ngspice cuts it to,
+       and the time points of a probe deck show 1.333 ps at most.
+     - low
+     - The scheme is named by its spacing and its largest step, 1.333 ps,
+       and the fine run by 0.375 ps and 0.2 ps. The fine-step check judges
+       the scheme.
+     - The step readings in ``doc/timing.md``, section Time step, and
+       ``reports/arc_fine_step_alder.md``.
+   * - B35
+     - The fall energy of INVx1_R at 5 ps and 0.72 fF, charge that a fast
+       input pushes back into VDD, read -0.0458 fJ in the scheme against
+       -0.0474 fJ at a 0.2 ps step, past the bound of 0.001 fJ. The delays
+       were inside their bounds.
+     - medium
+     - Breakpoints a sixteenth of the ramp apart over each measured ramp,
+       which read -0.0475 fJ.
+     - ``alder arc-fine-step`` in ``make all``, which now compares both
+       energies of every arc type.
+   * - B36
+     - INVx1's input A is the cell's only ``when`` pin, so its one group of
+       input power would be written with ``when : ""``.
+     - low
+     - Such a group is written without ``when``, and the coverage check
+       takes a group without ``when`` as every state of a cell whose pin has
+       no other ``when`` pin.
+     - ``tests/test_pinpower.py::test_inverter_input_is_carried_both_ways``
+       and ``::test_a_timed_cell_without_pin_groups_fails_coverage``.
 
 Notes
 -----

@@ -399,3 +399,37 @@ def test_full_run_checks_every_interval(monkeypatch):
     fake_runs(monkeypatch, lambda slew, load: 10.0 + 0.5 * slew + 3.0 * load)
     record = characterise("full")
     assert len({(row["slew_ps"], row["load_ff"]) for row in record["unseen"]}) == 36
+
+
+# ALTER LIMIT
+# ngspice 45 drops a long PWL alter without a word, so the writer refuses one
+
+def test_input_pwl_past_the_alter_limit_is_refused(monkeypatch):
+    kind = cells.KINDS["INVx1"]
+    arc = kind.arcs[0]
+    measured = arcs.edges_at(kind, arc, arcs.Point(5.0, 1.0))
+    moves, t_end = arcs.moves_for(kind, arc, measured, THRESHOLDS, 2.0, 0)
+    points = len(arcs.waveform(moves, "A", 0.7))
+    monkeypatch.setattr(arcs, "ALTER_NUMBERS", 2 * points)
+    assert "alter @va[pwl]" in arcs.block_text(0, moves, t_end, kind, arc, THRESHOLDS, 0.7, arcs.SCHEME)
+    monkeypatch.setattr(arcs, "ALTER_NUMBERS", 2 * points - 1)
+    with pytest.raises(arcs.ArcError, match="more than an alter takes"):
+        arcs.block_text(0, moves, t_end, kind, arc, THRESHOLDS, 0.7, arcs.SCHEME)
+
+
+def test_grid_is_dense_over_each_move_and_closer_over_a_measured_ramp():
+    kind = cells.KINDS["INVx1"]
+    arc = kind.arcs[0]
+    measured = arcs.edges_at(kind, arc, arcs.Point(5.0, 1.0))
+    moves, t_end = arcs.moves_for(kind, arc, measured, THRESHOLDS, 2.0, 0)
+    times = arcs.grid_times(moves, arcs.SCHEME, t_end)
+    assert times == sorted(set(times)) and times[-1] < t_end
+    edge = next(move for move in moves if move.measured is not None)
+    inside = [t for t in times if edge.start <= t <= edge.start + edge.ramp]
+    gaps = [b - a for a, b in zip(inside, inside[1:])]
+    # times are rounded to 0.1 fs
+    assert max(gaps) <= edge.ramp / arcs.RAMP_DIVISIONS + 1e-15
+    # the quiet tail of the window holds no breakpoint
+    tail = [t for t in times
+            if edge.start + edge.dense_span + arcs.SCHEME.grid_s < t < edge.start + arcs.WINDOW_S - arcs.GRID_BEFORE_S]
+    assert not tail

@@ -1060,7 +1060,7 @@ def inverter_build(tmp_path, monkeypatch):
               if c.name == "tt_0p60v_25c"]
     results = tmp_path / "results" / "tt_0p60v_25c"
     results.mkdir(parents=True)
-    for suffix in (".json", ".cap.json", ".arcs.json"):
+    for suffix in (".json", ".cap.json", ".arcs.json", ".power.json"):
         (results / f"{INV}{suffix}").write_text((RESULTS / f"{INV}{suffix}").read_text())
     header = read_header([ROOT / "header" / "seq_TT_average.lib"])
     monkeypatch.setattr(cli, "sample", lambda config: ([INV], corner))
@@ -1105,6 +1105,18 @@ def test_lib_and_check_fail_on_a_missing_arcs_result(inverter_build, capsys):
     assert cli.command_check(args, kitmod.Kit()) == 1
     assert f"check: unseen: {INV} at tt_0p60v_25c: no arcs result: " in capsys.readouterr().out
     with pytest.raises(ResultError, match=f"{INV} carries timing arcs .* cannot be read"):
+        cli.command_lib(args, kitmod.Kit())
+
+
+def test_lib_and_check_fail_on_a_missing_pin_power_result(inverter_build, capsys):
+    from alder import cli, kit as kitmod
+    args, results, lib = inverter_build
+    assert cli.command_lib(args, kitmod.Kit()) == 0
+    (results / f"{INV}.power.json").unlink()
+    capsys.readouterr()
+    assert cli.command_check(args, kitmod.Kit()) == 1
+    assert f"check: power: {INV} at tt_0p60v_25c: no pin power result: " in capsys.readouterr().out
+    with pytest.raises(ResultError, match=f"{INV} carries timing arcs .* pin power result cannot be read"):
         cli.command_lib(args, kitmod.Kit())
 
 

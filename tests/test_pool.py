@@ -40,7 +40,7 @@ def characterise(top, scheduler):
     folders = [f"--{name}={top / name}" for name in ("netlists", "runs", "results", "lib", "reports")]
     selection = ["--cells", *CELLS, "--corners", CORNER]
     output = ""
-    for command in ("netlists", "leakage", "capacitance", "arcs", "lib"):
+    for command in ("netlists", "leakage", "capacitance", "arcs", "pin-power", "lib"):
         start = [sys.executable, "-c", LIB_GATE_PASSED] if command == "lib" else [sys.executable, "-m", "alder"]
         completed = subprocess.run([*start, *folders, command, *selection], cwd=ROOT, env=environment,
                                    capture_output=True, text=True, timeout=1200)
@@ -70,11 +70,12 @@ def test_scheduler_and_local_pool_write_the_same_liberty(tmp_path):
     for output in (remote, local):
         assert "leakage: 2 jobs" in output and "capacitance: 3 pin sessions" in output
         assert f"arcs: {arc_sessions()} arc sessions" in output
-    assert remote.count(f"pool: scheduler {address}, 2 workers, 2 threads") == 3
+    assert remote.count(f"pool: scheduler {address}, 2 workers, 2 threads") == 4
     assert "pool: 2 local workers" not in remote
-    assert local.count("pool: 2 local workers") == 3
+    assert local.count("pool: 2 local workers") == 4
     # joblib names each dask task after the job function it carries
     assert "_leakage_job" in prefixes and "_capacitance_job" in prefixes and "_arc_job" in prefixes
+    assert "_pin_power_job" in prefixes
     written = libraries(tmp_path / "scheduler" / "lib")
     assert sorted(written) == [f"{CORNER}/{name}.lib" for name in sorted(CELLS)]
     assert written == libraries(tmp_path / "local" / "lib")

@@ -11,9 +11,9 @@ make        # characterise the CI sample at its two corners, write the merged Li
 make test   # the tests
 ```
 
-`make` creates `.venv` with the pinned packages of `pyproject.toml`, copies each cell's netlist out of the kit, runs the leakage and pin-capacitance decks, measures the delay and transition tables of the cells in `signoff/alder.arcs.toml`, and writes one Liberty file per cell and corner under `build/lib/<corner>/` and one merged library per flavour and corner, `build/lib/alder_seq_<flavour>_<corner>.lib`. At tt_0p70v_25c it compares every state with the kit's own table, and a flavour whose median error misses 40% is left out of the Liberty and fails the run. It then maps three small designs onto the merged R libraries with Yosys and compares OpenSTA's `report_power` with our states. `ALDER_JOBS` sets the number of ngspice jobs at once (default: every core). Each job is one ngspice session on one thread. Each ngspice run of `leakage`, `capacitance` and `arcs` is kept in `build/cache`, or in the folder that `ALDER_CACHE` names, under the SHA-256 of its deck, the files it includes, the OSDI file and the ngspice build. A rerun reads the kept log where none of those changed, and prints the hits and misses of each job (doc/method.md, section Job pool and cache).
+`make` creates `.venv` with the pinned packages of `pyproject.toml`, copies each cell's netlist out of the kit, runs the leakage and pin-capacitance decks, measures the delay, transition and internal power tables of the cells in `signoff/alder.arcs.toml` and the internal power of their input pins, and writes one Liberty file per cell and corner under `build/lib/<corner>/` and one merged library per flavour and corner, `build/lib/alder_seq_<flavour>_<corner>.lib`. At tt_0p70v_25c it compares every state with the kit's own table, and a flavour whose median error misses 40% is left out of the Liberty and fails the run. It then maps three small designs onto the merged R libraries with Yosys and compares OpenSTA's `report_power` with our states. `ALDER_JOBS` sets the number of ngspice jobs at once (default: every core). Each job is one ngspice session on one thread. Each ngspice run of `leakage`, `capacitance`, `arcs` and `pin-power` is kept in `build/cache`, or in the folder that `ALDER_CACHE` names, under the SHA-256 of its deck, the files it includes, the OSDI file and the ngspice build. A rerun reads the kept log where none of those changed, and prints the hits and misses of each job (doc/method.md, section Job pool and cache).
 
-The sample of `make` is the CI sample of `signoff/alder.toml`: every kind in R, and DFFASRHQNx1 and ICGx3 in L and SL. INVx1, NAND2xp5, DFFHQNx2 and DHLx1 in R carry timing arcs. CI characterises it at the two corners of its locked limits, tt_0p70v_25c (shipped, for the kit comparison) and ff_0p77v_125c (new, the hottest). `make signoff-full` builds all 27 cells of `signoff/alder_full.toml` at all five corners, tt_0p60v_25c and the other two shipped corners too, in `build/full/` and signs them off. The figures of the full library, tt_0p60v_25c among them, stand in `reports/alder_full_run.md` and the other `reports/*_alder_full.md`, each with the run that wrote it.
+The sample of `make` is the CI sample of `signoff/alder.toml`: every kind in R, and DFFASRHQNx1 and ICGx3 in L and SL. INVx1, NAND2xp5, DFFHQNx2 and DHLx1 in R carry timing arcs and internal power. CI characterises it at the two corners of its locked limits, tt_0p70v_25c (shipped, for the kit comparison) and ff_0p77v_125c (new, the hottest). `make signoff-full` builds all 27 cells of `signoff/alder_full.toml` at all five corners, tt_0p60v_25c and the other two shipped corners too, in `build/full/` and signs them off. The figures of the full library, tt_0p60v_25c among them, stand in `reports/alder_full_run.md` and the other `reports/*_alder_full.md`, each with the run that wrote it.
 
 `lib`, `check` and the characterisation commands take `--cells` and `--corners`, so one cell can be written at one corner:
 
@@ -34,8 +34,10 @@ With `--cells`, `lib` writes the cell's own library, `build/lib/<corner>/<cell>.
 | `make leakage` | leakage of every state, `build/results/<corner>/<cell>.json` |
 | `make capacitance` | pin capacitance in every holding state on the extracted netlist, `build/results/<corner>/<cell>.cap.json` |
 | `make second` | AC and constant-current second simulations against the charge method at DFFHQNx2_R pin D |
-| `make arcs` | delay and transition tables of the cells of `signoff/alder.arcs.toml` on the extracted netlist, with the unseen-point check, `build/results/<corner>/<cell>.arcs.json` and `reports/arcs_alder.md` (`doc/timing.md`) |
-| `make arc-fine-step` | the fastest grid point of every arc at the scheme's step and at 0.2 ps, `reports/arc_fine_step_alder.md` |
+| `make arcs` | delay, transition, `rise_power` and `fall_power` tables of the cells of `signoff/alder.arcs.toml` on the extracted netlist, with the unseen-point check, `build/results/<corner>/<cell>.arcs.json` and `reports/arcs_alder.md` (`doc/timing.md`) |
+| `make pin-power` | internal power of every input edge that moves no output, from each holding state, `build/results/<corner>/<cell>.power.json` and `reports/pin_power_alder.md` |
+| `make arc-fine-step` | the fastest grid point of every arc in the scheme and with the step held at 0.2 ps, delays, transitions and energies, `reports/arc_fine_step_alder.md` |
+| `make energy-closure` | each edge of INVx1_R at 320 ps and 0.72 fF in a deck of its own against the written internal power (10%) and its VSS side (1%), `reports/energy_closure_alder.md` |
 | `make lib` | per-cell and merged Liberty |
 | `make check` | read-back, convention, coverage, pin-capacitance and unseen-point checks, `build/reports/extremes.md`, and the supply-current closure of every state in `reports/closure_alder.md` |
 | `make dcalc` | OpenSTA's `report_dcalc` against our interpolation of each arc at two points, `reports/dcalc_alder.md` |
@@ -44,7 +46,7 @@ With `--cells`, `lib` writes the cell's own library, `build/lib/<corner>/<cell>.
 | `make downstream` | Yosys maps shift16, a latch bank and a register bank onto each merged R library, OpenSTA's `report_power` with every state fixed is compared with our states, and shift16 runs whole in ngspice at tt_0p70v_25c (`doc/downstream.md`) |
 | `make report` | the committed reports in `reports/`, with the slow-state report and the off current of one fin of each device type, and plots in `build/reports/plots/` |
 | `make fine-step` | one state of every kind at the step scheme in use and at a 5 ps step throughout, `reports/fine_step.md` |
-| `make signoff-full` | the full library from nothing at all five corners, our checks, `signoff run signoff/alder_full.toml`, `reports/alder_full_run.md`, and `reports/capacitance_sweep_alder_full.md` with pin capacitance against ramp, window and drive current, and `reports/timing_alder_full.md` with the arcs of six kinds against their unseen points and the kit |
+| `make signoff-full` | the full library from nothing at all five corners, our checks, `signoff run signoff/alder_full.toml`, `reports/alder_full_run.md`, and `reports/capacitance_sweep_alder_full.md` with pin capacitance against ramp, window and drive current, and `reports/timing_alder_full.md` with the arcs of six kinds against their unseen points and the kit, and each pin's energy beside sign-off's |
 | `make commit-lib` | copies the merged Liberty to `lib/` for sign-off's rebuilt comparison |
 | `make signoff` | `signoff run signoff/alder.toml` |
 
@@ -92,8 +94,8 @@ A command stops with an error that names the variable when either is unset or na
 | path | contents |
 |---|---|
 | `alder/` | the package: cell table, kit access, decks, ngspice runs, Liberty writer, checks |
-| `alder/measure/` | one module a measurand: leakage, pin capacitance, timing arcs, off current and the fine-step comparison |
-| `templates/` | SPICE deck templates for leakage, the acceptance `.op` and its closure run, the netlist-choice `.op`, pin capacitance, timing arcs and the whole shift16 |
+| `alder/measure/` | one module a measurand: leakage, pin capacitance, timing arcs and their energy, input pin power, off current and the fine-step comparison |
+| `templates/` | SPICE deck templates for leakage, the acceptance `.op` and its closure run, the netlist-choice `.op`, pin capacitance, timing arcs, the energy closure and the whole shift16 |
 | `synth/` | the Yosys mapping script of the downstream check |
 | `sta/` | the OpenSTA power script of the downstream check and the `report_dcalc` script of the second route for the arcs |
 | `signoff/` | sign-off configuration, the locked limits, the lists of cells with arcs and the pending list |
