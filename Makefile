@@ -7,9 +7,9 @@ CONFIG ?= signoff/alder.toml
 
 .PHONY: all venv netlists fidelity corners leakage capacitance second lib check report commit-lib signoff test clean \
 	fine-step signoff-full downstream compare netlist-choice hold-benchmark arcs arc-fine-step dcalc pin-power \
-	energy-closure
+	energy-closure dynamic-power
 
-all: lib compare check dcalc arc-fine-step energy-closure netlist-choice second downstream report
+all: lib compare check dcalc arc-fine-step energy-closure netlist-choice second downstream dynamic-power report
 
 # ENVIRONMENT
 # The project runs from its root and is not installed, so a patched copy runs its own code
@@ -100,6 +100,11 @@ DOWNSTREAM_FLAVOURS ?= R
 downstream: venv
 	$(ALDER) --config $(CONFIG) downstream --flavours $(DOWNSTREAM_FLAVOURS)
 	$(ALDER) --config $(CONFIG) downstream-spice --flavours $(DOWNSTREAM_FLAVOURS)
+
+# shift16 toggling every cycle on each library with arcs, OpenSTA's
+# report_power against the whole netlist in ngspice (10%)
+dynamic-power: venv
+	$(ALDER) --config $(CONFIG) dynamic-power
 
 report: venv
 	$(ALDER) --config $(CONFIG) report

@@ -7,8 +7,8 @@ import tomllib
 from pathlib import Path
 
 from alder import cache as cachemod, cells, checks, compare, corners as cornermod, dcalc, decks, downstream
-from alder import header as headermod, holdbenchmark, kit as kitmod, kitgrid, liberty, netlistchoice, ngspice
-from alder import pool, report, timingreport, wholesim
+from alder import dynamicpower, energyclosure, header as headermod, holdbenchmark, kit as kitmod, kitgrid, liberty
+from alder import netlistchoice, ngspice, pool, report, timingreport, wholesim
 from alder.measure import arcs, capacitance, finestep, leakage, offcurrent, pinpower
 from alder.pool import workers
 
@@ -1034,6 +1034,42 @@ def command_downstream_spice(args, kit):
     return pending_verdict("downstream-spice", target, len(rows), failed, listed, stale)
 
 
+def command_dynamic_power(args, kit):
+    # shift16 toggling every cycle on each library with arcs, OpenSTA's
+    # report_power against the whole netlist in ngspice
+    _, all_corners = sample(args.config)
+    corner_list = pick(all_corners, args.corners, "corner")
+    present = {cells.flavour_of(name) for name in arc_cells(args.config)}
+    all_flavours = [flavour for flavour in cells.FLAVOURS if flavour in present]
+    flavours = pick(all_flavours, args.flavours, "flavour")
+    whole = len(corner_list) == len(all_corners) and len(flavours) == len(all_flavours)
+    stem = Path(args.config).stem
+    rows = downstream.pending_rows(PENDING, stem, dynamicpower.PENDING_CHECK)
+    jobs = [(Path(args.lib) / f"{liberty.library_name(flavour, corner.name)}.lib", corner, args.netlists, args.runs,
+             args.templates) for flavour in flavours for corner in corner_list]
+    if not jobs:
+        print("dynamic-power: FAIL: no library with arcs in the selection")
+        return 1
+    print(f"dynamic-power: {len(jobs)} libraries")
+    records = list(pool.run(dynamicpower.library_job, jobs, ordered=True))
+    for record in records:
+        sta, spice = record["sta"], record["spice"]
+        sta_text = (f"OpenSTA {sta['total_w'] * 1e6:.6g} uW (internal {sta['internal_w'] * 1e6:.6g}, switching "
+                    f"{sta['switching_w'] * 1e6:.6g}, leakage {sta['leakage_w'] * 1e6:.6g})" if sta else "no OpenSTA")
+        spice_text = f"ngspice {spice['vdd_w'] * 1e6:.6g} uW" if spice else "no ngspice"
+        difference = f"{record['difference']:+.2%}" if record["difference"] is not None else "none"
+        result = "pass" if not record["problems"] else "listed" if record["library"] in rows else "FAIL"
+        print(f"dynamic-power: {record['library']}: {sta_text}, {spice_text}, {difference} "
+              f"({record['cpu_s']:.1f} CPU s) {result}", flush=True)
+        for problem in record["problems"][:5]:
+            print(f"dynamic-power:   {problem}")
+    failed, listed, stale = dynamicpower.verdict(records, rows)
+    leakage.write_json(records, Path(args.reports) / f"dynamic_power_{stem}.json")
+    target = report_target(args, "dynamic_power", whole)
+    dynamicpower.write_report(records, target, args.made_by, report.commit(), rows)
+    return pending_verdict("dynamic-power", target, len(records), failed, listed, stale)
+
+
 # OPENSTA SECOND ROUTE
 # report_dcalc on each cell's own Liberty file, against our interpolation of
 # the same tables
@@ -1115,7 +1151,6 @@ def command_timing_report(args, kit):
 # written internal_power and its own VSS side
 
 def command_energy_closure(args, kit):
-    from alder import energyclosure
     names, corner_list = sample(args.config)
     pick(names, [energyclosure.CELL], "cell")
     corner = pick(corner_list, [energyclosure.CORNER], "corner")[0]
@@ -1144,7 +1179,7 @@ COMMANDS = {"netlists": command_netlists, "fidelity": command_fidelity, "leakage
             "hold-benchmark": command_hold_benchmark, "arcs": command_arcs, "pin-power": command_pin_power,
             "arc-fine-step": command_arc_fine_step,
             "dcalc": command_dcalc, "timing-report": command_timing_report,
-            "energy-closure": command_energy_closure}
+            "energy-closure": command_energy_closure, "dynamic-power": command_dynamic_power}
 
 
 def build_parser():
@@ -1192,7 +1227,7 @@ def main(argv=None):
         return status
     except (ngspice.JobError, kitmod.KitError, cornermod.CornerError, headermod.HeaderError, liberty.LibraryError,
             checks.ResultError, finestep.FineStepError, downstream.DownstreamError, compare.CompareError,
-            FileNotFoundError, cachemod.CacheError, pool.PoolError,
+            dynamicpower.DynamicPowerError, FileNotFoundError, cachemod.CacheError, pool.PoolError,
             ValueError) as error:
         print(f"alder: error: {error}", file=sys.stderr)
         return 1

@@ -160,7 +160,25 @@ Each written arc adds to its output pin an `internal_power` group with `related_
 - Fine step: both energies of every arc type (section Fine-step check).
 - Sign-off's energy item re-simulates each pin's rise plus fall energy at one point and passes within a factor of 1.35.
 - Second route, `alder energy-closure` (`make energy-closure`, part of `make all`): each edge of INVx1_R at 320 ps and its lightest load, 0.72 fF, runs again in a deck of its own with a 20 ns window. The value read back from the written Liberty must agree with the VDD side within 10%, and the VSS side, VDD times the charge into VSS and into the load less the charge that the input source delivers, within 1% of the VDD side. There the internal energy is near half of C_load VDD squared and the two edges differ sevenfold, so a factor of 2 or a swapped pair shows, which a charge balance over a cycle and sign-off's factor of 1.35 cannot see. `tests/test_energyclosure.py` fails a swapped and a doubled copy of a Liberty.
-- Dynamic power, `alder dynamic-power`: section Dynamic power below.
+- Dynamic power, `alder dynamic-power`: section Dynamic power below, the check of row 30 of the design review against OpenSTA.
+
+### Dynamic power
+
+`alder dynamic-power` (`make dynamic-power`, part of `make all`, `alder/dynamicpower.py`, `sta/dynamic_power.tcl`) maps shift16 onto the R library of each CI corner, the libraries with arcs, and clocks it at 1 ns with an alternating bit on `serial_in`. Once the register is full, every register and every inverter moves once a cycle and the clock twice.
+
+- OpenSTA: an ideal clock with a 20 ps transition, no wire load, and `set_power_activity` on every pin (one move a cycle on data pins, duty 0.5). OpenSTA 3.1.0 divides `-density` by the user time unit, so the script sets `set_cmd_units -time ps`. It refuses an activity on the clock port, so the clock pins keep the clock's own. Every activity is read back, and one that differs fails the check.
+- ngspice: the whole mapped netlist on the cells' `.sp` copies, with the same ramps and pattern and no `.ic`. The pattern is shifted in for 16 cycles and the VDD charge is integrated over the next 4. `serial_in` moves 50 ps after each rising edge, as a register's output would. The deck needs `.option klu`: with the default solver its operating point failed after 775 CPU s. Breakpoints lie 2.5 ps apart in the measured cycles and 5 ps apart in the fill, with a 50 ps step elsewhere. Every net must end each measured cycle on the level of our evaluation, and the two periods of the pattern in the window must agree within 1%.
+- The bound: OpenSTA's total within 10% of the ngspice VDD power, the specification's. A library that misses stands in `signoff/pending` as `dynamic-power:<configuration>:<library>` or fails the run.
+- OpenSTA gives switching power on instance outputs alone: the clock net, driven by a port, carries none, and the check fails if the total switching ever differs from the sum of the instances'. So the nets that ports drive belong to the input sources, and the comparison takes ngspice's VDD energy alone. The report gives the input sources' energy beside it without judging it: a driver's supply on the clock net, VDD times the charge the source delivers while high, read 3.680 fJ a cycle at tt_0p70v_25c against OpenSTA's rule of half C V squared a move, 3.683 fJ.
+
+| library | OpenSTA internal (fJ a cycle) | switching | leakage | total | ngspice VDD | OpenSTA against ngspice | CPU s |
+|---|---|---|---|---|---|---|---|
+| alder_seq_R_ff_0p77v_125c | 58.94 | 6.075 | 0.355 | 65.37 | 61.36 | +6.53% | 95 to 150 |
+| alder_seq_R_tt_0p70v_25c | 40.58 | 4.444 | 0.004 | 45.03 | 41.74 | +7.88% | 95 to 150 |
+
+These come from `make dynamic-power` in the work tree of this change, on the libraries of commit 31783a8's code, with the machine loaded by other runs, so the CPU seconds spread. The CI run's figures are in `reports/dynamic_power_alder.md`. On the committed libraries of the change before, which had no internal power, OpenSTA read 4.45 uW at tt_0p70v_25c, 89% below ngspice.
+
+OpenSTA reads high by 6.5% and 7.9%. An estimate from the Liberty, not a measurement, puts most of it in the D pin's groups: OpenSTA weights them as if CLK were high half the time, while in the chain every D moves with CLK high, where those groups hold about 0 fJ against about 0.37 fJ a move with CLK low. That is about 2.9 of the 3.3 fJ a cycle at tt_0p70v_25c. The margin to the bound is 2 to 3.5%.
 
 ### Against the kit
 
