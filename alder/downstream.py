@@ -679,14 +679,34 @@ def pending_rows(path, configuration, check="downstream"):
     return rows
 
 
-def verdict(records, rows):
+def design_key(record):
+    return f"{record['library']}/{record['design']}"
+
+
+def verdict(records, rows, key=design_key):
     """(failed, listed, stale): records that fail unlisted, that fail listed, and rows under which nothing fails."""
-    failing = {f"{record['library']}/{record['design']}": record for record in records if record["problems"]}
-    failed = [record for key, record in failing.items() if key not in rows]
-    listed = [record for key, record in failing.items() if key in rows]
-    judged = {f"{record['library']}/{record['design']}" for record in records}
-    stale = sorted(key for key in rows if key in judged and key not in failing)
+    failing = {key(record): record for record in records if record["problems"]}
+    failed = [record for name, record in failing.items() if name not in rows]
+    listed = [record for name, record in failing.items() if name in rows]
+    judged = {key(record) for record in records}
+    stale = sorted(name for name in rows if name in judged and name not in failing)
     return failed, listed, stale
+
+
+def failure_lines(records, rows, key=design_key):
+    """The report's section of failures, each with its row in signoff/pending or none."""
+    failing = [record for record in records if record["problems"]]
+    lines = ["", "## Failures", ""]
+    if not failing:
+        lines.append("None.")
+    for record in failing:
+        name = key(record)
+        state = f"listed in signoff/pending: {rows[name]}" if name in rows else "not listed"
+        lines.append(f"- {name} ({state}):")
+        lines += [f"  - {problem}" for problem in record["problems"][:10]]
+        if len(record["problems"]) > 10:
+            lines.append(f"  - and {len(record['problems']) - 10} more")
+    return lines
 
 
 # REPORT
@@ -731,17 +751,7 @@ def write_report(records, out_path, command, commit, rows):
     lines += ["", "## Mapped cells", "", "| library | design | cells |", "|---|---|---|"]
     for record in records:
         lines.append(f"| {record['library']} | {record['design']} | {', '.join(record.get('cells', []))} |")
-    failing = [record for record in records if record["problems"]]
-    lines += ["", "## Failures", ""]
-    if not failing:
-        lines.append("None.")
-    for record in failing:
-        key = f"{record['library']}/{record['design']}"
-        state = f"listed in signoff/pending: {rows[key]}" if key in rows else "not listed"
-        lines.append(f"- {key} ({state}):")
-        lines += [f"  - {problem}" for problem in record["problems"][:10]]
-        if len(record["problems"]) > 10:
-            lines.append(f"  - and {len(record['problems']) - 10} more")
+    lines += failure_lines(records, rows)
     out_path = Path(out_path)
     out_path.parent.mkdir(parents=True, exist_ok=True)
     out_path.write_text("\n".join(lines) + "\n")

@@ -687,14 +687,13 @@ def library_job(liberty_path, corner, netlist_dir, run_root, template_root=None)
 # LISTED MISSES
 # Rows of signoff/pending keyed dynamic-power:<configuration>:<library>
 
+def library_key(record):
+    return record["library"]
+
+
 def verdict(records, rows):
     """(failed, listed, stale): records that fail unlisted, that fail listed, and rows under which nothing fails."""
-    failing = {record["library"]: record for record in records if record["problems"]}
-    failed = [record for key, record in failing.items() if key not in rows]
-    listed = [record for key, record in failing.items() if key in rows]
-    judged = {record["library"] for record in records}
-    stale = sorted(key for key in rows if key in judged and key not in failing)
-    return failed, listed, stale
+    return downstream.verdict(records, rows, library_key)
 
 
 # REPORT
@@ -773,17 +772,7 @@ def write_report(records, out_path, command, commit, rows, schedule=None):
                          f"| {_number(source['high_charge_fc']) if source else 'none'} "
                          f"| {_number(source['energy_fj'], 3) if source else 'none'} "
                          f"| {_number(source['charge_fc'], 3) if source else 'none'} |")
-    failing = [record for record in records if record["problems"]]
-    lines += ["", "## Failures", ""]
-    if not failing:
-        lines.append("None.")
-    for record in failing:
-        key = record["library"]
-        state = f"listed in signoff/pending: {rows[key]}" if key in rows else "not listed"
-        lines.append(f"- {key} ({state}):")
-        lines += [f"  - {problem}" for problem in record["problems"][:10]]
-        if len(record["problems"]) > 10:
-            lines.append(f"  - and {len(record['problems']) - 10} more")
+    lines += downstream.failure_lines(records, rows, library_key)
     out_path = Path(out_path)
     out_path.parent.mkdir(parents=True, exist_ok=True)
     out_path.write_text("\n".join(lines) + "\n")
