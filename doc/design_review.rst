@@ -5,7 +5,7 @@ This is our table of the findings of the design review of the leakage plan,
 in its four rounds, and of the cases we found while building. Each row gives
 the case that would have failed, how severe it was, what we changed or why
 nothing changed, and the test or run that covers it. Rows 1 to 32 keep the
-review's own numbers. Our own cases are numbered B1 to B36. Where the part
+review's own numbers. Our own cases are numbered B1 to B38. Where the part
 that will cover a finding is not built yet, the row names the key of its
 pending row. Sections of the architecture are named where the plan gives the
 detail.
@@ -944,7 +944,7 @@ We found B30 to B32 while building the timing arcs.
        ``::test_output_off_its_rail_before_the_edge_fails_the_point`` and
        ``::test_packed_edges_match_separate_runs``.
 
-We found B33 to B36 while building the internal power.
+We found B33 to B38 while building the internal power.
 
 .. list-table::
    :header-rows: 1
@@ -995,6 +995,25 @@ We found B33 to B36 while building the internal power.
        no other ``when`` pin.
      - ``tests/test_pinpower.py::test_inverter_input_is_carried_both_ways``
        and ``::test_a_timed_cell_without_pin_groups_fails_coverage``.
+   * - B37
+     - The whole shift16 on the cells' ``.sp`` copies: with ngspice's
+       default solver its operating point failed after 775 CPU s.
+     - medium
+     - The dynamic power deck sets ``.option klu``.
+     - ``tests/test_dynamicpower.py::test_deck_uses_the_sp_copies_klu_and_no_initial_condition``
+       and ``reports/dynamic_power_alder.md`` from ``make all``.
+   * - B38
+     - OpenSTA 3.1.0 divides ``set_power_activity -density`` by the user
+       time unit, so a density in transitions a second would be read a
+       thousand billion times too high in a picosecond library. It also
+       refuses an activity on the clock port.
+     - medium
+     - ``sta/dynamic_power.tcl`` sets ``set_cmd_units -time ps`` and gives
+       densities a picosecond, leaves the clock port to ``create_clock``, and
+       reads every activity back: density, duty and origin, ``clock`` on
+       the clock pins and ``user`` everywhere else.
+     - ``tests/test_dynamicpower.py::test_opensta_sets_and_reads_back_every_activity``
+       and ``::test_an_activity_read_back_wrong_fails``.
 
 Notes
 -----

@@ -46,7 +46,7 @@ The whole run has its own limit, because its hold costs about 8 CPU s a microsec
 
 ## Figures
 
-The CI run of commit e6e24b3 first wrote the figures of the table below. It was `CI=true bash .ci/run` on a clean clone, pinned to two cores, alone on the machine, under the `edges` hold of `doc/method.md`. The CI run of c5ba966 is kept beside it. The committed `reports/downstream_alder.md` and `reports/downstream_spice_alder.md` now come from the first CI run of de33a97, whose R libraries carry the timing arcs of INVx1, NAND2xp5, DFFHQNx2 and DHLx1. Every figure of the table reads the same there to the digits given, and the whole shift16 took 121.3 CPU s.
+The CI run of commit e6e24b3 first wrote the figures of the table below. It was `CI=true bash .ci/run` on a clean clone, pinned to two cores, alone on the machine, under the `edges` hold of `doc/method.md`. The CI run of c5ba966 is kept beside it. The committed `reports/downstream_alder.md` and `reports/downstream_spice_alder.md` now come from the second CI run of 0ada912, whose R libraries carry the timing arcs and internal power of INVx1, NAND2xp5, DFFHQNx2 and DHLx1. Every figure of the table reads the same there to the digits given. The dynamic power of shift16 is a check of its own, `doc/timing.md`, section Dynamic power.
 
 | figure | CI run of c5ba966 | CI run of e6e24b3 |
 |---|---|---|
@@ -58,7 +58,7 @@ The CI run of commit e6e24b3 first wrote the figures of the table below. It was 
 
 The CI run of 0c42d15, before the decks put ground on the VDD rail, read the same whole shift16 against OpenSTA's 4042.66 pW, -1.869%. The whole run's deck did not change, and OpenSTA's total moved with our state values.
 
-`make signoff-full` at commit 628b901 first wrote these figures, and the run at de33a97, with the arcs of six kinds in every library, wrote the committed `reports/downstream_alder_full.md` and `reports/downstream_spice_alder_full.md` with the same ones. All 45 pairs passed, as at c5ba966. The whole shift16 read -1.791% in R, -0.054% in L and +0.007% in SL against OpenSTA's total (-1.792%, -0.054% and +0.007% at c5ba966). The leakier the flavour, the smaller the share of input current drawn between cells.
+`make signoff-full` at commit 628b901 first wrote these figures, and the runs at de33a97, with the arcs of six kinds in every library, and at 31783a8, with their internal power, wrote them again. The committed `reports/downstream_alder_full.md` and `reports/downstream_spice_alder_full.md` are those of 31783a8. All 45 pairs passed, as at c5ba966. The whole shift16 read -1.791% in R, -0.054% in L and +0.007% in SL against OpenSTA's total (-1.792%, -0.054% and +0.007% at c5ba966). The leakier the flavour, the smaller the share of input current drawn between cells.
 
 A side run of `alder/wholesim.py` on a mapping of shift16 from an earlier version of the Yosys script, whose instances kept abc's internal names and so stand in another order in the deck, read 4010.2 pW for the same pattern in R. Both runs settled, and they lie 1.1% apart. We have not found which nodes take the other value. Row B14 of `doc/design_review.rst` keeps the case.
 

@@ -31,7 +31,7 @@ The input sources of a state deliver gate current into the cell. We measure each
 
 ## Figures
 
-The figures first came from `.ci/run` on a clean clone of commit c5ba966 and from `make signoff-full` at the same commit. The committed `reports/compare_alder.md` is now that of the first CI run of de33a97, and `reports/compare_alder_full.md` that of `make signoff-full` at de33a97, whose leakage runs were read from the cache of the run at 628b901, all under the `edges` hold of `doc/method.md`, section Hold scheme. Every median and every figure of the list below reads the same in those runs as at c5ba966, to the digits given. A state counts when it passed its acceptance `.op`. Since that commit the decks read the supply current with ground on the VDD rail (`doc/method.md`, section Supply current).
+The figures first came from `.ci/run` on a clean clone of commit c5ba966 and from `make signoff-full` at the same commit. The committed `reports/compare_alder.md` is now that of the second CI run of 0ada912, and `reports/compare_alder_full.md` that of `make signoff-full` at 31783a8, which ran every leakage session afresh, all under the `edges` hold of `doc/method.md`, section Hold scheme. Every median and every figure of the list below reads the same in those runs as at c5ba966, to the digits given. A state counts when it passed its acceptance `.op`. Since that commit the decks read the supply current with ground on the VDD rail (`doc/method.md`, section Supply current).
 
 | run | flavour | tt_0p70v_25c (gate) | ff_0p77v_0c | ss_0p63v_100c |
 |---|---|---|---|---|

@@ -444,7 +444,7 @@ CI must end within 60 minutes on two cores: installs, tests, characterisation of
 
 ### Two corners
 
-The locked CI limits now hold tt_0p70v_25c and ff_0p77v_125c, and no longer tt_0p60v_25c. tt_0p60v_25c stays in the full library of `make signoff-full` with the other two shipped corners, and its figures stand in `reports/alder_full_run.md` and the other `reports/*_alder_full.md`, now of the run at 628b901 (section Full library). The cells of the CI sample do not change: every kind in R, and DFFASRHQNx1 and ICGx3 in L and SL, 312 states and 912 pin states.
+The locked CI limits now hold tt_0p70v_25c and ff_0p77v_125c, and no longer tt_0p60v_25c. tt_0p60v_25c stays in the full library of `make signoff-full` with the other two shipped corners, and its figures stand in `reports/alder_full_run.md` and the other `reports/*_alder_full.md`, now of the run at 31783a8 (section Full library). The cells of the CI sample do not change: every kind in R, and DFFASRHQNx1 and ICGx3 in L and SL, 312 states and 912 pin states.
 
 | stage | CI run of 0321da7, three corners | CI run of e0ea169, three corners | CI run of 2d7f729, two corners | CI run of 8a74a33, two corners |
 |---|---|---|---|---|
@@ -598,6 +598,7 @@ Its run under the `edges` hold, at commit 628b901 in the work tree with this not
 - The whole shift16 read -1.791% in R, -0.054% in L and +0.007% in SL against OpenSTA's total under `edges` in the cells, each from a start of 2 us with no doubling, as at c5ba966 (-1.792% in R). L and SL needed one retry each. The whole netlist itself keeps `writes`.
 - Every pin state passed both convergence checks, as in the run before.
 - The run at de33a97 added the timing arcs of six kinds (`doc/timing.md`, section Figures). It emptied `build/full/` but not the cache, so every leakage and capacitance session was read from the entries of the run at 628b901, with the same figures, and every arc session ran. It took 37.9 minutes on eight workers, of which 24.8 minutes were the arcs, and ended SIGNOFF PASS with arcs at 1857 items.
+- The run at 31783a8 added the internal power (`doc/timing.md`, section Figures) and wrote the committed `reports/*_alder_full.md`. It ran in a clean clone with an empty cache, so every session ran, on six workers while a two-core CI run used the other cores. It took 82.6 minutes and ended SIGNOFF PASS. Leakage and pin capacitance read the same figures as the runs before: 1380 of 1380 states, 3840 of 3840 pin states, no cell left out, 45 of 45 downstream pairs, the same 9 closure misses and the same whole shift16. They cost 0.679 CPU s a state and 1.47 CPU s a pin state in this run.
 - Sign-off passed the lock, liberty (425 items), logic (135) and arcs (777) in the two runs before it. The rows that stay in `signoff/pending` are the specification's open items, the hold cost and the closure figure, and none of them is sign-off's own.
 
 ## What is not covered

@@ -85,7 +85,7 @@ With the energy windows a uniform step no longer pays. A probe script outside th
 | uniform 1 ps step | 13.09 | reference | reference |
 | 2.5 ps breakpoints, 50 ps elsewhere | 2.25 | -0.007 and -0.011 ps | +0.0002 fC of 2.62 fC and 1.70 fC |
 
-On a whole DFFHQNx2_R load row (seven transitions at 1.44 fF) the new scheme read the committed tables of the uniform 1 ps scheme within 0.006 ps. The arcs of the CI sample cost about twice what they did (section Cost), mostly because each dense span takes 1.78 time points a picosecond, where a uniform 1 ps step took one.
+On a whole DFFHQNx2_R load row (seven transitions at 1.44 fF) the new scheme read the committed tables of the uniform 1 ps scheme within 0.006 ps. The arcs cost more than they did (section Cost), because each dense span takes 1.78 time points a picosecond where a uniform 1 ps step took one, each edge has its window, and each load a session of its own.
 
 The fine-step check caught the fast edge. At INVx1_R, 5 ps and 0.72 fF, the fall energy is a small negative figure, charge that the input pushes back into VDD, and it read -0.0458 fJ in the scheme against -0.0474 fJ with the step held at 0.2 ps, past the bound of 0.001 fJ. The delays and transitions were inside their bounds. A probe script outside the repository varied the spacing over the ramp alone:
 
@@ -198,45 +198,59 @@ The Faults table of the architecture has one timing row, a transposed delay tabl
 
 ## Figures
 
-The full library ran with `make signoff-full` at commit de33a97 on 8 workers: 135 arcs, the 27 arcs of INVx1, BUFx2, NAND2xp5, DFFHQNx2, DHLx1 and DLLx1 in three flavours at five corners. Every arc ran afresh (270 sessions, no cache hit), while the leakage and capacitance sessions were read from the cache of the run at 628b901. It ended SIGNOFF PASS. Its reports are `reports/arcs_alder_full.md`, `reports/timing_alder_full.md`, `reports/arc_fine_step_alder_full.md` and `reports/dcalc_alder_full.md`. `reports/timing_alder_full.md` was written again afterwards by `python -m alder ... timing-report` from the same results, after a fix of its column of point counts.
+The full library ran with `make signoff-full` at commit 31783a8 on 6 workers, in a clean clone with an empty cache, beside a two-core CI run on the other cores: 135 arcs, the 27 arcs of INVx1, BUFx2, NAND2xp5, DFFHQNx2, DHLx1 and DLLx1 in three flavours at five corners, and the input power of their 150 pins. It ended SIGNOFF PASS in 82.6 minutes. Its reports are `reports/alder_full_run.md`, `reports/arcs_alder_full.md`, `reports/pin_power_alder_full.md`, `reports/timing_alder_full.md`, `reports/arc_fine_step_alder_full.md` and `reports/dcalc_alder_full.md`.
 
-| figure | full library, de33a97 |
+| figure | full library, 31783a8 |
 |---|---|
 | arcs ok | 135 of 135 |
+| input pins ok | 150 of 150 |
 | unseen points | 36 a table, 19,440 comparisons |
 | splits | none |
-| worst unseen point | NAND2xp5_SL A to Y at ff_0p77v_125c, `cell_fall` at (226.3 ps, 8.15 fF): 36.98 ps interpolated against 38.33 ps direct, -1.35 ps against a bound of 2 ps |
-| fine step, 9 arcs, 36 tables | largest difference +0.073 ps, BUFx2_R `fall_transition`, against 0.1 ps |
-| `report_dcalc` against our interpolation | 1080 values, largest difference 0.000016 ps against 0.001 ps |
-| sign-off, arcs | 1857 of 1857 items passed |
-| sign-off, median against the kit | 2.43% at tt_0p70v_25c, 1.63% at ff_0p77v_0c, 3.76% at ss_0p63v_100c, over 5292 entries each |
+| worst unseen point, against its bound | NAND2xp5_SL A to Y at ff_0p77v_125c, `cell_fall` at (226.3 ps, 8.15 fF): -1.34 ps (-3.51%) against 2 ps |
+| largest unseen error in ps | INVx1_R A to Y at ss_0p63v_100c, `cell_rise` at (226.3 ps, 4.07 fF): -2.99 ps (-3.22%) against 4.6 ps, 5% of the value |
+| fine step, 9 arcs, 54 rows | largest +0.076 ps, DHLx1_R `rise_transition`, against 0.1 ps; energies within 0.0005 fJ, BUFx2_R `rise_power`, against 0.002 fJ |
+| `report_dcalc` against our interpolation | 1080 values, largest difference 0.000014 ps against 0.001 ps |
+| sign-off, arcs, energy items among them | 2067 of 2067 items passed |
+| sign-off's energy items | 210, ours over sign-off's ngspice 1.009 at the median, 0.375 to 7.14 at the ends |
+| sign-off, median against the kit | 2.48% at tt_0p70v_25c, 1.66% at ff_0p77v_0c, 3.78% at ss_0p63v_100c |
 
-- Every arc's worst unseen point lies at the centre of the last transition interval, 226 ps, and the interpolation reads low there by 1% to 3.5%. The delay is convex in the input transition over 160 to 320 ps, so a chord lies above it. The bound holds with a third of it to spare at the worst.
+- Every arc's worst unseen point lies at the centre of the last transition interval, 226 ps, and the interpolation reads low there by 1% to 3.5%. The delay is convex in the input transition over 160 to 320 ps, so a chord lies above it.
+- The ends of the energy ratios are pins whose energy at the first point is a few aJ, such as NAND2xp5_R pin A with B low, 0.0065 fJ of ours against 0.0011 fJ of sign-off's at tt_0p70v_25c, which sign-off passes. Where the energy is 0.1 fJ or more the ratio lies within a few percent of 1 (`reports/timing_alder_full.md`, section Energy against sign-off).
 - Sign-off names its median figure `kit_median_error_<corner>_plain_pct` and holds it to 25%. Our tables come from the extracted `.sp`, for which its help gives 10%, and each median lies under that too.
-- Against the kit, per arc and shipped corner, the median magnitude runs from 1.1% to 6.8% on delay and from 0.8% to 5.8% on slew (`reports/timing_alder_full.md`, section Against the kit). DFFHQNx2 CLK to QN reads highest in every flavour, 5.1%, 4.9% and 4.1% at tt_0p70v_25c. The histograms of that report pool the shipped corners per flavour: the median magnitude is 3.8%, 3.1% and 2.7% on delay and 2.6%, 2.0% and 1.6% on slew in R, L and SL.
+- The step scheme of this change moved the medians against the kit by 0.05% at most from the run at de33a97 (2.43%, 1.63% and 3.76%).
 
-The CI sample's figures are in `reports/arcs_alder.md`, `reports/arc_fine_step_alder.md` and `reports/dcalc_alder.md`, written by the CI run named in their first lines.
+The CI sample's figures are in `reports/arcs_alder.md`, `reports/pin_power_alder.md`, `reports/arc_fine_step_alder.md`, `reports/dcalc_alder.md`, `reports/energy_closure_alder.md` and `reports/dynamic_power_alder.md`, written by the CI run named in their first lines.
 
 ## Cost
 
-CPU seconds a session in the full run above, over the 15 flavour and corner pairs of each arc. The grid session measures all 49 points of an arc's four tables, and the unseen session its 36 interval centres.
+CPU seconds a session in the full run above, over the 15 flavour and corner pairs of each arc, beside the run at de33a97, which had a uniform 1 ps step and no energy window. A grid takes one session a load and measures all 49 points of an arc's six tables. The unseen figure is the session or sessions of its 36 interval centres.
 
-| arc | grid, median (range) | unseen, 36 points, median (range) |
+| arc | grid, median (range) | unseen, 36 points, median (range) | grid at de33a97 | unseen at de33a97 |
+|---|---|---|---|---|
+| INVx1 A to Y | 11.2 (6.9 to 12.2) | 6.7 (up to 8.5) | 4.4 | 2.9 |
+| BUFx2 A to Y | 23.7 (17.8 to 26.0) | 14.3 (up to 17.9) | 11.7 | 7.7 |
+| NAND2xp5 A to Y | 18.8 (13.0 to 20.8) | 11.8 (up to 14.1) | 9.3 | 4.9 |
+| NAND2xp5 B to Y | 17.0 (12.7 to 20.0) | 9.6 (up to 13.0) | 7.7 | 5.3 |
+| DFFHQNx2 CLK to QN | 160.8 (145.9 to 186.4) | 114.1 (up to 126.8) | 141.2 | 108.4 |
+| DHLx1 CLK to Q | 84.3 (73.1 to 105.0) | 60.0 (up to 73.3) | 83.5 | 62.1 |
+| DHLx1 D to Q | 71.2 (58.6 to 87.6) | 47.3 (up to 61.4) | 62.0 | 43.0 |
+| DLLx1 CLK to Q | 81.7 (68.6 to 109.9) | 56.2 (up to 72.8) | 76.7 | 53.9 |
+| DLLx1 D to Q | 65.6 (58.5 to 89.5) | 47.3 (up to 63.0) | 61.9 | 39.8 |
+
+The input power takes one session a pin:
+
+| pin | CPU s, median (range) | measured edges |
 |---|---|---|
-| INVx1 A to Y | 4.4 (3.8 to 7.3) | 2.9 (up to 4.9) |
-| BUFx2 A to Y | 11.7 (9.1 to 17.0) | 7.7 (up to 12.1) |
-| NAND2xp5 A to Y | 9.3 (6.6 to 13.2) | 4.9 (up to 8.9) |
-| NAND2xp5 B to Y | 7.7 (6.2 to 12.8) | 5.3 (up to 8.3) |
-| DFFHQNx2 CLK to QN | 141.2 (117.7 to 165.8) | 108.4 (up to 122.8) |
-| DHLx1 CLK to Q | 83.5 (56.6 to 93.1) | 62.1 (up to 67.3) |
-| DHLx1 D to Q | 62.0 (42.6 to 71.5) | 43.0 (up to 46.0) |
-| DLLx1 CLK to Q | 76.7 (55.4 to 97.4) | 53.9 (up to 65.4) |
-| DLLx1 D to Q | 61.9 (44.2 to 73.6) | 39.8 (up to 49.0) |
+| DFFHQNx2 CLK | 41.5 (34.5 to 49.3) | 6 a transition |
+| DFFHQNx2 D | 50.0 (42.9 to 56.1) | 8 a transition |
+| DHLx1 CLK, D | 14.6 and 15.6 | 4 a transition each |
+| DLLx1 CLK, D | 14.1 and 14.2 | 4 a transition each |
+| NAND2xp5 A, B | 1.3 and 1.2 | 2 a transition each |
+| INVx1 A, BUFx2 A | no session | none, both edges are carried |
 
-- The arcs of the full library took 11,598 CPU s and 1489 s on 8 workers.
-- DFFHQNx2 CLK to QN costs 141 CPU s for 49 points, against the 211 CPU s of the review's probe at a uniform 1 ps step with one transient a point. Packing the edges of a load into one transient is the saving.
-- The five unseen points of CI cost about a sixth of a grid, 20 CPU s on DFFHQNx2_R.
-- We measured DHLx1_R before it joined the CI sample. A script outside the repository called `characterise_arc` on both its arcs at tt_0p70v_25c with the CI's five unseen points: 76.7 CPU s for CLK to Q and 55.3 CPU s for D to Q, so about 265 CPU s at the two CI corners. `make arcs` on the other three cells at both corners took 362.5 CPU s in the same work tree. The CI runs of section Budgets decide whether it stays.
+- The arcs of the full library took 13,745 CPU s and the input power 2,308 CPU s, against 11,598 CPU s for the arcs at de33a97.
+- The small cells cost two to three times what they did: each load now has a session of its own with its own model load, and each edge a 10 ns window. DFFHQNx2 costs 14% more on its grid.
+- The dynamic power of shift16 takes about 150 CPU s a corner in CI, and the energy closure 0.4 CPU s.
 
 ## Budgets
 
@@ -262,7 +276,11 @@ CI characterises the timing sample of `signoff/alder.arcs.toml` at both CI corne
 
 ## What is not covered
 
-- ICGx3, SDFHx1 and DFFASRHQNx1 have no arcs yet.
-- No constraint, no internal power and no timed path is written.
+- ICGx3, SDFHx1 and DFFASRHQNx1 have no arcs and no internal power yet.
+- No constraint and no timed path is written.
+- The energies are not checked off the grid. OpenSTA interpolates `rise_power` and `fall_power` as it does the delays, and only the dynamic power of shift16 reads them at the slews and loads of a real netlist.
+- We write the VDD side of each energy alone. The kit also writes a VSS group, which we neither write nor compare.
+- The greatest energy of the side states has not met a real table with two side states an output edge.
+- The input pins' energies are measured at the output's lightest load only, as the architecture asks.
 - The arc decks were measured at the default tolerances of ngspice. We did not measure `method=gear` or a tighter `reltol`.
 - The unseen points of the CI sample are five a table. Splits add points only inside intervals that miss, so a table whose other intervals were never checked can still hide a bend there. The full library checks every interval.
