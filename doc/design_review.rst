@@ -958,8 +958,8 @@ We found B33 to B38 while building the internal power.
    * - B33
      - The breakpoint grid of an arc session set per load by ``alter``. In
        ngspice 45 an ``alter`` of a PWL with 1000 numbers or more is dropped
-       without a word: a probe took 490 points and left 500 points at the
-       coarse step, and the transient then runs at 50 ps.
+       without a word: in a probe a grid of 490 points took effect, and one
+       of 500 points left the transient at the coarse step of 50 ps.
      - high
      - The grid is written into the netlist, and a session holds one load.
        The writer refuses an input PWL of more than 900 numbers.

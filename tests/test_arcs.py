@@ -433,3 +433,29 @@ def test_grid_is_dense_over_each_move_and_closer_over_a_measured_ramp():
     tail = [t for t in times
             if edge.start + edge.dense_span + arcs.SCHEME.grid_s < t < edge.start + arcs.WINDOW_S - arcs.GRID_BEFORE_S]
     assert not tail
+
+
+# FINE-STEP VERDICT
+# The scheme's run against the 0.2 ps run at one point: an energy just inside
+# and just past its bound, in both directions
+
+def fine_runs(monkeypatch, energy_difference):
+    def run_points(cell, corner, kind, arc, points, label, *rest, scheme=None, **options):
+        shift = energy_difference if scheme is arcs.SCHEME else 0.0
+        return {entry: {"delay_ps": 10.0, "transition_ps": 12.0, "energy_fj": 0.2 + shift,
+                        "energy_1ns_fj": 0.2} for point in points for entry in arcs.edges_at(kind, arc, point)}
+
+    monkeypatch.setattr(arcs, "run_points", run_points)
+    monkeypatch.setattr(arcs.capacitance, "netlist_copy", lambda cell, folder: (Path("x.sp"), None))
+
+
+@pytest.mark.parametrize("difference, passes", [(0.00099, True), (0.00101, False), (-0.00099, True),
+                                                (-0.00101, False)])
+def test_fine_step_energy_just_inside_and_past_its_floor(monkeypatch, difference, passes):
+    fine_runs(monkeypatch, difference)
+    kind = cells.KINDS["INVx1"]
+    rows, _ = arcs.fine_step("INVx1_ASAP7_75t_R", "tt_0p70v_25c", kind.arcs[0], None, SLEWS, LOADS, THRESHOLDS)
+    energies = [row for row in rows if row["unit"] == "fJ"]
+    assert [row["table"] for row in energies] == ["rise_power", "fall_power"]
+    assert all(row["passes"] == passes for row in energies)
+    assert all(row["passes"] for row in rows if row["unit"] == "ps")

@@ -25,7 +25,7 @@ The cells that carry arcs are listed in `signoff/<configuration>.arcs.toml`, bes
 
 One ngspice session serves one cell, corner, arc and load. It sets the load capacitor and the input PWL sources with `alter`, runs `tran` and measures every edge of that load, so each transient carries every transition of the index for both output edges and every side state. The grid of one arc thus takes as many sessions as its load index has values.
 
-The session holds one load because its breakpoint grid (section Time step) has to be in the netlist. ngspice 45 drops an `alter` of a PWL with 1000 numbers or more without a word: in a probe a grid of 490 points took and one of 500 points left the transient at the coarse step. The writer refuses an input PWL of more than 900 numbers (`arcs.ALTER_NUMBERS`), so that the limit can never pass unseen.
+The session holds one load because its breakpoint grid (section Time step) has to be in the netlist. ngspice 45 drops an `alter` of a PWL with 1000 numbers or more without a word: in a probe a grid of 490 points took effect, while one of 500 points left the transient at the coarse step. The writer refuses an input PWL of more than 900 numbers (`arcs.ALTER_NUMBERS`), so that the limit can never pass unseen.
 
 ### Driver and thresholds
 
