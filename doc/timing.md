@@ -176,7 +176,7 @@ Each written arc adds to its output pin an `internal_power` group with `related_
 | alder_seq_R_ff_0p77v_125c | 58.94 | 6.075 | 0.355 | 65.37 | 61.36 | +6.53% | 95 to 150 |
 | alder_seq_R_tt_0p70v_25c | 40.58 | 4.444 | 0.004 | 45.03 | 41.74 | +7.88% | 95 to 150 |
 
-These come from `make dynamic-power` in the work tree of this change, on the libraries of commit 31783a8's code, with the machine loaded by other runs, so the CPU seconds spread. The CI run's figures are in `reports/dynamic_power_alder.md`. On the committed libraries of the change before, which had no internal power, OpenSTA read 4.45 uW at tt_0p70v_25c, 89% below ngspice.
+These come from `make dynamic-power` in the work tree of this change, on the libraries of commit 31783a8's code, with the machine loaded by other runs, so the CPU seconds spread. Both CI runs of 0ada912 read the same powers to the digits given, in 134.9 and 140.1 CPU s in run 2, and `reports/dynamic_power_alder.md` is that run's. On the committed libraries of the change before, which had no internal power, OpenSTA read 4.45 uW at tt_0p70v_25c, 89% below ngspice.
 
 OpenSTA reads high by 6.5% and 7.9%. An estimate from the Liberty, not a measurement, puts most of it in the D pin's groups: OpenSTA weights them as if CLK were high half the time, while in the chain every D moves with CLK high, where those groups hold about 0 fJ against about 0.37 fJ a move with CLK low. That is about 2.9 of the 3.3 fJ a cycle at tt_0p70v_25c. The margin to the bound is 2 to 3.5%.
 
@@ -254,25 +254,37 @@ The input power takes one session a pin:
 
 ## Budgets
 
-CI characterises the timing sample of `signoff/alder.arcs.toml` at both CI corners beside the leakage and capacitance sample. We ran `CI=true bash .ci/run` on clean clones of de33a97, with shared/ beside them and an empty HOME, pinned to two cores with `taskset -c 0,1`, one after the other. Each ended SIGNOFF PASS with 951 tests passed. The machine was otherwise idle during both, but for the light edits and single test runs of this change on other cores.
+CI characterises the timing sample of `signoff/alder.arcs.toml` at both CI corners beside the leakage and capacitance sample, with every part that is built: arcs, their energies, the input pins' power, the energy closure and the dynamic power of shift16. We ran `CI=true bash .ci/run` on two clean clones of 0ada912, with shared/ beside them and an empty HOME, pinned to two cores with `taskset -c`. Run 1 ran on cores 6 and 7 while `make signoff-full` used the other six for all of it. Run 2 ran on cores 0 and 1 afterwards, on a machine otherwise idle but for light edits. Each ended SIGNOFF PASS with 1124 tests passed. The committed CI reports come from run 2.
 
-| stage | CI run 1 of de33a97 | CI run 2 of de33a97 | CI run of 628b901, before the arcs |
+| stage | CI run 1 of 0ada912, beside the full run | CI run 2 of 0ada912, idle | CI run 1 of de33a97, before the internal power |
 |---|---|---|---|
-| installs and `make venv` | 54 s | 50 s | 78 s |
-| tests, `make test`, beside the characterisation | 951 tests in 1231 s, ended at 1287 s | 951 tests in 1251 s, ended at 1304 s | 670 tests in 917 s, ended at 999 s |
-| characterisation, `make all` | 1842 s, ended at 1896 s | 1912 s, ended at 1962 s | 1715 s, ended at 1793 s |
-| of which leakage | 167 s, 201.5 CPU s | 170 s, 208.4 CPU s | 276 s, 300.5 CPU s |
-| of which pin capacitance | 1143 s, 1530.4 CPU s | 1182 s, 1558.7 CPU s | 1073 s, 1720.5 CPU s |
-| of which arcs | 217 s, 411.1 CPU s | 236 s, 431.7 CPU s | none |
-| of which the arc fine step and `report_dcalc` | 16 s and 1 s | 19 s and 1 s | none |
-| of which downstream | 130 s | 124 s | 179 s |
-| sign-off | 184 s, of which faults 103 s | 170 s, of which faults 97 s | 235 s, of which faults 146 s |
-| whole `.ci/run` | 2080 s, 34.7 minutes | 2132 s, 35.5 minutes | 2028 s, 33.8 minutes |
+| installs and `make venv` | 60 s | 49 s | 54 s |
+| tests, `make test`, beside the characterisation | 1124 tests in 1288 s, ended at 1350 s | 1124 tests in 1278 s, ended at 1345 s | 951 tests in 1231 s, ended at 1287 s |
+| characterisation, `make all` | 2281 s, ended at 2341 s | 2298 s, ended at 2347 s | 1842 s, ended at 1896 s |
+| of which leakage | 140 s, 175.6 CPU s | 120 s, 142.8 CPU s | 167 s, 201.5 CPU s |
+| of which pin capacitance | 1110 s, 1231.0 CPU s | 1097 s, 1212.4 CPU s | 1143 s, 1530.4 CPU s |
+| of which arcs | 361 s, 703.6 CPU s | 411 s, 779.5 CPU s | 217 s, 411.1 CPU s |
+| of which input pin power | 144 s, 276.7 CPU s | 158 s, 302.6 CPU s | none |
+| of which the arc fine step and `report_dcalc` | 33 s and 1 s | 28 s and 1 s | 16 s and 1 s |
+| of which the energy closure | under 1 s | under 1 s | none |
+| of which downstream, the whole shift16 among it | 162 s | 178 s | 130 s |
+| of which the dynamic power of shift16 | 155 s, 298.7 CPU s | 143 s, 275.0 CPU s | none |
+| sign-off | 216 s, of which faults 120 s | 174 s, of which faults 103 s | 184 s, of which faults 103 s |
+| whole `.ci/run` | 2557 s, 42.6 minutes | 2521 s, 42.0 minutes | 2080 s, 34.7 minutes |
 
-- The arcs of the CI sample cost 411.1 CPU s in run 1: 225.8 CPU s for INVx1_R, NAND2xp5_R and DFFHQNx2_R, and 185.3 CPU s for DHLx1_R. In run 2 they cost 431.7 CPU s, of which DHLx1_R took 207.5. DFFHQNx2_R took 92 CPU s a corner here, where the same decks took 153 to 156 CPU s in a work-tree run with four jobs at once. We have not measured why the same deck moved by two thirds between those runs.
-- The tests grew from 670 to 951 and took 1231 s against 917 s. They now also run arcs of INVx1_R in the command-line tests and of INVx1_R and DHLx1_R through both pools, start OpenSTA for the second route, and run the packed-edge deck of DFFHQNx2_R.
-- Both runs ended within 50 minutes, 15.3 and 14.5 minutes inside the mark, with DHLx1_R in the timing sample. So DHLx1_R stays, and no budget row returns to `signoff/pending`. The margin under the hour is 25.3 and 24.5 minutes. The whole run grew by 52 and 104 s against the run of 628b901: the arcs added 217 and 236 s, and the leakage stage ran about 100 s faster on the same decks.
-- The constraints and the internal power of the next issues must fit in that margin. A cell in the timing sample must carry all of its parts, so a cell leaves the sample where they do not fit.
+The cost of each cell of the timing sample in run 2, both corners together:
+
+| cell | arcs, grid and unseen (CPU s) | input pin power (CPU s) | together | arcs in CI run 1 of de33a97 |
+|---|---|---|---|---|
+| DFFHQNx2_R | 345.9 | 229.3 | 575.2 | 184 |
+| DHLx1_R | 341.7 | 66.0 | 407.7 | 185.3 |
+| NAND2xp5_R | 71.8 | 7.2 | 79.0 | 41.8 for both |
+| INVx1_R | 20.1 | none, both edges are carried | 20.1 | |
+
+- Internal power added about 440 s to the whole run against de33a97: 194 s more arcs, 158 s of input pin power and 143 s of dynamic power in run 2, while the pin capacitance ran 46 s faster on the same decks.
+- Both runs ended within 50 minutes, 7.4 and 8.0 minutes inside the mark, and 17.4 and 18.0 minutes inside the hour. So no budget row returns to `signoff/pending`, and the timing sample keeps its four cells.
+- The run beside the full library was 36 s slower than the idle one. Its arcs and input pin power were faster and its sign-off slower, so the figures of a single stage move by 10% or more from run to run here.
+- The constraints of the next issue must fit in the margin of about 8 minutes to the mark. A cell in the timing sample must carry all of its parts, so a cell leaves the sample where they do not fit. DFFHQNx2_R already costs 575 CPU s at the two corners without them.
 
 ## What is not covered
 

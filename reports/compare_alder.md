@@ -1,6 +1,6 @@
 # Leakage against the kit's tables
 
-Written by `make all` at commit de33a97. Each measured state is matched with the kit's VDD `leakage_power` group whose `when` names the same minterm, parsed and matched by pin name without regard to case, and the error is ours over kit minus one. The gate is the median of the error's magnitude per flavour at tt_0p70v_25c, over at least 20 measured states, within 40%. The medians at the other shipped corners are reported figures.
+Written by `make all` at commit 0ada912. Each measured state is matched with the kit's VDD `leakage_power` group whose `when` names the same minterm, parsed and matched by pin name without regard to case, and the error is ours over kit minus one. The gate is the median of the error's magnitude per flavour at tt_0p70v_25c, over at least 20 measured states, within 40%. The medians at the other shipped corners are reported figures.
 
 The input power is V times I of the input sources held high, measured in the same runs and not added to our Liberty value. The column with input power takes ours plus it over kit.
 
